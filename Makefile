@@ -1,0 +1,33 @@
+# oxladder: `make` sets up .venv and runs the full flow; `make test` runs the tests (CI gate).
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
+
+.PHONY: all venv run test clean
+
+all: run
+
+$(VENV)/.stamp: requirements.txt requirements-hdl21.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	# Hdl21 is preferred; if it will not install the generators fall back to plain SPICE.
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements-hdl21.txt \
+	  || echo "oxladder: warning: sky130-hdl21 did not install; netlists fall back to plain SPICE"
+	$(PY) -m pip install -q --disable-pip-version-check --no-deps --no-build-isolation -e .
+	touch $@
+
+venv: $(VENV)/.stamp
+
+# The full sweep: all corners x temperatures x supplies, 40 Monte Carlo seeds.
+run: venv
+	$(PY) -m oxladder tables
+	$(PY) -m oxladder hand
+	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --form full
+
+# The short form: typical + two extreme corners + short fixed-seed Monte Carlo, and every test.
+test: venv
+	$(PY) -m pytest -q -n $(JOBS) -p no:cacheprovider tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+"""User inputs: resolution, full-scale differential swing, load, corners.
+
+Everything is validated before anything under build/ is touched, so bad
+input leaves earlier results as they were.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+import yaml
+
+from .conditions import CORNERS, Condition, ConditionError, full_form, short_form
+
+NOMINAL_VDD = 1.8
+VOCM = 0.9
+# Each single-ended output must keep one saturated CS device (Vdsat ~0.2 V)
+# between it and either rail: |swing_diff_pp| / 4 <= min(VOCM, VDD-VOCM) - 0.2
+HEADROOM = 0.2
+MAX_SWING_VPP = 4 * (min(VOCM, NOMINAL_VDD - VOCM) - HEADROOM)
+
+
+class InputError(ValueError):
+    """Bad user input: reported as one line, exit code 2."""
+
+
+@dataclass
+class Inputs:
+    resolution: int = 8
+    swing_vpp: float = 2.0          # full-scale differential swing, V peak-to-peak
+    load_pf: float = 2.0            # per output
+    corners: list = field(default_factory=list)   # [] = the form's default
+    form: str = "short"             # short | full
+    mc_seeds: int = 0               # 0 = the form's default (8 short, 40 full)
+
+    def validate(self) -> "Inputs":
+        if not isinstance(self.resolution, int) or isinstance(self.resolution, bool):
+            raise InputError(f"resolution must be an integer, got {self.resolution!r}")
+        if not 2 <= self.resolution <= 12:
+            raise InputError(f"resolution {self.resolution} out of range: 2 to 12 bits")
+        if not isinstance(self.swing_vpp, (int, float)) or self.swing_vpp <= 0:
+            raise InputError(f"swing must be a positive number of volts, got {self.swing_vpp!r}")
+        if self.swing_vpp > MAX_SWING_VPP + 1e-9:
+            raise InputError(f"swing {self.swing_vpp:g} Vpp is above what a {NOMINAL_VDD} V supply allows "
+                             f"(max {MAX_SWING_VPP:g} Vpp differential at {VOCM} V common mode)")
+        if not isinstance(self.load_pf, (int, float)) or self.load_pf <= 0:
+            raise InputError(f"load must be above 0 pF, got {self.load_pf!r}")
+        if self.form not in ("short", "full"):
+            raise InputError(f"form must be 'short' or 'full', got {self.form!r}")
+        for c in self.corners:
+            if c not in CORNERS:
+                raise InputError(f"unknown corner '{c}' (known: {' '.join(CORNERS)})")
+        if not isinstance(self.mc_seeds, int) or self.mc_seeds < 0:
+            raise InputError(f"mc_seeds must be a non-negative integer, got {self.mc_seeds!r}")
+        return self
+
+    @property
+    def seeds(self) -> int:
+        return self.mc_seeds or (40 if self.form == "full" else 8)
+
+    def conditions(self) -> list[Condition]:
+        """Corner conditions of this run (no Monte Carlo)."""
+        if self.form == "full":
+            conds = full_form(tuple(self.corners) if self.corners else
+                              ("tt", "ss", "ff", "sf", "fs"))
+        else:
+            conds = short_form()
+            if self.corners:
+                conds = [c for c in conds if c.corner in self.corners] or \
+                        [Condition(c) for c in self.corners]
+        return conds
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+def load_yaml(path: str) -> dict:
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except OSError as e:
+        raise InputError(f"cannot read config file {path}: {e.strerror}")
+    except yaml.YAMLError as e:
+        raise InputError(f"config file {path} is not valid YAML: {str(e).splitlines()[0]}")
+    if not isinstance(data, dict):
+        raise InputError(f"config file {path} must be a mapping of inputs")
+    known = set(Inputs.__dataclass_fields__)
+    bad = set(data) - known
+    if bad:
+        raise InputError(f"config file {path}: unknown key(s) {', '.join(sorted(bad))}")
+    return data
+
+
+def make_inputs(config: str | None = None, **flags) -> Inputs:
+    data = load_yaml(config) if config else {}
+    data.update({k: v for k, v in flags.items() if v is not None})
+    if isinstance(data.get("corners"), str):
+        data["corners"] = [c for c in data["corners"].replace(",", " ").split() if c]
+    try:
+        return Inputs(**data).validate()
+    except TypeError as e:
+        raise InputError(f"bad inputs: {e}")
+    except ConditionError as e:
+        raise InputError(str(e))

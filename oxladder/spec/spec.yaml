@@ -1,0 +1,90 @@
+# oxladder specification table: every row of the brief, plus the rows a designer adds.
+#
+# Columns:
+#   id          unique row name (block.parameter)
+#   block       opamp | dac | bandgap | bias | top
+#   bench       bench (deck) that measures it;  measure: the RESULT name it prints
+#   unit        unit of value, limit and brief figure
+#   brief       the brief's own figure, as words and as a bound (null for designer rows)
+#   limit       the bound in force: min / max / abs_max (or a pair min+max)
+#   revised     true when the limit differs from the brief; reason says why (docs/limits.md)
+#   mc          true: judged over the fixed-seed Monte Carlo set, using `stat`
+#   stat        worst (every sample inside the limit) | mean_3sigma (|mean| + 3 sigma)
+#   where       which conditions it is judged at: corners (every corner run) | typical | mc
+#
+# Limits change only once, at the first milestone, from hand analysis (docs/limits.md).
+rows:
+  # ---------------- op-amp (brief) ----------------
+  - {id: opamp.dc_gain, block: opamp, bench: loopgain, measure: dc_gain_db, unit: dB,
+     brief: {text: ">= 80 dB", min: 80}, limit: {min: 80}, where: corners}
+  - {id: opamp.ugb, block: opamp, bench: loopgain, measure: ugb_mhz, unit: MHz,
+     brief: {text: ">= 50 MHz into 2 pF", min: 50}, limit: {min: 50}, where: corners}
+  - {id: opamp.phase_margin, block: opamp, bench: loopgain, measure: pm_deg, unit: deg,
+     brief: {text: ">= 60 deg", min: 60}, limit: {min: 60}, where: corners}
+  - {id: opamp.swing, block: opamp, bench: swing, measure: swing_vpp, unit: Vpp,
+     brief: {text: ">= 2 Vpp differential at 1.8 V", min: 2.0}, limit: {min: 2.0}, where: corners}
+  - {id: opamp.power, block: opamp, bench: op, measure: power_mw, unit: mW,
+     brief: {text: "<= 1.8 mW incl. CMFB", max: 1.8}, limit: {max: 1.8}, where: corners}
+  - {id: opamp.noise_1mhz, block: opamp, bench: noise, measure: noise_1mhz_nv, unit: nV/rtHz,
+     brief: {text: "<= 15 nV/rtHz at 1 MHz", max: 15}, limit: {max: 15}, where: corners}
+  # ---------------- op-amp (designer rows) ----------------
+  - {id: opamp.gain_margin, block: opamp, bench: loopgain, measure: gm_db, unit: dB,
+     brief: null, limit: {min: 10}, where: corners}
+  - {id: opamp.cmfb_pm, block: opamp, bench: cmloop, measure: cm_pm_deg, unit: deg,
+     brief: null, limit: {min: 60}, where: corners}
+  - {id: opamp.vocm_error, block: opamp, bench: op, measure: vocm_err_mv, unit: mV,
+     brief: null, limit: {abs_max: 20}, where: corners}
+  - {id: opamp.cmrr_dc, block: opamp, bench: cmrr, measure: cmrr_dc_db, unit: dB,
+     brief: null, limit: {min: 70}, where: corners}
+  - {id: opamp.cmrr_1mhz, block: opamp, bench: cmrr, measure: cmrr_1mhz_db, unit: dB,
+     brief: null, limit: {min: 40}, where: corners}
+  - {id: opamp.psrr_vdd_dc, block: opamp, bench: psrr, measure: psrr_vdd_dc_db, unit: dB,
+     brief: null, limit: {min: 60}, where: corners}
+  - {id: opamp.psrr_vss_dc, block: opamp, bench: psrr, measure: psrr_vss_dc_db, unit: dB,
+     brief: null, limit: {min: 60}, where: corners}
+  - {id: opamp.slew, block: opamp, bench: slew, measure: slew_min_vus, unit: V/us,
+     brief: null, limit: {min: 20}, where: corners}
+  - {id: opamp.offset, block: opamp, bench: offset, measure: vos_mv, unit: mV,
+     brief: null, limit: {abs_max: 1}, where: corners}
+  - {id: opamp.offset_mc, block: opamp, bench: mc, measure: vos_mv, unit: mV,
+     brief: null, limit: {abs_max: 5}, where: mc, mc: true, stat: mean_3sigma}
+  - {id: opamp.cmrr_mc, block: opamp, bench: mc, measure: cmrr_dc_db, unit: dB,
+     brief: null, limit: {min: 60}, where: mc, mc: true, stat: worst}
+  - {id: opamp.vocm_mc, block: opamp, bench: mc, measure: vocm_err_mv, unit: mV,
+     brief: null, limit: {abs_max: 30}, where: mc, mc: true, stat: mean_3sigma}
+  # ---------------- DAC (brief) ----------------
+  - {id: dac.inl, block: dac, bench: codesweep, measure: inl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
+  - {id: dac.dnl, block: dac, bench: codesweep, measure: dnl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
+  - {id: dac.inl_mc, block: dac, bench: codesweep_mc, measure: inl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB over 40 fixed-seed MC runs", abs_max: 0.5}, limit: {abs_max: 0.5},
+     where: mc, mc: true, stat: worst}
+  - {id: dac.dnl_mc, block: dac, bench: codesweep_mc, measure: dnl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB over 40 fixed-seed MC runs", abs_max: 0.5}, limit: {abs_max: 0.5},
+     where: mc, mc: true, stat: worst}
+  - {id: dac.settling, block: dac, bench: step, measure: settle_fs_ns, unit: ns,
+     brief: {text: "full-scale step settles to 0.5 LSB within 200 ns", max: 200}, limit: {max: 200},
+     where: corners}
+  - {id: dac.noise, block: dac, bench: noise, measure: noise_uvrms, unit: uVrms,
+     brief: {text: "<= 200 uVrms, 1 kHz-10 MHz", max: 200}, limit: {max: 200}, where: corners}
+  # ---------------- DAC (designer rows) ----------------
+  - {id: dac.settling_carry, block: dac, bench: step, measure: settle_carry_ns, unit: ns,
+     brief: null, limit: {max: 200}, where: corners}
+  - {id: dac.monotonic, block: dac, bench: codesweep, measure: monotonic, unit: bool,
+     brief: null, limit: {min: 1}, where: corners}
+  # ---------------- reference (brief) ----------------
+  - {id: bandgap.vref, block: bandgap, bench: tempsweep, measure: vref_27c, unit: V,
+     brief: {text: "near 1.2 V", min: 1.1, max: 1.3}, limit: {min: 1.1, max: 1.3}, where: corners}
+  - {id: bandgap.drift, block: bandgap, bench: tempsweep, measure: drift_ppm, unit: ppm/C,
+     brief: {text: "<= 50 ppm/C, -40 to 125 C", max: 50}, limit: {max: 50}, where: corners}
+  # ---------------- reference and bias (designer rows) ----------------
+  - {id: bandgap.startup, block: bandgap, bench: startup, measure: started, unit: bool,
+     brief: null, limit: {min: 1}, where: corners}
+  - {id: bandgap.drift_mc, block: bandgap, bench: tempsweep_mc, measure: drift_ppm, unit: ppm/C,
+     brief: null, limit: {max: 50}, where: mc, mc: true, stat: worst}
+  - {id: bias.iref_error, block: bias, bench: currents, measure: iref_err_pct, unit: "%",
+     brief: null, limit: {abs_max: 20}, where: corners}
+  # ---------------- area (brief) ----------------
+  - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
+     brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}

@@ -1,0 +1,2 @@
+resolution: 8
+corners: [tt, ss

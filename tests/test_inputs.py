@@ -1,0 +1,80 @@
+"""Bad input and a missing tool: one-line error, non-zero exit, build/ untouched."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from oxladder.config import InputError, make_inputs, MAX_SWING_VPP
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def cli(args, build, env=None):
+    return subprocess.run([sys.executable, "-m", "oxladder", "run", "--build", str(build), *args],
+                          cwd=ROOT, capture_output=True, text=True, env=env, timeout=120)
+
+
+@pytest.fixture
+def old_build(tmp_path):
+    b = tmp_path / "build"
+    b.mkdir()
+    (b / "results.json").write_text('{"sentinel": 1}')
+    return b
+
+
+@pytest.mark.parametrize("args,words", [
+    (["--resolution", "0"], "resolution 0"),
+    (["--resolution", "1"], "resolution 1"),
+    (["--resolution", "13"], "resolution 13"),
+    (["--swing", "3.7"], "above what"),
+    (["--swing", "0"], "positive"),
+    (["--load", "0"], "load"),
+    (["--load", "-2"], "load"),
+    (["--corners", "tt,xx"], "unknown corner 'xx'"),
+    (["--config", str(CASES / "bad_yaml.yaml")], "not valid YAML"),
+    (["--config", str(CASES / "no_such_file.yaml")], "cannot read"),
+])
+def test_bad_input(old_build, args, words):
+    before = sorted(p.name for p in old_build.rglob("*"))
+    r = cli(args, old_build)
+    assert r.returncode == 2, r.stderr
+    err = r.stderr.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("oxladder: error:") and words in err[0], r.stderr
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
+    assert sorted(p.name for p in old_build.rglob("*")) == before
+
+
+def test_missing_tool(old_build, tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    env = dict(os.environ, PATH=str(empty))
+    r = cli([], old_build, env)
+    assert r.returncode == 3
+    err = r.stderr.strip().splitlines()
+    assert len(err) == 1 and "missing tool: ngspice" in err[0]
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
+
+
+def test_missing_pdk(old_build):
+    env = dict(os.environ, PDK_ROOT="/nonexistent")
+    r = cli([], old_build, env)
+    assert r.returncode == 3 and "missing PDK" in r.stderr
+
+
+def test_good_config_and_flags():
+    i = make_inputs(str(CASES / "good_inputs.yaml"), swing_vpp=1.5)
+    assert i.resolution == 8 and i.swing_vpp == 1.5 and i.corners == ["tt", "ss", "ff"]
+    assert [c.name for c in i.conditions()] == ["tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"]
+    assert make_inputs(resolution=12).resolution == 12
+    assert MAX_SWING_VPP == pytest.approx(2.8)
+    with pytest.raises(InputError):
+        make_inputs(resolution=2.5)
+
+
+def test_full_form_conditions():
+    i = make_inputs(form="full")
+    names = [c.name for c in i.conditions()]
+    assert len(names) == 45 and "fs_m40C_1v62" in names and i.seeds == 40
