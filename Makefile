@@ -14,7 +14,10 @@ $(VENV)/.stamp: requirements.txt requirements-hdl21.txt pyproject.toml
 	# Hdl21 is preferred; if it will not install the generators fall back to plain SPICE.
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements-hdl21.txt \
 	  || echo "oxladder: warning: sky130-hdl21 did not install; netlists fall back to plain SPICE"
-	$(PY) -m pip install -q --disable-pip-version-check --no-deps --no-build-isolation -e .
+	# The project itself: on the venv's path, with an `oxladder` command (no build step needed).
+	$(PY) -c 'import site,sys; open(site.getsitepackages()[0]+"/oxladder.pth","w").write(sys.argv[1]+"\n")' "$(CURDIR)"
+	printf '#!/bin/sh\nexec "%s" -m oxladder "$$@"\n' "$(CURDIR)/$(PY)" > $(VENV)/bin/oxladder
+	chmod +x $(VENV)/bin/oxladder
 	touch $@
 
 venv: $(VENV)/.stamp

@@ -243,6 +243,23 @@ def lookup(dev: str, L: float, gm_id: float, corner: str = "tt", tables: dict | 
     return r
 
 
+def at_current(dev: str, L: float, id_w: float, corner: str = "tt") -> dict:
+    """Figures of a tabulated length L at a current density id_w (A/um), on the strong branch
+    (moderate/strong inversion), by interpolation in log(id_w)."""
+    dev = _dev(dev)
+    t = load_tables(corner)
+    key = f"{L:g}"
+    if key not in t["dev"][dev]:
+        raise ValueError(f"L={L:g} is not a tabulated length ({', '.join(t['dev'][dev])})")
+    g, cols = _strong_branch(t["dev"][dev][key])
+    x = np.log(cols["id_w"])
+    if not (x.min() <= math.log(id_w) <= x.max()):
+        raise ValueError(f"{dev} L={key}: ID/W {id_w:g} A/um outside the strong branch")
+    r = {k: float(np.interp(math.log(id_w), x, np.asarray(v))) for k, v in cols.items()}
+    r["L"] = float(L)
+    return r
+
+
 def size(dev: str, L: float, gm_id: float, gm: float | None = None, i_d: float | None = None,
          corner: str = "tt") -> dict:
     """Convenience: width (um) and current for a target gm or ID at (L, gm/ID)."""

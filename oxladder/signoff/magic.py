@@ -66,6 +66,9 @@ def run_magic(tcl: str, workdir: Path, name: str = "run", timeout: float = 600) 
     if "MAGIC_TCL_ERROR" in log:
         line = [l for l in log.splitlines() if "MAGIC_TCL_ERROR" in l][0]
         raise MagicError(f"{script}: {line}")
+    bad = [l for l in log.splitlines() if "for writing" in l or "couldn't be written" in l]
+    if bad:
+        raise MagicError(f"{script}: {bad[0]}")
     if "MAGIC_SCRIPT_DONE" not in log:
         raise MagicError(f"{script}: Magic did not finish the script (see {name}.log)")
     return log
@@ -117,7 +120,7 @@ def probe(devices: list, workdir: Path) -> list:
     keys = [(g, params_tcl(p)) for g, p in devices]
     todo = [k for k in dict.fromkeys(keys) if k not in _PROBE_CACHE]
     if todo:
-        workdir = Path(workdir)
+        workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         lines = ["load oxprobe", "units internal"]
         for n, (g, ptcl) in enumerate(todo):
@@ -245,7 +248,7 @@ class Cell:
     # output
     def tcl(self, outdir: Path, gds=True, mag=True) -> str:
         """The whole script: draw, then save our cells (.mag) and the GDS."""
-        outdir = Path(outdir)
+        outdir = Path(outdir).resolve()
         out = list(self.lines)
         out += [f"load {self.name}", "select top cell", "box values 0 0 0 0"]
         if mag:
@@ -267,7 +270,7 @@ class Cell:
         return "\n".join(out)
 
     def build(self, outdir: Path) -> dict:
-        outdir = Path(outdir)
+        outdir = Path(outdir).resolve()
         outdir.mkdir(parents=True, exist_ok=True)
         t0 = time.monotonic()
         log = run_magic(self.tcl(outdir), outdir, f"build_{self.name}")
