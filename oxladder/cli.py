@@ -73,6 +73,16 @@ def cmd_check(a) -> int:
     return 0 if ok else 1
 
 
+def cmd_report(a) -> int:
+    from . import report
+    p = Path(a.results)
+    if not p.exists():
+        raise InputError(f"no results file at {p}")
+    out = report.write(p, Path(a.out), Path(a.build))
+    print(f"datasheet written: {out}")
+    return 0
+
+
 def cmd_hand(a) -> int:
     from .hand import main as hand_main
     return hand_main(a)
@@ -107,6 +117,11 @@ def main(argv=None) -> int:
     p.add_argument("--blocks")
     p.add_argument("--stages")
     p.set_defaults(fn=cmd_check)
+    p = sub.add_parser("report", help="write the datasheet from a results file")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.add_argument("--out", default=str(BUILD / "datasheet.md"))
+    p.add_argument("--build", default=str(BUILD))
+    p.set_defaults(fn=cmd_report)
     p = sub.add_parser("hand", help="hand analysis and device table")
     _inputs_args(p)
     p.set_defaults(fn=cmd_hand)

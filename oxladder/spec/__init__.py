@@ -72,7 +72,7 @@ def bound_text(lim: dict, unit: str) -> str:
     if "max" in lim:
         parts.append(f"<= {lim['max']:g}")
     if "abs_max" in lim:
-        parts.append(f"|x| <= {lim['abs_max']:g}")
+        parts.append(f"within ±{lim['abs_max']:g}")
     return " ".join(parts) + f" {unit}"
 
 

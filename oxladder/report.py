@@ -1,0 +1,147 @@
+"""The datasheet: one generated Markdown file for the generated instance.
+
+Per block, one table over the spec rows: the brief's figure, the limit in
+force, schematic typical, schematic worst over corners, schematic Monte Carlo
+mean and 3 sigma, extracted typical and worst, margin and status.  A row that
+fails or was never measured is shown, in red words, never hidden.  Blocks may
+offer ``plots(build_dir, out_dir) -> [(caption, png name)]``; the report only
+links what they draw.
+"""
+from __future__ import annotations
+
+import importlib
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import spec as specmod
+from .results import check
+
+TYPICAL = "tt_27C_1v8"
+PAPER = {  # the seed paper's reported op-amp figures (shared/refs, 0.18 um)
+    "opamp.dc_gain": "107 dB", "opamp.ugb": "57.48 MHz", "opamp.phase_margin": "64.83 deg",
+    "opamp.swing": "about 3 V", "opamp.power": "< 1.8 mW (target)",
+}
+
+
+def _fmt(v):
+    if v is None or (isinstance(v, float) and not math.isfinite(v)):
+        return "-"
+    return f"{v:.4g}"
+
+
+def red(s):
+    return f'<span style="color:red">**{s}**</span>'
+
+
+def tool_versions() -> dict:
+    out = {}
+    for name, cmd in (("ngspice", ["ngspice", "--version"]), ("magic", ["magic", "--version"]),
+                      ("netgen", ["netgen", "-batch", "quit"]), ("klayout", ["klayout", "-v"])):
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True, timeout=30, stdin=subprocess.DEVNULL)
+            txt = (p.stdout + p.stderr)
+            m = re.search(r"(ngspice-\d+|\d+\.\d+[.\d]*)", txt)
+            out[name] = m.group(1) if m else txt.strip().splitlines()[0][:40]
+        except (OSError, subprocess.TimeoutExpired, IndexError):
+            out[name] = "not found"
+    return out
+
+
+def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -> list[str]:
+    out = ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in spec_rows:
+        if r.block != block:
+            continue
+        rs = rows_by_id.get(r.id, [])
+
+        def pick(stage, mc):
+            return [x for x in rs if x["stage"] == stage and bool(x.get("mc")) == mc
+                    and isinstance(x.get("value"), (int, float))]
+
+        cells = {}
+        worst_margin = None
+        for stage in ("sch", "pex"):
+            corner_rows = pick(stage, False)
+            typ = [x for x in corner_rows if x["corner"] == TYPICAL]
+            cells[f"{stage}_typ"] = _fmt(typ[0]["value"]) if typ else "-"
+            if corner_rows:
+                w = min(corner_rows, key=lambda x: r.margin(x["value"]))
+                cells[f"{stage}_worst"] = f"{_fmt(w['value'])} ({w['corner']})"
+                m = r.margin(w["value"])
+                worst_margin = m if worst_margin is None else min(worst_margin, m)
+            else:
+                cells[f"{stage}_worst"] = "-"
+            mcs = pick(stage, True)
+            if mcs:
+                info = mcs[0]["mc"]
+                cells[f"{stage}_mc"] = f"{_fmt(info['mean'])} / {_fmt(3 * info['sigma'])} (n={info['n']})"
+                m = r.margin(mcs[0]["value"])
+                worst_margin = m if worst_margin is None else min(worst_margin, m)
+            else:
+                cells[f"{stage}_mc"] = "-"
+        v = verdicts.get(r.id, [])
+        if not v or all(x == "MISSING: bench not run" for x in v):
+            status = red("NOT MEASURED")
+        elif all(x == "PASS" for x in v):
+            status = "PASS"
+        elif any(x.startswith("ERROR") for x in v):
+            status = red("ERROR")
+        elif any(x.startswith("MISSING") for x in v):
+            status = red("INCOMPLETE")
+        else:
+            status = red(f"FAIL ({sum(x == 'FAIL' for x in v)} of {len(v)})")
+        brief = r.brief_text()
+        if r.id in PAPER:
+            brief += f" (paper: {PAPER[r.id]})"
+        limit = r.limit_text() + (" (revised)" if r.revised else "")
+        out.append(f"| {r.id} | {brief} | {limit} | {cells['sch_typ']} | {cells['sch_worst']} | "
+                   f"{cells['sch_mc']} | {cells['pex_typ']} | {cells['pex_worst']} | "
+                   f"{_fmt(worst_margin)} | {status} |")
+    return out
+
+
+def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path:
+    data = json.loads(Path(results_path).read_text())
+    spec_rows = specmod.load()
+    rows_by_id = {}
+    for x in data["rows"]:
+        if x.get("spec_id"):
+            rows_by_id.setdefault(x["spec_id"], []).append(x)
+    lines, _ = check(data, spec_rows)
+    verdicts = {}
+    for l in lines:
+        verdicts.setdefault(l["row"], []).append(l["verdict"])
+    inputs = data.get("meta", {}).get("inputs", {})
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    md = ["# oxladder datasheet", "",
+          "Generated by `oxladder report` from `results.json`; every figure below was simulated in the run "
+          "that wrote that file.", "",
+          "## Inputs", "",
+          "| input | value |", "|---|---|"]
+    for k in ("resolution", "swing_vpp", "load_pf", "corners", "form", "mc_seeds"):
+        md.append(f"| {k} | {inputs.get(k, '-')} |")
+    kit = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    md += ["", f"Tools: " + ", ".join(f"{k} {v}" for k, v in tool_versions().items()) + f"; kit: {kit}", ""]
+    blocks = []
+    for r in spec_rows:
+        if r.block not in blocks:
+            blocks.append(r.block)
+    for b in blocks:
+        md += [f"## {b}", ""]
+        md += block_table(rows_by_id, spec_rows, verdicts, b)
+        md.append("")
+        try:
+            mod = importlib.import_module(f"oxladder.blocks.{b}")
+            plots = getattr(mod, "plots", None)
+            if plots and build:
+                for caption, png in plots(Path(build), out_path.parent):
+                    md += [f"![{caption}]({png})", f"*{caption}*", ""]
+        except ModuleNotFoundError:
+            md += [red(f"block {b} is not built yet: its rows are not measured"), ""]
+    out_path.write_text("\n".join(md) + "\n")
+    return out_path
