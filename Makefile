@@ -26,7 +26,9 @@ venv: $(VENV)/.stamp
 run: venv
 	$(PY) -m oxladder tables
 	$(PY) -m oxladder hand
-	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --form full
+	# The datasheet is written even when rows fail (they show in red); make still fails then.
+	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --form full; rc=$$?; \
+	  $(PY) -m oxladder report --out docs/datasheet.md; exit $$rc
 
 # The short form: typical + two extreme corners + short fixed-seed Monte Carlo, and every test.
 test: venv

@@ -1,0 +1,24 @@
+"""The datasheet shows every spec row, failing ones in red words."""
+import json
+
+from oxladder import report, spec as specmod
+from oxladder.conditions import Condition
+from oxladder.results import rows_from_measurements
+from oxladder.runner import Measurement
+
+
+def test_failing_and_missing_rows_are_shown(tmp_path):
+    ms = [Measurement("opamp", "loopgain", "dc_gain_db", Condition(), "sch", [75.0]),
+          Measurement("opamp", "loopgain", "ugb_mhz", Condition(), "sch", [60.0])]
+    rows = rows_from_measurements(ms)
+    planned = [{"block": "opamp", "bench": "loopgain", "stage": "sch", "conditions": ["tt_27C_1v8"]}]
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps({"meta": {"inputs": {"resolution": 8}}, "planned": planned, "rows": rows}))
+    md = report.write(p, tmp_path / "ds.md").read_text()
+    line = next(l for l in md.splitlines() if l.startswith("| opamp.dc_gain "))
+    assert "75" in line and "FAIL" in line and "color:red" in line
+    line = next(l for l in md.splitlines() if l.startswith("| opamp.ugb "))
+    assert "60" in line and line.rstrip().endswith("PASS |")
+    for r in specmod.load():
+        assert f"| {r.id} |" in md, r.id
+    assert "NOT MEASURED" in next(l for l in md.splitlines() if l.startswith("| top.area "))
