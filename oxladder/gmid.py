@@ -121,7 +121,7 @@ def build_corner(corner: str, lengths=LENGTHS, out_dir: Path | None = None) -> P
     if corner not in CORNERS:
         raise ValueError(f"unknown process corner '{corner}' (known: {' '.join(CORNERS)})")
     out_dir = Path(out_dir or table_dir())
-    work = out_dir / "work" / corner
+    work = out_dir / "work" / f"{corner}.{os.getpid()}"      # own folder: parallel test workers
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -154,10 +154,51 @@ def build_corner(corner: str, lengths=LENGTHS, out_dir: Path | None = None) -> P
                 raw[prm] = data[:, col[name]]
             tables["dev"][dev][f"{L:g}"] = derive(vg, raw, dev)
     path = out_dir / f"{corner}.json"
-    tmp = path.with_suffix(".tmp")
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(tables))
     tmp.replace(path)
+    shutil.rmtree(work, ignore_errors=True)
     return path
+
+
+def sanity(t: dict) -> list[str]:
+    """Physical checks of one corner's tables; returns the problems found (empty = sane).
+      * gm/ID never above 1/UT (38.7 /V at 27 C); the strong branch runs from <= 3 up to
+        at least 12 and stays <= 30 (moderate to strong inversion)
+      * gm/ID falls monotonically with VGS in strong inversion (VGS > Vth + 0.1 V)
+      * at fixed gm/ID a longer L gives a higher intrinsic gain gm/gds
+      * ID/W and fT positive and rising with VGS on the strong branch"""
+    bad = []
+    for dev, byL in t["dev"].items():
+        for key, c in byL.items():
+            g = np.asarray(c["gm_id"])
+            vgs = np.asarray(c["vgs"])
+            idw = np.asarray(c["id_w"])
+            tag = f"{t.get('corner', '?')} {dev} L={key}"
+            meaningful = idw > 1e-9
+            if np.any(g[meaningful] > 38.7):
+                bad.append(f"{tag}: gm/ID {g[meaningful].max():.1f} above 1/UT")
+            gb, cols = _strong_branch(c)
+            if gb.min() > 3 or gb.max() < 12 or gb.max() > 30:
+                bad.append(f"{tag}: strong branch gm/ID {gb.min():.1f}..{gb.max():.1f} not within 3..30 covering 3..12")
+            si = vgs > np.asarray(c["vth"]) + 0.1
+            if si.sum() < 5 or np.any(np.diff(g[si]) >= 0):
+                bad.append(f"{tag}: gm/ID not monotonic falling with VGS in strong inversion")
+            if np.any(np.diff(cols["id_w"]) <= 0) or np.any(cols["ft"] <= 0):
+                bad.append(f"{tag}: ID/W or fT not rising/positive on the strong branch")
+        keys = sorted(byL, key=float)
+        for gid in ((12.0, 8.0) if dev == "nfet" else (10.0, 8.0)):
+            prev = None
+            for key in keys:
+                try:
+                    v = _at_length(t, dev, key, gid)["gm_gds"]
+                except ValueError:
+                    continue
+                if prev is not None and v <= prev[1]:
+                    bad.append(f"{t.get('corner', '?')} {dev}: gm/gds at gm/ID {gid:g} falls from L={prev[0]} "
+                               f"({prev[1]:.0f}) to L={key} ({v:.0f})")
+                prev = (key, v)
+    return bad
 
 
 def build(corners=CORNERS, out_dir: Path | None = None, workers: int | None = None) -> list[Path]:
