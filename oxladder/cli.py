@@ -40,7 +40,8 @@ def _inputs(a):
 def cmd_run(a) -> int:
     from . import flow, results
     inputs = _inputs(a)
-    need("pdk", "ngspice")
+    # the whole flow simulates, lays out and signs off: every tool is checked up front
+    need("pdk", "ngspice", "magic", "netgen", "klayout")
     blocks = a.blocks.split(",") if a.blocks else flow.available_blocks()
     unknown = set(blocks) - set(flow.available_blocks())
     if unknown:

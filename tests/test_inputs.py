@@ -78,3 +78,18 @@ def test_full_form_conditions():
     i = make_inputs(form="full")
     names = [c.name for c in i.conditions()]
     assert len(names) == 45 and "fs_m40C_1v62" in names and i.seeds == 40
+
+
+@pytest.mark.parametrize("tool", ["magic", "netgen", "klayout"])
+def test_each_layout_tool_is_checked(old_build, tmp_path, tool):
+    """PATH holds links to every tool but one: that one is named."""
+    import shutil
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in ("ngspice", "magic", "netgen", "klayout"):
+        if t != tool:
+            (bindir / t).symlink_to(shutil.which(t))
+    env = dict(os.environ, PATH=str(bindir))
+    r = cli([], old_build, env)
+    assert r.returncode == 3 and f"missing tool: {tool}" in r.stderr
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
