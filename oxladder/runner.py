@@ -48,7 +48,9 @@ FATAL_PATTERNS = [
     re.compile(p, re.I) for p in (
         r"^\s*error\b", r"\berror:", r"could not find a valid modelname",
         r"timestep too small", r"no convergence", r"singular matrix",
-        r"gmin stepping failed", r"source stepping failed", r"fatal",
+        # "gmin stepping failed" alone is not fatal: ngspice then tries source
+        # stepping; only when that fails too is the operating point lost.
+        r"source stepping failed", r"simulation\(s\) aborted", r"fatal",
         r"unknown subckt", r"unable to find definition", r"measure .* failed",
     )
 ]

@@ -96,18 +96,29 @@ class DeviceGeom:
 def params_tcl(params: dict) -> str:
     if not params:
         raise MagicError("gencell_create needs at least one parameter (an empty {} opens a dialog)")
-    return "{" + " ".join(f"{k} {v}" for k, v in params.items()) + "}"
+    def val(v):
+        return format(v, ".6g") if isinstance(v, float) else str(v)
+    return "{" + " ".join(f"{k} {val(v)}" for k, v in params.items()) + "}"
 
 
 def parse_mag(text: str) -> dict:
+    """{layer: [rect]} in Magic internal units (0.005 um).
+
+    Magic saves a cell at the coarsest scale its geometry allows: ``magscale 1 2``
+    is internal units, ``magscale 1 1`` is twice as coarse."""
     rects, layer = {}, None
+    m = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    num, den = (int(m.group(1)), int(m.group(2))) if m else (1, 1)
+    if (2 * num) % den:
+        raise MagicError(f"magscale {num} {den} is finer than the 5 nm grid")
+    f = 2 * num // den
     for line in text.splitlines():
         m = re.match(r"<< (\S+) >>", line)
         if m:
             layer = m.group(1)
             continue
         if line.startswith("rect ") and layer not in (None, "checkpaint"):
-            x1, y1, x2, y2 = map(int, line.split()[1:5])
+            x1, y1, x2, y2 = (f * int(v) for v in line.split()[1:5])
             rects.setdefault(layer, []).append((x1, y1, x2, y2))
     return rects
 
@@ -260,7 +271,7 @@ class Cell:
                 f"  if {{[string first libs.ref $fp] >= 0 || [string first {pdk_root()} $fp] >= 0}} {{",
                 f"    puts \"KIT_CELL_SKIPPED $c\"; continue }}",
                 f"  cellname filepath $c {outdir}",
-                f"  load $c; save {outdir}/$c.mag",
+                f"  load $c; save $c",
                 "}",
                 f"load {self.name}",
                 f"save {outdir}/{self.name}.mag",
@@ -272,6 +283,10 @@ class Cell:
     def build(self, outdir: Path) -> dict:
         outdir = Path(outdir).resolve()
         outdir.mkdir(parents=True, exist_ok=True)
+        # a fresh start: Magic would otherwise load stale .mag files of the same names
+        for pat in ("*.mag", "*.gds", "*.ext", "*.spice", "*.lyrdb"):
+            for f in outdir.glob(pat):
+                f.unlink()
         t0 = time.monotonic()
         log = run_magic(self.tcl(outdir), outdir, f"build_{self.name}")
         gds = outdir / f"{self.name}.gds"
