@@ -171,8 +171,12 @@ def run_bench(bench: Bench, cond: Condition, build_root: Path) -> list[Measureme
         return rows({}, f"deck: {e}")
 
     try:
+        # one OpenMP thread per ngspice: the runner already runs one deck per core, and
+        # oversubscribed OpenMP spin-waits made long DC sweeps ~30x slower
+        env = dict(os.environ)
+        env.setdefault("OMP_NUM_THREADS", "1")
         p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True,
-                           text=True, timeout=bench.timeout)
+                           text=True, timeout=bench.timeout, env=env)
     except subprocess.TimeoutExpired:
         return rows({}, f"ngspice timed out after {bench.timeout:.0f} s")
     except FileNotFoundError:

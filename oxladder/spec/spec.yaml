@@ -52,6 +52,10 @@ rows:
      brief: null, limit: {min: 60}, where: mc, mc: true, stat: worst}
   - {id: opamp.vocm_mc, block: opamp, bench: mc, measure: vocm_err_mv, unit: mV,
      brief: null, limit: {abs_max: 30}, where: mc, mc: true, stat: mean_3sigma}
+  - {id: opamp.op_match, block: opamp, bench: op, measure: op_match, unit: bool,
+     brief: null, limit: {min: 1}, where: corners}
+  - {id: opamp.saturated, block: opamp, bench: op, measure: devices_saturated, unit: bool,
+     brief: null, limit: {min: 1}, where: corners}
   # ---------------- DAC (brief) ----------------
   - {id: dac.inl, block: dac, bench: codesweep, measure: inl_lsb, unit: LSB,
      brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
@@ -85,6 +89,27 @@ rows:
      brief: null, limit: {max: 50}, where: mc, mc: true, stat: worst}
   - {id: bias.iref_error, block: bias, bench: currents, measure: iref_err_pct, unit: "%",
      brief: null, limit: {abs_max: 20}, where: corners}
+  # Designer rows added with the reference/bias design (reasons: oxladder/blocks/bandgap/hand.py,
+  # oxladder/blocks/bias/hand.py):
+  #  power: <= 10 % of the op-amp's 1.8 mW budget.
+  #  line regulation: 20 mV/V over 1.62-1.98 V is 0.6 % of Vref, a gain error of the stimulus
+  #    (not INL); PSRR: 10 mV of supply ripple must stay below 0.04 LSB (1 kHz, -30 dB) and
+  #    0.13 LSB (1 MHz, -20 dB) of an 8-bit 2 Vpp ladder (LSB 7.8 mV).
+  #  noise: the reference feeds the ladder ~1:1 at full scale; 100 uVrms leaves
+  #    sqrt(200^2 - 100^2) = 173 uVrms of the DAC's 200 uVrms (1 kHz-10 MHz) for ladder + buffer.
+  #  bias over Monte Carlo: the same 20 % as at the corners.
+  - {id: bandgap.power, block: bandgap, bench: supply, measure: power_uw, unit: uW,
+     brief: null, limit: {max: 180}, where: corners}
+  - {id: bandgap.line_reg, block: bandgap, bench: supply, measure: line_mv_per_v, unit: mV/V,
+     brief: null, limit: {abs_max: 20}, where: corners}
+  - {id: bandgap.psrr_1k, block: bandgap, bench: supply, measure: psrr_1k_db, unit: dB,
+     brief: null, limit: {min: 30}, where: corners}
+  - {id: bandgap.psrr_1m, block: bandgap, bench: supply, measure: psrr_1m_db, unit: dB,
+     brief: null, limit: {min: 20}, where: corners}
+  - {id: bandgap.noise, block: bandgap, bench: supply, measure: noise_uvrms, unit: uVrms,
+     brief: null, limit: {max: 100}, where: corners}
+  - {id: bias.iref_error_mc, block: bias, bench: currents_mc, measure: iref_err_pct, unit: "%",
+     brief: null, limit: {abs_max: 20}, where: mc, mc: true, stat: worst}
   # ---------------- area (brief) ----------------
   - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
      brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}

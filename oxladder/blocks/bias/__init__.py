@@ -1,0 +1,40 @@
+"""Bias distribution block: bandgap core-current copy -> op-amp reference.
+
+benches(inputs, faults) -> [(Bench, [Condition, ...]), ...] (blocks/README.md)
+The currents bench runs the real bandgap (oxladder.blocks.bandgap) as the
+source, so the delivered current carries the reference's own spread.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from oxladder.conditions import mc_set
+from oxladder.netlist import emit
+from oxladder.runner import Bench
+
+from . import hand  # noqa: F401
+from .generator import FAULTS, generate  # noqa: F401
+
+BENCH_DIR = Path(__file__).with_name("benches")
+BLOCK = "bias"
+VIOP = 0.75          # the op-amp's ibias diode level (nfet_01v8 at 20 uA)
+
+MEASURES = {
+    "currents": ["iop_ua", "iref_err_pct", "v_ibg", "rout_mohm"],
+    "currents_mc": ["iop_ua", "iref_err_pct"],
+}
+
+
+def benches(inputs, faults=()):
+    from oxladder.blocks.bandgap import generate as bandgap
+    bg_faults = tuple(f for f in faults if f in __import__(
+        "oxladder.blocks.bandgap.generator", fromlist=["FAULTS"]).FAULTS)
+    my_faults = tuple(f for f in faults if f in FAULTS)
+    netlists = {"bandgap.spice": emit(bandgap(inputs, bg_faults))[1],
+                "bias.spice": emit(generate(inputs, my_faults))[1]}
+    params = {"VIOP": VIOP, "IOP_UA": hand.K_OP * hand.I_IN * 1e6}
+    out = [(Bench(BLOCK, "currents", BENCH_DIR / "currents.spice", netlists, MEASURES["currents"],
+                  params=params, timeout=900), inputs.conditions())]
+    out.append((Bench(BLOCK, "currents_mc", BENCH_DIR / "currents_mc.spice", netlists, MEASURES["currents_mc"],
+                      params=params, timeout=900), [mc_set(inputs.seeds, kind="mcp")]))
+    return out

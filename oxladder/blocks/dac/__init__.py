@@ -1,0 +1,104 @@
+"""DAC block: differential voltage-mode R-2R ladder (see generator.py, hand.py)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from oxladder import conditions
+from oxladder.netlist import emit
+from oxladder.runner import Bench
+
+from . import hand
+from .generator import FAULTS, generate
+
+BENCH_DIR = Path(__file__).with_name("benches")
+IBIAS_A = 20e-6     # op-amp ibias port current (into the pin), per oxladder/blocks/opamp
+
+
+def _bit_lines(N, vdd_expr="vddv"):
+    src = "\n".join(f"vd{i} d{i} 0 0" for i in range(N))
+    setbits = []
+    for i in range(N):
+        setbits += [f"  let bit = floor(code / {2 ** i}) - 2 * floor(code / {2 ** (i + 1)})",
+                    f"  let vbit = bit * {vdd_expr}",
+                    f"  alter vd{i} dc = $&vbit"]
+    return src, "\n".join(setbits)
+
+
+def _metrics():
+    return (BENCH_DIR / "metrics.inc").read_text().replace("${VOCM}", f"{hand.VOCM:g}")
+
+
+def _buffered_netlist(inputs, faults):
+    """(circuit, text) of the ladder + op-amp buffer, or None when the op-amp is unavailable."""
+    from .generator import generate_buffered, opamp_circuit
+    oa = opamp_circuit(inputs)
+    if oa is None:
+        return None
+    try:
+        c = generate_buffered(inputs, faults, opamp=oa)
+        return c, emit(c)[1]
+    except Exception:       # noqa: BLE001
+        return None
+
+
+def benches(inputs, faults=()):
+    faults = tuple(f for f in faults if f in FAULTS)
+    d = hand.design(inputs)
+    N = inputs.resolution
+    top = generate(inputs, faults)
+    _, text = emit(top)
+    nets = {"dac.spice": text}
+    src, setbits = _bit_lines(N)
+    common = dict(TOP=top.name, REFP=round(d.refp, 6), REFN=round(d.refn, 6),
+                  BITSRC=src, BITNETS=" ".join(f"d{i}" for i in range(N)),
+                  NCODES=2 ** N, SETBITS=setbits, VOCM=hand.VOCM, CMTOL=50, METRICS=_metrics(), NBITS=N,
+                  CLOAD=f"{inputs.load_pf:g}p")
+    conds = inputs.conditions()
+    out = []
+    sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "monotonic", "fs_vpp", "cm_dev_mv"]
+
+    def bench(name, measures, timeout=600.0):
+        p = dict(common)
+        return Bench("dac", name, BENCH_DIR / f"{name}.spice", nets, measures, p, timeout)
+
+    out.append((bench("codesweep", sweep), conds))
+    out.append((bench("codesweep_mc", ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb"]),
+                [conditions.mc_set(inputs.seeds)]))
+    # step: full scale 0 -> 2^N-1 and major carry 2^(N-1)-1 -> 2^(N-1)
+    T0, T1 = "20n", "20.1n"
+    fs_lines, mc_lines = [], []
+    for i in range(N):
+        rise = f"pwl(0 0 {T0} 0 {T1} {{vddp}})"
+        fall = f"pwl(0 {{vddp}} {T0} {{vddp}} {T1} 0)"
+        fs_lines.append(f"vd{i} d{i} 0 {rise}")
+        mc_lines.append(f"vc{i} c{i} 0 {rise if i == N - 1 else fall}")
+    buf = _buffered_netlist(inputs, faults)
+    if buf is not None:
+        bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
+                    BUFSRC=f"vvcm vcm 0 {hand.VOCM:g}\nibias vdd ibias {IBIAS_A:g}\n"
+)
+        # the op-amp in this loop needs gmin stepping from a cold start (which the runner
+        # counts as an error); a transient operating point (no op iterations, no gmin or
+        # source stepping) finds it, and the deck checks the output common mode after it.
+        bufp["OPTRAN"] = "optran 0 0 0 100n 10u 0"
+        bnets = {"dac_buf.spice": buf[1]}
+    else:
+        bufp = dict(DUTKIND="unbuffered", BUFFERED=0, BUFPORTS="", BUFSRC="* no buffer",
+                    OPTRAN="* plain operating point")
+        bnets = nets
+    st = bench("step", ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "buffered",
+                        "out_cm_err_mv"])
+    st.params.update(bufp)
+    st.netlists = bnets
+    st.params.update(BITSRC_FS="\n".join(fs_lines), BITSRC_MC="\n".join(mc_lines),
+                     T0=T0, TSTOP="400n", BITNETS_MC=" ".join(f"c{i}" for i in range(N)), LSB=2 * d.vref / 2 ** N)
+    out.append((st, conds))
+    nz = bench("noise", ["noise_uvrms", "buffered", "out_cm_err_mv"])
+    nz.params.update(bufp)
+    nz.netlists = bnets
+    mid = 2 ** (N - 1)
+    nz.params.update(BITSRC_MID="\n".join(
+        f"vd{i} d{i} 0 {'{vddp}' if (mid >> i) & 1 else '0'}" + (" ac 1" if i == 0 else "")
+        for i in range(N)))
+    out.append((nz, conds))
+    return out

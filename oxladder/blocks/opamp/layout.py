@@ -1,0 +1,249 @@
+"""The whole op-amp laid out by the tool (Magic Tcl through oxladder.signoff).
+
+Every device comes from the generator's Circuit (names, nets, sizes), so the
+layout follows the hand-sized schematic; LVS is run against that same Circuit.
+Floorplan, bottom to top, symmetric about x = 0 (the "a" half left, "b" right):
+
+  nfet bias/tail row      msna .. mt/2 | mt/2 .. msnb
+  input pair (2 rows)     D A B D / D b a D, guard ring round both rows
+  nfet row                m5a m2a mc1 | mc2 m2b m5b
+  pfet rows               m3a .. m3b;  m4a/m4b interleaved;  m6a/m6b interleaved
+  resistors, caps         rsa csa rza.. cca.. | ..ccb ..rzb csb rsb
+
+Any device of the Circuit the floorplan does not name goes into an extra row,
+so a new generator device is laid out rather than lost (LVS would catch it).
+MOS devices carry their own tap ring (guard 1, metal1 sides) with the body
+routed as a net; the input pair's units have none and sit inside one ring.
+
+Layout faults (named options): spacing_cut (DRC), net_short (outp and outn
+columns bridged: LVS), cmfb_float (the CMFB sense input, mc1's gate, left
+unconnected: LVS), device_missize (m5a at half finger width: LVS property
+error), ring_gap (pair ring opened: ring check).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from oxladder.signoff import magic as M
+from oxladder.signoff.place import BUS_W, RowDevice, RowPlan
+
+from . import generator
+
+FAULTS = ("spacing_cut", "net_short", "cmfb_float", "device_missize", "ring_gap")
+NGEN = "sky130_fd_pr__nfet_01v8"
+PGEN = "sky130_fd_pr__pfet_01v8"
+GRID = 0.005
+
+
+def _g(x):
+    return round(round(x / GRID) * GRID, 4)
+
+
+def mos_params(dev, half=False, guard=1):
+    p = dev.params
+    wf = _g(p["w"] / p["nf"] / (2 if half else 1))
+    q = {"w": wf, "l": p["l"], "nf": p["nf"], "guard": guard, "topc": 0, "botc": 1}
+    if guard:
+        q.update(viagl=100, viagr=100)
+    return q
+
+
+def gencell_of(dev, half=False, guard=1):
+    if dev.kind == "mos":
+        return (NGEN if "nfet" in dev.model else PGEN), mos_params(dev, half, guard)
+    if dev.kind == "res":
+        return dev.model, {"l": _g(dev.params["l"]), "guard": 0}
+    if dev.kind == "mim":
+        return dev.model, {"w": _g(dev.params["w"]), "l": _g(dev.params["l"])}
+    raise ValueError(f"{dev.name}: no layout for device kind {dev.kind}")
+
+
+# floorplan: rows of (left, right) name lists; right is mirrored about x = 0.
+# "NAME*" = all m copies of NAME; "~A/B" = copies of A and B interleaved.
+ROWS = [
+    ("n", ["msna", "mbnc", "mbn3", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mct", "mt*R"]),
+    ("pair", None, None),
+    ("n", ["m5a", "m2a", "mc1"], ["m5b", "m2b", "mc2"]),
+    ("p", ["m3a", "mbp2", "mbpc"], ["m3b", "msp", "mbp3"]),
+    ("p", ["mc3", "~m4a/m4b"], ["mc4", "~m4b/m4a"]),
+    ("p", ["~m6a/m6b"], ["~m6b/m6a"]),
+    ("r", ["rsa", "csa", "rza*", "cca*"], ["rsb", "csb", "rzb*", "ccb*"]),
+]
+
+
+DUMMY_NF = 2
+
+
+def lvs_circuit(inputs=None):
+    """The generator's Circuit plus the layout-only dummies of the input pair
+    (four nf=2 units at the pair's finger width and length, every terminal on
+    vss, merged by netgen into one device).  Everything else is compared
+    against the generator's devices unchanged."""
+    import copy
+    c = copy.deepcopy(generator.generate(inputs))
+    d = {x.name: x for x in c.devices}
+    p = d["m1a"].params
+    wf = _g(p["w"] / p["nf"])
+    if "mdum" not in d:
+        c.nfet("mdum", "vss", "vss", "vss", "vss", w=4 * DUMMY_NF * wf, l=p["l"], nf=4 * DUMMY_NF)
+    return c
+
+
+def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
+    bad = set(faults) - set(FAULTS)
+    if bad:
+        raise ValueError(f"unknown op-amp layout faults {sorted(bad)}; known {FAULTS}")
+    outdir = Path(outdir)
+    circ = generator.generate(inputs)
+    name = name or circ.name
+    devs = {d.name: d for d in circ.devices}
+    nets_of = {d.name: dict(d.pins) for d in circ.devices}
+
+    def copies(n):
+        return int(devs[n].params.get("m", 1))
+
+    # ---- resolve the floorplan into rows of (instance name, device name, half?)
+    used = {}
+    rows = []
+
+    def take(tok, side):
+        out = []
+        if tok.startswith("~"):
+            a, b = tok[1:].split("/")
+            half_a = copies(a) // 2 if side == "L" else copies(a) - copies(a) // 2
+            half_b = copies(b) // 2 if side == "L" else copies(b) - copies(b) // 2
+            seq = []
+            for i in range(max(half_a, half_b)):
+                if i < half_a:
+                    seq.append(a)
+                if i < half_b:
+                    seq.append(b)
+            for n in seq:
+                k = used.get(n, 0)
+                used[n] = k + 1
+                out.append((f"{n}_{k}", n))
+            return out
+        n, star = (tok.split("*")[0], tok.split("*")[1] if "*" in tok else None)
+        if n not in devs:
+            return out
+        m = copies(n)
+        if star is None or star == "":
+            cnt = m if star == "" else 1
+            if star is None and m != 1:
+                cnt = m
+        elif star == "L":
+            cnt = m // 2
+        else:
+            cnt = m - m // 2
+        for _ in range(cnt):
+            k = used.get(n, 0)
+            used[n] = k + 1
+            out.append((f"{n}_{k}", n))
+        return out
+
+    for kind, left, right in ROWS:
+        if kind == "pair":
+            rows.append(("pair", None))
+            continue
+        L = [x for t in left for x in take(t, "L")]
+        R = [x for t in right for x in take(t, "R")]
+        rows.append((kind, L + R[::-1]))
+    pair_names = ("m1a", "m1b")
+    for n in pair_names:
+        used[n] = devs[n].params["m"] if n in devs else 0
+    extra = []
+    for n, d in devs.items():
+        left_over = copies(n) - used.get(n, 0)
+        for k in range(left_over):
+            extra.append((f"{n}_{used.get(n, 0) + k}", n))
+    if extra:
+        rows.append(("extra", extra))
+
+    # ---- probe every distinct generated cell once
+    want = {}
+    for kind, r in rows:
+        for inst, n in (r or []):
+            half = "device_missize" in faults and n == "m5a"
+            want[(n, half)] = gencell_of(devs[n], half=half)
+    p1 = devs["m1a"].params
+    nf = p1["nf"]
+    nhi, nlo = (nf + 1) // 2, nf // 2
+    wf1 = _g(p1["w"] / nf)
+    pairp = lambda k: {"w": wf1, "l": p1["l"], "nf": k, "guard": 0, "topc": 0, "botc": 1}  # noqa: E731
+    keys = list(want)
+    geoms = M.probe([want[k] for k in keys] + [(NGEN, pairp(nhi)), (NGEN, pairp(nlo)), (NGEN, pairp(DUMMY_NF))],
+                    outdir / "probe")
+    G = dict(zip(keys, geoms[:len(keys)]))
+    g_hi, g_lo, g_dum = geoms[len(keys):]
+
+    def rowdev(inst, n):
+        d = devs[n]
+        nets = nets_of[n]
+        half = "device_missize" in faults and n == "m5a"
+        geom = G[(n, half)]
+        if d.kind == "mos":
+            op = ("g",) if ("cmfb_float" in faults and n == "mc1") else ()
+            return RowDevice(inst, geom, d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op)
+        if d.kind == "res":
+            return RowDevice(inst, geom, p=nets["p"], n=nets["n"])
+        return RowDevice(inst, geom, c0=nets["c0"], c1=nets["c1"])
+
+    cell = M.Cell(name)
+    plan = RowPlan(cell)
+    y = 0
+    ring = None
+    for kind, r in rows:
+        if kind == "pair":
+            a, b = nets_of["m1a"], nets_of["m1b"]
+            A = dict(d=a["d"], g=a["g"], s=a["s"])
+            B = dict(d=b["d"], g=b["g"], s=b["s"])
+            V = dict(d="vss", g="vss", s="vss")
+            y0 = y + 300
+            r0 = [RowDevice("XD0", g_dum, **V), RowDevice("m1a_0", g_hi, **A),
+                  RowDevice("m1b_0", g_hi, **B), RowDevice("XD1", g_dum, **V)]
+            r1 = [RowDevice("XD2", g_dum, **V), RowDevice("m1b_1", g_lo, **B),
+                  RowDevice("m1a_1", g_lo, **A), RowDevice("XD3", g_dum, **V)]
+            y1 = plan.row(r0, y=y0, center=0)
+            y2 = plan.row(r1, y=y1, center=0)
+            x1 = min(plan.rows[-1][0], plan.rows[-2][0]) - 160
+            x2 = max(plan.rows[-1][2], plan.rows[-2][2]) + 160
+            ring = (x1, y0 - 160, x2, y2 - plan.row_space + 160)
+            gaps = []
+            if "ring_gap" in faults:
+                cx = (ring[0] + ring[2]) // 2
+                gaps = [(cx - 100, ring[3] - 60, cx + 100, ring[3] + 60)]
+            cell.guard_ring_iu(*ring, gaps=gaps)
+            # tie the ring to vss where the pair's vss buses cross its right side
+            for by in sorted({yy for yy, _ in plan.buses["vss"] if ring[1] < yy < ring[3]}):
+                cell.mcon_iu(ring[2], by)
+                cell.via1_iu(ring[2], by)
+                plan.buses["vss"].append((by, ring[2]))
+            y = ring[3] + 300
+            continue
+        rd = [rowdev(i, n) for i, n in r]
+        gap = 0 if kind in ("n", "p") else None
+        y = plan.row(rd, y=y, center=0, gap=gap)
+
+    # ---- join: ports first, outp/outn side by side
+    order = [p for p in ("vss", "vdd", "ibias", "vcm", "inp", "inn", "outp", "outn") if p in plan.buses]
+    order += [n for n in plan.buses if n not in order]
+    cols = plan.join(order)
+    top_y = plan.extent[3] + 200
+    for net in circ.ports:
+        if net not in cols:
+            raise ValueError(f"port {net} has no metal in the layout")
+        cx, lo, hi = cols[net]
+        cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
+        cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
+    if "net_short" in faults:
+        a, b = cols["outp"][0], cols["outn"][0]
+        cell.paint_iu("metal1", min(a, b), top_y - 32, max(a, b), top_y + 32)
+    if "spacing_cut" in faults:
+        by = min(yy for yy, _ in plan.buses["vss"])
+        bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
+        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+    res = cell.build(outdir)
+    x1, y1, x2, y2 = plan.extent
+    res.update(name=name, circuit=lvs_circuit(inputs), extra=[i for i, _ in extra], ring=ring, plan=plan,
+               area_um2=(x2 - x1) * (y2 - y1 + 200) * GRID * GRID)
+    return res

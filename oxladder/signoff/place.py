@@ -1,0 +1,291 @@
+"""Generic placement and two-metal routing of kit MOS devices in rows.
+
+Used by block layout writers; knows only kit device geometry (from
+:func:`oxladder.signoff.magic.probe`), never a block.  All numbers here are
+Magic internal units (5 nm).
+
+Routing style (Manhattan, two metals):
+- each row's source/drain strips (metal1, from the generator) are extended up
+  to metal2 buses above the row, one bus per net, with a via1 on the bus;
+- each device's gate contacts (generated at the bottom only, ``botc 1 topc 0``)
+  are strapped with metal1 and taken down to metal2 gate buses below the row;
+- every net's buses are joined by a vertical metal1 column at the right,
+  one column per net; the column is where the port label goes.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .magic import Cell, DeviceGeom, Placed
+
+BUS_W = 64          # metal2 bus width (0.32 um: a via1 pad)
+BUS_PITCH = 120     # 0.60 um
+COL_W = 64          # metal1 join column width
+COL_PITCH = 150
+CLEAR = 80          # metal1 clearance from generated metal to the first bus pad
+
+
+def _clusters(rects):
+    """Merge touching rects; return bounding boxes of the groups."""
+    groups = []
+    for r in rects:
+        hit = [g for g in groups if any(not (r[2] < q[0] or q[2] < r[0] or r[3] < q[1] or q[3] < r[1]) for q in g)]
+        new = [r]
+        for g in hit:
+            new += g
+            groups.remove(g)
+        groups.append(new)
+    return [(min(q[0] for q in g), min(q[1] for q in g), max(q[2] for q in g), max(q[3] for q in g)) for g in groups]
+
+
+@dataclass
+class MosPins:
+    strips: list        # s/d metal1 strips, left to right (local coords)
+    gates: list         # gate contact metal1 pads (local coords)
+    body: list = field(default_factory=list)   # guard-ring metal1 strips (guard 1, viagl/viagr)
+    top_gates: list = field(default_factory=list)   # gate pads above the diffusion (alternating contacts)
+    poly_bar: list = field(default_factory=list)    # poly pieces joining every finger at the bottom
+
+
+DIFF_LAYERS = ("ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos")
+
+
+def mos_pins(geom: DeviceGeom) -> MosPins:
+    cl = _clusters(geom.local("metal1") + geom.local("viali"))
+    diff = [r for layer in DIFF_LAYERS for r in geom.local(layer)]
+    dx1, dx2 = min(r[0] for r in diff), max(r[2] for r in diff)
+    dy1, dy2 = min(r[1] for r in diff), max(r[3] for r in diff)
+
+    def inside_x(c):
+        return dx1 <= (c[0] + c[2]) // 2 <= dx2
+    strips = sorted([c for c in cl if inside_x(c) and c[1] < dy2 and c[3] > dy1], key=lambda c: c[0])
+    body = sorted([c for c in cl if not inside_x(c) and (c[3] - c[1]) > 2 * (c[2] - c[0])], key=lambda c: c[0])
+    if not strips:
+        raise ValueError(f"{geom.gencell} {geom.params}: no source/drain strips found")
+    gates = sorted([c for c in cl if inside_x(c) and c[3] <= dy1], key=lambda c: c[0])
+    if not gates:
+        raise ValueError(f"{geom.gencell}: no gate contacts below the device (use botc 1 topc 0)")
+    top_gates = sorted([c for c in cl if inside_x(c) and c[1] >= dy2], key=lambda c: c[0])
+    bar = []
+    if top_gates:
+        # the kit forces alternating top/bottom gate contacts when L is short (nf > 1):
+        # join every finger's poly at the bottom with poly pieces between the contact pads
+        cont = [r for r in geom.local("polycont") if r[3] <= dy1]
+        poly = geom.local("poly")
+        pads = sorted(_clusters([q for q in poly if q[3] <= dy1 and any(
+            not (q[2] < c[0] or c[2] < q[0] or q[3] < c[1] or c[3] < q[1]) for c in cont)]),
+            key=lambda c: c[0])
+        fingers = [r for layer in ("nmos", "pmos") for r in geom.local(layer)]
+        fx2 = max(r[2] for r in fingers)
+        py1, py2 = min(r[1] for r in cont) - 16, max(r[3] for r in cont) + 16   # the pads' poly
+        # fingers contacted at the top end below the diffusion in a short stub: reach up into it
+        stubs = [q for q in poly if q[3] <= dy1 and q[1] >= py2 - 4 and not any(
+            q[0] < c[2] + 16 and c[0] - 16 < q[2] for c in cont)]
+        if stubs:
+            py2 = max(py2, min(q[1] for q in stubs) + 4)
+        bar.append((pads[0][0], py1, max(fx2, pads[-1][2]), py2))
+    return MosPins(strips, gates, body, top_gates, bar)
+
+
+@dataclass
+class RowDevice:
+    """A device in a row.  MOS: d g s (b when it has guard strips).
+    res_high_po: p (bottom pad, routed down) and n (top pad, routed up).
+    cap_mim_m3_1: c0 (top plate, metal4, routed up) and c1 (bottom plate, metal3, routed down)."""
+    name: str
+    geom: DeviceGeom
+    d: str = ""
+    g: str = ""
+    s: str = ""
+    b: str = ""                 # body net, routed only when the device has guard strips
+    open_pins: tuple = ()       # fault planting: pins left unconnected ("d", "g", "s", "b", "p", ...)
+    p: str = ""
+    n: str = ""
+    c0: str = ""
+    c1: str = ""
+
+    @property
+    def kind(self):
+        g = self.geom.gencell
+        if "res_" in g:
+            return "res"
+        if "cap_mim" in g:
+            return "mim"
+        return "mos"
+
+
+STACK_UP = 400      # mim: top-plate via stack this far above the cap's bbox (2 um)
+STACK_DN = 320      # mim: bottom-plate via stack this far below it (1.6 um, capm.11)
+MIM_GAP = 300       # 1.5 um between cap bboxes: capm.11 keeps unrelated metal3 1.34 um from a cap
+
+
+def _terminals(d: RowDevice):
+    """[(x, y, 'up'|'down', net, pin)] relative to the bbox lower-left; the stub
+    starts at (x, y) on metal1.  Plus a list of (layer, rect) to paint first."""
+    g = d.geom
+    W, H = g.size
+    out, paint = [], []
+    if d.kind == "mos":
+        p = mos_pins(g)
+        # with top gate pads, each strip hops over them on metal2 (via1 on the strip top,
+        # via1 again 0.14 um above the pads) and goes on up in metal1 from there
+        y_hop = max(q[3] for q in p.top_gates) + 28 + 32 if p.top_gates else None
+        for r in p.poly_bar:
+            paint.append(("poly", r))
+        if p.top_gates:     # strap the top pads (each alone is below the metal1 minimum area)
+            paint.append(("metal1", (min(q[0] for q in p.top_gates), min(q[1] for q in p.top_gates),
+                                     max(q[2] for q in p.top_gates), max(q[3] for q in p.top_gates))))
+        for k, s in enumerate(p.strips):
+            net, pin = (d.s, "s") if k % 2 == 0 else (d.d, "d")
+            cx = (s[0] + s[2]) // 2
+            if y_hop is None:
+                out.append((cx, s[3] - 10, "up", net, pin, s[2] - s[0]))
+                continue
+            if pin in d.open_pins:
+                continue
+            yv = s[3] - 32
+            paint += [("metal1", (cx - 32, yv - 32, cx + 32, yv + 32)),
+                      ("via1", (cx - 26, yv - 26, cx + 26, yv + 26)),
+                      ("metal2", (cx - 32, yv - 32, cx + 32, y_hop + 32)),
+                      ("via1", (cx - 26, y_hop - 26, cx + 26, y_hop + 26)),
+                      ("metal1", (cx - 32, y_hop - 32, cx + 32, y_hop + 32))]
+            out.append((cx, y_hop, "up", net, pin, s[2] - s[0]))
+        if p.body and not d.b:
+            raise ValueError(f"{d.name}: device has guard strips but no body net")
+        for s in p.body:
+            out.append(((s[0] + s[2]) // 2, s[3] - 10, "up", d.b, "b", s[2] - s[0]))
+        gx1, gx2 = min(q[0] for q in p.gates), max(q[2] for q in p.gates)
+        gy1, gy2 = min(q[1] for q in p.gates), max(q[3] for q in p.gates)
+        paint.append(("metal1", (gx1, gy1, gx2, gy2)))
+        out.append(((gx1 + gx2) // 2, gy2, "down", d.g, "g", 46))
+    elif d.kind == "res":
+        pads = sorted(_clusters(g.local("metal1") + g.local("viali")), key=lambda c: c[1])
+        if len(pads) != 2:
+            raise ValueError(f"{d.name}: expected two resistor pads, found {len(pads)}")
+        lo, hi = pads
+        out.append(((lo[0] + lo[2]) // 2, lo[3], "down", d.p, "p", min(46, lo[2] - lo[0])))
+        out.append(((hi[0] + hi[2]) // 2, hi[1], "up", d.n, "n", min(46, hi[2] - hi[0])))
+    else:
+        top = _clusters(g.local("metal4"))
+        plate = max(top, key=lambda c: (c[2] - c[0]) * (c[3] - c[1]))
+        cx = (plate[0] + plate[2]) // 2
+        yu = H + STACK_UP
+        paint.append(("metal4", (cx - 40, plate[3] - 40, cx + 40, yu + 40)))
+        paint += _stack(cx, yu, top_layer=4)
+        out.append((cx, yu, "up", d.c0, "c0", 46))
+        # bottom plate: through the generator's own metal4 strip tied to metal3
+        # (parent metal3 next to the cap would count as unrelated, capm.11)
+        strip = min(top, key=lambda c: (c[2] - c[0]) * (c[3] - c[1]))
+        bx = (strip[0] + strip[2]) // 2
+        yd = -STACK_DN
+        paint.append(("metal4", (bx - 40, yd - 40, bx + 40, strip[1] + 40)))
+        paint += _stack(bx, yd, top_layer=4)
+        out.append((bx, yd, "down", d.c1, "c1", 46))
+    return out, paint
+
+
+def _stack(cx, cy, top_layer):
+    """Via stack from metal<top_layer> down to metal1 at (cx, cy): pads 0.40 um."""
+    r = []
+    if top_layer >= 4:
+        r += [("metal4", (cx - 40, cy - 40, cx + 40, cy + 40)), ("via3", (cx - 32, cy - 32, cx + 32, cy + 32))]
+    r += [("metal3", (cx - 50, cy - 50, cx + 50, cy + 50)), ("via2", (cx - 28, cy - 28, cx + 28, cy + 28)),
+          ("metal2", (cx - 40, cy - 40, cx + 40, cy + 40)), ("via1", (cx - 26, cy - 26, cx + 26, cy + 26)),
+          ("metal1", (cx - 32, cy - 32, cx + 32, cy + 32))]
+    return r
+
+
+@dataclass
+class RowPlan:
+    cell: Cell
+    x0: int = 0
+    y0: int = 0
+    gap: int = 100                      # bbox-to-bbox gap between devices (0.5 um)
+    row_space: int = 60
+    buses: dict = field(default_factory=dict)       # net -> [(y, x)]
+    devices: dict = field(default_factory=dict)     # name -> Placed
+    rows: list = field(default_factory=list)        # (x1, y1, x2, y2) of each row
+    extent: list = field(default_factory=lambda: [None, None, None, None])
+
+    def _grow(self, x1, y1, x2, y2):
+        e = self.extent
+        self.extent = [x1 if e[0] is None else min(e[0], x1), y1 if e[1] is None else min(e[1], y1),
+                       x2 if e[2] is None else max(e[2], x2), y2 if e[3] is None else max(e[3], y2)]
+
+    @staticmethod
+    def width(devs: list, gap: int) -> int:
+        return sum(d.geom.size[0] for d in devs) + gap * (len(devs) - 1)
+
+    def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None):
+        """Place one row of RowDevice left to right (centred on x=center if given),
+        with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on
+        metal2 buses below and the 'up' ones on buses above; returns the y above
+        the row's top bus."""
+        c = self.cell
+        y = self.y0 if y is None else y
+        gap = self.gap if gap is None else gap
+        if any(d.kind == "mim" for d in devs):
+            gap = max(gap, MIM_GAP)
+        terms = [_terminals(d) for d in devs]
+        down_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "down"))
+        up_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "up"))
+        for d, (tl, _) in zip(devs, terms):
+            for t in tl:
+                if not t[3]:
+                    raise ValueError(f"{d.name}: pin {t[4]} has no net")
+        db_y = [y + BUS_W // 2 + i * BUS_PITCH for i in range(len(down_nets))][::-1]
+        down_bus = dict(zip(down_nets, db_y))
+        low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
+        dev_y = y + len(down_nets) * BUS_PITCH + CLEAR - low
+        x = self.x0 if center is None else center - self.width(devs, gap) // 2
+        x_start = x
+        placed = []
+        for d in devs:
+            pl = c.device(d.name, d.geom, x * 0.005, dev_y * 0.005)
+            placed.append(pl)
+            self.devices[d.name] = pl
+            x += d.geom.size[0] + gap
+        high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
+                   for pl, (tl, _) in zip(placed, terms))
+        ub_y0 = high + CLEAR + BUS_W // 2
+        up_bus = {n: ub_y0 + i * BUS_PITCH for i, n in enumerate(up_nets)}
+        for d, (tl, paint), pl in zip(devs, terms, placed):
+            for layer, r in paint:
+                c.paint_iu(layer, r[0] + pl.x, r[1] + pl.y, r[2] + pl.x, r[3] + pl.y)
+            for tx, ty, direction, net, pin, w in tl:
+                if pin in d.open_pins:
+                    continue
+                cx, cy = tx + pl.x, ty + pl.y
+                by = up_bus[net] if direction == "up" else down_bus[net]
+                c.paint_iu("metal1", cx - w // 2, cy, cx + w - w // 2, by)
+                c.via1_iu(cx, by)
+                self._bus(net, by, cx)
+        top = (max(up_bus.values()) + BUS_W // 2) if up_bus else high
+        self.rows.append((x_start, y, x - gap, top))
+        self._grow(x_start, y, x - gap, top)
+        return top + self.row_space
+
+    def _bus(self, net, y, x):
+        self.buses.setdefault(net, []).append((y, x))
+
+    def join(self, order: list | None = None, extra_x: int = 200):
+        """Draw each net's metal2 buses and the metal1 column joining them at the
+        right; returns {net: (column x, y low, y high)}."""
+        c = self.cell
+        nets = order or list(self.buses)
+        xr = self.extent[2] + extra_x
+        cols = {}
+        missing = set(self.buses) - set(nets)
+        if missing:
+            raise ValueError(f"nets with buses but no column: {sorted(missing)}")
+        for i, net in enumerate(nets):
+            cx = xr + i * COL_PITCH + COL_W // 2
+            ys = sorted({y for y, _ in self.buses[net]})
+            for by in ys:
+                xs = [x for y, x in self.buses[net] if y == by]
+                c.paint_iu("metal2", min(xs) - 32, by - BUS_W // 2, cx, by + BUS_W // 2)
+                c.via1_iu(cx, by)
+            cols[net] = (cx, ys[0], ys[-1])
+            c.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
+        self._grow(self.extent[0], self.extent[1], xr + len(nets) * COL_PITCH, self.extent[3])
+        return cols

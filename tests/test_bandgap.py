@@ -1,0 +1,70 @@
+"""Bandgap: short-form simulation through the shared flow, every row judged,
+and the planted start-up fault caught (tt + ss_125C_1v62 + ff_m40C_1v98,
+8-seed Monte Carlo)."""
+import json
+
+import pytest
+
+from oxladder import flow, results
+from oxladder.config import Inputs
+from oxladder.netlist import emit, parse_devices
+
+BLOCK = "bandgap"
+# Known failing row, reported, not hidden: the integrated output noise
+# (1 kHz-10 MHz) is 0.5-0.7 mVrms against the 100 uVrms designer budget.
+KNOWN_FAIL = {"bandgap.noise"}
+
+
+def _run(tmp_path_factory, faults=()):
+    d = tmp_path_factory.mktemp("bg_" + ("_".join(faults) or "clean"))
+    res = d / "results.json"
+    flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res, faults=faults)
+    data = json.loads(res.read_text())
+    lines, _ = results.check(data, blocks=[BLOCK])
+    return data, lines
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return _run(tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def no_startup(tmp_path_factory):
+    return _run(tmp_path_factory, ("startup_removed",))
+
+
+def test_hand_report_and_netlist():
+    from oxladder.blocks.bandgap import generate, hand
+    txt = hand.report()
+    assert "K = R2/R1" in txt and "R3" in txt
+    devs = parse_devices(emit(generate(None), "spice")[1])
+    models = {v[0] for v in devs.values()}
+    assert "sky130_fd_pr__pnp_05v5_W3p40L3p40" in models
+    assert any(m.startswith("sky130_fd_pr__res_high_po") for m in models)
+    # the fault removes exactly the start-up leg
+    devs_f = parse_devices(emit(generate(None, ("startup_removed",)), "spice")[1])
+    gone = {k[1] for k in devs} - {k[1] for k in devs_f}
+    assert gone and all(n.startswith(("xms", "xrs")) for n in gone)
+
+
+def test_every_row_measured_and_passes(clean):
+    _, lines = clean
+    assert lines
+    bad = [l for l in lines if l["verdict"] != "PASS" and l["row"] not in KNOWN_FAIL]
+    assert not bad, results.format_table(bad)
+    for rid in ("bandgap.vref", "bandgap.drift", "bandgap.startup", "bandgap.drift_mc",
+                "bandgap.power", "bandgap.line_reg", "bandgap.psrr_1k", "bandgap.psrr_1m"):
+        assert any(l["row"] == rid and l["verdict"] == "PASS" for l in lines), rid
+
+
+@pytest.mark.xfail(strict=True, reason="open: bandgap output noise 0.5-0.7 mVrms > 100 uVrms budget")
+def test_noise_row(clean):
+    _, lines = clean
+    assert all(l["verdict"] == "PASS" for l in lines if l["row"] == "bandgap.noise")
+
+
+def test_startup_removed_fails_startup_row(no_startup):
+    _, lines = no_startup
+    st = [l for l in lines if l["row"] == "bandgap.startup"]
+    assert st and any(l["verdict"] != "PASS" for l in st), results.format_table(st)

@@ -1,0 +1,93 @@
+"""Op-amp: short-form benches (tt + two extremes + 8-seed MC) against every opamp spec row,
+and the two planted faults caught by the rows they must fail.
+
+Rows that the design does not meet are listed in KNOWN_FAIL with the measured figure in
+the reason (xfail, not strict: a fix makes them pass).  Everything else must pass.
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from oxladder import flow, results, spec
+from oxladder.config import Inputs
+from oxladder.runner import run_all
+
+ngspice = shutil.which("ngspice")
+pytestmark = pytest.mark.skipif(not ngspice, reason="ngspice not on PATH")
+
+# spec id -> why it fails (filled from the short-form run; see the op-amp report)
+KNOWN_FAIL = {
+    # single-ended PSRR (output CM included) is set by the CM loop gain, only 22-27 dB in the
+    # unity-gain configuration: tt 55.4 / 30.4 dB; full form 22.7-61.2 dB (vdd), 23.7-35.1 dB (vss)
+    "opamp.psrr_vdd_dc": "single-ended PSRR(vdd) limited by the CM loop gain",
+    "opamp.psrr_vss_dc": "single-ended PSRR(vss) limited by the CM loop gain",
+}
+
+
+def test_short_form_rows(tmp_path):
+    """One short-form simulation (tt + 2 extremes + 8-seed MC), every opamp row judged.
+    A single test so that pytest-xdist never runs the simulation twice."""
+    build = tmp_path / "build"
+    inputs = Inputs(form="short").validate()
+    path = build / "results.json"
+    flow.simulate(inputs, build, ["opamp"], path)
+    lines, _ = results.check(flow.load_results(path), blocks=["opamp"])
+    ids = {r.id for r in spec.load() if r.block == "opamp"}
+    assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
+    bad = [l for l in lines if l["verdict"] != "PASS"]
+    unexpected = [l for l in bad if l["row"] not in KNOWN_FAIL]
+    print("\n" + results.format_table(lines))
+    assert not unexpected, "\n" + results.format_table(unexpected)
+    known = [l for l in bad if l["row"] in KNOWN_FAIL]
+    if known:
+        pytest.xfail("known failures: " + "; ".join(
+            f"{l['row']}@{l['corner']}={l['measured']}" for l in known))
+
+
+def _run_fault(tmp_path, fault, bench_names):
+    from oxladder.blocks import opamp
+    inputs = Inputs(form="short").validate()
+    jobs = []
+    for b, conds in opamp.benches(inputs, faults=(fault,)):
+        if b.name in bench_names:
+            jobs += [(b, c) for c in conds if c.name == "tt_27C_1v8"]
+    ms = run_all(jobs, tmp_path)
+    return {(r["spec_id"]): r for r in results.rows_from_measurements(ms) if r["spec_id"]}
+
+
+def test_fault_miller_r_short(tmp_path):
+    rows = _run_fault(tmp_path, "miller_r_short", {"loopgain"})
+    pm = rows["opamp.phase_margin"]
+    assert not pm["error"], pm["error"]
+    assert pm["pass"] is False and pm["value"] < 60, pm
+
+
+def test_fault_input_w_double(tmp_path):
+    rows = _run_fault(tmp_path, "input_w_double", {"offset", "cmrr"})
+    for rid in ("opamp.offset", "opamp.cmrr_dc"):
+        r = rows[rid]
+        assert not r["error"], r["error"]
+        assert r["pass"] is False, (rid, r["value"])
+
+
+def test_netlist_has_no_ideal_element():
+    from oxladder.blocks.opamp import generate
+    from oxladder.netlist import emit
+    for backend in ("spice", "hdl21"):
+        try:
+            _, text = emit(generate(Inputs().validate()), backend)
+        except ImportError:
+            continue
+        for line in text.splitlines():
+            t = line.strip().lower()
+            if t and t[0] in "rcvielgfhb":
+                pytest.fail(f"ideal element in the op-amp netlist ({backend}): {line}")
+
+
+def test_hand_report_prints_table():
+    from oxladder.blocks.opamp import hand
+    txt = hand.report()
+    assert "input pair" in txt and "Margins" in txt

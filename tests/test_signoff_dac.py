@@ -1,0 +1,126 @@
+"""The R-2R ladder layout (oxladder/blocks/dac/layout.py) signed off.
+
+Clean layout: zero DRC errors in Magic (drc(full)) and KLayout (sky130A_mr.drc,
+feol+beol), LVS match against the generator's flattened netlist (plus the one
+layout dummy), the resistor row inside a closed p-tap ring, outp/outn metal all
+under the grounded metal3 shield, P and N unit resistors on one centroid, and a
+flattened R+C extraction written.  Each planted layout fault fails its check;
+leg_2r_open also fails DNL when the dac codesweep bench (tt) runs on the
+layout's extracted netlist.  About 3 minutes on 2 cores.
+"""
+from __future__ import annotations
+
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+import yaml
+
+from oxladder.blocks import dac
+from oxladder.blocks.dac import layout as L
+from oxladder.config import Inputs
+from oxladder.runner import run_bench
+from oxladder.signoff import drc, lvs, pex, rings
+
+need_tools = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen", "ngspice")),
+                                reason="layout tools missing")
+pytestmark = need_tools
+RES_GROUP = "66/13"          # res_high_po marker layer: the devices the ring must hold
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("dac_layout")
+    cache = {}
+
+    def get(*faults):
+        key = tuple(sorted(faults))
+        if key not in cache:
+            cache[key] = L.layout(root / ("_".join(key) or "clean"), faults=key)
+        return cache[key]
+    return get
+
+
+def _ring(r):
+    return rings.check_ring(r["gds"], r["name"], [c * 0.005 for c in r["ring"]], group=RES_GROUP)
+
+
+def _shield(r):
+    return rings.check_shield(r["gds"], r["name"], ["outp", "outn"], shield_net="vss")
+
+
+def test_common_centroid():
+    slots = L.centroid_slots(25)
+    p = [o for o, s in slots.items() if s == "P"]
+    n = [o for o, s in slots.items() if s == "N"]
+    assert len(p) == len(n) == 25 and sum(p) == 0 and sum(n) == 0
+    assert 0 not in slots
+
+
+def test_clean_ladder_signs_off(built):
+    r = built()
+    m = drc.magic_drc(r["dir"], r["name"])
+    k = drc.klayout_drc(r["gds"], r["name"])
+    v = lvs.lvs_cell(r["dir"], r["name"], r["circuit"])
+    g = _ring(r)
+    s = _shield(r)
+    assert m.passed, m.summary()
+    assert k.passed, k.summary()
+    assert v.passed, v.summary()
+    assert g.passed and g.detail["gates"] == 55, g.summary()
+    assert s.passed, s.summary()
+    # the placed row: P and N units share one centroid (x of the placed cells)
+    xs = {n: (p.bbox[0] + p.bbox[2]) / 2 for n, p in r["plan"].devices.items()}
+    px = [xs[n] for n in r["res_row"] if n.startswith("rp") and "dum" not in n]
+    nx = [xs[n] for n in r["res_row"] if n.startswith("rn") and "dum" not in n]
+    assert len(px) == len(nx) == 25
+    assert abs(sum(px) / 25 - sum(nx) / 25) < 1          # internal units (5 nm)
+    x = pex.extract_pex(r["dir"], r["name"], r["ports"])
+    assert x["path"].exists() and x["resistors"] > 100 and x["capacitors"] > 100
+    assert f".subckt {r['name']} {' '.join(r['ports'])}" in x["text"]
+
+
+def test_spacing_cut_fails_drc(built):
+    r = built("spacing_cut")
+    m = drc.magic_drc(r["dir"], r["name"])
+    k = drc.klayout_drc(r["gds"], r["name"])
+    assert not m.passed and any("met2.2" in x for x in m.rules), m.summary()
+    assert not k.passed and "m2.2" in k.rules, k.summary()
+
+
+def test_no_shield_fails_shield_check(built):
+    r = built("no_shield")
+    s = _shield(r)
+    assert not s.passed, s.summary()
+    assert _ring(r).passed
+
+
+def test_ring_gap_fails_ring_check(built):
+    r = built("ring_gap")
+    assert not _ring(r).passed
+
+
+def test_leg_2r_open_fails_lvs_and_dnl(built, tmp_path):
+    bad = built("leg_2r_open")
+    v = lvs.lvs_cell(bad["dir"], bad["name"], bad["circuit"])
+    assert not v.passed and any("final result" in x for x in v.reasons), v.summary()
+    # re-simulate: the dac codesweep bench (tt) on each layout's extracted netlist
+    inp = Inputs().validate()
+    jobs = dac.benches(inp)
+    spec = yaml.safe_load((Path(dac.__file__).parents[2] / "spec" / "spec.yaml").read_text())
+    rows = spec["rows"]
+    lim = next(x for x in rows if x.get("id") == "dac.dnl")["limit"]["abs_max"]
+    runs = []
+    for key, r in (("clean", built()), ("open", bad)):
+        b, conds = pex.pex_jobs(jobs, {"dac.spice": L.extracted_netlist(r)}, only=("codesweep",))[0]
+        tt = [c for c in conds if c.name.startswith("tt")][0]
+        runs.append((b, tt))
+    # one build root each: both runs have the same bench/stage/condition work dir
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        out = list(ex.map(lambda k: run_bench(*runs[k], tmp_path / f"runs{k}"), range(2)))
+    dnl = [m for ms in out for m in ms if m.name == "dnl_lsb"]
+    assert len(dnl) == 2 and not any(m.error for m in dnl), [m.error for m in dnl]
+    clean, opened = dnl[0].value, dnl[1].value
+    assert abs(clean) <= lim, f"clean extracted ladder DNL {clean} LSB > {lim}"
+    assert abs(opened) > lim, f"opened 2R leg: DNL {opened} LSB within {lim}"

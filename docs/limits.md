@@ -138,6 +138,13 @@ assume that the first letter names the nfet.
 | `bandgap.startup` | = 1 | zero-current state exists | **kept.** The start-up bench ramps VDD from 0 to 1.8 V in 10 us at every corner and at -40/125 C. Pass requires Vref within 1 % of its DC value after 20 us. |
 | `bandgap.drift_mc` | <= 50 ppm/C, worst of MC | 3-sigma mismatch drift 31 ppm/C (R-ratio 4.6 uV/K, emitters 4.4, amplifier offset drift 10.8, sigma) with R1/R2 segments >= 200 um² and amplifier pair >= 800 um² (pfet); curvature 19.6 adds to it only where the two align | **kept, 50 ppm/C.** This is held as a sizing requirement, not relaxed. Smaller amplifier devices would break it, because the offset is multiplied by R2/R1 ≈ 10. A trim is a next-release item. |
 | `bias.iref_error` | abs <= 20 % | res_high_po sheet 277..370 ohm/sq (-15/+14 %), plus Vbe spread | **kept, ±20 %.** The op-amp is designed at 1.3 × UGB and its power is checked with +20 % bias (1.62 mW at 1.98 V), so ±20 % is the tolerance the rest of the design absorbs. |
+| `opamp.op_match` | = 1 | the device table's stated margins (below) | **kept.** 1 when every device's ID is within ±25 % of `oxladder hand`'s table. |
+| `opamp.saturated` | = 1 | every device in saturation in the first cut | **kept.** 1 when every device has VDS >= Vdsat + 50 mV. |
+| `bandgap.power` | <= 180 uW | Banba core ~5 uA x 3 branches + OTA 2.5 uA + start-up at 1.98 V ≈ 100 uW | **set, 180 uW** (10 % of the op-amp's 1.8 mW budget). |
+| `bandgap.line_reg` | abs <= 20 mV/V | OTA loop gain > 50 dB holds the core; 20 mV/V over 1.62-1.98 V is 0.6 % of Vref | **set, 20 mV/V.** A supply step moves the stimulus by a gain error, not INL. |
+| `bandgap.psrr_1k`, `bandgap.psrr_1m` | >= 30 dB, >= 20 dB | 10 mV of supply ripple must stay below 0.04 LSB (1 kHz) and 0.13 LSB (1 MHz) of a 2 Vpp 8-bit ladder (LSB 7.8 mV) | **set, 30 / 20 dB.** |
+| `bandgap.noise` | <= 100 uVrms, 1 kHz-10 MHz, at Vref | the reference reaches the ladder outputs about 1:1 at full scale | **set, 100 uVrms**: it leaves sqrt(200² - 100²) = 173 uVrms of the DAC's 200 uVrms for ladder and buffer (their first cut: 146 uVrms). |
+| `bias.iref_error_mc` | abs <= 20 %, worst of MC | mirror mismatch sigma ~2.5 % | **set, ±20 %**, the same tolerance the op-amp absorbs at the corners. |
 
 ## Tolerances the hand analysis states for the operating-point bench
 

@@ -1,0 +1,30 @@
+# Layout and sign-off layer (`oxladder/signoff/`)
+
+Nothing is drawn by hand: a block's layout writer builds Magic Tcl through
+`oxladder.signoff.magic.Cell`, devices come from the kit's generators
+(`magic::gencell_create`), and the checks below judge the result.
+
+| module | what it does |
+|---|---|
+| `magic.py` | Tcl writer (devices, paint, vias, tap guard ring, labels/ports), `probe()` learns each generated device's geometry from its saved `.mag` (handles Magic's `magscale`), `run_magic()` runs batch Magic and fails on a Tcl error or an unwritable file. Saves `.mag` only for our cells (kit cells, e.g. the fixed pnp, are skipped, never `writeall`). |
+| `place.py` | rows of kit devices (nfet/pfet with or without their own tap ring, res_high_po, cap_mim_m3_1), routed in two metals: metal1 stubs to metal2 buses above/below each row, one metal1 column per net at the right. Rows can be centred on an axis for symmetric placement. |
+| `drc.py` | Magic `drc(full)` counted with `drc listall why`; KLayout `sky130A_mr.drc` with feol=1 beol=1 offgrid=1, counted from the lyrdb. A run that fails or writes no report is a failure, never a pass. |
+| `lvs.py` | `extract path` into the build dir, `ext2spice lvs`; netgen with the kit setup; judged on the last `Final result`, "property errors", `**Mismatch**` and the JSON's badnets/badelements/properties, never on the exit code; a missing file fails. |
+| `pex.py` | flattened R+C extraction (kit-notes recipe) wrapped in a subckt with the schematic's name and port order; `as_pex(bench, {file: text})` gives the same runner Bench at stage `pex`. |
+| `rings.py` | KLayout checks: a closed p-tap ring (a hole in the merged tap) holding every gate of a region; a shield net's metal3 covering the metal1/metal2 of named nets (nets traced by KLayout's extractor from the labels). |
+| `render.py` | PNG of a GDS with KLayout in batch. |
+
+Density and fill are not checked on blocks (only meaningful on a finished tile): left to the top.
+
+Layouts so far: `oxladder/blocks/opamp/layout_pair.py` (input pair, cross-coupled quad, dummies,
+ring, grounded metal3 shield; `docs/opamp_pair_layout.png`) and `oxladder/blocks/opamp/layout.py`
+(the whole op-amp from the generator's Circuit; `docs/opamp_layout.png`), and
+`oxladder/blocks/dac/layout.py` (the R-2R ladder: 55 res_high_po units in one common-centroid row
+inside a p-tap ring, grounded metal3 shield over outp/outn, switches and code inverters below;
+`docs/dac_layout.png`; `check_ring(..., group="66/13")` checks the ring around the resistors).
+Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
+
+MOS with several fingers and a short L (below the kit's `min_allc`): the kit generator forces
+alternating top/bottom gate contacts whatever `topc`/`botc` say. `place.py` then joins all the
+fingers with a poly bar at the bottom contact row, straps the top pads in metal1, and lifts each
+source/drain strip over the top pads on a metal2 hop (via1 on the strip, via1 above the pads).
