@@ -216,6 +216,21 @@ class RowPlan:
     def width(devs: list, gap: int) -> int:
         return sum(d.geom.size[0] for d in devs) + gap * (len(devs) - 1)
 
+    def vss_ring(self, cell, ring: tuple, gap: bool = False) -> int:
+        """A tap guard ring on `ring` (internal units), tied to vss where the
+        rows' vss buses cross its right side; `gap` plants the ring_gap fault
+        (a break in the top side).  Returns the y just above the ring."""
+        gaps = []
+        if gap:
+            cx = (ring[0] + ring[2]) // 2
+            gaps = [(cx - 100, ring[3] - 60, cx + 100, ring[3] + 60)]
+        cell.guard_ring_iu(*ring, gaps=gaps)
+        for by in sorted({yy for yy, _ in self.buses["vss"] if ring[1] < yy < ring[3]}):
+            cell.mcon_iu(ring[2], by)
+            cell.via1_iu(ring[2], by)
+            self.buses["vss"].append((by, ring[2]))
+        return ring[3] + 300
+
     def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None):
         """Place one row of RowDevice left to right (centred on x=center if given),
         with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on

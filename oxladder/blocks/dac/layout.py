@@ -196,17 +196,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             y = plan.row(rd, y=y0, center=0)
             x1, _, x2, _ = plan.rows[-1]
             ring = (x1 - 160, y0 - 160, x2 + 160, y - plan.row_space + 160)
-            gaps = []
-            if "ring_gap" in faults:
-                cx = (ring[0] + ring[2]) // 2
-                gaps = [(cx - 100, ring[3] - 60, cx + 100, ring[3] + 60)]
-            cell.guard_ring_iu(*ring, gaps=gaps)
-            # tie the ring to vss where the row's vss buses cross its right side
-            for by in sorted({yy for yy, _ in plan.buses["vss"] if ring[1] < yy < ring[3]}):
-                cell.mcon_iu(ring[2], by)
-                cell.via1_iu(ring[2], by)
-                plan.buses["vss"].append((by, ring[2]))
-            y = ring[3] + 300
+            y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
         else:
             y = plan.row(rd, y=y, center=0, gap=0)
 

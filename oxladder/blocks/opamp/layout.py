@@ -208,17 +208,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             x1 = min(plan.rows[-1][0], plan.rows[-2][0]) - 160
             x2 = max(plan.rows[-1][2], plan.rows[-2][2]) + 160
             ring = (x1, y0 - 160, x2, y2 - plan.row_space + 160)
-            gaps = []
-            if "ring_gap" in faults:
-                cx = (ring[0] + ring[2]) // 2
-                gaps = [(cx - 100, ring[3] - 60, cx + 100, ring[3] + 60)]
-            cell.guard_ring_iu(*ring, gaps=gaps)
-            # tie the ring to vss where the pair's vss buses cross its right side
-            for by in sorted({yy for yy, _ in plan.buses["vss"] if ring[1] < yy < ring[3]}):
-                cell.mcon_iu(ring[2], by)
-                cell.via1_iu(ring[2], by)
-                plan.buses["vss"].append((by, ring[2]))
-            y = ring[3] + 300
+            y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
             continue
         rd = [rowdev(i, n) for i, n in r]
         gap = 0 if kind in ("n", "p") else None
