@@ -102,3 +102,11 @@ def benches(inputs, faults=()):
         for i in range(N)))
     out.append((nz, conds))
     return out
+
+
+def plots(build, outdir):
+    """Datasheet plots (the shared report calls this): INL/DNL, step, noise."""
+    from pathlib import Path
+    from .plots import make
+    return [(f"DAC: {Path(p).stem.replace('_', ' ')}", Path(p).name)
+            for p in make(Path(build) / "sim", Path(outdir))]

@@ -96,3 +96,14 @@ def benches(inputs, faults=()):
         conds = [mc_set(inputs.seeds)] if name == "mc" else inputs.conditions()
         out.append((b, conds))
     return out
+
+
+def plots(build, outdir):
+    """Datasheet plots (the shared report calls this): Bode, noise, MC histograms."""
+    import json
+    from pathlib import Path
+    from .datasheet import _plots
+    res = Path(build) / "results.json"
+    rows = [r for r in json.loads(res.read_text())["rows"] if r["block"] == BLOCK] if res.exists() else []
+    return [(f"op-amp: {Path(p).stem.replace('_', ' ')}", Path(p).name)
+            for p in _plots(Path(build) / "sim", Path(outdir), rows)]
