@@ -139,8 +139,9 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
             mod = importlib.import_module(f"oxladder.blocks.{b}")
             plots = getattr(mod, "plots", None)
             if plots and build:
-                for caption, png in plots(Path(build), out_path.parent):
-                    md += [f"![{caption}]({png})", f"*{caption}*", ""]
+                # plots go in a folder beside the Markdown file, linked relatively
+                for caption, png in plots(Path(build), out_path.parent / "datasheet"):
+                    md += [f"![{caption}](datasheet/{png})", f"*{caption}*", ""]
         except ModuleNotFoundError:
             md += [red(f"block {b} is not built yet: its rows are not measured"), ""]
     out_path.write_text("\n".join(md) + "\n")
