@@ -202,7 +202,7 @@ def sanity(t: dict) -> list[str]:
 
 
 def build(corners=CORNERS, out_dir: Path | None = None, workers: int | None = None) -> list[Path]:
-    workers = workers or int(os.environ.get("OXLADDER_JOBS", 0)) or (os.cpu_count() or 2)
+    workers = workers or int(os.environ.get("OXLADDER_JOBS", 0)) or _cores()
     with ThreadPoolExecutor(max_workers=min(workers, len(corners))) as ex:
         return list(ex.map(lambda c: build_corner(c, out_dir=out_dir), corners))
 
@@ -386,3 +386,8 @@ def main(args=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def _cores() -> int:
+    from .runner import usable_cores
+    return usable_cores()

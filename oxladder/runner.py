@@ -65,7 +65,8 @@ class Bench:
     netlists: dict                  # file name -> SPICE text the deck includes
     measures: list                  # names the deck must report
     params: dict = field(default_factory=dict)
-    timeout: float = 600.0
+    # generous: on a loaded 2-core machine a DAC code sweep takes several minutes
+    timeout: float = 1800.0
     # include lines: default is every netlist in `netlists`
     stage: str = "sch"
 
@@ -189,6 +190,14 @@ def run_bench(bench: Bench, cond: Condition, build_root: Path) -> list[Measureme
     return rows(parse_results(p.stdout), err)
 
 
+def usable_cores() -> int:
+    """Cores this process may run on (taskset/cgroup affinity), not the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 2
+
+
 class Progress:
     """One line per finished job: which bench, which corner, how many left."""
 
@@ -209,7 +218,7 @@ class Progress:
 def run_all(jobs: list, build_root: Path, workers: int | None = None) -> list[Measurement]:
     """jobs: [(Bench, Condition)].  Runs them in parallel over the cores;
     results come back in job order so two runs give the same file."""
-    workers = workers or int(os.environ.get("OXLADDER_JOBS", 0)) or (os.cpu_count() or 2)
+    workers = workers or int(os.environ.get("OXLADDER_JOBS", 0)) or usable_cores()
     prog = Progress(len(jobs))
 
     def one(job):

@@ -57,7 +57,7 @@ def benches(inputs, faults=()):
     out = []
     sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "monotonic", "fs_vpp", "cm_dev_mv"]
 
-    def bench(name, measures, timeout=600.0):
+    def bench(name, measures, timeout=1800.0):
         p = dict(common)
         return Bench("dac", name, BENCH_DIR / f"{name}.spice", nets, measures, p, timeout)
 

@@ -14,8 +14,11 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: `make test` took 5.5 minutes on 8 cores (41 CPU-minutes) and
-TWO_CORE_TIME with `taskset -c 0,1 make test JOBS=2` on a clean clone, venv included. The venv
+How long they take here: `make test` took 5.5 to 11 minutes on 8 cores (41 to 63 CPU-minutes)
+plus about 1 minute for the venv. A 2-core run (`taskset -c 0,1 make test JOBS=2`, clean clone)
+was stopped after 25 minutes with two DAC benches timed out: the runner then sized its pool by the
+machine's cores, not the process's, and put 8 ngspice runs on 2 cores. It now uses the affinity
+and a 30-minute bench timeout; the 2-core time has not been re-measured. The venv
 install is about 1 minute. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
 for every block) is much longer; it has not yet been timed end to end.
 
