@@ -1,6 +1,7 @@
 """oxladder command line.
 
   oxladder run    [--config F] [--resolution N] [--swing V] [--load PF] [--corners a,b] [--form short|full]
+                  [--blocks b,..] [--fault f] [--no-signoff]
   oxladder check  [--results build/results.json] [--blocks opamp,...]
   oxladder hand   print the hand analysis and device table
   oxladder tables build the gm/ID tables from ngspice sweeps
@@ -50,6 +51,8 @@ def cmd_run(a) -> int:
     faults = tuple(f for f in (a.fault or "").split(",") if f)
     path = Path(a.results) if a.results else build / "results.json"
     flow.simulate(inputs, build, blocks, path, faults)
+    if not a.no_signoff:
+        flow.signoff(inputs, build, blocks, path, faults)
     lines, ok = results.check(flow.load_results(path), blocks=blocks)
     print(results.format_table(lines))
     print(f"\n{'ALL PASS' if ok else 'FAILURES'}: {sum(l['verdict'] == 'PASS' for l in lines)} of {len(lines)} rows pass")
@@ -112,6 +115,8 @@ def main(argv=None) -> int:
     p.add_argument("--blocks")
     p.add_argument("--fault", help="plant a named fault (testing the checks)")
     p.add_argument("--results")
+    p.add_argument("--no-signoff", action="store_true",
+                   help="schematic benches only: no layout, DRC, LVS or extracted re-simulation")
     p.set_defaults(fn=cmd_run)
     p = sub.add_parser("check", help="judge a results file against the spec table")
     p.add_argument("--results", default=str(BUILD / "results.json"))

@@ -56,5 +56,77 @@ def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
     return rows
 
 
+def signoff_blocks(blocks: list[str]) -> list[str]:
+    """The blocks (of ``blocks``) that offer a layout sign-off view."""
+    out = []
+    for b in blocks:
+        try:
+            importlib.import_module(f"oxladder.blocks.{b}.signoff")
+            out.append(b)
+        except ModuleNotFoundError as e:
+            if e.name != f"oxladder.blocks.{b}.signoff":
+                raise
+    return out
+
+
+def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
+            faults: tuple = (), workers: int | None = None, pex: bool = True,
+            pex_benches: tuple | None = None) -> list[dict]:
+    """Lay out each block, judge DRC/LVS/rings/shields/area (stage ``layout``), extract
+    it and re-run its benches on the extracted netlist (stage ``pex``) at this run's
+    corners.  A layout that cannot be built gives error rows, never a silent pass.
+    ``pex_benches`` narrows the re-simulated benches (tests use it; the flow runs all)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .conditions import Condition
+    from .runner import Measurement, usable_cores
+    from .signoff import stage
+    from . import spec as specmod
+
+    blocks = signoff_blocks(blocks)
+    spec_rows = specmod.load()
+    t0 = time.monotonic()
+
+    def one(b):
+        mod = importlib.import_module(f"oxladder.blocks.{b}.signoff")
+        try:
+            view = mod.view(build / "layout" / b, inputs, faults)
+            ms = stage.judge(view, b)
+            extracted = stage.extract(view) if (pex and view.pex) else None
+            return ms, view, extracted
+        except Exception as e:  # noqa: BLE001 -- any tool failure is an error row
+            msg = f"layout sign-off failed: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}"
+            print(f"[signoff] {b}: {msg}", flush=True)
+            names = [r.measure for r in spec_rows if r.block == b and r.bench == stage.LAYOUT_BENCH]
+            return [Measurement(b, stage.LAYOUT_BENCH, n, Condition(), stage.LAYOUT_STAGE, [], msg)
+                    for n in names], None, None
+
+    n = max(1, min(len(blocks), (workers or usable_cores())))
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        outs = list(ex.map(one, blocks))
+    ms = [m for o in outs for m in o[0]]
+    plan = [{"block": b, "bench": stage.LAYOUT_BENCH, "stage": stage.LAYOUT_STAGE,
+             "conditions": [Condition().name]} for b in blocks]
+    jobs = []
+    for b, (_, view, extracted) in zip(blocks, outs):
+        if extracted is None:
+            continue
+        mod = importlib.import_module(f"oxladder.blocks.{b}")
+        for bench, conds in stage.pex_jobs(mod.benches(inputs, faults=faults), view.pex, extracted):
+            if pex_benches is not None and bench.name not in pex_benches:
+                continue
+            for c in conds:
+                jobs.append((bench, c))
+    if jobs:
+        ms += run_all(jobs, build / "sim", workers)
+    planned = {}
+    for bench, c in jobs:
+        planned.setdefault((bench.block, bench.name, bench.stage), []).append(c.name)
+    plan += [{"block": b, "bench": nm, "stage": s, "conditions": cs} for (b, nm, s), cs in planned.items()]
+    rows = res.rows_from_measurements(ms)
+    res.merge(results_path, rows, plan, {"signoff_seconds": round(time.monotonic() - t0, 1)})
+    return rows
+
+
 def load_results(path: Path) -> dict:
     return json.loads(Path(path).read_text())

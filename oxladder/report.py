@@ -50,6 +50,53 @@ def tool_versions() -> dict:
     return out
 
 
+def kit_version() -> str:
+    """open_pdks version of the kit, from the Magic tech file's version section."""
+    import os
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    try:
+        m = re.search(r"^version\s*\n\s*version\s+(\S+)", tech.read_text(errors="replace"), re.M)
+    except OSError:
+        return "unknown"
+    return f"sky130A (open_pdks {m.group(1)})" if m else "sky130A (version not found)"
+
+
+LAYOUT_COLS = [("area_mm2", "area mm2"), ("drc_magic_errors", "Magic DRC errors"),
+               ("drc_klayout_errors", "KLayout DRC errors"), ("lvs_errors", "LVS errors"),
+               ("ring_closed", "guard ring"), ("shield_ok", "shield")]
+
+
+def layout_table(rows: list) -> list[str]:
+    """Area and sign-off verdicts per block (stage "layout" rows)."""
+    lay = {}
+    for x in rows:
+        if x.get("stage") == "layout":
+            lay.setdefault(x["block"], {})[x["measure"]] = x
+    if not lay:
+        return [red("no layout was signed off in this run"), ""]
+    out = ["| block | " + " | ".join(h for _, h in LAYOUT_COLS) + " |",
+           "|---|" + "---|" * len(LAYOUT_COLS)]
+    total = 0.0
+    for b, ms in lay.items():
+        cells = []
+        for k, _ in LAYOUT_COLS:
+            x = ms.get(k)
+            if x is None:
+                cells.append("-")
+            elif x.get("error"):
+                cells.append(red("ERROR"))
+            else:
+                v = x["value"]
+                txt = _fmt(v) if k == "area_mm2" else (("yes" if v >= 1 else "NO") if k in ("ring_closed", "shield_ok") else f"{v:g}")
+                cells.append(txt if x.get("pass") in (True, None) else red(txt))
+                if k == "area_mm2" and isinstance(v, (int, float)):
+                    total += v
+        out.append(f"| {b} | " + " | ".join(cells) + " |")
+    out += ["", f"Sum of the signed-off block cells: {total:.4g} mm2 (blocks only; the top-level "
+            "assembly is judged by the `top.area` row).", ""]
+    return out
+
+
 def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -> list[str]:
     out = ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |",
            "|---|---|---|---|---|---|---|---|---|---|"]
@@ -126,7 +173,13 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
     for k in ("resolution", "swing_vpp", "load_pf", "corners", "form", "mc_seeds"):
         md.append(f"| {k} | {inputs.get(k, '-')} |")
     kit = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    md += ["", f"Tools: " + ", ".join(f"{k} {v}" for k, v in tool_versions().items()) + f"; kit: {kit}", ""]
+    md += ["", f"Tools: " + ", ".join(f"{k} {v}" for k, v in tool_versions().items()) +
+           f"; kit: {kit_version()} at {kit}", ""]
+    md += ["## Layout sign-off", "",
+           "DRC: Magic `drc(full)` counted with `drc listall why`, and the kit's KLayout deck sky130A_mr.drc "
+           "with feol and beol (density and fill are left to a finished tile). LVS: netgen against the "
+           "generator's netlist, judged on unique match, pins and properties.", ""]
+    md += layout_table(data["rows"])
     blocks = []
     for r in spec_rows:
         if r.block not in blocks:

@@ -12,3 +12,89 @@ CASES = ROOT / "tests" / "cases"
 @pytest.fixture
 def cases():
     return CASES
+
+
+# ---------------------------------------------------------------------------
+# The fault gate (issue 7): every fault the brief and the issues name is planted by
+# one test, which passes only when the spec, LVS, DRC or layout check catches it.
+# At the end of the run one line per fault says: planted, what must fail, caught.
+# A fault whose test did not run, was skipped or failed makes the whole run fail.
+FAULT_GATE = [
+    # (fault, where it is planted, expected failure, test node id)
+    ("miller_r_short", "op-amp generator", "phase margin < 60 deg",
+     "tests/test_opamp.py::test_fault_miller_r_short"),
+    ("input_w_double", "op-amp generator", "offset and CMRR rows",
+     "tests/test_opamp.py::test_fault_input_w_double"),
+    ("startup_removed", "bandgap generator", "start-up row",
+     "tests/test_bandgap.py::test_startup_removed_fails_startup_row"),
+    ("mirror_2x", "bias generator", "delivered-current row",
+     "tests/test_bias.py::test_mirror_2x_fails_current_row"),
+    ("leg_2r_open (sch)", "DAC generator", "DNL row",
+     "tests/test_dac.py::test_fault_leg_2r_open_fails_dnl"),
+    ("switch_4x", "DAC generator", "INL row",
+     "tests/test_dac.py::test_fault_switch_4x_fails_inl"),
+    ("leg_2r_open (net opened)", "ladder layout", "LVS, and DNL re-simulated",
+     "tests/test_signoff_dac.py::test_leg_2r_open_fails_lvs_and_dnl"),
+    ("spacing_cut (ladder)", "ladder layout", "DRC in Magic and KLayout",
+     "tests/test_signoff_dac.py::test_spacing_cut_fails_drc"),
+    ("ring_gap (ladder)", "ladder layout", "guard-ring check",
+     "tests/test_signoff_dac.py::test_ring_gap_fails_ring_check"),
+    ("no_shield", "ladder layout", "shield check",
+     "tests/test_signoff_dac.py::test_no_shield_fails_shield_check"),
+    ("spacing_cut (op-amp)", "op-amp layout", "DRC in Magic and KLayout",
+     "tests/test_signoff_opamp.py::test_spacing_cut"),
+    ("net_short", "op-amp layout", "LVS",
+     "tests/test_signoff_opamp.py::test_lvs_faults[net_short-final result]"),
+    ("cmfb_float", "op-amp layout", "LVS, and output common mode re-simulated",
+     "tests/test_flow_signoff.py::test_cmfb_float_fails_lvs_and_common_mode"),
+    ("device_missize", "op-amp layout", "LVS property error",
+     "tests/test_signoff_opamp.py::test_lvs_faults[device_missize-property errors]"),
+    ("ring_gap (op-amp)", "op-amp layout", "guard-ring check",
+     "tests/test_signoff_opamp.py::test_ring_gap"),
+]
+
+_gate_outcomes: dict = {}
+
+
+def pytest_runtest_logreport(report):
+    # runs in the controller under xdist too, so the table sees every worker's tests
+    for _, _, _, node in FAULT_GATE:
+        if report.nodeid == node:
+            prev = _gate_outcomes.get(node)
+            if report.when == "call" or (report.outcome != "passed" and prev in (None, "passed")):
+                _gate_outcomes[node] = report.outcome
+
+
+def _gate_lines():
+    lines, ok = [], True
+    for fault, where, expect, node in FAULT_GATE:
+        outcome = _gate_outcomes.get(node)
+        caught = outcome == "passed"
+        ok &= caught
+        state = "caught" if caught else ("NOT RUN" if outcome is None else f"NOT CAUGHT ({outcome})")
+        lines.append(f"FAULT {fault:26s} planted in {where:18s} expected failure: {expect:40s} -> {state}")
+    return lines, ok
+
+
+def _gate_wanted(config) -> bool:
+    # only a whole-suite run is a gate; a run of a few files says nothing of the others.
+    # xdist workers see only their share of the tests: the controller judges.
+    if hasattr(config, "workerinput"):
+        return False
+    args = [a for a in config.args if not a.startswith("-")]
+    return all(Path(a).resolve() == (ROOT / "tests").resolve() for a in args) and bool(args)
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if not _gate_wanted(config):
+        return
+    lines, ok = _gate_lines()
+    terminalreporter.section("fault gate")
+    for l in lines:
+        terminalreporter.write_line(l)
+    terminalreporter.write_line(f"fault gate: {'every fault caught' if ok else 'FAILED'}")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _gate_wanted(session.config) and exitstatus == 0 and not _gate_lines()[1]:
+        session.exitstatus = 1

@@ -22,3 +22,18 @@ def test_failing_and_missing_rows_are_shown(tmp_path):
     for r in specmod.load():
         assert f"| {r.id} |" in md, r.id
     assert "NOT MEASURED" in next(l for l in md.splitlines() if l.startswith("| top.area "))
+
+
+def test_layout_section_shows_area_and_red_drc(tmp_path):
+    ms = [Measurement("opamp", "layout", "drc_magic_errors", Condition(), "layout", [3.0]),
+          Measurement("opamp", "layout", "lvs_errors", Condition(), "layout", [0.0]),
+          Measurement("opamp", "layout", "area_mm2", Condition(), "layout", [0.045]),
+          Measurement("dac", "layout", "area_mm2", Condition(), "layout", [0.062])]
+    rows = rows_from_measurements(ms)
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps({"meta": {}, "planned": [], "rows": rows}))
+    md = report.write(p, tmp_path / "ds.md").read_text()
+    line = next(l for l in md.splitlines() if l.startswith("| opamp | 0.045"))
+    assert "color:red" in line and "**3**" in line          # 3 DRC errors, in red
+    assert "0.107 mm2" in md                                  # the sum of block cells
+    assert "open_pdks" in md or "version not found" in md

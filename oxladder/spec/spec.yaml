@@ -110,6 +110,36 @@ rows:
      brief: null, limit: {max: 100}, where: corners}
   - {id: bias.iref_error_mc, block: bias, bench: currents_mc, measure: iref_err_pct, unit: "%",
      brief: null, limit: {abs_max: 20}, where: mc, mc: true, stat: worst}
+  # The op-amp run from the real bias chain (bandgap ibg -> bias mirrors -> op-amp ibias pin),
+  # bench bias/opamp_biased: designer rows with the op-amp brief's own limits.
+  - {id: bias.opamp_dc_gain, block: bias, bench: opamp_biased, measure: op_dc_gain_db, unit: dB,
+     brief: null, limit: {min: 80}, where: corners}
+  - {id: bias.opamp_ugb, block: bias, bench: opamp_biased, measure: op_ugb_mhz, unit: MHz,
+     brief: null, limit: {min: 50}, where: corners}
+  - {id: bias.opamp_pm, block: bias, bench: opamp_biased, measure: op_pm_deg, unit: deg,
+     brief: null, limit: {min: 60}, where: corners}
+  - {id: bias.opamp_power, block: bias, bench: opamp_biased, measure: op_power_mw, unit: mW,
+     brief: null, limit: {max: 1.8}, where: corners}
+  # ---------------- layout sign-off (brief: zero DRC errors on the full deck, LVS match with
+  # pins and sizes, rings and shield confirmed by a layout check); stage "layout" ----------------
+  - {id: opamp.drc_magic, block: opamp, bench: layout, measure: drc_magic_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: opamp.drc_klayout, block: opamp, bench: layout, measure: drc_klayout_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: opamp.lvs, block: opamp, bench: layout, measure: lvs_errors, unit: errors,
+     brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
+  - {id: opamp.ring, block: opamp, bench: layout, measure: ring_closed, unit: bool,
+     brief: {text: "guard ring confirmed by a layout check", min: 1}, limit: {min: 1}, where: typical}
+  - {id: dac.drc_magic, block: dac, bench: layout, measure: drc_magic_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: dac.drc_klayout, block: dac, bench: layout, measure: drc_klayout_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: dac.lvs, block: dac, bench: layout, measure: lvs_errors, unit: errors,
+     brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
+  - {id: dac.ring, block: dac, bench: layout, measure: ring_closed, unit: bool,
+     brief: {text: "guard ring confirmed by a layout check", min: 1}, limit: {min: 1}, where: typical}
+  - {id: dac.shield, block: dac, bench: layout, measure: shield_ok, unit: bool,
+     brief: {text: "shield over the ladder outputs confirmed", min: 1}, limit: {min: 1}, where: typical}
   # ---------------- area (brief) ----------------
   - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
      brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}

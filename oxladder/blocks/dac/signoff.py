@@ -1,0 +1,27 @@
+"""DAC ladder sign-off view for the shared sign-off stage (oxladder/signoff/stage.py).
+
+The layout is the differential ladder with its bit switches and drivers (layout.py);
+the op-amp buffer is signed off as its own block.  The extraction stands in for the
+ladder sub-circuit inside every DAC bench netlist, so the benches re-run the extracted
+ladder behind the schematic buffer.  The ring check holds the res_high_po units; the
+shield check covers the ladder outputs.  Generator faults (switch_4x) have no layout:
+with one planted the ladder is not extracted.
+"""
+from __future__ import annotations
+
+from oxladder.signoff.stage import PexTarget, View
+
+from . import generator, layout as L
+
+GRID_UM = 0.005
+RES_GROUP = "66/13"          # res_high_po marker layer: the devices the ring must hold
+PEX_BENCHES = ("codesweep", "step", "noise")
+
+
+def view(outdir, inputs, faults=()) -> View:
+    r = L.layout(outdir, inputs, tuple(f for f in faults if f in L.FAULTS))
+    gen_only = [f for f in faults if f in generator.FAULTS and f not in L.FAULTS]
+    target = None if gen_only else PexTarget(r["name"], list(r["ports"]), PEX_BENCHES)
+    return View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"], area_um2=r["area_um2"],
+                rings=[{"region_um": [c * GRID_UM for c in r["ring"]], "group": RES_GROUP}],
+                shields=[{"nets": ["outp", "outn"], "net": "vss"}], pex=target)

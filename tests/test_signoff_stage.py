@@ -1,0 +1,44 @@
+"""The shared sign-off stage: the extracted netlist stands in for exactly one schematic
+sub-circuit, and a layout that cannot be built gives error rows that fail the check."""
+import pytest
+
+from oxladder import flow, results
+from oxladder.blocks.opamp import signoff as opamp_signoff
+from oxladder.config import Inputs
+from oxladder.signoff import stage
+
+NET = """* bench netlist
+.subckt amp a b
+m1 a b 0 0 n
+.ends amp
+.subckt top x y
+xa x y amp
+.ends top
+"""
+PEX = ".subckt amp a b\nxpex a b amp__pex\n.ends amp\n.subckt amp__pex a b\nr1 a b 1\n.ends\n"
+
+
+def test_substitute_replaces_only_that_subckt():
+    out = stage.substitute_subckt(NET, "amp", PEX)
+    assert "m1 a b 0 0 n" not in out and "xpex a b amp__pex" in out
+    assert ".subckt top x y" in out and out.count(".subckt amp ") == 1
+    assert stage.defines(out, "top") and not stage.defines(out, "nope")
+
+
+def test_substitute_refuses_a_missing_subckt():
+    with pytest.raises(ValueError):
+        stage.substitute_subckt(NET, "nope", PEX)
+
+
+def test_broken_layout_gives_error_rows(tmp_path, monkeypatch):
+    def boom(*a, **k):
+        raise RuntimeError("magic died")
+    monkeypatch.setattr(opamp_signoff, "view", boom)
+    path = tmp_path / "results.json"
+    flow.signoff(Inputs().validate(), tmp_path, ["opamp"], path)
+    data = flow.load_results(path)
+    lay = [r for r in data["rows"] if r["stage"] == "layout"]
+    assert lay and all("magic died" in r["error"] for r in lay)
+    lines, ok = results.check(data, blocks=["opamp"], stages=["layout"])
+    lay_lines = [l for l in lines if l["stage"] == "layout"]
+    assert not ok and len(lay_lines) >= 4 and all(l["verdict"].startswith("ERROR") for l in lay_lines)

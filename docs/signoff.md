@@ -28,3 +28,24 @@ MOS with several fingers and a short L (below the kit's `min_allc`): the kit gen
 alternating top/bottom gate contacts whatever `topc`/`botc` say. `place.py` then joins all the
 fingers with a poly bar at the bottom contact row, straps the top pads in metal1, and lifts each
 source/drain strip over the top pads on a metal2 hop (via1 on the strip, via1 above the pads).
+
+## The sign-off stage of the flow (`oxladder/signoff/stage.py`, `flow.signoff`)
+
+`oxladder run` (and so `make`) ends with the sign-off stage; `--no-signoff` skips it. A block takes
+part by offering `oxladder/blocks/<block>/signoff.py` with `view(outdir, inputs, faults) -> View`:
+it builds the layout with the block's own writer and names the cell, the LVS circuit, the rings
+and shields to check, and the schematic sub-circuit the extraction stands in for. The stage knows
+nothing else of the block. Per block it writes rows of bench `layout`, stage `layout`, into
+`results.json`: `drc_magic_errors`, `drc_klayout_errors`, `lvs_errors`, `ring_closed`,
+`shield_ok`, `area_mm2`. The spec table holds each against zero errors / closed / covered.
+It then extracts the cell (flattened R+C) and removes the schematic definition of that
+sub-circuit from each bench netlist. The extracted one goes in its place, so the rest of the
+bench stays schematic (the DAC benches keep their schematic op-amp buffer). The block's benches
+then re-run at this run's corners at stage `pex`: the short form in `make test`, every corner in
+`make`. Monte Carlo is not re-run on the extraction. A layout that cannot be built, checked or
+extracted gives error rows, never a silent pass (`tests/test_signoff_stage.py`).
+
+Benches not re-run after extraction, and why:
+- op-amp `op`: its device checks address schematic instance names that the flattened extraction renames.
+- op-amp `cmloop`: it needs the CM loop broken at a port the layout does not have.
+- every block's Monte Carlo.
