@@ -4,9 +4,11 @@ Clean layout: zero DRC errors in Magic (drc(full)) and KLayout (sky130A_mr.drc,
 feol+beol), LVS match against the generator's flattened netlist (plus the one
 layout dummy), the resistor row inside a closed p-tap ring, outp/outn metal all
 under the grounded metal3 shield, P and N unit resistors on one centroid, and a
-flattened R+C extraction written.  Each planted layout fault fails its check;
-leg_2r_open also fails DNL when the dac codesweep bench (tt) runs on the
-layout's extracted netlist.  About 3 minutes on 2 cores.
+flattened R+C extraction written.  The dac codesweep bench (tt) on that R+C
+extraction holds INL and DNL to the spec limits (issue 6: routing and
+reference resistance once cost 2.9 LSB of INL here).  Each planted layout fault
+fails its check; leg_2r_open also fails DNL when the codesweep runs on the
+layout's device-level extraction.  About 3 minutes on 2 cores.
 """
 from __future__ import annotations
 
@@ -70,6 +72,8 @@ def test_clean_ladder_signs_off(built):
     assert v.passed, v.summary()
     assert g.passed and g.detail["gates"] == 55, g.summary()
     assert s.passed, s.summary()
+    # chain order: every unit of a ladder within reach of its nodes
+    assert [u[0] for u in L.chain("p", 8)][:4] == ["rpt1", "rpt0", "rpleg0b", "rpleg0a"]
     # the placed row: P and N units share one centroid (x of the placed cells)
     xs = {n: (p.bbox[0] + p.bbox[2]) / 2 for n, p in r["plan"].devices.items()}
     px = [xs[n] for n in r["res_row"] if n.startswith("rp") and "dum" not in n]
@@ -105,22 +109,28 @@ def test_leg_2r_open_fails_lvs_and_dnl(built, tmp_path):
     bad = built("leg_2r_open")
     v = lvs.lvs_cell(bad["dir"], bad["name"], bad["circuit"])
     assert not v.passed and any("final result" in x for x in v.reasons), v.summary()
-    # re-simulate: the dac codesweep bench (tt) on each layout's extracted netlist
+    # re-simulate (dac codesweep bench, tt): the clean layout's R+C extraction must hold
+    # INL and DNL; the opened leg's device-level extraction must fail DNL
     inp = Inputs().validate()
     jobs = dac.benches(inp)
     spec = yaml.safe_load((Path(dac.__file__).parents[2] / "spec" / "spec.yaml").read_text())
     rows = spec["rows"]
-    lim = next(x for x in rows if x.get("id") == "dac.dnl")["limit"]["abs_max"]
+    lim = {k: next(x for x in rows if x.get("id") == f"dac.{k}")["limit"]["abs_max"] for k in ("inl", "dnl")}
+    clean = built()
+    px = pex.extract_pex(clean["dir"], clean["name"], clean["ports"])
     runs = []
-    for key, r in (("clean", built()), ("open", bad)):
-        b, conds = pex.pex_jobs(jobs, {"dac.spice": L.extracted_netlist(r)}, only=("codesweep",))[0]
+    for text in (px["text"], L.extracted_netlist(bad)):
+        b, conds = pex.pex_jobs(jobs, {"dac.spice": text}, only=("codesweep",))[0]
         tt = [c for c in conds if c.name.startswith("tt")][0]
         runs.append((b, tt))
     # one build root each: both runs have the same bench/stage/condition work dir
     with ThreadPoolExecutor(max_workers=2) as ex:
         out = list(ex.map(lambda k: run_bench(*runs[k], tmp_path / f"runs{k}"), range(2)))
-    dnl = [m for ms in out for m in ms if m.name == "dnl_lsb"]
-    assert len(dnl) == 2 and not any(m.error for m in dnl), [m.error for m in dnl]
-    clean, opened = dnl[0].value, dnl[1].value
-    assert abs(clean) <= lim, f"clean extracted ladder DNL {clean} LSB > {lim}"
-    assert abs(opened) > lim, f"opened 2R leg: DNL {opened} LSB within {lim}"
+    got = [{m.name: m for m in ms} for ms in out]
+    for g in got:
+        assert not any(m.error for m in g.values()), [m.error for m in g.values()]
+    inl, dnl = got[0]["inl_lsb"].value, got[0]["dnl_lsb"].value
+    assert abs(inl) <= lim["inl"], f"clean R+C extracted ladder INL {inl} LSB > {lim['inl']}"
+    assert abs(dnl) <= lim["dnl"], f"clean R+C extracted ladder DNL {dnl} LSB > {lim['dnl']}"
+    opened = got[1]["dnl_lsb"].value
+    assert abs(opened) > lim["dnl"], f"opened 2R leg: DNL {opened} LSB within {lim['dnl']}"

@@ -52,28 +52,42 @@ ext2spice -p {pdir} -o {raw}
     run_magic(tcl, pdir, f"pex_{cell}")
     if not raw.exists():
         raise RuntimeError(f"PEX wrote no netlist for {cell} (see {pdir}/pex_{cell}.log)")
-    text = raw.read_text()
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\.subckt\s+{re.escape(flat)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise RuntimeError(f"PEX netlist has no subckt {flat}")
-    lay_ports = m.group(1).split()
-    missing = [p for p in ports if p not in lay_ports]
-    if missing:
-        raise RuntimeError(f"PEX of {cell}: ports {missing} have no label in the layout")
-    core = f"{name}__pex"
-    text = re.sub(rf"^(\.subckt\s+){re.escape(flat)}\b", rf"\g<1>{core}", text, flags=re.M | re.I)
-    text = re.sub(rf"^(\.ends)\s+{re.escape(flat)}\b", r"\1", text, flags=re.M | re.I)
-    # layout-only ports (e.g. a substrate node named by Magic) tie to nothing outside
-    conn = [p if p in ports else f"pexnc_{p}" for p in lay_ports]
-    wrapper = (f"\n.subckt {name} {' '.join(ports)}\n"
-               f"xpex {' '.join(conn)} {core}\n.ends {name}\n")
-    body = f"* {name}: flattened R+C extraction of layout cell {cell} (Magic extresist)\n" + text + wrapper
+    body = wrap_layout_subckt(raw.read_text(), flat, name, ports, suffix="__pex", nc_prefix="pexnc_",
+                              header=f"{name}: flattened R+C extraction of layout cell {cell} (Magic extresist)",
+                              where=f"PEX of {cell}", inst="xpex")
+    text = body
     out = Path(out or mag_dir / f"{name}_pex.spice")
     out.write_text(body)
     nr = len(re.findall(r"^R\S*\s", text, re.M))
     nc = len(re.findall(r"^C\S*\s", text, re.M))
     return {"path": out, "text": body, "seconds": time.monotonic() - t0, "resistors": nr, "capacitors": nc}
+
+
+def wrap_layout_subckt(text: str, cell: str, name: str, ports: list, suffix: str = "__lay",
+                       nc_prefix: str = "laync_", header: str = "", where: str = "",
+                       inst: str = "xlay") -> str:
+    """SPICE text of an extracted layout cell (subckt ``cell``) -> the same text with that
+    subckt renamed ``<name><suffix>`` plus a wrapper subckt ``name`` with the schematic's
+    port order (``ports``), so a bench written for the schematic runs on it unchanged.
+
+    Every schematic port must be a port (label) of the layout cell; layout-only ports
+    (e.g. a substrate node named by Magic) tie to a fresh net ``<nc_prefix><port>``."""
+    where = where or cell
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{where}: extracted netlist has no subckt {cell}")
+    lay_ports = m.group(1).split()
+    missing = [p for p in ports if p not in lay_ports]
+    if missing:
+        raise RuntimeError(f"{where}: ports {missing} have no label in the layout")
+    core = f"{name}{suffix}"
+    text = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{core}", text, flags=re.M | re.I)
+    text = re.sub(rf"^(\.ends)\s+{re.escape(cell)}\b", r"\1", text, flags=re.M | re.I)
+    conn = [p if p in ports else f"{nc_prefix}{p}" for p in lay_ports]
+    wrapper = (f"\n.subckt {name} {' '.join(ports)}\n"
+               f"{inst} {' '.join(conn)} {core}\n.ends {name}\n")
+    return (f"* {header}\n" if header else "") + text + wrapper
 
 
 def as_pex(bench, files: dict):

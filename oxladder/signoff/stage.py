@@ -99,7 +99,12 @@ def judge(view: View, block: str, log=print) -> list[Measurement]:
 def extract(view: View) -> str:
     """Flattened R+C extraction, wrapped as the schematic sub-circuit."""
     t = view.pex
-    return pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt)["text"]
+    text = pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt)["text"]
+    # The KLU solver: with thousands of parasitic resistors the default sparse solver
+    # needs gmin stepping at every operating point (the extracted ladder's code sweep at
+    # ff_m40C_1v98 ran past the 30-minute bench timeout); KLU gives the same figures at
+    # tt to 6 digits (0.0819677 / 0.162442 LSB) and converges directly.
+    return "* extracted netlist: solve with KLU\n.options klu\n" + text
 
 
 def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> list:

@@ -7,22 +7,36 @@ layout-only dummy unit (see below).
 
 Floorplan, bottom to top, every row centred on x = 0:
 
-  inverter nfets   inva0 invb0 inva1 ... (16)
-  inverter pfets
-  switch nfets     swp0 swn0 swp1 swn1 ... swpt swnt (18)
-  switch pfets     two rows (P-ladder switches, N-ladder switches)
-  p-tap guard ring around the resistor row
-    resistor row   D D | 25 + Dc + 25 | D D      (55 unit res_high_po)
-  ports, a grounded metal3 shield (vss) over the resistor row, its buses and
-  the routing columns in that band (every piece of outp/outn metal)
+  inverter nfets, inverter pfets            (RowPlan: metal2 buses, metal1 columns)
+  switch nfets    swpt swnt swp0 swn0 ... swp7 swn7   (chain order, LSB end left)
+  switch pfets    P-ladder row, then N-ladder row     (chain order)
+  metal3 channels, one per leg net (switch output -> its leg)
+  p-tap guard ring round
+    bottom metal2 strap tracks
+    resistor row   D D | 25 P and 25 N units interleaved around Dc | D D   (55 units)
+    top metal2 strap tracks
+  a grounded metal3 shield over the whole ring interior (outp/outn live there only)
 
-Common centroid: the 50 active units (25 per ladder) sit on offsets -25..+25
-around a centre dummy Dc.  The P ladder holds the symmetric pairs (-k, +k) for
-odd k >= 5 plus the singles -3, +1, +2; the N ladder holds the pairs for even
-k >= 4 plus -2, -1, +3.  Both sets sum to zero offset: the two ladders share
-one centroid exactly, and P and N alternate along the row.  Within a ladder,
-the MSB units are nearest the centre.  The four generator dummies sit two at
-each end of the row; Dc (all pins on vss) is the only layout addition.
+Chain order.  Each ladder's units run t1 t0 b0 a0 r0 b1 a1 r1 ... b7 a7 (chain()):
+every node's units are within two places of each other and joined by short 1 um
+metal2 straps on wide metal1 stubs; a rung's upper node comes back down over
+its own body on a 2.7 um metal2 return.  All switch ends are at the bottom.
+
+Common centroid.  Unit k of the P chain and unit k of the N chain form pair k;
+the pairs alternate PN / NP (ABBA), the middle pair is split by the centre dummy
+Dc and one pair after it repeats its neighbour's order, so both ladders' units sum
+to the same position (centroid_order()).  Two generator dummies sit at each end;
+Dc (all pins on vss) is the only layout addition.
+
+Routing of the currents that set INL/DNL.
+- Leg nets (switch output -> 2R leg): each switch's drain bus is local to its
+  device, a via stack takes it to a metal4 trunk, the trunk to the net's metal3
+  channel, the channel to a landing under the leg's stub (a few ohms, equal per leg).
+- References: refp/refn reach the switch sources through a metal3 plate over each
+  switch row (via2 to the row's source bus at every free strip, the two refp
+  plates tied by metal4 straps) and the ports' labels sit on those plates.  A long
+  shared metal2 bus + metal1 column here is a code-dependent common resistance,
+  which by itself costs about 3 LSB of INL on this ladder.
 
 Layout faults (named options):
   leg_2r_open  the P-ladder MSB 2R leg (rpleg7b) left unconnected at its outp end: LVS fails,
@@ -98,41 +112,85 @@ def gencell_of(dev):
     raise ValueError(f"{dev.name}: no layout for device kind {dev.kind}")
 
 
-def centroid_slots(n_active: int = 25):
-    """{offset: 'P'|'N'} for offsets -n..+n except 0 (the centre dummy)."""
-    slot = {}
-    for k in range(1, n_active + 1):
-        side = "P" if k % 2 else "N"
-        slot[-k] = slot[k] = side
-    # 13 odd pairs would give P 26 units: move pairs 1 and 3 to a balanced split
-    slot.update({-3: "P", 1: "P", 2: "P", 3: "N", -1: "N", -2: "N"})
-    return slot
+def chain(side: str, N: int) -> list:
+    """One ladder's 25 units in chain order, LSB end first, as (name, bottom net, top net).
 
-
-def unit_order(side: str, N: int) -> list:
-    """Unit resistor names of one ladder, MSB first (nearest the centre first)."""
-    out = []
-    for i in range(N - 1, -1, -1):
-        out += [f"r{side}leg{i}b", f"r{side}leg{i}a"]
+    Every switch sits below the row, so every leg's switch end (l<i>, tl) is at the
+    bottom and every node n<i> too; the leg's midpoint m<i> (and tm) is a strap between
+    two neighbouring top pads.  A rung joins n<i> (top pad, brought back down by a
+    metal2 return over its own body) to n<i+1> (bottom pad).  The chain
+    t1 t0 b0 a0 r0 b1 a1 r1 ... r<N-2> b<N-1> a<N-1> keeps each node's units within
+    two places of each other; the MSB node (the output) has no return."""
+    s = side
+    nn = [f"{s}n{i}" for i in range(N - 1)] + ["outp" if s == "p" else "outn"]
+    out = [(f"r{s}t1", f"{s}tl", f"{s}tm"), (f"r{s}t0", nn[0], f"{s}tm")]
+    for i in range(N):
+        out += [(f"r{s}leg{i}b", nn[i], f"{s}m{i}"), (f"r{s}leg{i}a", f"{s}l{i}", f"{s}m{i}")]
         if i < N - 1:
-            out.append(f"r{side}rung{i}")
-    return out + [f"r{side}t0", f"r{side}t1"]
+            out.append((f"r{s}rung{i}", nn[i + 1], nn[i]))
+    return out
 
 
-# which of a unit's two nets goes on the bottom pad (towards the switch rows)
-def _orient(name, nets):
-    a, b = nets["p"], nets["n"]
-    def low(n):
-        return n.startswith(("pl", "nl")) or n in ("ptl", "ntl")
-    if "leg" in name and name.endswith("a"):     # pl - pm: switch side down
-        return (a, b) if low(a) else (b, a)
-    if "leg" in name:                            # pm - pn: pm up
-        return (b, a) if a.startswith(("pm", "nm")) else (a, b)
-    if name[2] == "t":                           # t0: pn0 - ptm (ptm up); t1: ptm - ptl (ptl down)
-        if low(a) or low(b):
-            return (a, b) if low(a) else (b, a)
-        return (b, a) if a.endswith("tm") else (a, b)
-    return a, b                                  # rung: lower node down, upper node up
+def centroid_order(n_active: int = 25) -> list:
+    """The row between the end dummies: 'P'/'N' per slot and 'D' for the centre dummy.
+
+    Unit k of each ladder's chain forms pair k; pairs alternate PN / NP (ABBA) so each
+    ladder's units stay side by side with the other's.  The middle pair is split by the
+    centre dummy, and one pair past it repeats its neighbour's order, so that the P
+    and N slot positions sum to the same value: one shared centroid."""
+    mid = n_active // 2
+    seq = []
+    for k in range(n_active):
+        pn = (k % 2 == 1) != (k == mid + 1)
+        if k == mid:
+            seq += ["P", "D", "N"]
+        else:
+            seq += ["P", "N"] if pn else ["N", "P"]
+    return seq
+
+
+def centroid_slots(n_active: int = 25):
+    """{offset: 'P'|'N'} for the slots around the centre dummy (offset 0)."""
+    seq = centroid_order(n_active)
+    c = seq.index("D")
+    return {i - c: s for i, s in enumerate(seq) if s != "D"}
+
+
+# geometry of the resistor row (Magic internal units, 5 nm)
+R_GAP = 100          # unit to unit (bbox) gap
+TRACK_W = 200        # metal2 strap tracks, 1 um
+TRACK_PITCH = 300
+CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
+CH_PITCH = 300
+TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
+TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
+
+
+def _via1_box(c, x1, y1, x2, y2):
+    """metal1 + metal2 over the box and a via1 area inset 0.16 um (Magic cuts an array)."""
+    c.paint_iu("metal1", x1, y1, x2, y2)
+    c.paint_iu("metal2", x1, y1, x2, y2)
+    c.paint_iu("via1", x1 + 32, y1 + 32, x2 - 32, y2 - 32)
+
+
+def _tracks(spans: dict, first: list = (), last: list = ()) -> dict:
+    """Greedy interval colouring: {net: (x1, x2)} -> {net: track index}; nets in `last`
+    each get a track of their own after the others."""
+    out, ends = {}, []
+    for net in sorted((n for n in spans if n not in last), key=lambda n: spans[n]):
+        x1, x2 = spans[net]
+        for k, e in enumerate(ends):
+            if e + 240 <= x1:
+                out[net], ends[k] = k, x2
+                break
+        else:
+            out[net] = len(ends)
+            ends.append(x2)
+    for net in last:
+        if net in spans:
+            out[net] = len(ends)
+            ends.append(spans[net][1])
+    return out
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
@@ -147,23 +205,33 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     devs = {d.name: d for d in circ.devices}
     nets_of = {d.name: dict(d.pins) for d in circ.devices}
 
-    # ---- rows of device names
+    # ---- the resistor row: end dummies, then the two chains interleaved around Dc
+    chains = {"P": chain("p", N), "N": chain("n", N)}
+    seq = centroid_order(len(chains["P"]))
+    pos = {"P": 0, "N": 0}
+    units = [("rpdum0", "vss", "vss"), ("rndum0", "vss", "vss")]
+    for s in seq:
+        if s == "D":
+            units.append((CENTRE_DUMMY, "vss", "vss"))
+        else:
+            units.append(chains[s][pos[s]])
+            pos[s] += 1
+    units += [("rndum1", "vss", "vss"), ("rpdum1", "vss", "vss")]
+    res_row = [u[0] for u in units]
+    for n, lo, hi in units:
+        if sorted((lo, hi)) != sorted((nets_of[n]["p"], nets_of[n]["n"])):
+            raise ValueError(f"{n}: chain nets {lo}/{hi} differ from the generator's {nets_of[n]}")
+    leg_nets = [u[1] for side in "PN" for u in chains[side] if u[0].endswith(("a", "t1"))]
+
+    # ---- MOS rows (below the ladder), switches in chain order (LSB end left)
     inv_n = [f"inv{ab}{i}_mn" for i in range(N) for ab in "ab"]
     inv_p = [f"inv{ab}{i}_mp" for i in range(N) for ab in "ab"]
-    sw_n = [f"sw{s}{i}_mn" for i in list(range(N)) + ["t"] for s in "pn"]
-    sw_pp = [f"swp{i}_mp" for i in list(range(N)) + ["t"]]
-    sw_pn = [f"swn{i}_mp" for i in list(range(N)) + ["t"]]
-    slots = centroid_slots(len(unit_order("p", N)))
-    order = {"P": unit_order("p", N), "N": unit_order("n", N)}
-    by_offset = {}
-    for side in "PN":
-        offs = sorted([o for o, s in slots.items() if s == side], key=lambda o: (abs(o), o))
-        by_offset.update(zip(offs, order[side]))
-    K = max(slots)
-    res_row = ["rpdum0", "rndum0"] + [by_offset[o] for o in range(-K, 0)] + [CENTRE_DUMMY] + \
-              [by_offset[o] for o in range(1, K + 1)] + ["rndum1", "rpdum1"]
-    rows = [("n", inv_n), ("p", inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn), ("r", res_row)]
-    placed = {n for _, r in rows for n in r}
+    bits = ["t"] + list(range(N))
+    sw_n = [f"sw{s}{i}_mn" for i in bits for s in "pn"]
+    sw_pp = [f"swp{i}_mp" for i in bits]
+    sw_pn = [f"swn{i}_mp" for i in bits]
+    rows = [("n", inv_n), ("p", inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn)]
+    placed = {n for _, r in rows for n in r} | set(res_row)
     if placed != set(devs):
         raise ValueError(f"floorplan mismatch: missing {sorted(set(devs) - placed)} "
                          f"extra {sorted(placed - set(devs))}")
@@ -179,45 +247,207 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     def rowdev(n):
         d, nets = devs[n], nets_of[n]
-        if d.kind == "mos":
-            return RowDevice(n, geom(n), d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"])
-        lo, hi = _orient(n, nets)
-        op = ("p",) if ("leg_2r_open" in faults and n == f"rpleg{N - 1}b") else ()
-        return RowDevice(n, geom(n), p=lo, n=hi, open_pins=op)
+        return RowDevice(n, geom(n), d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"])
 
     cell = M.Cell(name)
     plan = RowPlan(cell)
     y = 0
-    ring = None
     for kind, r in rows:
-        rd = [rowdev(n) for n in r]
-        if kind == "r":
-            y0 = y + 300
-            y = plan.row(rd, y=y0, center=0)
-            x1, _, x2, _ = plan.rows[-1]
-            ring = (x1 - 160, y0 - 160, x2 + 160, y - plan.row_space + 160)
-            y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
+        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0)
+    y_mos = plan.extent[3]
+
+    # ---- geometry of the resistor row
+    ug = geom(res_row[0])
+    UW, UH = ug.size
+    pads = sorted(_pads(ug), key=lambda c: c[1])
+    (bp, tp) = pads                       # bottom and top pad (local)
+    pitch = UW + R_GAP
+    row_w = len(units) * pitch - R_GAP
+    X0 = -row_w // 2
+    xs = {n: X0 + k * pitch for k, n in enumerate(res_row)}
+    FULL = (bp[0] + 16, bp[2] - 16)       # stub across the unit
+    LEFT = (bp[0] + 16, (bp[0] + bp[2]) // 2 - 40)
+    RIGHT = ((bp[0] + bp[2]) // 2 + 40, bp[2] - 16)
+
+    # terminals: (net, side, x1, x2, unit, kind) kind: pad | ret | leg
+    terms = []
+    for n, lo, hi in units:
+        x = xs[n]
+        if "rung" in n:
+            terms.append((lo, "b", x + LEFT[0], x + LEFT[1], n, "pad"))
+            terms.append((hi, "b", x + RIGHT[0], x + RIGHT[1], n, "ret"))
+            continue
+        if lo in leg_nets:
+            terms.append((lo, "b", x + FULL[0], x + FULL[1], n, "leg"))
         else:
-            y = plan.row(rd, y=y, center=0, gap=0)
+            terms.append((lo, "b", x + FULL[0], x + FULL[1], n, "pad"))
+        terms.append((hi, "t", x + FULL[0], x + FULL[1], n, "pad"))
+    spans = {"b": {}, "t": {}}
+    for net, side, x1, x2, n, kind in terms:
+        if kind == "leg":
+            continue
+        a, b = spans[side].get(net, (x1, x2))
+        spans[side][net] = (min(a, x1), max(b, x2))
+    trk = {s: _tracks(spans[s], last=["vss"]) for s in "bt"}
+    nb, nt = (max(trk[s].values()) + 1 for s in "bt")
+
+    # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
+    ch_y = {net: y_mos + 300 + k * CH_PITCH for k, net in enumerate(leg_nets)}
+    ring_y1 = y_mos + 300 + len(leg_nets) * CH_PITCH + 200
+    YR = ring_y1 + 160 + 100 + (nb - 1) * TRACK_PITCH + 450 - bp[1]
+    yb = {net: YR + bp[1] - 450 - k * TRACK_PITCH for net, k in trk["b"].items()}
+    yt = {net: YR + tp[3] + 350 + k * TRACK_PITCH for net, k in trk["t"].items()}
+    ring = (X0 - 260, ring_y1, X0 + row_w + 260, YR + tp[3] + 350 + (nt - 1) * TRACK_PITCH + 100 + 160)
+
+    # place the units
+    for n in res_row:
+        plan.devices[n] = cell.device(n, geom(n), xs[n] * 0.005, YR * 0.005)
+    opened = f"rpleg{N - 1}b" if "leg_2r_open" in faults else None
+
+    # metal2 tracks
+    for side, yy in (("b", yb), ("t", yt)):
+        for net, (x1, x2) in spans[side].items():
+            if net == "vss":
+                x1, x2 = X0 - 60, ring[2]
+            cell.paint_iu("metal2", x1, yy[net] - TRACK_W // 2, x2, yy[net] + TRACK_W // 2)
+    # stubs from the pads (and rung returns) to the tracks / channels
+    for net, side, x1, x2, n, kind in terms:
+        if n == opened and side == "b":
+            continue
+        if side == "t":
+            ty = yt[net]
+            cell.paint_iu("metal1", x1, YR + tp[1] + 20, x2, ty + TRACK_W // 2)
+            _via1_box(cell, x1, ty - TRACK_W // 2, x2, ty + TRACK_W // 2)
+            continue
+        if kind == "ret":
+            # metal2 over the rung from a via1 area on its top pad down past its bottom pad
+            ux = xs[n]
+            _via1_box(cell, ux + FULL[0], YR + tp[1] + 20, ux + FULL[1], YR + tp[3] - 20)
+            cell.paint_iu("metal2", ux + FULL[0], YR + bp[1], ux + FULL[1], YR + tp[3] - 20)
+            land = (YR + bp[1] - 60 - 160, YR + bp[1] - 60)
+            cell.paint_iu("metal2", x1, land[0], x2, YR + bp[1] + 40)
+            _via1_box(cell, x1, land[0], x2, land[1])
+            top = land[1]
+        else:
+            top = YR + bp[3] - 20
+        if kind == "leg":
+            cy = ch_y[net]
+            cell.paint_iu("metal1", x1, cy - 100, x2, top)
+            _via1_box(cell, x1, cy - 100, x2, cy + 100)
+            cell.paint_iu("metal3", x1 + 20, cy - CH_W // 2, x2 - 20, cy + CH_W // 2)
+            cell.paint_iu("via2", x1 + 40, cy - 56, x2 - 40, cy + 56)
+            continue
+        ty = yb[net]
+        cell.paint_iu("metal1", x1, ty - TRACK_W // 2, x2, top)
+        _via1_box(cell, x1, ty - TRACK_W // 2, x2, ty + TRACK_W // 2)
+
+    # ---- switch drains (leg nets): a local metal2 bus over each device, a via stack to a
+    # metal4 trunk, the trunk up to the net's metal3 channel, the channel to the leg's stub
+    leg_x = {t[0]: (t[2] + t[3]) // 2 for t in terms if t[5] == "leg"}
+    used = []
+    groups = []
+    for net in leg_nets:
+        pts = plan.buses.pop(net)
+        for by in sorted({yy for yy, _ in pts}):
+            bx = [xx for yy, xx in pts if yy == by]
+            groups.append((net, by, min(bx), max(bx)))
+    groups.sort(key=lambda g: g[3] - g[2])          # narrow devices choose first
+    trunks = {}
+    for net, by, x1, x2 in groups:
+        lo, hi = x1 + 60, x2 - 60
+        target = min(max(leg_x[net], lo), hi)
+        cands = sorted(range(lo, hi + 1, 10), key=lambda v: abs(v - target))
+        xt = next((v for v in cands if all(abs(v - u) >= TRUNK_SEP for u in used)), None)
+        if xt is None:
+            raise ValueError(f"no free trunk position for {net} over x {x1}..{x2}")
+        used.append(xt)
+        trunks.setdefault(net, []).append(xt)
+        cell.paint_iu("metal2", x1 - 32, by - BUS_W // 2, x2 + 32, by + BUS_W // 2)
+        cy = ch_y[net]
+        cell.paint_iu("metal2", xt - 38, by - 38, xt + 38, by + 38)
+        cell.paint_iu("via2", xt - 28, by - 28, xt + 28, by + 28)
+        for yy in (by, cy):
+            cell.paint_iu("metal3", xt - 50, yy - 50, xt + 50, yy + 50)
+            cell.paint_iu("via3", xt - 32, yy - 32, xt + 32, yy + 32)
+        cell.paint_iu("metal4", xt - TRUNK_W // 2, by - 50, xt + TRUNK_W // 2, cy + 50)
+    for net in leg_nets:
+        xs_ = trunks[net] + [leg_x[net]]
+        cy = ch_y[net]
+        cell.paint_iu("metal3", min(xs_) - 80, cy - CH_W // 2, max(xs_) + 80, cy + CH_W // 2)
+
+    # ---- reference rails: a metal3 plate over each switch row's devices, joined to the
+    # row's refp/refn bus by via2s clear of the drain stacks; the two refp plates are tied
+    # by metal4 straps; each port label sits on its plate (no long bus or column in series)
+    rails = {}
+    for k, (ref, rowname) in enumerate((("refn", "sw_n"), ("refp", "sw_pp"), ("refp", "sw_pn"))):
+        rx1, ry1, rx2, rtop = plan.rows[2 + k]
+        members = {"sw_n": sw_n, "sw_pp": sw_pp, "sw_pn": sw_pn}[rowname]
+        dy = min(plan.devices[m].y for m in members)
+        by = min(yy for yy, _ in plan.buses[ref] if ry1 <= yy <= rtop)
+        xs_b = sorted(xx for yy, xx in plan.buses[ref] if yy == by)
+        plate = (xs_b[0] - 32, dy + 100, xs_b[-1] + 32, by - 20)   # wide metal3: 0.4 um to the stacks
+        cell.paint_iu("metal3", *plate)
+        last = None
+        for xx in xs_b:
+            if all(abs(xx - u) >= 220 for u in used) and (last is None or xx - last >= 200):
+                cell.via2_iu(xx, by)
+                last = xx
+        rails.setdefault(ref, []).append(plate)
+    pa, pb = rails["refp"]
+    lo_x, hi_x = max(pa[0], pb[0]) + 200, min(pa[2], pb[2]) - 200
+    straps = []
+    for xx in range(lo_x, hi_x, 10):
+        if all(abs(xx - u) >= 340 for u in used) and (not straps or xx - straps[-1] >= 1500):
+            straps.append(xx)
+    for xx in straps:
+        cy1, cy2 = (pa[1] + pa[3]) // 2, (pb[1] + pb[3]) // 2
+        cell.paint_iu("metal4", xx - 100, cy1 - 100, xx + 100, cy2 + 100)
+        for cy in (cy1, cy2):
+            cell.paint_iu("via3", xx - 60, cy - 60, xx + 60, cy + 60)
+    rail_label = {ref: rails[ref][0] for ref in rails}
+
+    # ---- guard ring round the row and its tracks, tied to the vss tracks on its right side
+    gaps = []
+    if "ring_gap" in faults:
+        cx = (ring[0] + ring[2]) // 2
+        gaps = [(cx - 100, ring[3] - 60, cx + 100, ring[3] + 60)]
+    cell.guard_ring_iu(*ring, gaps=gaps)
+    for yy in (yb["vss"], yt["vss"]):
+        cell.mcon_iu(ring[2], yy)
+        cell.via1_iu(ring[2], yy)
+        plan.buses["vss"].append((yy, ring[2]))
+    plan._grow(ring[0] - 100, ring[1] - 100, ring[2] + 100, ring[3] + 100)
+    plan.rows.append(ring)
 
     ports = list(generator.generate(inputs).ports)
+    outs = [p for p in ("outp", "outn") if p in ports]
     col_order = [p for p in ports if p in plan.buses] + [n for n in plan.buses if n not in ports]
     cols = plan.join(col_order, extra_x=400)
     top_y = plan.extent[3] + 200
     for net in ports:
+        if net in outs:
+            x1, _ = spans["b"][net]
+            ty = yb[net]
+            cell.label_iu(net, "metal2", x1 + 20, ty - 40, x1 + 100, ty + 40)
+            continue
+        if net in rail_label:
+            x1, y1, x2, y2 = rail_label[net]
+            cx, cy = (x1 + x2) // 2, (y1 + y2) // 2
+            cell.label_iu(net, "metal3", cx - 60, cy - 60, cx + 60, cy + 60)
+            continue
         if net not in cols:
             raise ValueError(f"port {net} has no metal in the layout")
         cx, lo, hi = cols[net]
         cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
         cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
-    # grounded metal3 shield over the resistor row band (its buses, the output
-    # nets' buses and columns, up to the ports), tied to the vss column
-    vx = cols["vss"][0]
-    shield = (ring[0] + 100, ring[1] + 100, plan.extent[2] + 100, top_y + 60)
+    # grounded metal3 shield over the whole ring interior (row, its tracks, the outputs),
+    # tied by via2 to the vss tracks
+    shield = (ring[0] + 120, ring[1] + 120, ring[2] - 120, ring[3] - 120)
     if "no_shield" not in faults:
-        cell.via1_iu(vx, top_y)
-        cell.via2_iu(vx, top_y)
         cell.paint_iu("metal3", *shield)
+        for yy in (yb["vss"], yt["vss"]):
+            for xx in range(X0, X0 + row_w, 4000):
+                cell.via2_iu(xx, yy)
     if "spacing_cut" in faults:
         by = min(yy for yy, _ in plan.buses["vss"])
         bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
@@ -228,32 +458,28 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     rx1, ry1, rx2, ry2 = ring
     res.update(name=name, circuit=circ, ring=ring, plan=plan, ports=ports, res_row=res_row,
                shield=shield, width_um=w_um, height_um=h_um, area_um2=w_um * h_um,
-               ring_um=((rx2 - rx1) * GRID, (ry2 - ry1) * GRID))
+               ring_um=((rx2 - rx1) * GRID, (ry2 - ry1) * GRID), trunks=trunks, channels=ch_y)
     return res
+
+
+def _pads(g):
+    """The two metal1 pads of a resistor unit (local coordinates)."""
+    from oxladder.signoff.place import _clusters
+    pads = _clusters(g.local("metal1") + g.local("viali"))
+    if len(pads) != 2:
+        raise ValueError(f"{g.gencell}: expected two resistor pads, found {len(pads)}")
+    return pads
 
 
 def extracted_netlist(res: dict) -> str:
     """The layout's device-level extraction (Magic ``ext2spice lvs``, no parasitics)
     as SPICE text defining a subckt named like the schematic, with its port order,
     so the dac benches run on it unchanged (file key "dac.spice")."""
-    import re
-
-    from oxladder.signoff import lvs
+    from oxladder.signoff import lvs, pex
     name, ports = res["name"], res["ports"]
     path = Path(res["dir"]) / f"{name}_lay.spice"
     if not path.exists():
         path = lvs.extract(res["dir"], name)
-    text = path.read_text().replace("\n+", " ")
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise RuntimeError(f"{path}: no subckt {name}")
-    lay_ports = m.group(1).split()
-    missing = [p for p in ports if p not in lay_ports]
-    if missing:
-        raise RuntimeError(f"{path}: ports {missing} have no label in the layout")
-    core = f"{name}__lay"
-    text = re.sub(rf"^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{core}", text, flags=re.M | re.I)
-    text = re.sub(rf"^(\.ends)\s+{re.escape(name)}\b", r"\1", text, flags=re.M | re.I)
-    conn = [p if p in ports else f"laync_{p}" for p in lay_ports]
-    return (f"* {name}: device-level extraction of the layout (no parasitics)\n" + text +
-            f"\n.subckt {name} {' '.join(ports)}\nxlay {' '.join(conn)} {core}\n.ends {name}\n")
+    return pex.wrap_layout_subckt(path.read_text(), name, name, ports, suffix="__lay", nc_prefix="laync_",
+                                  header=f"{name}: device-level extraction of the layout (no parasitics)",
+                                  where=str(path), inst="xlay")
