@@ -10,9 +10,6 @@ from oxladder.config import Inputs
 from oxladder.netlist import emit, parse_devices
 
 BLOCK = "bandgap"
-# Known failing row, reported, not hidden: the integrated output noise
-# (1 kHz-10 MHz) is 0.5-0.7 mVrms against the 100 uVrms designer budget.
-KNOWN_FAIL = {"bandgap.noise"}
 
 
 def _run(tmp_path_factory, faults=()):
@@ -51,17 +48,37 @@ def test_hand_report_and_netlist():
 def test_every_row_measured_and_passes(clean):
     _, lines = clean
     assert lines
-    bad = [l for l in lines if l["verdict"] != "PASS" and l["row"] not in KNOWN_FAIL]
+    bad = [l for l in lines if l["verdict"] != "PASS"]
     assert not bad, results.format_table(bad)
     for rid in ("bandgap.vref", "bandgap.drift", "bandgap.startup", "bandgap.drift_mc",
-                "bandgap.power", "bandgap.line_reg", "bandgap.psrr_1k", "bandgap.psrr_1m"):
+                "bandgap.power", "bandgap.line_reg", "bandgap.psrr_1k", "bandgap.psrr_1m",
+                "bandgap.noise"):
         assert any(l["row"] == rid and l["verdict"] == "PASS" for l in lines), rid
 
 
-@pytest.mark.xfail(strict=True, reason="open: bandgap output noise 0.5-0.7 mVrms > 100 uVrms budget")
-def test_noise_row(clean):
-    _, lines = clean
-    assert all(l["verdict"] == "PASS" for l in lines if l["row"] == "bandgap.noise")
+def test_hand_noise_estimate():
+    """The hand noise table: the RF-CF pole is what brings the core's ~0.5 uV/rtHz
+    (modelled terms) under the 100 uVrms budget; without it the same terms give
+    several hundred uVrms."""
+    from oxladder.blocks.bandgap import hand
+    nz = hand.noise()
+    assert nz["total"] < 100e-6
+    assert 4e3 < hand.filter_fc() < 10e3
+    fc = hand.RF_OHMS
+    try:
+        hand.RF_OHMS = 1.0       # no filter: fc far above 10 MHz
+        assert hand.noise()["total"] > 2 * nz["total"]
+    finally:
+        hand.RF_OHMS = fc
+    assert "noise 1k-10M after RF-CF" in hand.report()
+
+
+def test_output_filter_in_netlist():
+    from oxladder.blocks.bandgap import generate
+    from oxladder.netlist import parse_devices
+    devs = parse_devices(emit(generate(None), "spice")[1])
+    names = {k[1] for k in devs}
+    assert any(n.startswith("xrf_") for n in names) and "xcf" in names, sorted(names)
 
 
 def test_startup_removed_fails_startup_row(no_startup):

@@ -1,8 +1,8 @@
 """Op-amp: short-form benches (tt + two extremes + 8-seed MC) against every opamp spec row,
 and the two planted faults caught by the rows they must fail.
 
-Rows that the design does not meet are listed in KNOWN_FAIL with the measured figure in
-the reason (xfail, not strict: a fix makes them pass).  Everything else must pass.
+Every row must pass (the single-ended PSRR rows, once a known failure, pass since the tail
+and the CMFB tail were matched and the vbpc sink made a composite: see hand.py).
 """
 from __future__ import annotations
 
@@ -18,15 +18,6 @@ from oxladder.runner import run_all
 ngspice = shutil.which("ngspice")
 pytestmark = pytest.mark.skipif(not ngspice, reason="ngspice not on PATH")
 
-# spec id -> why it fails (filled from the short-form run; see the op-amp report)
-KNOWN_FAIL = {
-    # single-ended PSRR (output CM included) is set by the CM loop gain, only 22-27 dB in the
-    # unity-gain configuration: tt 55.4 / 30.4 dB; full form 22.7-61.2 dB (vdd), 23.7-35.1 dB (vss)
-    "opamp.psrr_vdd_dc": "single-ended PSRR(vdd) limited by the CM loop gain",
-    "opamp.psrr_vss_dc": "single-ended PSRR(vss) limited by the CM loop gain",
-}
-
-
 def test_short_form_rows(tmp_path):
     """One short-form simulation (tt + 2 extremes + 8-seed MC), every opamp row judged.
     A single test so that pytest-xdist never runs the simulation twice."""
@@ -37,14 +28,13 @@ def test_short_form_rows(tmp_path):
     lines, _ = results.check(flow.load_results(path), blocks=["opamp"])
     ids = {r.id for r in spec.load() if r.block == "opamp"}
     assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
-    bad = [l for l in lines if l["verdict"] != "PASS"]
-    unexpected = [l for l in bad if l["row"] not in KNOWN_FAIL]
+    # the layout rows (bench "layout") belong to the sign-off stage, judged by
+    # tests/test_signoff_opamp.py; this simulation does not run them
+    layout_rows = {r.id for r in spec.load() if r.block == "opamp" and r.bench == "layout"}
+    bad = [l for l in lines if l["verdict"] != "PASS"
+           and not (l["row"] in layout_rows and l["verdict"].startswith("MISSING"))]
     print("\n" + results.format_table(lines))
-    assert not unexpected, "\n" + results.format_table(unexpected)
-    known = [l for l in bad if l["row"] in KNOWN_FAIL]
-    if known:
-        pytest.xfail("known failures: " + "; ".join(
-            f"{l['row']}@{l['corner']}={l['measured']}" for l in known))
+    assert not bad, "\n" + results.format_table(bad)
 
 
 def _run_fault(tmp_path, fault, bench_names):

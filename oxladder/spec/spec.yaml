@@ -143,3 +143,20 @@ rows:
   # ---------------- area (brief) ----------------
   - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
      brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}
+  # ---------------- top-level chain (bandgap, bias, reference buffer, ladder, output buffer
+  # together; oxladder/blocks/top): the brief's DAC figures, held on the whole chain ----------------
+  - {id: top.inl, block: top, bench: codesweep, measure: inl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
+  - {id: top.dnl, block: top, bench: codesweep, measure: dnl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
+  - {id: top.monotonic, block: top, bench: codesweep, measure: monotonic, unit: bool,
+     brief: null, limit: {min: 1}, where: corners}
+  - {id: top.settling, block: top, bench: step, measure: settle_fs_ns, unit: ns,
+     brief: {text: "full-scale step settles to 0.5 LSB within 200 ns", max: 200}, limit: {max: 200},
+     where: corners}
+  - {id: top.settling_carry, block: top, bench: step, measure: settle_carry_ns, unit: ns,
+     brief: null, limit: {max: 200}, where: corners}
+  - {id: top.noise, block: top, bench: noise, measure: noise_uvrms, unit: uVrms,
+     brief: {text: "<= 200 uVrms, 1 kHz-10 MHz", max: 200}, limit: {max: 200}, where: corners}
+  - {id: top.noise_fs, block: top, bench: noise_fs, measure: noise_uvrms, unit: uVrms,
+     brief: {text: "<= 200 uVrms, 1 kHz-10 MHz", max: 200}, limit: {max: 200}, where: corners}

@@ -20,13 +20,14 @@ from . import hand
 FAULTS = ("startup_removed",)
 
 
-def _res_chain(c: Circuit, name: str, a: str, b: str, r: float, sub: str = "vss"):
-    """Resistor r from a to b as equal series segments (<= 60 um each)."""
-    n = hand.segments_for(r)
-    l = round(hand.res_length(r, n), 3)
+def _res_chain(c: Circuit, name: str, a: str, b: str, r: float, sub: str = "vss", width: str = None):
+    """Resistor r from a to b as equal series segments (hand.SEG_MAX each)."""
+    width = width or hand.RES_WIDTH
+    n = hand.segments_for(r, width)
+    l = round(hand.res_length(r, n, width), 3)
     nets = [a] + [f"{name.lower()}_{i}" for i in range(1, n)] + [b]
     for i in range(n):
-        c.res(f"{name}_{i}", nets[i], nets[i + 1], sub, l=l, width=hand.RES_WIDTH)
+        c.res(f"{name}_{i}", nets[i], nets[i + 1], sub, l=l, width=width)
 
 
 def generate(inputs=None, faults=()) -> Circuit:
@@ -43,8 +44,8 @@ def generate(inputs=None, faults=()) -> Circuit:
     c.pfet("MP0", "vg", "vg", "vdd", "vdd", **dict(pu, m=pu["m"] * hand.DIODE_UNITS))
     c.pfet("MP1", "va", "vg", "vdd", "vdd", **pu)
     c.pfet("MP2", "vb", "vg", "vdd", "vdd", **pu)
-    c.pfet("MP3", "vref", "vg", "vdd", "vdd", **pu)
-    c.pfet("MP4", "ibg", "vg", "vdd", "vdd", **pu)
+    c.pfet("MP3", "vr", "vg", "vdd", "vdd", **pu)
+    c.pfet("MP4", "ibg", "vg", "vdd", "vdd", **dict(pu, m=hand.ibg_units(d)))
     c.pfet("MPT", "tail", "vg", "vdd", "vdd", **s["p_tail"])
 
     # core: Q1 (x1) at VA, R1 + Q2 (xN) at VB, R2 = R2a + R2b at each node
@@ -57,8 +58,16 @@ def generate(inputs=None, faults=()) -> Circuit:
     _res_chain(c, "R2AB", "ta", "vss", r2b)
     _res_chain(c, "R2BA", "vb", "tb", r2a)
     _res_chain(c, "R2BB", "tb", "vss", r2b)
-    _res_chain(c, "R3", "vref", "vss", d.r3)
-    c.mim("CREF", "vref", "vss", **s["c_ref"])
+    _res_chain(c, "R3", "vr", "vss", d.r3, width=hand.R3_WIDTH)
+    c.mim("CREF", "vr", "vss", **s["c_ref"])
+    # output low-pass (hand.py FILTER): RF in series, CF at the port.  No DC
+    # current flows in RF: the port drives only a follower's gate.
+    n = hand.rf_segments()
+    l = round(hand.rf_length() / n, 3)
+    nets = ["vr"] + [f"rf{i}" for i in range(1, n)] + ["vref"]
+    for i in range(n):
+        c.res(f"RF_{i}", nets[i], nets[i + 1], "vss", l=l, width=hand.RF_WIDTH)
+    c.mim("CF", "vref", "vss", **s["c_f"])
 
     # OTA: PMOS pair (bulk at its common source, own n-well: no body effect,
     # so the tap can sit higher within the 1.62 V headroom), NMOS mirror.

@@ -37,8 +37,17 @@ History (kept because each step was simulated):
 - v2 (OTA drives VG directly): stable, but VG must span 0.27-1.03 V over
   PVT while the OTA's mirror node sits at ~0.6 V: at 125 C 1.98 V the pair
   ran out of headroom (core error 4.7 mV, drift 110 ppm/C at fs 1.98 V).
-- v3 (this): the two-stage drive keeps NG within ~0.1 V of DA at every
-  corner (DRIVE_DENSITY) and a slow OTA keeps it stable.
+- v3: the two-stage drive keeps NG within ~0.1 V of DA at every
+  corner (DRIVE_DENSITY) and a slow OTA keeps it stable.  Output noise
+  0.54-0.74 mVrms (1 kHz-10 MHz), 2/3 of it from the OTA's weak-inversion
+  NMOS loads; MC drift worst 50.9 ppm/C; PSRR(1 kHz) 28.6 dB at fs 125 C.
+- v4 (this, issue 4): output RC low-pass RF-CF at ~6 kHz (noise()), core
+  current 5 -> 7.5 uA and TAP 0.4 -> 0.5 (tap-resistor and OTA noise, the
+  divider's offset gain), OTA tail 0.5 -> 2 units with strong-inversion
+  L = 20 loads and a wide weak-inversion pair, C_NG 10 -> 15 pF, tap
+  dividers and R1 in 2p85 (MC drift, see RES_WIDTH), MS3 4/20 (start-up
+  within the 100 us window through the slower output pole).  A 2-unit MP0
+  oscillated (VG pole too low for the faster OTA): 4 units kept.
 
 Start-up: MS1 (a unit copy of the core current) feeds the resistor RS on
 node SX.  With the core off (or in its slow low-current region) SX is low
@@ -67,8 +76,8 @@ KIT = {
     "dvbe_dt": -1.875e-3,        # V/K at constant current (-40..125 C, 2 uA)
     # res_high_po body ohm/um and both heads together (ohm), 27 C, from
     # l = 10 and l = 100/200 um devices
-    "rho": {"0p35": 994.9, "0p69": 471.0, "1p41": 230.3},
-    "rhead": {"0p35": 964.0, "0p69": 525.0, "1p41": 278.0},
+    "rho": {"0p35": 994.9, "0p69": 471.0, "1p41": 230.3, "2p85": 113.9},
+    "rhead": {"0p35": 964.0, "0p69": 525.0, "1p41": 278.0, "2p85": 143.0},
     "res_mm": 0.0206,            # sigma(R)/R = res_mm / sqrt(w*l) (kit models_global)
     "res_tc": 5.6e-4,            # res_high_po, 1/K (fit -40..125 C)
     "vsg_p_5u_wl5": 1.15,        # pfet_01v8 |Vgs| at 5 uA, W/L = 10/2
@@ -109,7 +118,10 @@ def vbe(i: float, t_k: float = T0) -> float:
 #   (A = 5.86 mV um pfet, 3.36 mV um nfet) and the Monte Carlo showed the
 #   PMOS current sources, not the OTA, set the drift spread (p_unit below).
 N_RATIO = 24
-TAP = 0.4
+TAP = 0.5
+I_CORE = 7.5e-6      # core current per branch, 27 C
+P_UNIT_M = 6         # parallel units of every PMOS current source
+IBG_OUT = 5e-6      # the copy sourced at port ibg (bias block input)
 
 
 # Effective slope of the skew offset.  Square-law/weak-inversion estimate:
@@ -127,7 +139,10 @@ def ln_n_eff(n_ratio, tap):
     return math.log(n_ratio) + N_SLOPE * math.log(PAIR_SKEW) / tap
 
 
-def design(n_ratio=N_RATIO, i_core=5e-6, vref_target=1.2, tap=TAP, k_trim=1.0) -> BandgapDesign:
+def design(n_ratio=None, i_core=None, vref_target=1.2, tap=None, k_trim=1.0) -> BandgapDesign:
+    n_ratio = N_RATIO if n_ratio is None else n_ratio
+    i_core = I_CORE if i_core is None else i_core
+    tap = TAP if tap is None else tap
     d = BandgapDesign(n_ratio, i_core, vref_target, tap, k_trim)
     kq = KIT["k_q"]
     dvbe_dt = KIT["dvbe_dt"] + kq          # PTAT-biased emitter
@@ -152,7 +167,7 @@ def design(n_ratio=N_RATIO, i_core=5e-6, vref_target=1.2, tap=TAP, k_trim=1.0) -
 # 0.99 -> 20.9, 1.0 -> 28.8, 1.01 -> 38.0 ppm/C; ~9 ppm/C per 1 % of K);
 # the value is kept here, not in the generator, so the sizes stay traceable
 # to this file.
-K_TRIM = 0.988
+K_TRIM = 0.967
 
 
 # Resistor width.  The tap dividers and R1/R2 set the drift directly: a 0.3 %
@@ -161,18 +176,31 @@ K_TRIM = 0.988
 # 1p41 width gives 4x the area per ohm squared... i.e. for the same
 # resistance sigma falls by w (sqrt(w*l) with l ~ w): 4x better than 0p35
 # at 4x the resistor area (~0.008 mm2 in all).
-RES_WIDTH = "1p41"
+#
+# v4 (noise fix, Dec 2026): a tt sensitivity run (1 % on one device, slope
+# of Vref(T)) gave +52/-54/-44/+65 ppm/C for the four tap-divider groups
+# R2AA/R2AB/R2BA/R2BB, -15 for R1, +/-17 for the OTA pair/load width, and
+# ~1 for the PMOS units: the divider ratio (an offset (1-TAP) eps Vbe, CTAT)
+# sets the Monte Carlo drift.  With 1p41 at 7.5 uA the 40-seed drift was
+# mean 25.5, sd 8.6, worst 53.6 ppm/C.  2p85 has 4x the area per ohm^2,
+# halving the divider sigma (0.09 % -> 0.05 % per group).  R3 only scales
+# Vref (+0.4 ppm/C per 1 %) and stays 1p41.
+RES_WIDTH = "2p85"
+R3_WIDTH = "1p41"
+SEG_MAX = {"1p41": 60.0, "2p85": 60.0}     # um per segment: layout row height
 
 
-def res_length(r: float, segments: int = 1) -> float:
+def res_length(r: float, segments: int = 1, width: str = None) -> float:
     """Body length (um) of each of `segments` series devices giving r."""
+    width = width or RES_WIDTH
     per = r / segments
-    return (per - KIT["rhead"][RES_WIDTH]) / KIT["rho"][RES_WIDTH]
+    return (per - KIT["rhead"][width]) / KIT["rho"][width]
 
 
-def segments_for(r: float, max_len: float = 60.0) -> int:
+def segments_for(r: float, width: str = None) -> int:
+    width = width or RES_WIDTH
     n = 1
-    while res_length(r, n) > max_len:
+    while res_length(r, n, width) > SEG_MAX[width]:
         n += 1
     return n
 
@@ -181,16 +209,17 @@ def segments_for(r: float, max_len: float = 60.0) -> int:
 # Transistor sizes (W, L in um): first cut from the square law / weak
 # inversion, all PMOS current sources identical units so they match.
 DRIVE_DENSITY = 2.0
-TAIL_UNITS = 0.5     # OTA tail current in core-current units (p_tail)
-DIODE_UNITS = 4      # MP0 = 4 unit copies: VG pole ~4x higher
-PAIR = dict(w=12.0, l=4.0, m=4)
-LOAD = dict(w=4.0, l=8.0, m=2)
-# Pair skew (MIA : MIB width), kept as a design knob at 1.0.  A skew of
-# 1.04-1.08 (a built-in offset towards "more current") does remove the
-# Banba core's low-current region, but it was rejected: its offset is not a
-# clean PTAT term (Vref +36 mV, drift 48 ppm/C at ff 1.98 V and a 56 ppm/C
-# Monte Carlo sample in 16).  The start-up threshold handles that region
-# instead (RS below).
+TAIL_UNITS = 2.0     # OTA tail current in core-current units (p_tail): 10 uA
+DIODE_UNITS = 4      # MP0 = 4 unit copies: VG pole (2 oscillated with the v4 OTA)
+# OTA pair: weak inversion at the old current density (~0.1 uA per square,
+# so |Vgs| and the tail headroom stay as before) at 5 uA per side.
+PAIR = dict(w=20.0, l=2.0, m=20)
+# OTA load: strong inversion, the longest L (20 um).  Its drain-current
+# noise referred to the pair's input is (gm_L/gm_P)^2 times its gate noise;
+# the flicker part goes as K * 2 uCox I / (L^2 f) / gm_P^2 ~ 1/(I L^2), the
+# thermal part as gm_L/gm_P^2.  (v3: W/L 4/8 x2 at 0.6 uA in weak inversion
+# had gm_L = gm_P and gave 2/3 of the output noise.)
+LOAD = dict(w=16.0, l=20.0, m=1)
 PAIR_SKEW = 1.0
 
 
@@ -228,9 +257,10 @@ def sizes(d: BandgapDesign) -> dict:
         # temperature dependence is drift (a 10/2 x2 unit, sigma 0.93 mV,
         # gave 70-80 ppm/C samples in 8).  6/12 x6 has 432 um2 (sigma 0.28 mV)
         # and W/L = 3 keeps |Vgs| + Vsd,sat of the Vref leg inside 1.62 V.
-        "p_unit": dict(w=6.0, l=12.0, m=6),
+        "p_unit": dict(w=round(6.0 * d.i_core / 5e-6, 2), l=12.0, m=P_UNIT_M),
         # OTA tail: matching irrelevant: W/L = TAIL_UNITS of a unit, ~2.5 uA.
-        "p_tail": dict(w=TAIL_UNITS * 6.0 * 6.0, l=12.0, m=1),
+        "p_tail": dict(w=round(TAIL_UNITS * 6.0 * P_UNIT_M * d.i_core / 5e-6, 2), l=12.0, m=1,
+                       nf=int(TAIL_UNITS * P_UNIT_M)),   # unit-width fingers (layout)
         # OTA input pair: wide (weak inversion, bulk at source) so
         # tap*Vbe + |Vgs| + tail Vsd <= 1.62 V.  The kit's MOS mismatch is a
         # Vth term only: 5.86 mV um / sqrt(400 um2) = 0.29 mV, x offset gain
@@ -248,22 +278,115 @@ def sizes(d: BandgapDesign) -> dict:
         # equilibrium, and at the operating point NG sits ~n VT ln 2 below
         # DA (OTA output near its balanced level: no headroom problem).
         "n_drive": dict(w=round(DRIVE_DENSITY * (DIODE_UNITS / (TAIL_UNITS / 2))
-                                * LOAD["w"] * LOAD["m"] / LOAD["l"] * 2.0, 2), l=2.0, m=1),
+                                * LOAD["w"] * LOAD["m"], 2), l=LOAD["l"], m=1,
+                        nf=int(round(DRIVE_DENSITY * DIODE_UNITS / (TAIL_UNITS / 2)))),
         # MS3: PMOS injector into NG, off once SX > VDD - |Vtp|.  L = 20:
         # at 1.98 V its Vsg at the design point is 0.68 V, and a 1/2 device
         # leaked enough into NG at 125 C to give 89 ppm/C (fs 1.98 V).
-        "s_inj": dict(w=1.0, l=20.0, m=1),
+        "s_inj": dict(w=4.0, l=20.0, m=1),
         # capacitors (MIM, w=l um): NG dominant pole and the Vref filter.
         # Unity-gain estimate: gm_OTA (1.25 uA per side, ~35 uS) * 0.4 (NG ->
         # tap difference: gm_MND/gm_MP0 * gm_P * (Z_B - Z_A) * TAP) /
         # (2 pi (C_NG + MND gate ~ 11 pF)) ~ 200 kHz, below the VG (~1.6 MHz) and tap (~2.4 MHz) poles.
-        "c_ng": dict(w=50.0, l=50.0, m=2),     # ~10 pF
+        # MIM units at the kit generator's largest side (30 um)
+        "c_ng": dict(w=30.0, l=30.0, m=8),     # ~14.6 pF
         "c_ref": dict(w=30.0, l=30.0, m=4),    # ~7.4 pF
+        "c_f": dict(w=CF_SIDE, l=CF_SIDE, m=CF_M),
     }
+
+
+# Output low-pass RF-CF (the noise fix): the core's noise at VR is nearly
+# white from 1 kHz to the loop bandwidth (~1.5 uV/rtHz before the fix, so
+# 0.55-0.75 mVrms integrated).  A first-order pole fc leaves
+# e^2 fc (pi/2 - atan(1 kHz/fc)) of it in the 1 kHz-10 MHz band, plus
+# kT/CF from RF itself.  fc ~6 kHz: tau 26 us, so the output still reaches
+# the start-up window (1.1 V) ~70 us after the core runs (the start-up bench
+# reads it at 100 us).  RF carries no DC current (the port drives a
+# follower's gate), so its value and matching do not enter Vref: the
+# compact 0p35 width is used.
+RF_OHMS = 2.0e6
+RF_WIDTH = "0p35"
+RF_SEG_MAX = 60.0           # um per series segment (layout rows)
+CF_SIDE, CF_M = 30.0, 7     # MIM 30 x 30 um (the kit generator's largest), 7 units: ~12.7 pF
+
+
+def rf_length() -> float:
+    return (RF_OHMS - KIT["rhead"][RF_WIDTH] * rf_segments()) / KIT["rho"][RF_WIDTH]
+
+
+def rf_segments() -> int:
+    return max(1, math.ceil(RF_OHMS / KIT["rho"][RF_WIDTH] / RF_SEG_MAX))
+
+
+def filter_fc() -> float:
+    return 1 / (2 * math.pi * RF_OHMS * mim_c(CF_SIDE, CF_SIDE, CF_M))
+
+
+def ibg_units(d) -> int:
+    """MP4 parallel units (of the p_unit's m) giving IBG_OUT at port ibg."""
+    m = round(P_UNIT_M * IBG_OUT / d.i_core)
+    if m < 1 or abs(m * d.i_core / P_UNIT_M - IBG_OUT) > 0.01 * IBG_OUT:
+        raise ValueError(f"IBG_OUT {IBG_OUT} is not a whole number of sixths of I_CORE {d.i_core}")
+    return m
 
 
 def mim_c(w, l, m=1):
     return 2e-15 * (w + 0.15) * (l + 0.15) * m
+
+
+# ----------------------------------------------------------------------------
+# Output noise (1 kHz-10 MHz at the vref port), hand estimate.
+# Every in-loop source is an offset at the taps (or a current error in the
+# core) and reaches VR with the offset gain G = R3 / (R1 TAP); inside the
+# loop bandwidth (~100 kHz) it is white apart from flicker.  The RF-CF pole
+# (FILTER above) then band-limits it.  Terms (per side, both sides counted):
+#   tap resistors   4 k T (R2a || R2b)
+#   OTA pair        weak inversion: 2 q I / gm^2 (gm = I / (n VT)), flicker
+#                   K_P / (W L f)
+#   OTA load        strong inversion: (8/3) k T gm_L / gm^2, flicker
+#                   K_N / (W L f) (gm_L / gm)^2, gm_L = 2 I / VOV_L
+#   R1              4 k T R1 at the emitter level: x TAP at the taps
+# Not modelled: the pnp shot noise and the PMOS current sources (about
+# 25 % of the simulated total together) and RF's own kT/CF (~18 uV).
+NOISE_KIT = {"k_n": 2.3e-9, "k_p": 3.5e-10, "n_sub": 1.3, "vov_load": 0.2}
+
+
+def noise(d: BandgapDesign | None = None, t_k: float = T0, n_pts: int = 400) -> dict:
+    d = d or design(k_trim=K_TRIM)
+    k, q = 1.380649e-23, 1.602e-19
+    vt = k * t_k / q
+    g = d.r3 / (d.r1 * d.tap)
+    i_side = TAIL_UNITS * d.i_core / 2
+    gm = i_side / (NOISE_KIT["n_sub"] * vt)
+    gml = 2 * i_side / NOISE_KIT["vov_load"]
+    r2a, r2b = (1 - d.tap) * d.r2, d.tap * d.r2
+    white = {
+        "tap resistors": 2 * 4 * k * t_k * r2a * r2b / d.r2,
+        "R1": 4 * k * t_k * d.r1 * d.tap ** 2,
+        "OTA pair": 2 * 2 * q * i_side / gm ** 2,
+        "OTA load": 2 * (8 / 3) * k * t_k * gml / gm ** 2,
+    }
+    wl_p = PAIR["w"] * PAIR["l"] * PAIR["m"]
+    wl_n = LOAD["w"] * LOAD["l"] * LOAD["m"]
+    flick = {   # x 1/f
+        "OTA pair": 2 * NOISE_KIT["k_p"] / wl_p,
+        "OTA load": 2 * NOISE_KIT["k_n"] / wl_n * (gml / gm) ** 2,
+    }
+    fc = filter_fc()
+    lo, hi = math.log10(1e3), math.log10(1e7)
+    fs = [10 ** (lo + (hi - lo) * i / n_pts) for i in range(n_pts + 1)]
+    out = {}
+    for name in white:
+        acc = 0.0
+        for f0, f1 in zip(fs, fs[1:]):
+            f = math.sqrt(f0 * f1)
+            s = (white[name] + flick.get(name, 0.0) / f) * g ** 2 / (1 + (f / fc) ** 2)
+            acc += s * (f1 - f0)
+        out[name] = math.sqrt(acc)
+    out["total"] = math.sqrt(sum(v ** 2 for v in out.values()))
+    out["gain G"] = g
+    out["white density at VR (uV/rtHz)"] = math.sqrt(sum(white.values())) * g * 1e6
+    return out
 
 
 def table(d: BandgapDesign | None = None) -> list[tuple]:
@@ -287,8 +410,17 @@ def table(d: BandgapDesign | None = None) -> list[tuple]:
         ("C_NG", mim_c(**s["c_ng"]) * 1e12, "pF"),
         ("C_REF", mim_c(**s["c_ref"]) * 1e12, "pF"),
         ("Vref filter pole R3*C_REF", 1 / (2 * math.pi * d.r3 * mim_c(**s["c_ref"])) / 1e3, "kHz"),
-        ("supply current (core 3 + ibg + MP0 + tail + start-up RS)", (5 + DIODE_UNITS + TAIL_UNITS) * d.i_core * 1e6, "uA"),
+        ("supply current (core 3 + MS1 + MP0 + tail; ibg port)",
+         (4 + DIODE_UNITS + TAIL_UNITS) * d.i_core * 1e6 + IBG_OUT * 1e6, "uA"),
+        ("output filter RF / CF / fc", f"{RF_OHMS / 1e6:.2g} Mohm / {mim_c(CF_SIDE, CF_SIDE, CF_M) * 1e12:.3g} pF"
+                                       f" / {filter_fc() / 1e3:.2g} kHz", ""),
     ]
+    nz = noise(d)
+    out.append(("noise gain G = R3 / (R1 TAP)", nz["gain G"], "V/V"))
+    out.append(("white noise density at VR (modelled terms)", nz["white density at VR (uV/rtHz)"], "uV/rtHz"))
+    for name in ("tap resistors", "R1", "OTA pair", "OTA load"):
+        out.append((f"noise 1k-10M after RF-CF: {name}", nz[name] * 1e6, "uVrms"))
+    out.append(("noise 1k-10M after RF-CF: modelled total (limit 100)", nz["total"] * 1e6, "uVrms"))
     return out
 
 

@@ -24,6 +24,16 @@ resistor corner of I_IN (+/-15 %) + temperature (+/-4.6 %) + mirror
 mismatch (sigma ~1 %) + channel-length modulation (<1 %) ~ 17 % worst
 corner-stacked; the row is judged at the condition's own corner and
 temperature.
+
+The op-amp run from this bias (bench opamp_biased): bandgap ibg -> these
+mirrors -> iop -> the op-amp's ibias pin (20 uA into the pin), unity-gain
+loop gain by the probe, rows bias.opamp_* with the op-amp brief's limits.
+The -5.5 % of delivered current at 125 C (the res_high_po TC of the core
+current I ~ 1/R) costs the op-amp ~3 MHz of UGB there.
+
+vcm (0.9 V for the CMFB): derived from the bandgap in the top level
+(oxladder/blocks/top: follower on vref + a resistor string), so it is not
+duplicated here; the benches drive the op-amp's vcm port from a source.
 """
 from __future__ import annotations
 

@@ -54,7 +54,9 @@ def generate(inputs=None, faults=()) -> Circuit:
     n("mb0", "ibias", "ibias", "vss", "mb0")
     n("mbn2", "vbp2", "ibias", "vss", "mbn2")          # 20 uA into the vbp2 diode
     p("mbp2", "vbp2", "vbp2", "vdd", "mbp2")
-    n("mbn3", "vbpc", "ibias", "vss", "mbn3")          # 10 uA into the vbpc diode
+    # 10 uA into the vbpc diode from a composite (two series units, see hand.py)
+    n("mbn3s", "vbpc", "ibias", "nb3", "mbn3s")
+    n("mbn3", "nb3", "ibias", "vss", "mbn3")
     p("mbpc", "vbpc", "vbpc", "vdd", "mbpc")
     p("mbp3", "vbnc", "vbp2", "vdd", "mbp3")           # 10 uA into the vbnc diode
     n("mbnc", "vbnc", "vbnc", "vss", "mbnc")

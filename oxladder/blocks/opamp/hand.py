@@ -14,7 +14,7 @@ Topology (why, in one paragraph each)
   cascode need (~0.6 V).  With an NMOS driver the first-stage output sits at VGS(M5) ~0.76 V,
   between the NMOS floor (~0.5 V) and the PMOS ceiling (~1.2 V at 1.62 V).
 * 240 uA per side (not total): the budget is 1.8 mW / 1.98 V (worst supply) = 0.91 mA, and
-  120 + 2*240 + CMFB 40 + bias ~ 60 uA = 0.70 mA fits (1.24 mW at tt, 1.38 mW at ff/1.98 V
+  120 + 2*240 + CMFB 120 + bias ~ 60 uA = 0.78 mA fits (1.38 mW at tt, 1.53 mW at ff/1.98 V
   measured); per side 240 uA gives gm2 ~ 2.7 mS, the output pole ~3x above the UGB into
   2 pF.  120 uA per side would put it at ~1.5x and PM below 60 deg at the slow corner.
 * RC Miller: Cc (two cap_mim_m3_1 units per side) from the first-stage output through Rz
@@ -25,7 +25,11 @@ Topology (why, in one paragraph each)
   (100 kohm) each bridged by a 0.4 pF MIM (the zero 1/(Rs Cs) cancels the sense pole that the
   CMFB gate capacitance makes); an NMOS pair compares the sensed CM with the `vcm` port
   (0.9 V, driven by the bench now, by the bias block later: a port, so no ideal source inside)
-  and its diode load mirrors 3:1 onto M4.  The first-stage output CM is defined by stage 2
+  and its diode load mirrors 1:1 onto M4 (60 uA per diode).  The pair is a copy of the input
+  pair (L = 1, gm/ID 20) so that the CMFB tail sits at the input tail's VDS: the two tails'
+  currents then move together with the output CM and with vss, and the m4 loads (fed by the
+  CMFB tail) cancel what the input tail would otherwise inject into the first-stage outputs
+  (this set PSRR(vss) at ~30 dB, see the mc1 comment in design()).  The first-stage output CM is defined by stage 2
   itself: M6 forces 240 uA through M5, so the loop settles the first-stage CM at
   VGS(M5 @ 240 uA) (a built-in replica of the driver, no second loop).
 * Anti-latch: a 2 uA pull-down on each first-stage output, mirrored from the vcm side of
@@ -35,7 +39,9 @@ Topology (why, in one paragraph each)
 * One reference current `ibias` (20 uA flowing into the pin, into a diode-connected NMOS)
   is multiplied by NMOS (L = 2, gm/ID 16) and PMOS (vbp2, gm/ID 10) mirrors to every branch.
   Cascode gates come from two strong-inversion diodes (vbnc, vbpc) sized from the tables
-  for the VGS they must give, with a body-effect estimate.
+  for the VGS they must give, with a body-effect estimate.  The vbpc diode is fed by a
+  composite sink (two series units, mbn3 + mbn3s) so that vbpc, and with it the m4 loads'
+  VSD, follows vdd (PSRR(vdd)).
 
 Designer-row limits and definitions (benches)
 ---------------------------------------------
@@ -79,15 +85,22 @@ ROOT = HERE.parents[2]
 VDD = 1.8
 VCM = 0.9
 IBIAS = 20e-6
-I_CMFB = 40e-6         # CMFB tail: 20 uA per diode keeps the vcmfb pole above ~80 MHz
+I_CMFB = 120e-6        # CMFB tail: 60 uA per diode (m4 = 1 x mc3): the vcmfb pole (diode gm over the
+                       # m4 gates) sets the CMFB phase margin; at 40 uA it was 53.6 deg at ss_125C_1v62
+                       # once mc1 runs at gm/ID 20 (below), 64.9 deg at 120 uA (measured)
 GMID_N_MIRROR = 16.0   # NMOS mirror family: Vdsat ~0.1 V so the sinks work near ground
 L_N_MIRROR = 2.0      # long NMOS mirrors: the tail output resistance sets the CM rejection
-GMID_P_LOAD = 9.0      # stage-1 PMOS loads: Vdsat ~0.2 V leaves room for the cascode at 1.62 V
+GMID_P_LOAD = 11.0     # stage-1 PMOS loads (and mc3/msp, same density): |VGS| lower than at 9, so
+                       # vcmfb stays high enough for mc1 at sf_m40C_1v62 (mc1 0.06 V from triode at 9);
+                       # 12 cost CMFB PM (59.97 deg at ss_125C_1v62, measured), 11 gives 62
 GMID_P_MIRROR = 10.0   # vbp2 family (M6, vbnc source): Vdsat ~0.18 V for output swing and headroom
 CS_SIDE = 14.0         # um, CM sense feed-forward MIM (0.4 pF)
 M1_MARGIN = 0.05       # V above 4 UT for the input pair: the rest of the headroom goes to M2
 SAT_MARGIN = 0.1       # V above Vdsat aimed at by the cascode bias voltages
-RZ_GM2 = 1.1          # Rz * gm2: zero pushed far out (set by the loopgain bench sweep)
+M4_MARGIN = 0.15       # V above Vdsat for the stage-1 loads m4: gds(m4) times the part of a vdd step
+                       # that y1 (vbpc + VSG(m3)) fails to follow is the PSRR(vdd) term (measured by
+                       # superposition at ss_125C_1v62); 0.2 put the vbpc sink out of saturation at ss
+RZ_GM2 = 1.3          # Rz * gm2: zero pushed far out (set by the loopgain bench sweep)
 
 
 def body(vsb):
@@ -280,7 +293,8 @@ def design(inputs=None, corner="tt") -> Design:
     # NMOS cascode
     dv["m2"] = Dev("m2", "nfet", 0.5, 16.0, I1, "NMOS cascode")
     # PMOS cascode
-    dv["m3"] = Dev("m3", "pfet", 0.5, 12.0, I1, "PMOS cascode")
+    # gm/ID 16 (was 12): a lower |VGS| lifts vbpc, the headroom of the vbpc sink at ss/1.62 V
+    dv["m3"] = Dev("m3", "pfet", 0.5, 16.0, I1, "PMOS cascode")
     # stage-1 loads: fixed half, long and low gm/ID (noise); CMFB half, short (speed)
     # (all of it steered by the CMFB: a fixed part would let the unity-gain loop latch with
     #  the outputs at 0 V, see the topology notes)
@@ -292,8 +306,17 @@ def design(inputs=None, corner="tt") -> Design:
     gm_id5 = max(9.0, min(11.0, 1.15 * gm2_min / I2))   # <= 11: VGS5 sets the stage-1 CM (M2 headroom at ss 125C)
     dv["m5"] = Dev("m5", "nfet", 0.5, gm_id5, I2, "stage-2 driver")
     dv["m6"] = Dev("m6", "pfet", 0.5, GMID_P_MIRROR, I2, "stage-2 load")
-    # CMFB amplifier: NMOS pair 10 uA each, PMOS diode loads (mirror to m4c, ratio 3)
-    dv["mc1"] = Dev("mc1", "nfet", 1.0, 14.0, I_CMFB / 2, "CMFB pair")
+    # CMFB amplifier: NMOS pair I_CMFB/2 each, PMOS diode loads (mirrored 1:1 to m4)
+    # CMFB pair at the input pair's L and gm/ID (so the same |VGS| and current density): the
+    # CMFB tail mct then sits at the tail mt's VDS.  Why it matters: in unity-gain feedback the
+    # tail's VDS moves with the output CM and with vss, and the tail current with it
+    # (gds(mt) 21.6 uS at VDS 0.25 V); that was a 10.8 uS/side current into o1 against a CMFB
+    # transconductance of ~400 uS/side, i.e. PSRR(vss) ~30 dB.  mct feeds the m4 loads
+    # (m4 = 1 x half of mct, the same 60 uA per side as the tail gives); with mct at the same
+    # VDS and gm/ID its current moves by the same fraction, so m4 and the tail move together
+    # and the injection cancels (at gm/ID 14 mct sat at 0.17 V, gds/ID 2.5 x the tail's).
+    # Measured: PSRR(vss) 30.4 -> 64 dB at tt with this change alone.
+    dv["mc1"] = Dev("mc1", "nfet", 1.0, 20.0, I_CMFB / 2, "CMFB pair")
     dv["mc3"] = Dev("mc3", "pfet", 1.0, GMID_P_LOAD, I_CMFB / 2, "CMFB diode", sat_check=False)
     # anti-latch pull-down on the first-stage outputs, steered by the other CMFB half
     # (2 uA nominal, 4 uA when the outputs sit low; see topology notes)
@@ -305,7 +328,15 @@ def design(inputs=None, corner="tt") -> Design:
     dv["mb0"] = Dev("mb0", "nfet", L_N_MIRROR, GMID_N_MIRROR, IBIAS, "ibias diode", sat_check=False)
     dv["mbp2"] = Dev("mbp2", "pfet", 0.5, GMID_P_MIRROR, 20e-6, "vbp2 diode", sat_check=False)
     dv["mbn2"] = Dev("mbn2", "nfet", L_N_MIRROR, GMID_N_MIRROR, 20e-6, "sink for vbp2 leg")
-    dv["mbn3"] = Dev("mbn3", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "sink for vbpc leg")
+    # vbpc sink: a composite of two series units on the ibias gate (twice the length at twice
+    # the width: the same 10 uA, several times the output resistance).  vbpc sits only
+    # 0.2-0.3 V above vss at ss/1.62 V, too low for a cascode, and the sink's gds is what
+    # makes vbpc (so the PMOS cascode sources y1 and the m4 loads' VSD) move with vdd and vss
+    # (measured: PSRR(vdd) at ss_125C_1v62 56 dB with the single device, 65 dB with an ideal
+    # sink).  The lower unit works in triode by design (no saturation check).
+    dv["mbn3"] = Dev("mbn3", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "vbpc sink, lower (triode) half",
+                     sat_check=False)
+    dv["mbn3s"] = Dev("mbn3s", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "vbpc sink, upper half")
     dv["mbp3"] = Dev("mbp3", "pfet", 0.5, GMID_P_MIRROR, 10e-6, "source for vbnc leg")
     for d in dv.values():
         _size(d, corner)
@@ -314,10 +345,12 @@ def design(inputs=None, corner="tt") -> Design:
     for k in ("mt", "mct", "mbn2", "mbn3"):
         dv[k].w = unit_n if dv[k].i_d >= IBIAS else round(unit_n / 2, 2)
         dv[k].m = max(1, int(round(dv[k].i_d / IBIAS)))
-    # m6 = 12 x the 20 uA vbp2 diode; m4 = 6 x the 10 uA CMFB diode
+    # m6 = 12 x the 20 uA vbp2 diode; m4 = I1 / (I_CMFB / 2) x the CMFB diode (1 at 120 uA)
     dv["m6"].w, dv["m6"].m = dv["mbp2"].w, int(round(I2 / 20e-6))
     dv["m4"].w, dv["m4"].m = dv["mc3"].w, int(round(I1 / (I_CMFB / 2)))
     dv["mbp3"].w, dv["mbp3"].m = round(dv["mbp2"].w / 2, 2), 1
+    for k in ("mbn3", "mbn3s"):                 # composite: 2 x L at 2 x W = one 10 uA unit
+        dv[k].w, dv[k].m = unit_n, 1
     dv["msp"].w = max(0.42, round(dv["mc3"].w * 2e-6 / (I_CMFB / 2), 2))
     for d in dv.values():
         d.nf = max(1, int(math.ceil(d.w / 10.0)))
@@ -329,7 +362,7 @@ def design(inputs=None, corner="tt") -> Design:
     vd1 = vs1 + max(m1.vdsat, 0.1) + M1_MARGIN   # weak inversion: saturated above ~4 UT
     m2.vgs += body(vd1)
     vbnc = vd1 + m2.vgs
-    vsd4 = m4.vdsat + SAT_MARGIN
+    vsd4 = m4.vdsat + M4_MARGIN
     m3.vgs += body(vsd4)
     vbpc = VDD - vsd4 - m3.vgs
     gmn = gm_id_for_vgs("nfet", 2.0, vbnc, corner)
@@ -356,13 +389,14 @@ def design(inputs=None, corner="tt") -> Design:
     m3.vds, m4.vds = (VDD - vsd4) - v1, vsd4
     dv["mt"].vds = vs1
     m5.vds, dv["m6"].vds = VCM, VDD - VCM
-    vsc = VCM - dv["mc1"].vgs
+    vsc = vs1                                   # mc1 matches m1: the CMFB tail sits at the tail's VDS
     dv["mct"].vds = vsc
     dv["mc1"].vds = (VDD - dv["mc3"].vgs) - vsc
     for k in ("mb0", "mbnc", "mbp2", "mbpc", "mc3"):
         dv[k].vds = dv[k].vgs
     dv["mbn2"].vds = VDD - dv["mbp2"].vgs
-    dv["mbn3"].vds = vbpc
+    dv["mbn3"].vds = 0.05                       # triode half of the composite
+    dv["mbn3s"].vds = vbpc - dv["mbn3"].vds
     dv["mbp3"].vds = VDD - vbnc
     dv["msd"].vds = dv["msd"].vgs
     dv["msp"].vds = VDD - dv["msd"].vgs
@@ -433,7 +467,7 @@ def report(inputs=None) -> str:
     out.append(f"{'dev':5s} {'type':4s} {'W um':>7s} {'L':>4s} {'m':>3s} {'nf':>3s} {'ID uA':>7s} "
                f"{'gm/ID':>6s} {'gm uS':>7s} {'|VGS|':>6s} {'Vdsat':>6s} {'|VDS|':>6s} region  role")
     for d in D.devs.values():
-        reg = "sat" if d.vds >= d.vdsat + 0.05 else "EDGE"
+        reg = "sat" if d.vds >= d.vdsat + 0.05 else ("EDGE" if d.sat_check else "triode")
         out.append(f"{d.name:5s} {d.kind[0]:4s} {d.w:7.2f} {d.L:4g} {d.m:3d} {d.nf:3d} {d.i_d*1e6:7.1f} "
                    f"{d.gm_id:6.1f} {d.gm*1e6:7.1f} {d.vgs:6.3f} {d.vdsat:6.3f} {d.vds:6.3f} {reg:7s} {d.role}")
     out.append("")

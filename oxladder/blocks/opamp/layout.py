@@ -10,6 +10,8 @@ Floorplan, bottom to top, symmetric about x = 0 (the "a" half left, "b" right):
   pfet rows               m3a .. m3b;  m4a/m4b interleaved;  m6a/m6b interleaved
   resistors, caps         rsa csa rza.. cca.. | ..ccb ..rzb csb rsb
 
+Nets are joined by metal1 columns at the right, except outp, whose pins all lie in the
+left half: its column is at the left edge (short buses, less output load).
 Any device of the Circuit the floorplan does not name goes into an extra row,
 so a new generator device is laid out rather than lost (LVS would catch it).
 MOS devices carry their own tap ring (guard 1, metal1 sides) with the body
@@ -25,7 +27,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import BUS_W, RowDevice, RowPlan
+from oxladder.signoff.place import BUS_W, COL_W, RowDevice, RowPlan
 
 from . import generator
 
@@ -61,7 +63,7 @@ def gencell_of(dev, half=False, guard=1):
 # floorplan: rows of (left, right) name lists; right is mirrored about x = 0.
 # "NAME*" = all m copies of NAME; "~A/B" = copies of A and B interleaved.
 ROWS = [
-    ("n", ["msna", "mbnc", "mbn3", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mct", "mt*R"]),
+    ("n", ["msna", "mbnc", "mbn3", "mbn3s", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mct", "mt*R"]),
     ("pair", None, None),
     ("n", ["m5a", "m2a", "mc1"], ["m5b", "m2b", "mc2"]),
     ("p", ["m3a", "mbp2", "mbpc"], ["m3b", "msp", "mbp3"]),
@@ -215,9 +217,24 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         y = plan.row(rd, y=y, center=0, gap=gap)
 
     # ---- join: ports first, outp/outn side by side
-    order = [p for p in ("vss", "vdd", "ibias", "vcm", "inp", "inn", "outp", "outn") if p in plan.buses]
+    # outp: every outp pin sits in the left ("a") half, so its buses go to a column of its own
+    # at the LEFT edge instead of crossing the whole block to the right-hand columns (the
+    # extracted output load was 330-400 fF above the schematic, most of it these buses)
+    left_bus = plan.buses.pop("outp") if "outp" in plan.buses else None
+    order = [p for p in ("vss", "vdd", "ibias", "vcm", "inp", "inn", "outn") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
     cols = plan.join(order)
+    if left_bus:
+        plan.buses["outp"] = left_bus
+        cx = plan.extent[0] - 200 - COL_W // 2
+        ys = sorted({yy for yy, _ in left_bus})
+        for by in ys:
+            xs = [xx for yy, xx in left_bus if yy == by]
+            cell.paint_iu("metal2", cx, by - BUS_W // 2, max(xs) + 32, by + BUS_W // 2)
+            cell.via1_iu(cx, by)
+        cell.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
+        cols["outp"] = (cx, ys[0], ys[-1])
+        plan._grow(cx - COL_W // 2 - 200, plan.extent[1], plan.extent[2], plan.extent[3])
     top_y = plan.extent[3] + 200
     for net in circ.ports:
         if net not in cols:

@@ -4,7 +4,7 @@ ${LIB}
 ${DUT}
 .temp ${TEMP}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 itl1=500 itl2=500
-.nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(vref)=1.2 v(xdut.sx)=1.3
+.nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(vref)=1.2 v(xdut.vr)=1.2 v(xdut.sx)=1.3
 vdd vdd 0 dc ${VDD} ac 1
 * ibg port held at the bias block's input-diode level
 vibg ibg 0 ${VIBG}

@@ -3,7 +3,7 @@ ${LIB}
 ${DUT}
 .temp 27
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 itl1=500 itl2=500
-.nodeset v(xdut.va)=0.8 v(xdut.vb)=0.8 v(xdut.ng)=0.65 v(xdut.vg)=0.45 v(vref)=1.2 v(xdut.da)=0.85 v(xdut.tail)=1.5 v(xdut.sx)=1.8
+.nodeset v(xdut.va)=0.8 v(xdut.vb)=0.8 v(xdut.ng)=0.65 v(xdut.vg)=0.45 v(vref)=1.2 v(xdut.vr)=1.2 v(xdut.da)=0.85 v(xdut.tail)=1.5 v(xdut.sx)=1.8
 vdd vdd 0 ${VDD}
 * ibg port held at the bias block's input-diode level
 vibg ibg 0 ${VIBG}

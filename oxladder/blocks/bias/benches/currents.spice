@@ -5,7 +5,7 @@ ${LIB}
 ${DUT}
 .temp ${TEMP}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 itl1=500 itl2=500
-.nodeset v(xbg.va)=0.7 v(xbg.vb)=0.7 v(vref)=1.2 v(xbg.sx)=1.3
+.nodeset v(xbg.va)=0.7 v(xbg.vb)=0.7 v(vref)=1.2 v(xbg.vr)=1.2 v(xbg.sx)=1.3
 vdd vdd 0 ${VDD}
 xbg vdd 0 vref ibg oxl_bandgap
 xbias vdd 0 ibg iop oxl_bias
@@ -18,8 +18,8 @@ let vibg = v(ibg)
 echo RESULT iop_ua $&iop_ua
 echo RESULT iref_err_pct $&iref_err_pct
 echo RESULT v_ibg $&vibg
-dc viop 0 1.2 0.01
-let rout_mohm = 0.1 / (i(viop)[70] - i(viop)[80]) / 1e6
+dc viop 0.7 0.8 0.1
+let rout_mohm = 0.1 / (i(viop)[0] - i(viop)[1]) / 1e6
 echo RESULT rout_mohm $&rout_mohm
 .endc
 .end

@@ -5,7 +5,7 @@ ${LIB}
 ${DUT}
 .temp ${TEMP}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 itl1=500 itl2=500
-.nodeset v(xbg.va)=0.7 v(xbg.vb)=0.7 v(vref)=1.2 v(xbg.sx)=1.3
+.nodeset v(xbg.va)=0.7 v(xbg.vb)=0.7 v(vref)=1.2 v(xbg.vr)=1.2 v(xbg.sx)=1.3
 vdd vdd 0 ${VDD}
 xbg vdd 0 vref ibg oxl_bandgap
 xbias vdd 0 ibg iop oxl_bias

@@ -20,8 +20,14 @@ Layouts so far: `oxladder/blocks/opamp/layout_pair.py` (input pair, cross-couple
 ring, grounded metal3 shield; `docs/opamp_pair_layout.png`) and `oxladder/blocks/opamp/layout.py`
 (the whole op-amp from the generator's Circuit; `docs/opamp_layout.png`), and
 `oxladder/blocks/dac/layout.py` (the R-2R ladder: 55 res_high_po units in one common-centroid row
-inside a p-tap ring, grounded metal3 shield over outp/outn, switches and code inverters below;
-`docs/dac_layout.png`; `check_ring(..., group="66/13")` checks the ring around the resistors).
+inside a p-tap ring, P and N units interleaved on one centroid and placed in chain order so each
+node's units sit within two places of each other, joined by short wide metal2 straps; bit switches
+in the same chain order below, each leg reached by an equal metal3/metal4 route; refp/refn fed by
+metal3 plates over the switch rows; grounded metal3 shield over outp/outn; `docs/dac_layout.png`;
+`check_ring(..., group="66/13")` checks the ring around the resistors). The first routing, with
+long 0.32 um metal2 reference and leg buses, extracted to INL 2.87 / DNL 1.41 LSB: the shared
+reference feed carried a code-dependent current. Re-routed, the R+C extraction gives INL 0.08 /
+DNL 0.16 LSB at tt (0.10 / 0.20 at ss_125C_1v62, 0.07 / 0.13 at ff_m40C_1v98); area 0.0536 mm2.
 Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
 
 MOS with several fingers and a short L (below the kit's `min_allc`): the kit generator forces
