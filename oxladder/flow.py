@@ -15,7 +15,7 @@ from .config import Inputs
 from .runner import run_all
 
 # Blocks in build order; a block is listed once its package exists.
-BLOCKS = ["opamp", "bandgap", "bias", "dac"]
+BLOCKS = ["opamp", "bandgap", "bias", "dac", "top"]
 
 
 def available_blocks() -> list[str]:

@@ -1,0 +1,103 @@
+"""Top-level bench: reference (bandgap), bias, reference buffer, ladder and output buffer together.
+
+benches(inputs, faults) -> [(Bench, [Condition, ...]), ...] (blocks/README.md)
+
+Every block comes from its own generator (generator.py); the benches hold only the supply,
+the code inputs and the 2 pF loads.  Decks:
+- codesweep   (this block): every code, transient staircase, the DAC's metrics.inc for
+              endpoint/best-fit INL and DNL, monotonicity and output CM.
+- step        the DAC block's step.spice, on a bench wrapper of the top cell with the DAC
+              deck's port order (its refp/refn ports are left unconnected inside the wrapper,
+              so the deck's reference sources drive nothing; BUFPORTS is empty).
+- noise, noise_fs  the DAC block's noise.spice at mid code (0x80) and at full scale (0xFF):
+              the reference's noise reaches the output only away from mid scale.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from oxladder.netlist import emit
+from oxladder.runner import Bench
+
+from . import hand
+from .generator import generate, known_faults
+
+BENCH_DIR = Path(__file__).with_name("benches")
+BLOCK = "top"
+# Operating point: a cold op of the whole chain fails gmin and source stepping (and each failed
+# attempt costs minutes), so the decks go straight to a transient operating point: supplies
+# ramped over 100 us, 600 us in all, long enough for the bandgap's start-up (~300 us at tt) and
+# the reference filter; ngspice then refines it with Newton.  600 us against 1 ms moved refp
+# by 34 uV (0.004 LSB) at tt.  The decks check the output common mode after it.
+OPTRAN = "optran 1 0 0 1u 600u 100u"
+# 1e12 ohm from every node to ground (1 pA/V), in the bench netlist only: it helps Newton
+# through the floating start-up nodes.
+BENCH_OPTIONS = ".option rshunt=1e12\n"
+
+
+def _wrapper(top, N):
+    bits = " ".join(f"d{i}" for i in range(N))
+    name = f"{top.name}_bench"
+    return name, (f"* bench wrapper: the DAC decks' port order; refp_nc/refn_nc are NOT connected\n"
+                  f".subckt {name} vdd vss refp_nc refn_nc {bits} outp outn\n"
+                  f"xtop vdd vss {bits} outp outn {top.name}\n"
+                  f".ends {name}\n" + BENCH_OPTIONS)
+
+
+def benches(inputs, faults=()):
+    from oxladder.blocks.dac import _metrics, hand as dh
+    from oxladder.blocks.dac import BENCH_DIR as DAC_BENCH
+    faults = tuple(f for f in faults if f in known_faults())
+    N = inputs.resolution
+    top = generate(inputs, faults)
+    text = emit(top)[1]
+    wname, wtext = _wrapper(top, N)
+    nets = {"top.spice": text + wtext}
+    d = hand.design(inputs)
+    conds = inputs.conditions()
+    bitnets = " ".join(f"d{i}" for i in range(N))
+    common = dict(TOP=top.name, BITNETS=bitnets, NCODES=2 ** N, VOCM=hand.VOCM, CMTOL=50,
+                  CLOAD=f"{inputs.load_pf:g}p", OPTRAN=OPTRAN)
+    out = []
+
+    # ---- code sweep: staircase, code k on [k T, (k+1) T) -----------------------------------
+    T = 400e-9
+    tstep = 5e-9
+    src = []
+    for i in range(N):
+        h = T * 2 ** i
+        src.append(f"vd{i} d{i} 0 pulse(0 {{vddp}} {h:g} 1n 1n {h - 1e-9:g} {2 * h:g})")
+    p = dict(common, METRICS=_metrics(), TCODE=f"{T:g}", TSAMPLE=f"{2 * tstep:g}", TSTEPMAX=f"{tstep:g}",
+             TSTOP=f"{T * 2 ** N:g}")
+    p["BITSRC"] = "\n".join(src)
+    sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "dnl_bestfit_lsb", "monotonic", "fs_vpp",
+             "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v"]
+    out.append((Bench(BLOCK, "codesweep", BENCH_DIR / "codesweep.spice", nets, sweep, p, 1800.0), conds))
+
+    # ---- step: the DAC deck, full scale and major carry ------------------------------------
+    T0, T1 = "20n", "20.1n"
+    fs_lines, mc_lines = [], []
+    for i in range(N):
+        rise = f"pwl(0 0 {T0} 0 {T1} {{vddp}})"
+        fall = f"pwl(0 {{vddp}} {T0} {{vddp}} {T1} 0)"
+        fs_lines.append(f"vd{i} d{i} 0 {rise}")
+        mc_lines.append(f"vc{i} c{i} 0 {rise if i == N - 1 else fall}")
+    bp = dict(common, TOP=wname, DUTKIND="top (whole chain)", BUFFERED=1, BUFPORTS="",
+              BUFSRC="* no port sources: reference, vcm and bias come from the chain",
+              REFP=round(d.refp, 6), REFN=round(d.refn, 6),
+              BITSRC_FS="\n".join(fs_lines), BITSRC_MC="\n".join(mc_lines), T0=T0, TSTOP="400n",
+              BITNETS_MC=" ".join(f"c{i}" for i in range(N)),
+              LSB=2 * dh.design(inputs).vref / 2 ** N)
+    out.append((Bench(BLOCK, "step", DAC_BENCH / "step.spice", nets,
+                      ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "out_cm_err_mv",
+                       "fs_final_v"], bp, 1800.0), conds))
+
+    # ---- noise: the DAC deck at mid code and at full scale ----------------------------------
+    for name, code in (("noise", 2 ** (N - 1)), ("noise_fs", 2 ** N - 1)):
+        q = dict(bp)
+        q["BITSRC_MID"] = "\n".join(
+            f"vd{i} d{i} 0 {'{vddp}' if (code >> i) & 1 else '0'}" + (" ac 1" if i == 0 else "")
+            for i in range(N))
+        out.append((Bench(BLOCK, name, DAC_BENCH / "noise.spice", nets,
+                          ["noise_uvrms", "out_cm_err_mv"], q, 1800.0), conds))
+    return out

@@ -1,0 +1,70 @@
+* top codesweep: every code of the whole chain (bandgap, bias, reference buffer, ladder,
+* output buffer), as a transient staircase: code k is held for ${TCODE} and the outputs are
+* sampled at the end of its interval (the chain has no clean DC continuation between codes:
+* a DC sweep needs gmin stepping at every code and takes 10x longer).
+* Bench-only ideal elements: supply, code bit sources, the 2 pF loads.
+${LIB}
+.temp ${TEMP}
+${DUT}
+.param vddp=${VDD}
+vdd vdd 0 ${VDD}
+${BITSRC}
+xdut vdd 0 ${BITNETS} outp outn ${TOP}
+clp outp 0 ${CLOAD}
+cln outn 0 ${CLOAD}
+.control
+${OPTRAN}
+tran ${TSTEPMAX} ${TSTOP} 0 ${TSTEPMAX}
+
+let vdt = v(outp) - v(outn)
+let vct = (v(outp) + v(outn))/2
+let rpt = v(xdut.refp)
+let rnt = v(xdut.refn)
+let bgt = v(xdut.vbg)
+linearize vdt vct rpt rnt bgt
+let ncodes = ${NCODES}
+let vd = vector(ncodes)
+let vc = vector(ncodes)
+let rp = vector(ncodes)
+let rn = vector(ncodes)
+let code = 0
+while code < ncodes
+  let idx = floor(((code + 1) * ${TCODE} - ${TSAMPLE}) / ${TSTEPMAX} + 0.5)
+  let vd[code] = vdt[idx]
+  let vc[code] = vct[idx]
+  let rp[code] = rpt[idx]
+  let rn[code] = rnt[idx]
+  let code = code + 1
+end
+${METRICS}
+* endpoint INL/DNL (held), best fit (information), monotonicity, output CM over codes
+echo RESULT inl_lsb $&inl_lsb
+echo RESULT dnl_lsb $&dnl_lsb
+echo RESULT inl_bestfit_lsb $&inl_bf
+* best-fit DNL: steps in units of the least-squares slope
+let dnl_bf = vecmax(abs(step / slope - 1))
+echo RESULT dnl_bestfit_lsb $&dnl_bf
+echo RESULT monotonic $&mono
+echo RESULT fs_vpp $&fs_vpp
+echo RESULT cm_dev_mv $&cm_dev
+let cmmean = mean(vc)
+echo RESULT out_cm_v $&cmmean
+let rpm = mean(rp)
+let rnm = mean(rn)
+let rpd = 1000 * (vecmax(rp) - vecmin(rp))
+let rnd = 1000 * (vecmax(rn) - vecmin(rn))
+echo RESULT refp_v $&rpm
+echo RESULT refn_v $&rnm
+echo RESULT refp_var_mv $&rpd
+echo RESULT refn_var_mv $&rnd
+let bg = bgt[length(bgt) - 1]
+echo RESULT vbg_v $&bg
+let k = 0
+while k < ncodes
+  let a = vd[k]
+  let b = vc[k]
+  echo SWEEP $&k $&a $&b
+  let k = k + 1
+end
+.endc
+.end

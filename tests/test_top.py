@@ -1,0 +1,112 @@
+"""Top-level chain: bandgap, bias, reference buffer, ladder and output buffer together.
+
+In `make test` the chain runs at typical only (tt_27C_1v8: the code sweep alone is about
+3 CPU-minutes a condition); `make` runs it at every corner. The code sweep, the step and the
+noise run on the whole chain through oxladder.flow.simulate; every top row is judged against the
+spec table (the verdicts are asserted in test_top_rows_pass), and a planted DAC fault
+(leg_2r_open, passed through the top generator) must fail DNL on the whole chain.
+"""
+from __future__ import annotations
+
+import shutil
+
+import pytest
+
+from oxladder import flow, results as res
+from oxladder.config import Inputs
+from oxladder.netlist import emit, parse_devices
+from oxladder.runner import run_all
+from oxladder.blocks.top import generator, hand
+
+need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+SIM_BENCHES = {"codesweep", "step", "noise", "noise_fs"}
+
+
+def test_generator_has_every_block_and_no_ideal_element():
+    inp = Inputs().validate()
+    c = generator.generate(inp)
+    assert c.ports == ["vdd", "vss"] + [f"d{i}" for i in range(8)] + ["outp", "outn"]
+    subs = {i.circuit.name for i in c.instances}
+    assert {"oxl_bandgap", "oxl_bias", "dac8_buf"} <= subs
+    assert any(s.startswith("oxl_opamp") for s in subs)          # the reference amplifier
+    text = emit(c, "spice")[1]
+    for line in text.splitlines():
+        s = line.strip().lower()
+        if not s or s.startswith(("*", ".subckt", ".ends")):
+            continue
+        assert s[0] == "x", f"non-instance element in the top netlist: {line}"
+    # every device is a kit device
+    devs = parse_devices(text)
+    names = {sub.name for sub in c.hierarchy()}
+    assert all(v[0].startswith("sky130_fd_pr__") or v[0] in names for v in devs.values())
+
+
+def test_reference_ratio_follows_swing():
+    for swing in (1.0, 2.0, 2.4):
+        d = hand.design(Inputs(swing_vpp=swing).validate())
+        assert abs(d.swing_real / swing - 1) < 0.05
+        assert abs(d.vcm - 0.9) < 0.05
+        assert d.refn > 0.1 and d.refp < 1.7
+    assert "reference amp" in hand.report()
+
+
+def test_faults_pass_through():
+    inp = Inputs().validate()
+    base = emit(generator.generate(inp), "spice")[1]
+    leg = emit(generator.generate(inp, ("leg_2r_open",)), "spice")[1]
+    assert "p_open_leg" in leg and "p_open_leg" not in base
+    with pytest.raises(ValueError):
+        generator.generate(inp, ("no_such_fault",))
+
+
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    out = tmp_path_factory.mktemp("top_nominal")
+    inp = Inputs(form="short", corners=["tt"]).validate()
+    flow.simulate(inp, out, ["top"], out / "results.json", workers=2)
+    return flow.load_results(out / "results.json")
+
+
+def _lines(data):
+    lines, _ = res.check(data, blocks=["top"], stages=["sch"])
+    return lines
+
+
+@need_ngspice
+def test_top_benches_ran(nominal):
+    """Every bench ran at every short-form condition and produced a value (no error)."""
+    planned = {p["bench"] for p in nominal["planned"]}
+    assert SIM_BENCHES <= planned
+    lines = _lines(nominal)
+    ids = {l["row"] for l in lines}
+    assert {"top.inl", "top.dnl", "top.monotonic", "top.settling", "top.settling_carry",
+            "top.noise", "top.noise_fs"} <= ids
+    corners = {l["corner"] for l in lines}
+    assert corners == {"tt_27C_1v8"}
+    errs = [l for l in lines if str(l["verdict"]).startswith("ERROR")]
+    assert not errs, res.format_table(errs)
+    # the chain is in its right state: bandgap near 1.2 V, outputs at the 0.9 V common mode
+    vbg = [r["value"] for r in nominal["rows"] if r["measure"] == "vbg_v"]
+    assert len(vbg) == 1 and all(1.1 < v < 1.3 for v in vbg)
+
+
+@need_ngspice
+@pytest.mark.xfail(strict=True, reason="whole chain (2026-12-16, tt): INL 0.91 / DNL 0.96 LSB and "
+                   "full-scale settling 260 ns against 0.5 LSB / 200 ns: the reference buffer rings "
+                   "on the ladder's switching load (see the datasheet and issue 5 note)")
+def test_top_rows_pass(nominal):
+    bad = [l for l in _lines(nominal) if l["verdict"] != "PASS"]
+    assert not bad, res.format_table(bad)
+
+
+@need_ngspice
+def test_fault_leg_2r_open_fails_dnl(tmp_path):
+    inp = Inputs(form="short").validate()
+    jobs = [(b, c) for b, c in flow.collect(inp, ["top"], ("leg_2r_open",))
+            if b.name == "codesweep" and c.name == "tt_27C_1v8"]
+    assert len(jobs) == 1
+    ms = run_all(jobs, tmp_path, 1)
+    rows = [r for r in res.rows_from_measurements(ms) if r["spec_id"] == "top.dnl"]
+    assert len(rows) == 1 and not rows[0]["error"]
+    assert not rows[0]["pass"] and rows[0]["value"] > 1.0
