@@ -140,6 +140,18 @@ rows:
      brief: {text: "guard ring confirmed by a layout check", min: 1}, limit: {min: 1}, where: typical}
   - {id: dac.shield, block: dac, bench: layout, measure: shield_ok, unit: bool,
      brief: {text: "shield over the ladder outputs confirmed", min: 1}, limit: {min: 1}, where: typical}
+  - {id: bandgap.drc_magic, block: bandgap, bench: layout, measure: drc_magic_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: bandgap.drc_klayout, block: bandgap, bench: layout, measure: drc_klayout_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: bandgap.lvs, block: bandgap, bench: layout, measure: lvs_errors, unit: errors,
+     brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
+  - {id: bias.drc_magic, block: bias, bench: layout, measure: drc_magic_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: bias.drc_klayout, block: bias, bench: layout, measure: drc_klayout_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: bias.lvs, block: bias, bench: layout, measure: lvs_errors, unit: errors,
+     brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
   # ---------------- area (brief) ----------------
   - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
      brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}

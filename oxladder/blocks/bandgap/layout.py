@@ -1,0 +1,311 @@
+"""The bandgap laid out by the tool (Magic Tcl through oxladder.signoff).
+
+Every device comes from the generator's Circuit (names, nets, sizes); LVS runs
+against that same Circuit.  Floorplan, bottom to top:
+
+  pnp array    5 x 5 pnp_05v5_W3p40 cells, Q1 in the centre, the 24 Q2 units
+               round it: both share one centroid (the 1:24 common-centroid
+               arrangement).  Each cell's base ring is strapped to its
+               collector ring in li (base = collector = vss); Q2 emitters are
+               joined on a metal2 grid that skips the centre cell; Q1's
+               emitter leaves on metal3 over the grid.
+  pfet rows    MP0..MP4, MS1, MPT units interleaved (MP1 / MP2 / MP3 common
+               centroid, the current sources that set the core ratio)
+  pair row     MIA / MIB units A B B A (own n-wells, body = tail)
+  nfet row     MLA / MLB interleaved, MND
+  res rows     the tap dividers R2AA / R2AB / R2BA / R2BB interleaved, R1;
+               R3, RS, RF
+  cap rows     CNG, CREF, CF (MIM)
+
+Rows wrap at ROW_MAX.  Nets join on metal1 columns at the right
+(oxladder.signoff.place.RowPlan), where the port labels sit.
+
+Layout faults (named options): spacing_cut (a metal2 notch next to the vss
+bus: DRC), r2_open (one tap-divider segment left unconnected at one end:
+LVS), startup_open (MS3's gate, the start-up injector, left floating: LVS).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from oxladder.signoff import magic as M
+from oxladder.signoff.place import BUS_W, RowDevice, RowPlan
+
+from . import generator
+
+FAULTS = ("spacing_cut", "r2_open", "startup_open")
+NGEN = "sky130_fd_pr__nfet_01v8"
+PGEN = "sky130_fd_pr__pfet_01v8"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+GRID = 0.005
+ROW_MAX = 50000          # 250 um
+PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
+ARRAY = 5                # 5 x 5 pnp cells: Q1 in the centre, 24 x Q2
+
+
+def _g(x):
+    return round(round(x / GRID) * GRID, 4)
+
+
+def gencell_of(dev):
+    p = dev.params
+    if dev.kind == "mos":
+        gen = NGEN if "nfet" in dev.model else PGEN
+        return gen, {"w": _g(p["w"] / p["nf"]), "l": p["l"], "nf": p["nf"], "guard": 1,
+                     "topc": 0, "botc": 1, "viagl": 100, "viagr": 100}
+    if dev.kind == "res":
+        return dev.model, {"l": _g(p["l"]), "guard": 0}
+    if dev.kind == "mim":
+        return dev.model, {"w": _g(p["w"]), "l": _g(p["l"])}
+    raise ValueError(f"{dev.name}: no row layout for device kind {dev.kind}")
+
+
+def _mix(*groups) -> list:
+    """Interleave unit lists round-robin, mirrored every other pass (A B C C B A ...)."""
+    groups = [list(g) for g in groups if g]
+    out, k = [], 0
+    while any(groups):
+        order = groups if k % 2 == 0 else groups[::-1]
+        for g in order:
+            if g:
+                out.append(g.pop(0))
+        k += 1
+    return out
+
+
+def _pnp_array(cell, geom, q1_net, q2_net, x0, y0, plan):
+    """Place the 5 x 5 array at (x0, y0) (internal units); returns its top y.
+    Registers metal2 bus points for q2_net (bottom grid row), q1_net (above the
+    array) and vss (below it) in plan.buses."""
+    W, H = geom.size
+    P = W + PNP_GAP
+    c = ARRAY // 2
+    e = [r for r in geom.local("metal1")]
+    ex1, ey1 = min(r[0] for r in e), min(r[1] for r in e)
+    ex2, ey2 = max(r[2] for r in e), max(r[3] for r in e)
+    ecx, ecy = (ex1 + ex2) // 2, (ey1 + ey2) // 2
+    k2 = 0
+    centers = {}
+    for j in range(ARRAY):
+        for i in range(ARRAY):
+            x, y = x0 + i * P, y0 + j * P
+            name = "Q1_0" if (i, j) == (c, c) else f"Q2_{k2}"
+            if (i, j) != (c, c):
+                k2 += 1
+            cell.device(name, geom, x * GRID, y * GRID)
+            # base ring (li, 189..242) to collector ring (li, 26..61): a li strap
+            cell.paint_iu("locali", x + ecx - 40, y + 30, x + ecx + 40, y + 230)
+            centers[(i, j)] = (x + ecx, y + ecy)
+            cell.via1_iu(x + ecx, y + ecy)
+            # collector ring to metal1 at the bottom band (mcon) for the vss grid
+            cell.mcon_iu(x + 100, y + 43)
+    top = y0 + ARRAY * P - PNP_GAP
+    # Q2 emitters: metal2 rows (all but the centre row) and columns (all but the centre
+    # column); the centre row / column devices join through the crossing lines.
+    for j in range(ARRAY):
+        if j == c:
+            continue
+        ys = centers[(0, j)][1]
+        cell.paint_iu("metal2", centers[(0, j)][0] - 32, ys - 32, centers[(ARRAY - 1, j)][0] + 32, ys + 32)
+    for i in range(ARRAY):
+        if i == c:
+            continue
+        xs = centers[(i, 0)][0]
+        cell.paint_iu("metal2", xs - 32, centers[(i, 0)][1] - 32, xs + 32, centers[(i, ARRAY - 1)][1] + 32)
+    plan.buses.setdefault(q2_net, []).append((centers[(0, 0)][1], centers[(0, 0)][0]))
+    # Q1: via2 on its emitter, metal3 up over the grid, back to metal2 above the array
+    qx, qy = centers[(c, c)]
+    cell.via2_iu(qx, qy)
+    ya = top + 250
+    cell.paint_iu("metal3", qx - 40, qy - 40, qx + 40, ya + 40)
+    cell.via2_iu(qx, ya)
+    cell.paint_iu("metal2", qx - 32, ya - 32, qx + 32, ya + 32)
+    plan.buses.setdefault(q1_net, []).append((ya, qx))
+    # vss: metal1 stubs from the bottom-row collector contacts down to a metal2 line
+    yv = y0 - 250
+    for i in range(ARRAY):
+        x = x0 + i * P + 100
+        cell.paint_iu("metal1", x - 29, yv, x + 29, y0 + 43 + 29)
+        cell.via1_iu(x, yv)
+        plan.buses.setdefault("vss", []).append((yv, x))
+    plan._grow(x0, yv - 40, x0 + ARRAY * P, ya + 40)
+    return ya + 300
+
+
+def _res_block(cell, plan, chains, G, devs, y0, open_inst=None):
+    """Resistor chains placed side by side from x = -width/2 at y0, each chain's
+    segments joined locally: top pad of segment i -> metal2 over the gap ->
+    bottom pad of segment i+1 (no bus per internal node).  Chain ends go to
+    metal2 bus levels of their own (one per net, below or above the row), which
+    RowPlan.join takes to the net columns.  Returns the y above the block."""
+    from oxladder.signoff.place import _clusters
+    gap = 160
+    segs = [(inst, n) for ch in chains for inst, n in ch]
+    width = sum(G[n].size[0] for _, n in segs) + gap * (len(segs) - 1)
+    lo_nets, hi_nets = [], []
+    for ch in chains:
+        p0 = dict(devs[ch[0][1]].pins)["p"]
+        n1 = dict(devs[ch[-1][1]].pins)["n"]
+        if p0 not in lo_nets:
+            lo_nets.append(p0)
+        if n1 not in hi_nets:
+            hi_nets.append(n1)
+    pitch = 120
+    y_lo_bus = {n: y0 + 32 + k * pitch for k, n in enumerate(lo_nets)}
+    yB = y0 + 32 + len(lo_nets) * pitch
+    dev_y = yB + 32 + 160
+    h = max(G[n].size[1] for _, n in segs)
+    yT = dev_y + h + 160
+    y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
+    x = -width // 2
+    pos = {}
+    for inst, n in segs:
+        geom = G[n]
+        pl = cell.device(inst, geom, x * 0.005, dev_y * 0.005)
+        pads = sorted(_clusters(geom.local("metal1") + geom.local("viali")), key=lambda c: c[1])
+        lo, hi = pads[0], pads[-1]
+        pos[inst] = (pl.x + (lo[0] + lo[2]) // 2, pl.y + lo[1], pl.y + lo[3],
+                     pl.x + (hi[0] + hi[2]) // 2, pl.y + hi[1], pl.y + hi[3], pl.x, pl.x + geom.size[0])
+        x += geom.size[0] + gap
+    for ch in chains:
+        for k, (inst, n) in enumerate(ch):
+            lx, ly1, ly2, hx, hy1, hy2, bx1, bx2 = pos[inst]
+            nets = dict(devs[n].pins)
+            if k == 0:          # chain start: bottom pad down to its bus level
+                by = y_lo_bus[nets["p"]]
+                cell.paint_iu("metal1", lx - 23, by, lx + 23, ly2)
+                cell.via1_iu(lx, by)
+                plan.buses.setdefault(nets["p"], []).append((by, lx))
+            if k == len(ch) - 1:    # chain end: top pad up to its bus level
+                if inst == open_inst:
+                    continue
+                by = y_hi_bus[nets["n"]]
+                cell.paint_iu("metal1", hx - 23, hy1, hx + 23, by)
+                cell.via1_iu(hx, by)
+                plan.buses.setdefault(nets["n"], []).append((by, hx))
+                continue
+            if inst == open_inst:
+                continue
+            nx_inst = ch[k + 1][0]
+            lx2 = pos[nx_inst][0]
+            ly2b = pos[nx_inst][2]
+            xm = (bx2 + pos[nx_inst][6]) // 2
+            cell.paint_iu("metal1", hx - 23, hy1, hx + 23, yT)
+            cell.via1_iu(hx, yT)
+            cell.paint_iu("metal2", hx - 32, yT - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, lx2 + 32, yB + 32)
+            cell.via1_iu(lx2, yB)
+            cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
+    top = max(y_hi_bus.values()) + 32
+    plan._grow(-width // 2, y0, width - width // 2, top)
+    return top + 300
+
+
+def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
+    bad = set(faults) - set(FAULTS)
+    if bad:
+        raise ValueError(f"unknown bandgap layout faults {sorted(bad)}; known {FAULTS}")
+    outdir = Path(outdir)
+    circ = generator.generate(inputs)
+    name = name or circ.name
+    devs = {d.name: d for d in circ.devices}
+
+    def units(n):
+        if n not in devs:
+            return []
+        return [(f"{n}_{k}", n) for k in range(int(devs[n].params.get("m", 1)))]
+
+    def series(prefix):
+        return [u for n in sorted((n for n in devs if n.startswith(prefix + "_")),
+                                  key=lambda s: int(s.rsplit("_", 1)[1])) for u in units(n)]
+
+    groups = [
+        ("p", _mix(units("MP1"), units("MP2"), units("MP3")) + units("MP4")
+         + units("MP0") + units("MS1") + units("MPT") + units("MS3")),
+        ("p", _mix(units("MIA"), units("MIB"))),
+        ("n", _mix(units("MLA"), units("MLB")) + units("MND")),
+        ("c", units("CNG") + units("CREF") + units("CF")),
+    ]
+    # resistor chains, A side mirrored onto B side about R1 (local chain routing)
+    chains = [[series(p) for p in ("R2AA", "R2AB", "R1", "R2BB", "R2BA", "R3", "RS", "RF")]]
+    chains = [[c for c in blk if c] for blk in chains]
+    placed = {n for _, g in groups for _, n in g} | {"Q1", "Q2"} | \
+        {n for blk in chains for ch in blk for _, n in ch}
+    extra = [u for n in devs if n not in placed for u in units(n)]
+    if extra:
+        groups.append(("extra", extra))
+
+    want = {}
+    for _, g in groups:
+        for _, n in g:
+            want[n] = gencell_of(devs[n])
+    for blk in chains:
+        for ch in blk:
+            for _, n in ch:
+                want[n] = gencell_of(devs[n])
+    keys = list(want)
+    geoms = M.probe([want[k] for k in keys] + [(PNP, {"nx": 1})], outdir / "probe")
+    G = dict(zip(keys, geoms[:-1]))
+    g_pnp = geoms[-1]
+
+    cell = M.Cell(name)
+    plan = RowPlan(cell)
+    q1 = dict(devs["Q1"].pins)
+    q2 = dict(devs["Q2"].pins)
+    if int(devs["Q1"].params.get("m", 1)) != 1 or int(devs["Q2"].params.get("m", 1)) != ARRAY * ARRAY - 1:
+        raise ValueError("bandgap layout: the pnp array is drawn for 1 : 24")
+    y = _pnp_array(cell, g_pnp, q1["e"], q2["e"], -(ARRAY * (g_pnp.size[0] + PNP_GAP)) // 2, 0, plan)
+
+    def rowdev(inst, n):
+        d = devs[n]
+        nets = dict(d.pins)
+        op = ()
+        if "startup_open" in faults and n == "MS3":
+            op = ("g",)
+        if d.kind == "mos":
+            return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op)
+        if d.kind == "res":
+            return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], open_pins=op)
+        return RowDevice(inst, G[n], c0=nets["c0"], c1=nets["c1"])
+
+    for blk in chains:
+        y = _res_block(cell, plan, blk, G, devs, y,
+                       open_inst="R2BB_0_0" if "r2_open" in faults else None)
+    for kind, g in groups:
+        chunk, width = [], 0
+        rows = []
+        for inst, n in g:
+            w = G[n].size[0] + plan.gap
+            if chunk and width + w > ROW_MAX:
+                rows.append(chunk)
+                chunk, width = [], 0
+            chunk.append((inst, n))
+            width += w
+        if chunk:
+            rows.append(chunk)
+        for r in rows:
+            y = plan.row([rowdev(i, n) for i, n in r], y=y, center=0,
+                         gap=0 if kind in ("n", "p") else None)
+            if kind == "p" and any(n in ("MIA", "MIB") for _, n in r):
+                y += 200     # n-well of the pair (body = tail) apart from the vdd wells
+
+    order = [p for p in ("vss", "vdd", "vref", "ibg") if p in plan.buses]
+    order += [n for n in plan.buses if n not in order]
+    cols = plan.join(order)
+    top_y = plan.extent[3] + 200
+    for net in circ.ports:
+        if net not in cols:
+            raise ValueError(f"port {net} has no metal in the layout")
+        cx, lo, hi = cols[net]
+        cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
+        cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
+    if "spacing_cut" in faults:
+        by = min(yy for yy, _ in plan.buses["vss"])
+        bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
+        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+    res = cell.build(outdir)
+    x1, y1, x2, y2 = plan.extent
+    res.update(name=name, circuit=circ, plan=plan, extra=[i for i, _ in extra],
+               area_um2=(x2 - x1) * (y2 - y1 + 200) * GRID * GRID)
+    return res
