@@ -50,8 +50,9 @@ def test_every_extracted_bench_ran_at_short_form(clean):
         assert not [r for r in rows if r["error"]], [r["error"] for r in rows if r["error"]]
 
 
-@pytest.mark.xfail(strict=True, reason="extracted op-amp: PM 50-56 deg and UGB 46 MHz at ss_125C_1v62 "
-                   "(output routing capacitance), PSRR 16-55 dB; see docs/signoff.md")
+@pytest.mark.xfail(strict=True, reason="extracted op-amp (2026-12-16): PM 53.1-59.5 deg, UGB 46.2 MHz "
+                   "at ss_125C_1v62, PSRR 56.9/59.3 dB at ss_125C_1v62: parasitic C on the Miller "
+                   "path and layout mismatch; see docs/signoff.md")
 def test_extracted_rows_pass(clean):
     lines, ok = results.check(clean, blocks=["opamp"], stages=["pex"])
     lines = [l for l in lines if l["corner"] != "-"]
@@ -59,7 +60,7 @@ def test_extracted_rows_pass(clean):
 
 
 def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):
-    data = _signoff(tmp_path, faults=("cmfb_float",), pex_benches=("vocm",))
+    data = _signoff(tmp_path, faults=("cmfb_float",), pex_benches=("dc",))
     lvs_row = _rows(data, "layout", block="opamp", measure="lvs_errors")[0]
     assert lvs_row["pass"] is False
     cm = _rows(data, "pex", block="opamp", measure="vocm_err_mv")

@@ -23,7 +23,7 @@ rows:
      brief: {text: ">= 60 deg", min: 60}, limit: {min: 60}, where: corners}
   - {id: opamp.swing, block: opamp, bench: swing, measure: swing_vpp, unit: Vpp,
      brief: {text: ">= 2 Vpp differential at 1.8 V", min: 2.0}, limit: {min: 2.0}, where: corners}
-  - {id: opamp.power, block: opamp, bench: op, measure: power_mw, unit: mW,
+  - {id: opamp.power, block: opamp, bench: dc, measure: power_mw, unit: mW,
      brief: {text: "<= 1.8 mW incl. CMFB", max: 1.8}, limit: {max: 1.8}, where: corners}
   - {id: opamp.noise_1mhz, block: opamp, bench: noise, measure: noise_1mhz_nv, unit: nV/rtHz,
      brief: {text: "<= 15 nV/rtHz at 1 MHz", max: 15}, limit: {max: 15}, where: corners}
@@ -32,7 +32,7 @@ rows:
      brief: null, limit: {min: 10}, where: corners}
   - {id: opamp.cmfb_pm, block: opamp, bench: cmloop, measure: cm_pm_deg, unit: deg,
      brief: null, limit: {min: 60}, where: corners}
-  - {id: opamp.vocm_error, block: opamp, bench: op, measure: vocm_err_mv, unit: mV,
+  - {id: opamp.vocm_error, block: opamp, bench: dc, measure: vocm_err_mv, unit: mV,
      brief: null, limit: {abs_max: 20}, where: corners}
   - {id: opamp.cmrr_dc, block: opamp, bench: cmrr, measure: cmrr_dc_db, unit: dB,
      brief: null, limit: {min: 70}, where: corners}

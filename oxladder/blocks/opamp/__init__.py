@@ -16,7 +16,8 @@ BLOCK = "opamp"
 # bench -> the RESULT names the deck must print (spec rows match on these)
 MEASURES = {
     "loopgain": ["dc_gain_db", "ugb_mhz", "pm_deg", "gm_db", "ol_gain_db", "ol_ugb_mhz", "ol_pm_deg"],
-    "op": ["power_mw", "vocm_err_mv", "op_match", "devices_saturated", "v1_cm_v"],
+    "dc": ["power_mw", "vocm_err_mv"],
+    "op": ["op_match", "devices_saturated", "v1_cm_v"],
     "swing": ["swing_vpp"],
     "noise": ["noise_1mhz_nv", "noise_10khz_nv", "noise_100khz_nv", "noise_10mhz_nv"],
     "cmloop": ["cm_pm_deg", "cm_ugb_mhz", "cm_gain_db", "cm_gm_db"],

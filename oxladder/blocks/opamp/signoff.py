@@ -3,8 +3,7 @@
 The layout is the whole op-amp (layout.py).  The extraction stands in for the
 schematic sub-circuit in every bench except:
   op      its OPCHECK lines address schematic instance names, which the flattened
-          extraction renames; its DC figures (power, output common mode) are not
-          changed by parasitic capacitance,
+          extraction renames (power and output common mode are in dc, which runs),
   cmloop  it runs the cm_probe variant (the CM loop broken at a port the layout
           does not have),
   mc      mismatch sampling is a schematic figure.
@@ -18,7 +17,7 @@ from oxladder.signoff.stage import PexTarget, View
 from . import generator, layout as L
 
 GRID_UM = 0.005
-PEX_BENCHES = ("loopgain", "swing", "noise", "cmrr", "psrr", "slew", "offset")
+PEX_BENCHES = ("dc", "loopgain", "swing", "noise", "cmrr", "psrr", "slew", "offset")
 
 
 def view(outdir, inputs, faults=()) -> View:

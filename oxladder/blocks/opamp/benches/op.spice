@@ -1,6 +1,6 @@
-* opamp operating point in unity-gain feedback (outp -> inn, outn -> inp): power (the
-* ibias reference current is drawn from vdd here, so it is counted), output common mode,
-* and every device against the hand-analysis table (ID within its margin, |VDS| >= Vdsat + 50 mV).
+* opamp operating point in unity-gain feedback (outp -> inn, outn -> inp): every device against
+* the hand-analysis table (ID within its margin, |VDS| >= Vdsat + 50 mV) and the first stage's
+* output common mode.  Power and output common mode are in dc.spice (it runs on the extraction too).
 ${LIB}
 .temp ${TEMP}
 ${DUT}
@@ -16,11 +16,7 @@ vzn inp outn 0
 .control
 set noaskquit
 op
-let pwr = -i(vdd) * ${VDD} * 1000
-let vocm = ((v(outp) + v(outn)) / 2 - ${VCM}) * 1000
 let v1cm = (v(xdut.o1a) + v(xdut.o1b)) / 2
-echo RESULT power_mw $&pwr
-echo RESULT vocm_err_mv $&vocm
 echo RESULT v1_cm_v $&v1cm
 let opm = 1
 let sat = 1
