@@ -18,16 +18,20 @@ from .runner import run_all
 BLOCKS = ["opamp", "bandgap", "bias", "dac", "top"]
 
 
+def _has_module(name: str) -> bool:
+    """True if the module imports; False only if that very module is absent (an
+    import error inside it still raises)."""
+    try:
+        importlib.import_module(name)
+        return True
+    except ModuleNotFoundError as e:
+        if e.name != name:
+            raise
+        return False
+
+
 def available_blocks() -> list[str]:
-    out = []
-    for b in BLOCKS:
-        try:
-            importlib.import_module(f"oxladder.blocks.{b}")
-            out.append(b)
-        except ModuleNotFoundError as e:
-            if e.name != f"oxladder.blocks.{b}":
-                raise
-    return out
+    return [b for b in BLOCKS if _has_module(f"oxladder.blocks.{b}")]
 
 
 def collect(inputs: Inputs, blocks: list[str], faults: tuple = ()) -> list:
@@ -58,15 +62,7 @@ def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
 
 def signoff_blocks(blocks: list[str]) -> list[str]:
     """The blocks (of ``blocks``) that offer a layout sign-off view."""
-    out = []
-    for b in blocks:
-        try:
-            importlib.import_module(f"oxladder.blocks.{b}.signoff")
-            out.append(b)
-        except ModuleNotFoundError as e:
-            if e.name != f"oxladder.blocks.{b}.signoff":
-                raise
-    return out
+    return [b for b in blocks if _has_module(f"oxladder.blocks.{b}.signoff")]
 
 
 def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
@@ -112,7 +108,7 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
         if extracted is None:
             continue
         mod = importlib.import_module(f"oxladder.blocks.{b}")
-        for bench, conds in stage.pex_jobs(mod.benches(inputs, faults=faults), view.pex, extracted):
+        for bench, conds in stage.pex_jobs(mod.benches(inputs, faults=view.bench_faults), view.pex, extracted):
             if pex_benches is not None and bench.name not in pex_benches:
                 continue
             for c in conds:

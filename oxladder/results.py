@@ -14,6 +14,8 @@ from pathlib import Path
 from . import spec as specmod
 from .runner import Measurement
 
+LAYOUT_BENCH = "layout"          # the sign-off stage's bench name (oxladder/signoff/stage.py)
+
 
 def _worst(row: specmod.SpecRow, values: list) -> float:
     """The sample furthest outside (or least inside) the limit."""
@@ -118,6 +120,11 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None) -> tuple[list[di
     planned = data.get("planned", [])
     for r in spec_rows:
         if blocks and r.block not in blocks:
+            continue
+        # layout rows live at stage "layout", every other row at "sch" (and "pex"):
+        # a check narrowed to other stages does not ask for them
+        own = {"layout"} if r.bench == LAYOUT_BENCH else {"sch", "pex"}
+        if stages and not own & set(stages):
             continue
         plans = [p for p in planned if p["block"] == r.block and p["bench"] == r.bench
                  and (not stages or p["stage"] in stages)]

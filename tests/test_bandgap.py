@@ -17,7 +17,7 @@ def _run(tmp_path_factory, faults=()):
     res = d / "results.json"
     flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res, faults=faults)
     data = json.loads(res.read_text())
-    lines, _ = results.check(data, blocks=[BLOCK])
+    lines, _ = results.check(data, blocks=[BLOCK], stages=["sch"])
     return data, lines
 
 

@@ -105,3 +105,16 @@ def test_cli_check_exit_codes(tmp_path, monkeypatch):
     p.write_text(json.dumps({"meta": {}, "planned": [], "rows": []}))
     r = run_cli("check", "--results", str(p), "--blocks", "opamp")
     assert r.returncode == 1 and "MISSING" in r.stdout
+
+
+def test_layout_rows_are_missing_until_signed_off():
+    from oxladder import results as R
+    data = {"rows": [], "planned": [{"block": "opamp", "bench": "loopgain", "stage": "sch",
+                                     "conditions": ["tt_27C_1v8"]}]}
+    lines, ok = R.check(data, blocks=["opamp"])
+    assert not ok and any(l["row"] == "opamp.lvs" and l["verdict"].startswith("MISSING") for l in lines)
+    # a check of the schematic stage does not ask for layout rows, and vice versa
+    lines, _ = R.check(data, blocks=["opamp"], stages=["sch"])
+    assert not any(l["row"] == "opamp.lvs" for l in lines)
+    lines, _ = R.check(data, blocks=["opamp"], stages=["layout"])
+    assert {l["row"] for l in lines} == {"opamp.drc_magic", "opamp.drc_klayout", "opamp.lvs", "opamp.ring"}

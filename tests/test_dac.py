@@ -81,7 +81,7 @@ def nominal(tmp_path_factory):
 
 
 def _lines(data):
-    lines, _ = res.check(data, blocks=["dac"])
+    lines, _ = res.check(data, blocks=["dac"], stages=["sch"])
     return lines
 
 

@@ -25,7 +25,7 @@ def test_short_form_rows(tmp_path):
     inputs = Inputs(form="short").validate()
     path = build / "results.json"
     flow.simulate(inputs, build, ["opamp"], path)
-    lines, _ = results.check(flow.load_results(path), blocks=["opamp"])
+    lines, _ = results.check(flow.load_results(path), blocks=["opamp"], stages=["sch"])
     ids = {r.id for r in spec.load() if r.block == "opamp"}
     assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
     # the layout rows (bench "layout") belong to the sign-off stage, judged by

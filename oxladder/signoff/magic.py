@@ -53,7 +53,9 @@ def run_magic(tcl: str, workdir: Path, name: str = "run", timeout: float = 600) 
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    body = tcl.rstrip() + "\n"
+    # No file locking: parallel Magic runs open the same kit cells, and a lock held by
+    # one made another's save of a probed kit cell fail ("locked by another user").
+    body = "locking disable\n" + tcl.rstrip() + "\n"
     wrapped = ("if {[catch {\n" + body + "} err]} {\n  puts \"MAGIC_TCL_ERROR: $err\"\n}\n"
                "puts MAGIC_SCRIPT_DONE\nquit -noprompt\n")
     script = workdir / f"{name}.tcl"

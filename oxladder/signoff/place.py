@@ -216,6 +216,35 @@ class RowPlan:
     def width(devs: list, gap: int) -> int:
         return sum(d.geom.size[0] for d in devs) + gap * (len(devs) - 1)
 
+    def port_pins(self, cell, cols: dict, ports) -> int:
+        """Carry each port's metal1 column up past the block and label it there, in a row
+        at the top edge.  Returns that row's y (internal units)."""
+        top_y = self.extent[3] + 200
+        for net in ports:
+            if net not in cols:
+                raise ValueError(f"port {net} has no metal in the layout")
+            cx, lo, hi = cols[net]
+            cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
+            cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
+        return top_y
+
+    def short_ports(self, cell, cols: dict, a: str, b: str, top_y: int):
+        """Layout fault net_short: a metal1 bar joining two port columns at the pin row."""
+        xa, xb = cols[a][0], cols[b][0]
+        cell.paint_iu("metal1", min(xa, xb), top_y - 32, max(xa, xb), top_y + 32)
+
+    def spacing_cut(self, cell):
+        """Layout fault spacing_cut: a metal2 stub 70 nm from the lowest vss bus's end
+        (met2 spacing is 140 nm), so both DRC tools must flag it."""
+        by = min(yy for yy, _ in self.buses["vss"])
+        bx = min(xx for yy, xx in self.buses["vss"] if yy == by) - 32
+        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+
+    def bbox_area_um2(self, grid_um: float) -> float:
+        """Area of the placed extent plus the pin row above it."""
+        x1, y1, x2, y2 = self.extent
+        return (x2 - x1) * (y2 - y1 + 200) * grid_um * grid_um
+
     def vss_ring(self, cell, ring: tuple, gap: bool = False) -> int:
         """A tap guard ring on `ring` (internal units), tied to vss where the
         rows' vss buses cross its right side; `gap` plants the ring_gap fault

@@ -47,6 +47,19 @@ class View:
     rings: list = field(default_factory=list)     # [{"region_um": [x1,y1,x2,y2], "group": "66/13"?}]
     shields: list = field(default_factory=list)   # [{"nets": [...], "net": "vss"}]
     pex: PexTarget | None = None
+    bench_faults: tuple = ()    # the planted faults the block's benches (generator) know
+
+
+def whole_cell_view(layout_mod, generator_mod, outdir, inputs, faults=()) -> View:
+    """The view of a block laid out whole as its generator's one sub-circuit, with no
+    ring or shield of its own: layout faults go to the layout writer; with a generator
+    fault planted (it has no layout) the cell is laid out clean and not extracted."""
+    r = layout_mod.layout(outdir, inputs, tuple(f for f in faults if f in layout_mod.FAULTS))
+    circ = generator_mod.generate(inputs)
+    gen_faults = [f for f in faults if f in generator_mod.FAULTS]
+    target = None if gen_faults else PexTarget(circ.name, list(circ.ports))
+    return View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"], area_um2=r["area_um2"],
+                pex=target, bench_faults=tuple(gen_faults))
 
 
 def substitute_subckt(netlist: str, subckt: str, replacement: str) -> str:
@@ -99,12 +112,19 @@ def judge(view: View, block: str, log=print) -> list[Measurement]:
 def extract(view: View) -> str:
     """Flattened R+C extraction, wrapped as the schematic sub-circuit."""
     t = view.pex
-    text = pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt)["text"]
-    # The KLU solver: with thousands of parasitic resistors the default sparse solver
-    # needs gmin stepping at every operating point (the extracted ladder's code sweep at
-    # ff_m40C_1v98 ran past the 30-minute bench timeout); KLU gives the same figures at
-    # tt to 6 digits (0.0819677 / 0.162442 LSB) and converges directly.
-    return "* extracted netlist: solve with KLU\n.options klu\n" + text
+    return pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt)["text"]
+
+
+# The KLU solver: with thousands of parasitic resistors the default sparse solver needs
+# gmin stepping at every operating point (the extracted ladder's code sweep at
+# ff_m40C_1v98 ran past the 30-minute bench timeout); KLU gives the same figures at tt
+# to 6 digits (0.0819677 / 0.162442 LSB).  ngspice 45 has no .noise under KLU, so a
+# deck with a noise analysis keeps the default solver.
+KLU = "* extracted netlist: solve with KLU\n.options klu\n"
+
+
+def _uses_noise(deck: Path) -> bool:
+    return re.search(r"^\s*\.?noise\s", Path(deck).read_text(), re.M | re.I) is not None
 
 
 def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> list:
@@ -116,7 +136,8 @@ def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> 
     for bench, conds in jobs:
         if target.benches is not None and bench.name not in target.benches:
             continue
-        files = {k: substitute_subckt(t, target.subckt, extracted)
+        ext = extracted if _uses_noise(bench.deck) else KLU + extracted
+        files = {k: substitute_subckt(t, target.subckt, ext)
                  for k, t in bench.netlists.items() if defines(t, target.subckt)}
         if not files:
             continue

@@ -29,7 +29,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import BUS_W, RowDevice, RowPlan
+from oxladder.signoff.place import RowDevice, RowPlan
 
 from . import generator
 
@@ -293,19 +293,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     order = [p for p in ("vss", "vdd", "vref", "ibg") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
     cols = plan.join(order)
-    top_y = plan.extent[3] + 200
-    for net in circ.ports:
-        if net not in cols:
-            raise ValueError(f"port {net} has no metal in the layout")
-        cx, lo, hi = cols[net]
-        cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
-        cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
+    top_y = plan.port_pins(cell, cols, circ.ports)
     if "spacing_cut" in faults:
-        by = min(yy for yy, _ in plan.buses["vss"])
-        bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
-        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+        plan.spacing_cut(cell)
     res = cell.build(outdir)
-    x1, y1, x2, y2 = plan.extent
     res.update(name=name, circuit=circ, plan=plan, extra=[i for i, _ in extra],
-               area_um2=(x2 - x1) * (y2 - y1 + 200) * GRID * GRID)
+               area_um2=plan.bbox_area_um2(GRID))
     return res

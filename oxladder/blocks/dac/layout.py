@@ -449,9 +449,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             for xx in range(X0, X0 + row_w, 4000):
                 cell.via2_iu(xx, yy)
     if "spacing_cut" in faults:
-        by = min(yy for yy, _ in plan.buses["vss"])
-        bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
-        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+        plan.spacing_cut(cell)
     res = cell.build(outdir)
     x1, y1, x2, y2 = plan.extent
     w_um, h_um = (x2 - x1) * GRID, (top_y + 60 - y1) * GRID

@@ -235,22 +235,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         cell.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
         cols["outp"] = (cx, ys[0], ys[-1])
         plan._grow(cx - COL_W // 2 - 200, plan.extent[1], plan.extent[2], plan.extent[3])
-    top_y = plan.extent[3] + 200
-    for net in circ.ports:
-        if net not in cols:
-            raise ValueError(f"port {net} has no metal in the layout")
-        cx, lo, hi = cols[net]
-        cell.paint_iu("metal1", cx - 32, hi, cx + 32, top_y + 32)
-        cell.label_iu(net, "metal1", cx - 32, top_y - 32, cx + 32, top_y + 32)
+    top_y = plan.port_pins(cell, cols, circ.ports)
     if "net_short" in faults:
-        a, b = cols["outp"][0], cols["outn"][0]
-        cell.paint_iu("metal1", min(a, b), top_y - 32, max(a, b), top_y + 32)
+        plan.short_ports(cell, cols, "outp", "outn", top_y)
     if "spacing_cut" in faults:
-        by = min(yy for yy, _ in plan.buses["vss"])
-        bx = min(xx for yy, xx in plan.buses["vss"] if yy == by) - 32
-        cell.paint_iu("metal2", bx - 14 - 80, by - BUS_W // 2, bx - 14, by + 48)
+        plan.spacing_cut(cell)
     res = cell.build(outdir)
-    x1, y1, x2, y2 = plan.extent
     res.update(name=name, circuit=lvs_circuit(inputs), extra=[i for i, _ in extra], ring=ring, plan=plan,
-               area_um2=(x2 - x1) * (y2 - y1 + 200) * GRID * GRID)
+               area_um2=plan.bbox_area_um2(GRID))
     return res
