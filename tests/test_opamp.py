@@ -26,13 +26,11 @@ def test_short_form_rows(tmp_path):
     path = build / "results.json"
     flow.simulate(inputs, build, ["opamp"], path)
     lines, _ = results.check(flow.load_results(path), blocks=["opamp"], stages=["sch"])
-    ids = {r.id for r in spec.load() if r.block == "opamp"}
+    # the layout rows (bench "layout") belong to the sign-off stage (tests/test_flow_signoff.py,
+    # tests/test_signoff_opamp.py); a check of stage sch does not ask for them
+    ids = {r.id for r in spec.load() if r.block == "opamp" and r.bench != "layout"}
     assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
-    # the layout rows (bench "layout") belong to the sign-off stage, judged by
-    # tests/test_signoff_opamp.py; this simulation does not run them
-    layout_rows = {r.id for r in spec.load() if r.block == "opamp" and r.bench == "layout"}
-    bad = [l for l in lines if l["verdict"] != "PASS"
-           and not (l["row"] in layout_rows and l["verdict"].startswith("MISSING"))]
+    bad = [l for l in lines if l["verdict"] != "PASS"]
     print("\n" + results.format_table(lines))
     assert not bad, "\n" + results.format_table(bad)
 

@@ -14,12 +14,10 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: `make test` took 5.5 to 11 minutes on 8 cores (41 to 63 CPU-minutes)
-plus about 1 minute for the venv. A 2-core run (`taskset -c 0,1 make test JOBS=2`, clean clone)
-was stopped after 25 minutes with two DAC benches timed out: the runner then sized its pool by the
-machine's cores, not the process's, and put 8 ngspice runs on 2 cores. It now uses the affinity
-and a 30-minute bench timeout; the 2-core time has not been re-measured. The venv
-install is about 1 minute. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
+How long they take here: `make test` took 13.8 minutes on 8 cores (87 CPU-minutes) on a clean
+clone on 2026-12-16, plus about 1 minute for the venv. On 2 cores that is about 45 minutes if it
+scales with CPU time; this has not been measured with `taskset -c 0,1` since the layout sign-off
+and the top-level chain were added. The landing CI run before they were added took 416 s. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
 for every block) is much longer; it has not yet been timed end to end.
 
 ## What it produces
@@ -32,9 +30,12 @@ for every block) is much longer; it has not yet been timed end to end.
 - `docs/datasheet.md` — written by `make` (`oxladder report`): per block one table with the
   brief's figure, the limit, schematic typical / worst corner / Monte Carlo mean and 3 sigma,
   extracted typical / worst, margin and status; failing or unmeasured rows are shown in red words.
-- Layouts (Magic, built by the tests today): op-amp and ladder, with DRC (Magic full style and the
-  kit's KLayout deck), netgen LVS and extraction under the tests' temporary build folders;
-  pictures in `docs/*_layout.png`; the sign-off layer is described in `docs/signoff.md`.
+- `build/layout/<block>/` — each block's Magic layout (op-amp, bandgap, bias, ladder) with its
+  DRC (Magic full style and the kit's KLayout deck), netgen LVS and R+C extraction; the
+  verdicts and areas are rows of stage `layout` in `results.json`, and the extracted re-runs are
+  rows of stage `pex`. Pictures are in `docs/*_layout.png`, and the sign-off stage is described
+  in `docs/signoff.md`. `make test` prints a fault-gate table at the end: each planted fault,
+  what must fail, and whether it was caught.
 
 ## Inputs
 
@@ -52,8 +53,9 @@ code 2 (3 for a missing tool), and leaves `build/` as it was.
 
 ## Commands
 
-- `oxladder run` — simulates every block's benches over the conditions, writes
-  `build/results.json` (one row per measurement: block, parameter, corner, stage sch/pex, value,
+- `oxladder run [--no-signoff]` — simulates every block's benches over the conditions, then
+  (unless `--no-signoff`) lays out, DRC/LVS-checks and extracts each block and re-runs its
+  benches on the extraction; writes `build/results.json` (one row per measurement: block, parameter, corner, stage sch/pex, value,
   unit, limit, brief figure, pass) and prints the check table.
 - `oxladder check [--results F] [--blocks b1,b2]` — judges a results file against the spec table;
   exits non-zero on any failing row, error row, or spec row that was planned but not measured.
@@ -96,21 +98,39 @@ Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE.
 
-## Status (what meets its spec today, measured by the benches)
+## Status (what meets its spec today, measured by the benches, 2026-12-16)
 
-- Op-amp, schematic: every row passes at the short-form corners except PSRR (single-ended
-  output, to vdd 55 dB and to vss 30 dB at tt against 60 dB: the common-mode loop gain is only
-  22-27 dB in the unity-gain configuration). Over the full form PSRR fails at most corners and the
-  50 mV saturation margin row fails at 18 of 45 corners by 3-18 mV. The test marks the PSRR rows
-  as a strict expected failure, so the failure stays visible and the test breaks when it is fixed.
-- Op-amp, extracted (layout): phase margin 56.1 deg at tt against 60 deg (schematic 79.5 deg).
-- Bandgap: Vref 1.195-1.200 V and drift 19.5-23.7 ppm/C at every corner; output noise
-  540-742 uVrms against the 100 uVrms designer limit (fails everywhere); Monte Carlo drift worst
-  50.9 ppm/C over 40 seeds (fails by 0.9); PSRR at 1 kHz fails at one corner by 1.4 dB.
-- DAC, schematic, buffered: INL/DNL, settling, noise pass at the short-form corners and over
-  Monte Carlo (40 seeds run once: worst DNL 0.33 LSB); reference noise is not yet included
-  (ideal references in the DAC benches).
-- DAC, extracted ladder layout: INL 2.88 LSB and DNL 1.41 LSB at tt, from the layout's wiring
-  resistance (long metal2 buses): the ladder layout must be re-routed.
-- Not yet built: the top-level bench (reference, bias, ladder and buffer together), the bandgap and
-  top layouts, `pex` rows in results.json from the flow, the full datasheet of issue 7.
+Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
+netlist in the same benches (stage `pex`).
+
+- **Op-amp, schematic:** every row passes at the short-form corners: DC gain 95.8-102.1 dB,
+  UGB 55.5-92.9 MHz, PM 77.7-83.8 deg, swing 2.64-3.16 Vpp, power 1.24-1.53 mW, noise
+  8.4-12.2 nV/rtHz, PSRR 68.8-79.5 dB. MC (8 seeds): offset 1.9 mV, CMRR 73.8 dB.
+  Full-form spot checks still fail PSRR at cold low-supply corners: sf_m40C_1v62 vdd 41.0 /
+  vss 52.8 dB and ss_m40C_1v62 vdd 56.7 dB, against 60 dB. The 50 mV saturation margin of the
+  CMFB pair is short by about 8 mV at sf_m40C_1v62. The full 45-condition sweep has not been
+  re-run on this design.
+- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Extracted
+  PM 53.1-59.5 deg (limit 60), UGB 46.2 MHz at ss_125C_1v62 (limit 50), PSRR 56.9 / 59.3 dB at
+  ss_125C_1v62: all three **fail**. Other extracted rows pass. Test: strict xfail in
+  `tests/test_flow_signoff.py`.
+- **Bandgap:** Vref 1.187-1.201 V; drift 18.9-22.4 ppm/C; MC drift (40 seeds) worst
+  38.8 ppm/C. Noise 77.5 uVrms (tt), worst 89.7 (limit 100), after an on-chip 2 Mohm / 12.7 pF
+  output filter. PSRR 1 kHz >= 32.6 dB. Start-up passes at every corner. Layout DRC/LVS clean,
+  0.0895 mm2.
+- **Bias:** 20 uA delivered, -5.5 .. +2.5 % over the short form. The op-amp, run from this bias
+  instead of an ideal current: tt 102 dB, 73.5 MHz, 81.9 deg. At ss_125C_1v62 its UGB is
+  49.6-52.2 MHz, at the 50 MHz edge, depending on the run. Layout DRC/LVS clean, 0.0048 mm2.
+- **DAC (ladder + op-amp buffer, ideal references):** INL/DNL, settling and noise pass at the
+  short form and over MC. The re-routed ladder layout is DRC/LVS clean, ring and shield pass,
+  0.0536 mm2. Extracted ladder: INL 0.08 / DNL 0.16 LSB at tt (was 2.88 / 1.41).
+- **Top (the whole chain: bandgap, bias, reference buffer, ladder, output buffer):** **fails**.
+  At tt, INL 0.91 / DNL 0.96 LSB and full-scale settling 260 ns, against 0.5 LSB and 200 ns;
+  ss_125C_1v62 is far worse (INL 10.9 LSB). The reference buffer (the project's op-amp driving
+  refp/refn) rings on the ladder's switching load. Noise 112 / 167 uVrms (mid / full scale, tt)
+  passes. Test: strict xfail in `tests/test_top.py`.
+- **Area:** no top-level layout yet, so `top.area` is not measured. The signed-off blocks
+  already sum to about 0.19 mm2 (op-amp 0.046, bandgap 0.090, ladder 0.054, bias 0.005), and a
+  second op-amp as reference buffer adds about 0.05 mm2. The brief's 0.15 mm2 will **not** be met
+  without shrinking the bandgap (its MIM filter capacitor and 5x5 pnp array) and the op-amp
+  (its MIM caps).
