@@ -14,8 +14,8 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: `make test` took 13.8 minutes on 8 cores (87 CPU-minutes) on a clean
-clone on 2026-12-16, plus about 1 minute for the venv. On 2 cores that is about 45 minutes if it
+How long they take here: `make test` took 15.5 to 17.5 minutes on 8 cores (95-97 CPU-minutes) on a
+clean clone on 2026-12-16, plus about 1 minute for the venv. On 2 cores that is about 45 minutes if it
 scales with CPU time; this has not been measured with `taskset -c 0,1` since the layout sign-off
 and the top-level chain were added. The landing CI run before they were added took 416 s. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
 for every block) is much longer; it has not yet been timed end to end.
@@ -27,7 +27,8 @@ for every block) is much longer; it has not yet been timed end to end.
 - `build/gmid/` — gm/ID tables; `docs/gmid.png` their curves.
 - `docs/limits.md` — the first milestone: every brief row, its hand-analysis figure, the decision
   and the reason (no brief limit was revised).
-- `docs/datasheet.md` — written by `make` (`oxladder report`): per block one table with the
+- `docs/datasheet.md` — written by `make` (`oxladder report`; the committed copy is from session 1's short run and predates this
+  session's designs and the sign-off rows: regenerate it with `make`): per block one table with the
   brief's figure, the limit, schematic typical / worst corner / Monte Carlo mean and 3 sigma,
   extracted typical / worst, margin and status; failing or unmeasured rows are shown in red words.
 - `build/layout/<block>/` — each block's Magic layout (op-amp, bandgap, bias, ladder) with its
