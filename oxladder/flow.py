@@ -76,7 +76,7 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
 
     from .conditions import Condition
     from .runner import Measurement, usable_cores
-    from .signoff import stage
+    from .signoff import render, stage
     from . import spec as specmod
 
     blocks = signoff_blocks(blocks)
@@ -88,6 +88,10 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
         try:
             view = mod.view(build / "layout" / b, inputs, faults)
             ms = stage.judge(view, b)
+            try:  # the datasheet's picture of the layout; a picture is not a figure, so no row
+                render.png(view.gds, view.dir / f"{b}_layout.png")
+            except Exception as e:  # noqa: BLE001
+                print(f"[signoff] {b}: no layout picture: {str(e)[:200]}", flush=True)
             extracted = stage.extract(view) if (pex and view.pex) else None
             return ms, view, extracted
         except Exception as e:  # noqa: BLE001 -- any tool failure is an error row

@@ -97,6 +97,45 @@ def layout_table(rows: list) -> list[str]:
     return out
 
 
+def power_table(rows: list) -> list[str]:
+    """Power per block: every spec'd power row, typical and worst over corners, per stage."""
+    by = {}
+    for x in rows:
+        if x.get("spec_id") and "power" in x["measure"] and not x.get("mc") \
+                and isinstance(x.get("value"), (int, float)):
+            by.setdefault((x["spec_id"], x["unit"]), {}).setdefault(x["stage"], []).append(x)
+    if not by:
+        return [red("no power was measured in this run"), ""]
+    out = ["| row | unit | sch typ | sch max (corner) | pex typ | pex max (corner) |", "|---|---|---|---|---|---|"]
+    for (sid, unit), st in sorted(by.items()):
+        cells = []
+        for stage in ("sch", "pex"):
+            xs = st.get(stage, [])
+            typ = [x for x in xs if x["corner"] == TYPICAL]
+            cells.append(_fmt(typ[0]["value"]) if typ else "-")
+            w = max(xs, key=lambda x: x["value"]) if xs else None
+            cells.append(f"{_fmt(w['value'])} ({w['corner']})" if w else "-")
+        out.append(f"| {sid} | {unit} | " + " | ".join(cells) + " |")
+    return out + ["", "The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) "
+                  "is the same op-amp run from the bias block.", ""]
+
+
+def layout_pictures(rows: list, build: Path | None, out_dir: Path) -> list[str]:
+    """Pictures the sign-off stage drew of each block's layout (build/layout/<b>/<b>_layout.png)."""
+    import shutil
+    md = []
+    blocks = sorted({x["block"] for x in rows if x.get("stage") == "layout"})
+    for b in blocks:
+        src = Path(build) / "layout" / b / f"{b}_layout.png" if build else None
+        if src is not None and src.exists():
+            out_dir.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, out_dir / src.name)
+            md += [f"![{b} layout](datasheet/{src.name})", f"*{b} layout (KLayout, from the signed-off GDS)*", ""]
+        else:
+            md += [red(f"no layout picture of {b} in this run"), ""]
+    return md
+
+
 def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -> list[str]:
     out = ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |",
            "|---|---|---|---|---|---|---|---|---|---|"]
@@ -180,6 +219,9 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
            "with feol and beol (density and fill are left to a finished tile). LVS: netgen against the "
            "generator's netlist, judged on unique match, pins and properties.", ""]
     md += layout_table(data["rows"])
+    md += layout_pictures(data["rows"], build, out_path.parent / "datasheet")
+    md += ["## Power per block", ""]
+    md += power_table(data["rows"])
     blocks = []
     for r in spec_rows:
         if r.block not in blocks:

@@ -40,22 +40,29 @@ def _plots(sim: Path, out: Path, rows: list) -> list[str]:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     made = []
-    lg = sim / "opamp" / "sch" / "loopgain" / "tt_27C_1v8" / "loopgain.txt"
-    if lg.exists():
-        d = _read_wrdata(lg)
-        f = d["f"]
+    # loop gain: schematic and (when the sign-off stage ran) extracted, on one axis
+    curves = []
+    for stage, style in (("sch", "-"), ("pex", ":")):
+        lg = sim / "opamp" / stage / "loopgain" / "tt_27C_1v8" / "loopgain.txt"
+        if lg.exists():
+            curves.append((stage, style, _read_wrdata(lg)))
+    if curves:
         fig, ax = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
-        ax[0].semilogx(f, d["tdb"], label="loop gain T (probe, unity feedback)")
-        ax[0].semilogx(f, d["adb"], "--", label="open-loop A (servo)")
+        for stage, style, d in curves:
+            f = d["f"]
+            ax[0].semilogx(f, d["tdb"], style, label=f"loop gain T, {stage} (probe, unity feedback)")
+            ax[1].semilogx(f, d["tph"], style, label=f"T, {stage}")
+            if stage == "sch":
+                ax[0].semilogx(f, d["adb"], "--", label="open-loop A, sch (servo)")
+                ax[1].semilogx(f, d["aph"], "--", label="A, sch")
         ax[0].axhline(0, color="k", lw=0.5)
         ax[0].set_ylabel("dB")
-        ax[0].legend()
-        ax[1].semilogx(f, d["tph"])
-        ax[1].semilogx(f, d["aph"], "--")
+        ax[0].legend(fontsize=8)
         ax[1].axhline(-180, color="k", lw=0.5)
         ax[1].set_ylabel("phase (deg)")
         ax[1].set_xlabel("Hz")
-        ax[0].set_title("op-amp loop gain, tt 27 C 1.8 V, 2 pF per output")
+        ax[0].set_title("op-amp loop gain, tt 27 C 1.8 V, 2 pF per output"
+                        + (": schematic and extracted" if len(curves) > 1 else ": schematic"))
         for a in ax:
             a.grid(True, which="both", alpha=0.3)
         fig.tight_layout()
