@@ -71,7 +71,11 @@ class Inputs:
         return conds
 
     def as_dict(self) -> dict:
-        return asdict(self)
+        """The inputs as given, plus what they resolve to (the datasheet prints both)."""
+        d = asdict(self)
+        d["conditions_run"] = [c.name for c in self.conditions()]
+        d["mc_seeds_run"] = self.seeds
+        return d
 
 
 def load_yaml(path: str) -> dict:

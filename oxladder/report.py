@@ -209,7 +209,8 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
           "that wrote that file.", "",
           "## Inputs", "",
           "| input | value |", "|---|---|"]
-    for k in ("resolution", "swing_vpp", "load_pf", "corners", "form", "mc_seeds"):
+    for k in ("resolution", "swing_vpp", "load_pf", "corners", "form", "mc_seeds",
+              "conditions_run", "mc_seeds_run"):
         md.append(f"| {k} | {inputs.get(k, '-')} |")
     kit = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     md += ["", f"Tools: " + ", ".join(f"{k} {v}" for k, v in tool_versions().items()) +
