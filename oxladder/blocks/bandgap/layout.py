@@ -15,7 +15,13 @@ against that same Circuit.  Floorplan, bottom to top:
   nfet row     MLA / MLB interleaved, MND
   res rows     the tap dividers R2AA / R2AB / R2BA / R2BB interleaved, R1;
                R3, RS, RF
-  cap rows     CNG, CREF, CF (MIM)
+  MIM array    CNG, CF, CREF: 5 columns x 4 rows of 30 x 30 um cells laid OVER the
+               MOS rows and resistors (their routing is li/metal1/metal2 only, so
+               no metal3/metal4/via2 lies under a cap); one net per column, top
+               plates and bottom plates joined in metal4 and taken to metal3 buses
+               above the array (_cap_array).  The bottom plates are vss: a grounded
+               metal3 plane over the devices.  (Session 2 had three cap rows of
+               their own: 0.0895 mm2; this floorplan is 0.0612 mm2.)
 
 Rows wrap at ROW_MAX.  Nets join on metal1 columns at the right
 (oxladder.signoff.place.RowPlan), where the port labels sit.
@@ -202,6 +208,85 @@ def _res_block(cell, plan, chains, G, devs, y0, open_inst=None):
     return top + 300
 
 
+CAP_ROWS = 4             # MIM array rows (over the MOS rows and resistors)
+CAP_GAP = 300            # 1.5 um between MIM cells (capm.11: unrelated metal3 1.34 um away)
+M3_BUS = 100             # metal3 bus width above the MIM array (0.5 um)
+M3_PITCH = 220
+
+
+def _via3_iu(cell, cx, cy):
+    """via3 0.32 with a 0.40 metal4 pad and a 0.50 metal3 pad (as place._stack)."""
+    cell.paint_iu("metal4", cx - 40, cy - 40, cx + 40, cy + 40)
+    cell.paint_iu("metal3", cx - 50, cy - 50, cx + 50, cy + 50)
+    cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
+
+
+def _cap_array(cell, plan, caps, G, devs):
+    """The MIM capacitors as an array laid OVER the MOS rows and resistors (these use
+    no metal3/metal4/via2: their routing is li, metal1, metal2), top-aligned with the
+    rows.  One net per column (its units stacked CAP_ROWS high): the column's top plates
+    are joined by a metal4 strap down the column centre, the bottom plates (every one
+    vss here) by the generator's own metal4 strip at each cell's right edge, continued
+    across the gaps.  Both run up past the array to metal3 buses, one per net, 1.5 um
+    above it; each bus drops to metal2 through a via stack at the array's right, where
+    RowPlan.join takes the net to its column.  The bottom plates (vss) cover the
+    devices below as a grounded metal3 plane."""
+    from oxladder.signoff.place import _stack
+    if not caps:
+        return
+    cols = []
+    for units_ in caps:
+        for k in range(0, len(units_), CAP_ROWS):
+            cols.append(units_[k:k + CAP_ROWS])
+    W, H = G[cols[0][0][1]].size
+    for col in cols:
+        for _, n in col:
+            if G[n].size != (W, H):
+                raise ValueError("bandgap layout: the MIM array needs equal unit caps")
+    nets_c0 = {dict(devs[n].pins)["c0"] for col in cols for _, n in col}
+    nets_c1 = {dict(devs[n].pins)["c1"] for col in cols for _, n in col}
+    px, py = W + CAP_GAP, H + CAP_GAP
+    width = len(cols) * px - CAP_GAP
+    y_top = plan.extent[3]
+    y0 = y_top - CAP_ROWS * py + CAP_GAP
+    x0 = -width // 2
+    g = G[cols[0][0][1]]
+    m4 = sorted(g.local("metal4"), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+    # the bottom-plate strip: the via3 column at the cell's right edge
+    v3 = g.local("via3")[0]
+    sx1, sx2 = v3[0], v3[2]
+    plate = g.local("mimcapcontact")[0]
+    bus_nets = sorted(nets_c1) + sorted(nets_c0)
+    ybus = {n: y_top + CAP_GAP + M3_BUS // 2 + k * M3_PITCH for k, n in enumerate(bus_nets)}
+    for ci, col in enumerate(cols):
+        x = x0 + ci * px
+        c0 = dict(devs[col[0][1]].pins)["c0"]
+        c1s = {dict(devs[n].pins)["c1"] for _, n in col}
+        if len(c1s) != 1:
+            raise ValueError("bandgap layout: one bottom-plate net per MIM column")
+        c1 = c1s.pop()
+        for r, (inst, n) in enumerate(col):
+            cell.device(inst, G[n], x * GRID, (y_top - (r + 1) * py + CAP_GAP) * GRID)
+        ybot = y_top - len(col) * py + CAP_GAP
+        cx = x + (plate[0] + plate[2]) // 2
+        # top plates: one metal4 strap from the lowest plate to the net's bus
+        cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ybus[c0] + 40)
+        _via3_iu(cell, cx, ybus[c0])
+        # bottom plates: the right-edge strip continued through the gaps up to the bus
+        bx = x + (sx1 + sx2) // 2
+        cell.paint_iu("metal4", x + sx1, ybot + v3[1], x + sx2, ybus[c1] + 40)
+        _via3_iu(cell, bx, ybus[c1])
+    xr = x0 + width + 400
+    for k, n in enumerate(bus_nets):
+        yb = ybus[n]
+        xs = xr + k * 200
+        cell.paint_iu("metal3", x0, yb - M3_BUS // 2, xs + 50, yb + M3_BUS // 2)
+        for layer, rr in _stack(xs, yb, top_layer=3):
+            cell.paint_iu(layer, *rr)
+        plan.buses.setdefault(n, []).append((yb, xs))
+    plan._grow(x0, y0, xr + len(bus_nets) * 200, max(ybus.values()) + M3_BUS)
+
+
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     bad = set(faults) - set(FAULTS)
     if bad:
@@ -225,12 +310,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
          + units("MP0") + units("MS1") + units("MPT") + units("MS3")),
         ("p", _mix(units("MIA"), units("MIB"))),
         ("n", _mix(units("MLA"), units("MLB")) + units("MND")),
-        ("c", units("CNG") + units("CREF") + units("CF")),
     ]
+    caps = [units(n) for n in ("CNG", "CF", "CREF") if n in devs]
     # resistor chains, A side mirrored onto B side about R1 (local chain routing)
     chains = [[series(p) for p in ("R2AA", "R2AB", "R1", "R2BB", "R2BA", "R3", "RS", "RF")]]
     chains = [[c for c in blk if c] for blk in chains]
-    placed = {n for _, g in groups for _, n in g} | {"Q1", "Q2"} | \
+    placed = {n for _, g in groups for _, n in g} | {"Q1", "Q2"} | {n for c in caps for _, n in c} | \
         {n for blk in chains for ch in blk for _, n in ch}
     extra = [u for n in devs if n not in placed for u in units(n)]
     if extra:
@@ -244,6 +329,9 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         for ch in blk:
             for _, n in ch:
                 want[n] = gencell_of(devs[n])
+    for c in caps:
+        for _, n in c:
+            want[n] = gencell_of(devs[n])
     keys = list(want)
     geoms = M.probe([want[k] for k in keys] + [(PNP, {"nx": 1})], outdir / "probe")
     G = dict(zip(keys, geoms[:-1]))
@@ -289,6 +377,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                          gap=0 if kind in ("n", "p") else None)
             if kind == "p" and any(n in ("MIA", "MIB") for _, n in r):
                 y += 200     # n-well of the pair (body = tail) apart from the vdd wells
+
+    _cap_array(cell, plan, caps, G, devs)
 
     order = [p for p in ("vss", "vdd", "vref", "ibg") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
