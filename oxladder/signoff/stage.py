@@ -48,6 +48,8 @@ class View:
     shields: list = field(default_factory=list)   # [{"nets": [...], "net": "vss"}]
     pex: PexTarget | None = None
     bench_faults: tuple = ()    # the planted faults the block's benches (generator) know
+    floorplan_only: str = ""    # non-empty: a floorplan, not signed off (the reason); judge()
+                                # then gives only the area, and only if both DRCs are clean
 
 
 def whole_cell_view(layout_mod, generator_mod, outdir, inputs, faults=()) -> View:
@@ -81,6 +83,8 @@ def judge(view: View, block: str, log=print) -> list[Measurement]:
     """DRC (Magic full + KLayout deck), LVS, rings, shields, area -> measurements."""
     cond = Condition()
     out = []
+    if view.floorplan_only:
+        return _judge_floorplan(view, block, log)
 
     def m(name, value, error=""):
         out.append(Measurement(block, LAYOUT_BENCH, name, cond, LAYOUT_STAGE,
@@ -107,6 +111,21 @@ def judge(view: View, block: str, log=print) -> list[Measurement]:
         m("shield_ok" if i == 0 else f"shield{i}_ok", 1 if g.passed else 0)
     m("area_mm2", view.area_um2 * 1e-6)
     return out
+
+
+def _judge_floorplan(view: View, block: str, log=print) -> list[Measurement]:
+    """A floorplan that is not signed off (no LVS): its outline area is a figure only
+    when both DRCs are clean; otherwise the area row is an error.  No DRC/LVS rows."""
+    log(f"[signoff] {block}: floorplan only, not signed off: {view.floorplan_only}")
+    errs = []
+    for fn in (lambda: drc.magic_drc(view.dir, view.cell), lambda: drc.klayout_drc(view.gds, view.cell)):
+        r = fn()
+        log(f"[signoff] {block}: {r.summary()}")
+        if not r.passed:
+            errs.append(r.summary())
+    err = "; ".join(errs)
+    return [Measurement(block, LAYOUT_BENCH, "area_mm2", Condition(), LAYOUT_STAGE,
+                        [] if err else [view.area_um2 * 1e-6], err, str(view.dir))]
 
 
 def extract(view: View) -> str:

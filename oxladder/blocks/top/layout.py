@@ -8,9 +8,13 @@ What it does today (a floorplan, not a routed top):
   and the DAC's buffered wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw
   outside the blocks: bias mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso,
   C_DEC.  The glue cell is laid out in rows (oxladder.signoff.place.RowPlan) and
-  routed internally; it is LVS-checked on its own against glue_circuit();
+  routed internally, its most common MIM unit as an array over the rows (the
+  bandgap's _cap_array).  Against glue_circuit() it is DRC clean and matches in LVS
+  except for MIM properties: the top generator asks for MIM units of 35.21 / 38.58 um
+  sides, and the kit's cap_mim_m3_1 generator draws at most 30 um, so the drawn
+  units are 30 x 30 (the generator has to split its MIMs into units of <= 30 um);
 - places them as sub-cells (Magic ``getcell``), packed in shelves by a small
-  search for the smallest outline, 3 um apart;
+  search for the smallest outline, 2 um apart;
 - draws a vss ring (outer) and a vdd ring (inner) in metal4 round the blocks,
   labelled as the top's vdd / vss ports.
 
@@ -37,10 +41,11 @@ from . import generator
 
 FAULTS = ("spacing_cut",)
 GRID = 0.005
-BLOCK_GAP = 600          # 3 um between blocks (wells, capm.11 metal3 keep-out)
-RING_W = 400             # 2 um metal4 rings
-RING_GAP = 400           # 2 um ring to ring and ring to blocks
+BLOCK_GAP = 400          # 2 um between blocks (nwell.2a 1.27, capm.11 metal3 keep-out 1.34)
+RING_W = 200             # 1 um metal4 rings
+RING_GAP = 200           # 1 um ring to ring and ring to blocks
 GLUE_ROW_MAX = 40000     # 200 um
+MAX_ASPECT = 2.0         # outline sides within 2:1
 
 
 def _inputs(inputs):
@@ -181,9 +186,10 @@ def _bboxes(outdir: Path, cells: list) -> dict:
     return out
 
 
-def floorplan(sizes: dict, gap: int = BLOCK_GAP):
+def floorplan(sizes: dict, gap: int = BLOCK_GAP, aspect: float = MAX_ASPECT):
     """Shelf packing: every order of the instances and every split into shelves;
-    the smallest outline wins.  sizes: {inst: (w, h)}.  Returns ({inst: (x, y)}, (W, H))."""
+    the smallest outline with sides within ``aspect`` of each other wins.
+    sizes: {inst: (w, h)}.  Returns ({inst: (x, y)}, (W, H))."""
     names = sorted(sizes)
     best = None
     for perm in itertools.permutations(names):
@@ -197,6 +203,8 @@ def floorplan(sizes: dict, gap: int = BLOCK_GAP):
             shelves.append(cur)
             W = max(sum(sizes[n][0] for n in s) + gap * (len(s) - 1) for s in shelves)
             H = sum(max(sizes[n][1] for n in s) for s in shelves) + gap * (len(shelves) - 1)
+            if max(W, H) > aspect * min(W, H):
+                continue
             if best is None or W * H < best[0]:
                 best = (W * H, shelves, W, H)
     _, shelves, W, H = best
@@ -210,7 +218,9 @@ def floorplan(sizes: dict, gap: int = BLOCK_GAP):
     return pos, (W, H)
 
 
-def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
+def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None = None) -> dict:
+    """The top floorplan in outdir.  ``blocks`` (a previous result's "blocks") reuses
+    block layouts already built for the same inputs instead of building them again."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise ValueError(f"unknown top layout faults {sorted(bad)}; known {FAULTS}")
@@ -222,7 +232,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             f.unlink()
     circ = generator.generate(inputs)
     name = name or circ.name
-    blocks = _block_layouts(outdir / "blocks", inputs)
+    blocks = blocks or _block_layouts(outdir / "blocks", inputs)
     _gather(outdir, blocks)
     # the instances of the top: block cell per instance
     inst_cell = {"xbg": blocks["bandgap"]["name"], "xbias": blocks["bias"]["name"],
