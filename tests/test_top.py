@@ -28,7 +28,10 @@ def test_generator_has_every_block_and_no_ideal_element():
     assert c.ports == ["vdd", "vss"] + [f"d{i}" for i in range(8)] + ["outp", "outn"]
     subs = {i.circuit.name for i in c.instances}
     assert {"oxl_bandgap", "oxl_bias", "dac8_buf"} <= subs
-    assert any(s.startswith("oxl_opamp") for s in subs)          # the reference amplifier
+    # the reference drivers: PMOS pass to refp, NMOS pass from refn, decoupling on both rails
+    devs_top = {d.name: d for d in c.devices}
+    assert {"mpp", "mnp", "cdp", "cdn"} <= set(devs_top)
+    assert ("d", "refp") in devs_top["mpp"].pins and ("d", "refn") in devs_top["mnp"].pins
     text = emit(c, "spice")[1]
     for line in text.splitlines():
         s = line.strip().lower()
@@ -47,7 +50,7 @@ def test_reference_ratio_follows_swing():
         assert abs(d.swing_real / swing - 1) < 0.05
         assert abs(d.vcm - 0.9) < 0.05
         assert d.refn > 0.1 and d.refp < 1.7
-    assert "reference amp" in hand.report()
+    assert "reference drivers" in hand.report()
 
 
 def test_faults_pass_through():
@@ -89,12 +92,17 @@ def test_top_benches_ran(nominal):
     # the chain is in its right state: bandgap near 1.2 V, outputs at the 0.9 V common mode
     vbg = [r["value"] for r in nominal["rows"] if r["measure"] == "vbg_v"]
     assert len(vbg) == 1 and all(1.1 < v < 1.3 for v in vbg)
+    # the code sweep samples settled (DC) values: the output moved < 0.05 LSB over the last half
+    # of every code's interval
+    drift = [r["value"] for r in nominal["rows"] if r["measure"] == "static_drift_lsb"]
+    assert len(drift) == 1 and drift[0] < 0.05
+    # the noise decks really set their code: mid scale and full scale differ (the old decks'
+    # second operating point was code-independent and gave both the same to six digits)
+    nz = {r["bench"]: r["value"] for r in nominal["rows"] if r["measure"] == "noise_uvrms"}
+    assert abs(nz["noise_fs"] / nz["noise"] - 1) > 0.01, nz
 
 
 @need_ngspice
-@pytest.mark.xfail(strict=True, reason="whole chain (2026-12-16, tt): INL 0.91 / DNL 0.96 LSB and "
-                   "full-scale settling 260 ns against 0.5 LSB / 200 ns: the reference buffer rings "
-                   "on the ladder's switching load (see the datasheet and issue 5 note)")
 def test_top_rows_pass(nominal):
     bad = [l for l in _lines(nominal) if l["verdict"] != "PASS"]
     assert not bad, res.format_table(bad)

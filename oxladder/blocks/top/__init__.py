@@ -24,15 +24,19 @@ from .generator import generate, known_faults
 
 BENCH_DIR = Path(__file__).with_name("benches")
 BLOCK = "top"
-# Operating point: a cold op of the whole chain fails gmin and source stepping (and each failed
-# attempt costs minutes), so the decks go straight to a transient operating point: supplies
-# ramped over 100 us, 600 us in all, long enough for the bandgap's start-up (~300 us at tt) and
-# the reference filter; ngspice then refines it with Newton.  600 us against 1 ms moved refp
-# by 34 uV (0.004 LSB) at tt.  The decks check the output common mode after it.
+# Operating point: a cold op of the whole chain fails gmin and source stepping and lands in the
+# bandgap's dead state (tried with .nodeset guesses on the bandgap, bias and reference nodes:
+# still dead), so the decks go straight to a transient operating point: supplies ramped over
+# 100 us, 600 us in all, long enough for the bandgap's start-up (~300 us at tt) and the reference
+# filter; ngspice then refines it with Newton.  The decks check vbg and the output common mode.
+# No rshunt: the chain converges without it (the old 1e12 ohm shunts are gone).
 OPTRAN = "optran 1 0 0 1u 600u 100u"
-# 1e12 ohm from every node to ground (1 pA/V), in the bench netlist only: it helps Newton
-# through the floating start-up nodes.
-BENCH_OPTIONS = ".option rshunt=1e12\n"
+# The noise analysis re-solves its own operating point: with a supply ramp that second transient
+# op ended in a code-independent dead state (noise at codes 0x80 and 0xFF equal to six digits,
+# tt 2026-12-16), so the noise decks use a transient op without the ramp (the bandgap start-up
+# leg starts it from the supply step) and print the state after it.
+OPTRAN_NOISE = "optran 1 0 0 1u 600u 0"
+BENCH_OPTIONS = ""
 
 
 def _wrapper(top, N):
@@ -60,18 +64,20 @@ def benches(inputs, faults=()):
                   CLOAD=f"{inputs.load_pf:g}p", OPTRAN=OPTRAN)
     out = []
 
-    # ---- code sweep: staircase, code k on [k T, (k+1) T) -----------------------------------
-    T = 400e-9
-    tstep = 5e-9
+    # ---- code sweep: slow staircase, code k on [k T, (k+1) T), T several settling times ------
+    # T = 1 us: 5x the 200 ns settling limit; static_drift_lsb checks the samples are settled.
+    # The step may grow to 20 ns where nothing moves (the flat part of each code), so the run
+    # costs about what the old 400 ns staircase at 5 ns did.
+    T = 1e-6
     src = []
     for i in range(N):
         h = T * 2 ** i
         src.append(f"vd{i} d{i} 0 pulse(0 {{vddp}} {h:g} 1n 1n {h - 1e-9:g} {2 * h:g})")
-    p = dict(common, METRICS=_metrics(), TCODE=f"{T:g}", TSAMPLE=f"{2 * tstep:g}", TSTEPMAX=f"{tstep:g}",
-             TSTOP=f"{T * 2 ** N:g}")
+    p = dict(common, METRICS=_metrics(), TCODE=f"{T:g}", TSAMPLE="20n", TSTEP="10n", TSTEPMAX="20n",
+             TSTOP=f"{T * 2 ** N:g}", OPTRAN=OPTRAN)
     p["BITSRC"] = "\n".join(src)
-    sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "dnl_bestfit_lsb", "monotonic", "fs_vpp",
-             "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v"]
+    sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "dnl_bestfit_lsb", "monotonic", "static_drift_lsb",
+             "fs_vpp", "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v"]
     out.append((Bench(BLOCK, "codesweep", BENCH_DIR / "codesweep.spice", nets, sweep, p, 1800.0), conds))
 
     # ---- step: the DAC deck, full scale and major carry ------------------------------------
@@ -94,7 +100,7 @@ def benches(inputs, faults=()):
 
     # ---- noise: the DAC deck at mid code and at full scale ----------------------------------
     for name, code in (("noise", 2 ** (N - 1)), ("noise_fs", 2 ** N - 1)):
-        q = dict(bp)
+        q = dict(bp, OPTRAN=OPTRAN_NOISE)
         q["BITSRC_MID"] = "\n".join(
             f"vd{i} d{i} 0 {'{vddp}' if (code >> i) & 1 else '0'}" + (" ac 1" if i == 0 else "")
             for i in range(N))

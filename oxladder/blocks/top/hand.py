@@ -1,42 +1,42 @@
-"""Hand analysis of the top-level chain: bandgap -> reference buffer -> ladder -> output buffer.
+"""Hand analysis of the top-level chain: bandgap -> reference drivers -> ladder -> output buffer.
 
 The chain (generator.py):
 
-    bandgap vref (1.2 V, ~240 kohm source: R3 behind a PMOS current)
-      -> RC noise filter (R_FILT ~1 Mohm res_high_po_0p35, C_FILT MIM): vbf
-      -> follower OTA (nfet pair, PMOS pass device, Miller Cc): vb = vref, low impedance
-      -> two unit-resistor strings on vb:
-           vcm string  vb -[a u]- vcm -[b u]- vss    vcm = b/(a+b) vb ~ 0.9 V (gates only)
-           half string vb -[2 u]- y   -[2 u]- vss    y = vb/2, Thevenin 1 unit
-      -> reference amplifier: the project's fully differential op-amp, inverting,
-           vb -[ni u]-> inn,  y -[(ni-1) u]-> inp  (the string's 1 u Thevenin makes it ni u),
-           Rf = nf units from each reference node to its input (DC feedback), Cf (MIM) from
-           each op-amp output to its input (HF feedback), Riso (res_high_po_5p73) from each
-           op-amp output to its reference node, C_DEC (MIM) from each reference node to vss;
-           refp - refn = (nf/ni) (vb - y) = (nf/ni) vb/2,   CM (refp+refn)/2 = vcm.
-      -> DAC ladder + output buffer (oxladder.blocks.dac.generate_buffered), vcm = same tap.
-    bias: bandgap ibg -> oxladder.blocks.bias -> iop (20 uA) -> a top mirror: 20 uA into each
-    op-amp's ibias pin and the follower tail.
+    bandgap vref (1.2 V, ~240 kohm source)
+      -> RC noise filter (R_FILT ~1 Mohm res_high_po_0p35, C_FILT MIM): vbf (gate load only)
+      -> refp driver (LDO): nfet-pair OTA, PMOS pass device vdd -> refp, Miller Cc (gate -> refp);
+           feedback string refp -[n - t_fb]- fbp -[..]- vss of n unit resistors; fbp = vbf, so
+           refp = vref * n / t_fb
+      -> the same string gives vcm (tap t_cm: vref t_cm/t_fb ~ 0.9 V, gates only) and the refn
+         set point (tap t_n)
+      -> refn driver (sink LDO): pfet-pair OTA (input CM ~0.4 V), NMOS pass device refn -> vss,
+           Miller Cc; refn follows tap t_n: refn = vref * t_n / t_fb
+      -> C_DEC (MIM) on refp and on refn to vss
+      -> DAC ladder + output buffer (oxladder.blocks.dac.generate_buffered), vcm = the tap.
+    bias: bandgap ibg -> oxladder.blocks.bias -> iop (20 uA) -> a top mirror: the DAC op-amp's
+    ibias (20 uA) and each driver's OTA tail.
 
-Why this shape:
-- vref cannot be loaded (240 kohm): any resistor on it moves Vref and its drift, so a follower
-  (gate input) isolates it; every load behind the follower is static (code-independent).
-- The ladders draw a code-dependent current from refp/refn (about Vref/2R per ladder, varying
-  with the code): refp/refn need a low output impedance, i.e. high loop gain.  The op-amp
-  (>= 80 dB) in a loop with beta ~ 0.4 gives milliohms at DC.
-- With y = vb/2 the reference amplifier's input common mode equals its output common mode
-  (0.9 V for vb = 1.2 V), where the op-amp is characterised.
-- The ratio nf/ni of whole unit resistors sets the swing: nf/ni ~ swing/vref.  The realised
-  swing is reported; a ratio error is a gain error, not INL.
-- The bandgap's own noise (hundreds of uVrms, 1 kHz-10 MHz) would reach the outputs ~1:1 at
-  full scale; the RC filter ahead of the follower's gate removes it above ~16 kHz, with
-  kT/C_FILT of its own.
-- Riso + C_DEC with split feedback: with the op-amp driving refp/refn directly (switch
-  capacitance and the ladder's code-dependent load) the reference rang at ~10 MHz and
-  oscillated at some codes (tt, Cf 2 and 10 pF: refp 185-220 mV p-p at the end of a code).
-  C_DEC holds the references during a code change, Riso keeps it off the op-amp's outputs, Cf
-  closes the fast loop at the op-amp's outputs and Rf the DC loop at the reference nodes, so
-  the DC output impedance stays ~0 (INL) while the op-amp sees a resistive load at HF.
+Why this shape (issue 5):
+- The previous reference amplifier (the project's FD op-amp, inverting, driving refp/refn through
+  Riso) had to put its outputs at refp + Riso drop = 1.44 V.  The op-amp's CS/PMOS-load output
+  reaches about vdd - 0.3 V, i.e. 1.32 V at 1.62 V: at ss_125C_1v62 refp collapsed (INL 10.9 LSB)
+  and at tt it rang on the switch kicks (settling 260 ns).  A PMOS pass device reaches refp with
+  only its Vds (0.22 V at 1.62 V, triode at worst): the drivers work at 1.62 V.
+- The ladder current is unipolar: refp always sources (every ladder node lies below refp), refn
+  always sinks (every ladder node and the buffer's virtual grounds lie above refn).  So each rail
+  needs a one-quadrant driver: PMOS source for refp, NMOS sink for refn.
+- One string on refp sets refp (through fbp = vbf), vcm and the refn set point, all as ratios of
+  one unit resistor: a ratio error is a gain or CM error, not INL.  refp - refn = vref (t_fb -
+  t_n)/t_fb, CM = vref (n + t_n)/(2 t_fb); vcm = vref t_cm/t_fb.
+- No follower on the bandgap: the refp OTA's gate is the bandgap's only load.
+- Stability (Miller LDO): loop UGB ~ beta gm1/(2 pi Cc) with beta = t_fb/n (refp) or 1 (refn);
+  the output pole gm_pass/(2 pi C_DEC) must sit above about 2 UGB.  See design() for figures.
+- Settling: a code step changes the ladder current little at full scale (both end codes draw
+  about (refp - vcm)/2R from refp); what moves refp/refn is the switch kick (the switch inverters
+  are powered from refp/refn).  C_DEC absorbs the kick charge, the loop restores it in a few
+  1/(2 pi UGB).
+- Noise: each driver adds its OTA's input noise (times 1/beta) inside its loop bandwidth; the
+  string's thermal noise at the taps (unit R_STR_OHM) is kept small by a low-ohm string.
 """
 from __future__ import annotations
 
@@ -46,17 +46,18 @@ from dataclasses import dataclass
 VREF_NOM = 1.2          # bandgap design target (oxladder/blocks/bandgap/hand.py vref_target)
 VOCM = 0.9
 KT = 1.380649e-23 * 300.15
-CF_PF = 2.0             # reference-amp Cf per side (MIM): HF feedback from the op-amp outputs
-                        # (step-bench sweep, tt: 2 pF settles the reference after a code change;
-                        # 5 and 10 pF slow the outer loop and leave > 1 LSB DNL at 400 ns a code)
-CF_UNIT_PF = 2.5        # MIM unit (square plate) for the Cf array
-R_ISO_L = 6.0           # isolation resistor (res_high_po_5p73, l um, m parallel); 0 = none
-R_ISO_W = "5p73"
-R_ISO_M = 1
-C_DEC_PF = 20.0         # decoupling MIM on refp and on refn to vss
-CC_PF = 1.0             # follower Miller cap
-MAX_UNITS = 16
-# bandgap noise filter ahead of the follower (gate input: no DC error): R in res_high_po_0p35
+MAX_UNITS = 24
+CF_UNIT_PF = 2.5        # MIM unit (square plate) for cap arrays
+# string unit: res_high_po_1p41, l = 6.27 um: 325 ohm/sq * 6.27/1.41 + ~277 ohm head ~ 1.72 kohm
+# (kit-notes: l = 3.135 gives 1.0 kohm).  Low ohms keep the taps' thermal noise down
+# (n = 14 units: ~24 kohm, ~58 uA from refp; tap Thevenin <= ~6 kohm, 10 nV/rtHz).
+R_STR_W = "1p41"
+R_STR_L = 6.27
+R_STR_OHM = 325 * R_STR_L / 1.41 + 277
+C_DEC_PF = 10.0         # decoupling MIM on refp and on refn to vss
+CC_P_PF = 3.0           # Miller cap, refp driver (pass gate -> refp): UGB below the output pole
+CC_N_PF = 3.0           # Miller cap, refn driver
+# bandgap noise filter ahead of the refp OTA's gate (no DC error): R in res_high_po_0p35
 # segments, C on MIM to vss.  Pole 1/(2 pi R C); its own noise is kT/C.
 R_FILT_SEG_L = 100.0    # um per segment (~93 kohm)
 R_FILT_SEGS = 11        # ~1.0 Mohm
@@ -67,67 +68,76 @@ I_UNIT = 5e-6
 N_UNIT = dict(w=4.0, l=4.0)
 P_UNIT = dict(w=20.0, l=2.0)
 M_IOP = 4               # iop = 20 uA into the nfet diode
-M_OPAMP = 4             # 20 uA into each op-amp ibias pin
-M_TAIL = 2              # follower tail 10 uA
+M_OPAMP = 4             # 20 uA into the DAC op-amp's ibias pin
+M_TAIL = 4              # each driver OTA tail: 20 uA (gm1 ~ 10 uA * 20 /V = 0.2 mS per device)
 
-# follower OTA
-F_PAIR = dict(w=10.0, l=1.0, m=2)
-F_LOAD = dict(w=10.0, l=2.0, m=1)
-F_PASS = dict(w=40.0, l=0.5, nf=4, m=1)
+# refp driver: nfet pair (input CM 1.2 V), pfet mirror load, PMOS pass
+# Headroom at the 1.2 V input: the pair stays saturated while vdd - vref >= Vsg(load) - Vgs(pair)
+# + Vdsat; a first cut with a 10/2 load (Vsg 1.26 V at tt) left the pair at Vds 0.03 V (triode,
+# refp 32 mV high, 7 mV of code-dependent droop, INL 0.59 LSB): so a wide load (Vov ~0.1 V) and a
+# wide pair in weak inversion (Vgs ~0.62 V).
+P_PAIR = dict(w=40.0, l=1.0, m=2)       # 80 um2 per device: flicker ~ 23 uVrms per device
+P_LOAD = dict(w=40.0, l=1.0, m=1)
+P_PASS = dict(w=40.0, l=0.5, nf=4, m=2)  # 80/0.5: 0.22 V Vds at 1.62 V with ~150 uA
+# refn driver: pfet pair (input CM 0.4 V), nfet mirror load, NMOS pass
+N_PAIR = dict(w=40.0, l=1.0, m=2)       # wide: Vsg low, room for the tail at 1.62 V
+N_LOAD = dict(w=5.0, l=2.0, m=1)
+N_PASS = dict(w=20.0, l=0.5, nf=2, m=1)
 
 
 @dataclass
 class TopDesign:
     swing_target: float
     vref: float
-    ni: int                 # Rin units (inn side); inp side is ni-1 plus the half string's 1 u
-    nf: int                 # Rf units
-    vcm_a: int              # vcm string: a units above, b below
-    vcm_b: int
+    n: int                  # string units refp -> vss
+    t_fb: int               # fbp tap (units from vss)
+    t_cm: int               # vcm tap
+    t_n: int                # refn set-point tap
     swing_real: float       # 2 * (refp - refn) at vref
     refp: float
     refn: float
     vcm: float
-    cf_pf: float
-    f_ref_hz: float         # reference low-pass Rf*Cf
-    noise_ref_uv: float     # kT/C-type estimate of the reference's thermal noise at full scale
-    r_unit: float
+    i_string_ua: float
+    ugb_p_mhz: float        # refp loop UGB estimate
+    p2_p_mhz: float         # refp output pole gm_pass / C_DEC
+    r_unit: float           # string unit (ohm)
 
 
-def _ratio(target, lo_den=2, max_units=MAX_UNITS):
+def _taps(vref, refp_t, refn_t, vcm_t, max_units=MAX_UNITS):
     best = None
-    for ni in range(lo_den, max_units + 1):
-        for nf in range(1, max_units + 1):
-            err = abs(nf / ni - target)
-            if best is None or err < best[0] - 1e-12:
-                best = (err, ni, nf)
-    return best[1], best[2]
+    for n in range(3, max_units + 1):
+        for t_fb in range(1, n):
+            rp = vref * n / t_fb
+            if rp > 1.6:
+                continue
+            for t_n in range(1, t_fb):
+                rn = vref * t_n / t_fb
+                for t_cm in range(t_n + 1, n):
+                    vc = vref * t_cm / t_fb
+                    err = (abs((rp - rn) - (refp_t - refn_t)) / (refp_t - refn_t)
+                           + abs(vc - vcm_t) + abs((rp + rn) / 2 - vcm_t) + 1e-4 * n)
+                    if best is None or err < best[0] - 1e-12:
+                        best = (err, n, t_fb, t_cm, t_n)
+    return best[1:]
 
 
 def design(inputs, vref=VREF_NOM) -> TopDesign:
+    vr = inputs.swing_vpp / 2               # refp - refn
+    n, t_fb, t_cm, t_n = _taps(vref, VOCM + vr / 2, VOCM - vr / 2, VOCM)
+    refp = vref * n / t_fb
+    refn = vref * t_n / t_fb
+    vcm = vref * t_cm / t_fb
+    i_str = refp / (n * R_STR_OHM)
+    # refp loop: gm1 at ~10 uA per device, gm/ID ~ 20; beta = t_fb / n
+    gm1 = M_TAIL * I_UNIT / 2 * 20
+    ugb = t_fb / n * gm1 / (2 * math.pi * CC_P_PF * 1e-12)
+    # pass device: string + about (refp - vcm)/(2R) per ladder (two ladders), gm/ID ~ 10
     from oxladder.blocks.dac import hand as dh
-    dd = dh.design(inputs)
-    vr_target = inputs.swing_vpp / 2            # refp - refn
-    ni, nf = _ratio(vr_target / (vref / 2))
-    # vcm string: b/(a+b) ~ VOCM/vref
-    best = None
-    for n in range(2, MAX_UNITS + 1):
-        for b in range(1, n):
-            err = abs(b / n * vref - VOCM)
-            if best is None or err < best[0] - 1e-12:
-                best = (err, n - b, b)
-    _, a, b = best
-    vcm = b / (a + b) * vref
-    vr = nf / ni * vref / 2
-    ru = dd.r_unit
-    rf = nf * ru
-    cf = CF_PF * 1e-12
-    f_ref = 1 / (2 * math.pi * rf * cf)
-    # each side: Rf and Rin thermal through the one pole: kT/Cf * (1 + G), diff = sqrt(2) x
-    g = nf / ni
-    noise = math.sqrt(2 * KT / cf * (1 + g)) * 1e6
-    return TopDesign(inputs.swing_vpp, vref, ni, nf, a, b, 2 * vr, vcm + vr / 2, vcm - vr / 2, vcm,
-                     CF_PF, f_ref, noise, ru)
+    ru = dh.design(inputs).r_unit
+    i_pass = i_str + 2 * (refp - VOCM) / (2 * ru)
+    p2 = 10 * i_pass / (2 * math.pi * C_DEC_PF * 1e-12)
+    return TopDesign(inputs.swing_vpp, vref, n, t_fb, t_cm, t_n, 2 * (refp - refn), refp, refn, vcm,
+                     i_str * 1e6, ugb / 1e6, p2 / 1e6, R_STR_OHM)
 
 
 def report(inputs=None) -> str:
@@ -136,17 +146,16 @@ def report(inputs=None) -> str:
     d = design(inputs)
     return "\n".join([
         f"Top-level chain hand analysis (swing target {d.swing_target:g} Vpp, bandgap {d.vref:g} V)",
-        f"  reference amp: Rin {d.ni} u, Rf {d.nf} u (unit {d.r_unit:.0f} ohm): gain {d.nf / d.ni:.4f},"
-        f" refp {d.refp:.4f} V, refn {d.refn:.4f} V, swing {d.swing_real:.4f} Vpp"
-        f" ({(d.swing_real / d.swing_target - 1) * 100:+.2f} % from the input)",
-        f"  vcm string {d.vcm_a} u / {d.vcm_b} u: vcm {d.vcm:.4f} V",
-        f"  Cf {d.cf_pf:g} pF per side: reference pole {d.f_ref_hz / 1e3:.0f} kHz;"
-        f" RC thermal noise ~{d.noise_ref_uv:.0f} uVrms differential at full scale",
-        f"  Riso res_high_po_{R_ISO_W} l={R_ISO_L} x{R_ISO_M}, C_DEC {C_DEC_PF:g} pF per reference node;"
-        f" bandgap filter {R_FILT_SEGS} x {R_FILT_SEG_L:g} um 0p35 (~{R_FILT_SEGS * R_FILT_SEG_L * 929 / 1e6:.2f} Mohm),"
+        f"  reference drivers: string {d.n} u of res_high_po_{R_STR_W} l={R_STR_L} ({d.r_unit:.0f} ohm),"
+        f" taps fbp {d.t_fb} / vcm {d.t_cm} / refn {d.t_n} u from vss: refp {d.refp:.4f} V,"
+        f" refn {d.refn:.4f} V, vcm {d.vcm:.4f} V, swing {d.swing_real:.4f} Vpp"
+        f" ({(d.swing_real / d.swing_target - 1) * 100:+.2f} % from the input); string {d.i_string_ua:.0f} uA",
+        f"  refp loop: UGB ~{d.ugb_p_mhz:.1f} MHz (Cc {CC_P_PF:g} pF), output pole ~{d.p2_p_mhz:.1f} MHz"
+        f" (C_DEC {C_DEC_PF:g} pF per rail)",
+        f"  bandgap filter {R_FILT_SEGS} x {R_FILT_SEG_L:g} um 0p35 (~{R_FILT_SEGS * R_FILT_SEG_L * 929 / 1e6:.2f} Mohm),"
         f" {C_FILT_PF:g} pF",
-        f"  bias mirror: iop {M_IOP * I_UNIT * 1e6:.0f} uA in, {M_OPAMP * I_UNIT * 1e6:.0f} uA to each op-amp,"
-        f" follower tail {M_TAIL * I_UNIT * 1e6:.0f} uA",
+        f"  bias mirror: iop {M_IOP * I_UNIT * 1e6:.0f} uA in, {M_OPAMP * I_UNIT * 1e6:.0f} uA to the DAC op-amp,"
+        f" driver OTA tails {M_TAIL * I_UNIT * 1e6:.0f} uA each",
     ])
 
 

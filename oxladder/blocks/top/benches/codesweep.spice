@@ -1,7 +1,10 @@
-* top codesweep: every code of the whole chain (bandgap, bias, reference buffer, ladder,
-* output buffer), as a transient staircase: code k is held for ${TCODE} and the outputs are
-* sampled at the end of its interval (the chain has no clean DC continuation between codes:
-* a DC sweep needs gmin stepping at every code and takes 10x longer).
+* top codesweep: every code of the whole chain (bandgap, bias, reference drivers, ladder,
+* output buffer), static: a slow staircase, code k held for ${TCODE} (several times the settling
+* time), the outputs sampled at the end of each interval.  RESULT static_drift_lsb is the largest
+* change of the differential output over the last half of any interval: near 0 proves the samples
+* are DC values, not settling (a DC sweep with .op per code does not work here: ngspice's own op
+* lands in the bandgap's dead state from any guess we gave it, and its optran ramps every source,
+* the code too, in a dc sweep).
 * Bench-only ideal elements: supply, code bit sources, the 2 pF loads.
 ${LIB}
 .temp ${TEMP}
@@ -14,7 +17,7 @@ clp outp 0 ${CLOAD}
 cln outn 0 ${CLOAD}
 .control
 ${OPTRAN}
-tran ${TSTEPMAX} ${TSTOP} 0 ${TSTEPMAX}
+tran ${TSTEP} ${TSTOP} 0 ${TSTEPMAX}
 
 let vdt = v(outp) - v(outn)
 let vct = (v(outp) + v(outn))/2
@@ -24,12 +27,15 @@ let bgt = v(xdut.vbg)
 linearize vdt vct rpt rnt bgt
 let ncodes = ${NCODES}
 let vd = vector(ncodes)
+let dr = vector(ncodes)
 let vc = vector(ncodes)
 let rp = vector(ncodes)
 let rn = vector(ncodes)
 let code = 0
 while code < ncodes
-  let idx = floor(((code + 1) * ${TCODE} - ${TSAMPLE}) / ${TSTEPMAX} + 0.5)
+  let idx = floor(((code + 1) * ${TCODE} - ${TSAMPLE}) / ${TSTEP} + 0.5)
+  let idh = floor(((code + 0.5) * ${TCODE}) / ${TSTEP} + 0.5)
+  let dr[code] = abs(vdt[idx] - vdt[idh])
   let vd[code] = vdt[idx]
   let vc[code] = vct[idx]
   let rp[code] = rpt[idx]
@@ -45,6 +51,8 @@ echo RESULT inl_bestfit_lsb $&inl_bf
 let dnl_bf = vecmax(abs(step / slope - 1))
 echo RESULT dnl_bestfit_lsb $&dnl_bf
 echo RESULT monotonic $&mono
+let drift = vecmax(dr) / lsb
+echo RESULT static_drift_lsb $&drift
 echo RESULT fs_vpp $&fs_vpp
 echo RESULT cm_dev_mv $&cm_dev
 let cmmean = mean(vc)
