@@ -103,6 +103,7 @@ class RowDevice:
     n: str = ""
     c0: str = ""
     c1: str = ""
+    space_before: int = 0       # extra gap before this device in its row (e.g. nfet | pfet wells)
 
     @property
     def kind(self):
@@ -214,7 +215,8 @@ class RowPlan:
 
     @staticmethod
     def width(devs: list, gap: int) -> int:
-        return sum(d.geom.size[0] for d in devs) + gap * (len(devs) - 1)
+        return (sum(d.geom.size[0] for d in devs) + gap * (len(devs) - 1)
+                + sum(getattr(d, "space_before", 0) for d in devs[1:]))
 
     def port_pins(self, cell, cols: dict, ports) -> int:
         """Carry each port's metal1 column up past the block and label it there, in a row
@@ -284,7 +286,9 @@ class RowPlan:
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
-        for d in devs:
+        for k, d in enumerate(devs):
+            if k:
+                x += d.space_before
             pl = c.device(d.name, d.geom, x * 0.005, dev_y * 0.005)
             placed.append(pl)
             self.devices[d.name] = pl

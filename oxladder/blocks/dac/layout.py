@@ -7,7 +7,7 @@ layout-only dummy unit (see below).
 
 Floorplan, bottom to top, every row centred on x = 0:
 
-  inverter nfets, inverter pfets            (RowPlan: metal2 buses, metal1 columns)
+  inverter nfets | inverter pfets, one row  (RowPlan: metal2 buses, metal1 columns)
   switch nfets    swpt swnt swp0 swn0 ... swp7 swn7   (chain order, LSB end left)
   switch pfets    P-ladder row, then N-ladder row     (chain order)
   metal3 channels, one per leg net (switch output -> its leg)
@@ -61,6 +61,7 @@ NGEN = "sky130_fd_pr__nfet_01v8"
 PGEN = "sky130_fd_pr__pfet_01v8"
 GRID = 0.005
 CENTRE_DUMMY = "rcdum"
+INV_NP_GAP = 300         # 1.5 um between the inverter row's last nfet and first pfet
 
 
 def _g(x):
@@ -230,7 +231,9 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     sw_n = [f"sw{s}{i}_mn" for i in bits for s in "pn"]
     sw_pp = [f"swp{i}_mp" for i in bits]
     sw_pn = [f"swn{i}_mp" for i in bits]
-    rows = [("n", inv_n), ("p", inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn)]
+    # the inverters' nfets and pfets share one row (they share their gate and drain nets,
+    # so one set of buses serves both); INV_NP_GAP keeps the pfet wells off the nfets
+    rows = [("inv", inv_n + inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn)]
     placed = {n for _, r in rows for n in r} | set(res_row)
     if placed != set(devs):
         raise ValueError(f"floorplan mismatch: missing {sorted(set(devs) - placed)} "
@@ -247,7 +250,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     def rowdev(n):
         d, nets = devs[n], nets_of[n]
-        return RowDevice(n, geom(n), d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"])
+        return RowDevice(n, geom(n), d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"],
+                         space_before=INV_NP_GAP if inv_p and n == inv_p[0] else 0)
 
     cell = M.Cell(name)
     plan = RowPlan(cell)
@@ -380,7 +384,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # by metal4 straps; each port label sits on its plate (no long bus or column in series)
     rails = {}
     for k, (ref, rowname) in enumerate((("refn", "sw_n"), ("refp", "sw_pp"), ("refp", "sw_pn"))):
-        rx1, ry1, rx2, rtop = plan.rows[2 + k]
+        rx1, ry1, rx2, rtop = plan.rows[1 + k]
         members = {"sw_n": sw_n, "sw_pp": sw_pp, "sw_pn": sw_pn}[rowname]
         dy = min(plan.devices[m].y for m in members)
         by = min(yy for yy, _ in plan.buses[ref] if ry1 <= yy <= rtop)
