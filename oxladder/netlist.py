@@ -107,6 +107,11 @@ class Circuit:
             raise NetlistError(f"{self.name}.{name}: res_high_po width {width} not in {RES_WIDTHS}")
         if l <= 0:
             raise NetlistError(f"{self.name}.{name}: resistor length {l} <= 0")
+        if int(m) != 1:
+            # measured: the kit's res_high_po_<w> subckt ignores m (and mult only scales
+            # mismatch), so m=2 silently simulates ONE resistor while the layout draws two
+            raise NetlistError(f"{self.name}.{name}: res_high_po m={m} is ignored by ngspice; "
+                               "draw separate instances")
         self.devices.append(Device(name, f"sky130_fd_pr__res_high_po_{width}", "res",
                                    [("p", p), ("n", n), ("b", sub)], {"l": l, "m": int(m)}))
 

@@ -50,9 +50,6 @@ def test_every_extracted_bench_ran_at_short_form(clean):
         assert not [r for r in rows if r["error"]], [r["error"] for r in rows if r["error"]]
 
 
-@pytest.mark.xfail(strict=True, reason="extracted op-amp (2026-12-16): PM 53.1-59.5 deg, UGB 46.2 MHz "
-                   "at ss_125C_1v62, PSRR 56.9/59.3 dB at ss_125C_1v62: parasitic C on the Miller "
-                   "path and layout mismatch; see docs/signoff.md")
 def test_extracted_rows_pass(clean):
     lines, ok = results.check(clean, blocks=["opamp"], stages=["pex"])
     lines = [l for l in lines if l["corner"] != "-"]

@@ -79,3 +79,18 @@ def test_hand_report_prints_table():
     from oxladder.blocks.opamp import hand
     txt = hand.report()
     assert "input pair" in txt and "Margins" in txt
+
+
+def test_rz_one_resistor_per_side_and_res_m_rejected():
+    """The kit's res_high_po subckt ignores m: Rz drawn as m=2 simulated one resistor (984 ohm)
+    while the layout drew two (492 ohm), which cost the extraction 17-25 deg of PM.  Rz is now
+    one device per side, and the netlist refuses m != 1 on a res_high_po."""
+    from oxladder.blocks.opamp import generate, hand
+    from oxladder.netlist import Circuit, NetlistError
+    c = generate(Inputs().validate())
+    rz = {d.name: d for d in c.devices if d.name.startswith("rz")}
+    assert sorted(rz) == ["rza", "rzb"] and all(int(d.params["m"]) == 1 for d in rz.values())
+    D = hand.design()
+    assert abs(hand.HEAD_1P41 + hand.RES_SHEET * D.rz_l / 1.41 - D.rz) < 2.0
+    with pytest.raises(NetlistError):
+        Circuit("t", ["a", "b"]).res("r", "a", "b", "b", l=3.0, width="1p41", m=2)

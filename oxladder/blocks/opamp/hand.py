@@ -18,9 +18,11 @@ Topology (why, in one paragraph each)
   measured); per side 240 uA gives gm2 ~ 2.7 mS, the output pole ~3x above the UGB into
   2 pF.  120 uA per side would put it at ~1.5x and PM below 60 deg at the slow corner.
 * RC Miller: Cc (two cap_mim_m3_1 units per side) from the first-stage output through Rz
-  (two res_high_po_1p41 in parallel) to the output.  Cc = gm1 / (2 pi 1.4 x 50 MHz);
-  Rz = 1.1 / gm2 (zero pushed beyond the crossover; Rz = (1 + CL/Cc)/gm2 put the zero low
-  enough to lift the gain past 100 MHz and cost gain margin, measured).
+  (one res_high_po_1p41) to the output.  Cc = gm1 / (2 pi 1.4 x 50 MHz);
+  Rz = 2.25 / gm2 (~850 ohm; see RZ_GM2: the LHP zero sits near the crossover and lifts it,
+  bounded below by the ss UGB and above by the ff gain margin after extraction).
+  The MIM's bottom plate (metal3, c1, with ~70 fF per unit to substrate in the extraction)
+  is on the output, the low-impedance node; the top plate is on the Rz/Cc node z.
 * CMFB (continuous time, one loop): the outputs are sensed by two res_high_po resistors
   (100 kohm) each bridged by a 0.4 pF MIM (the zero 1/(Rs Cs) cancels the sense pole that the
   CMFB gate capacitance makes); an NMOS pair compares the sensed CM with the `vcm` port
@@ -100,7 +102,17 @@ SAT_MARGIN = 0.1       # V above Vdsat aimed at by the cascode bias voltages
 M4_MARGIN = 0.15       # V above Vdsat for the stage-1 loads m4: gds(m4) times the part of a vdd step
                        # that y1 (vbpc + VSG(m3)) fails to follow is the PSRR(vdd) term (measured by
                        # superposition at ss_125C_1v62); 0.2 put the vbpc sink out of saturation at ss
-RZ_GM2 = 1.3          # Rz * gm2: zero pushed far out (set by the loopgain bench sweep)
+RZ_GM2 = 2.25         # Rz * gm2 (~850 ohm at gm2 2.64 mS).  Until 2026-12-16 Rz was drawn as two
+                      # 1p41 in parallel with m=2, which ngspice ignores on the kit's res_high_po subckt:
+                      # the schematic simulated one resistor (984 ohm, Rz*gm2 = 2.6) while the layout had
+                      # two (492 ohm, Rz*gm2 = 1.3) -- that, not parasitic C, was most of the extracted PM
+                      # loss (ss_125C_1v62 extracted: 53.1 deg at 492 ohm, 70.3 deg at 984 ohm).  Chosen
+                      # by a sweep of Rz in the extracted loopgain bench (short form, with the supply
+                      # straps of layout.py): the zero fz = 1/(2 pi Cc (Rz - 1/gm2)) ~ 100 MHz lifts
+                      # the crossover, so a larger Rz raises the ss_125C_1v62 UGB (780 ohm 50.9 MHz,
+                      # 850 ohm 52.4, 928 ohm 54.5; limit 50) and lowers the ff_m40C_1v98 gain margin
+                      # (the Rz * C(o1) pole; 780 ohm 11.5 dB, 850 ohm 10.7, 928 ohm 9.9; limit 10).
+                      # 2.25 is the middle of the window; both margins are thin (see docs/signoff.md).
 
 
 def body(vsb):
@@ -255,7 +267,7 @@ class Design:
     cc_m: int = 1
     rz: float = 0.0
     rz_l: float = 0.0
-    rz_m: int = 2
+    rz_m: int = 1               # one resistor: the kit res_high_po subckt ignores m
     rs_l: float = 0.0           # CM sense resistor length (0p35)
     rs: float = 0.0
     cs_wl: float = 0.0
@@ -414,8 +426,8 @@ def design(inputs=None, corner="tt") -> Design:
     Cc = D.cc_pf * 1e-12
     Cpar = 0.3e-12
     D.rz = RZ_GM2 / gm2
-    # two 1p41 resistors in parallel (m=2) give rz: each is 2 rz = head + 325 l / 1.41
-    D.rz_l = round((2 * D.rz - HEAD_1P41) * 1.41 / RES_SHEET, 3)
+    # one 1p41 resistor: rz = head + 325 l / 1.41 (m > 1 is ignored by the kit subckt, see RZ_GM2)
+    D.rz_l = round((D.rz - HEAD_1P41) * 1.41 / RES_SHEET, 3)
     # CM sense resistors: 100 kohm each, 0p35
     D.rs = 100e3
     D.rs_l = round((D.rs - HEAD_0P35) * 0.35 / RES_SHEET, 2)
@@ -453,7 +465,7 @@ def design(inputs=None, corner="tt") -> Design:
     D.notes = [
         f"gm/ID source: {SOURCE['tables']}",
         "stage-2 current per side (240 uA) chosen from the power budget and the output pole",
-        "Rz: two res_high_po_1p41 in parallel, 1.1/gm2; it tracks the poly sheet (+-14 %), not"
+        "Rz: one res_high_po_1p41, 2.25/gm2; it tracks the poly sheet (+-14 %), not"
         " gm2, so at some corners the zero moves to the RHP far out (>1 GHz): PM measured per corner",
         "noise: flicker dominates at 1 MHz (kit-notes: 7.7 nV/rtHz for one 80/1 nfet at 60 uA);"
         " the thermal floor above is what the sizes can promise, the noise bench measures the rest",
@@ -472,7 +484,7 @@ def report(inputs=None) -> str:
                    f"{d.gm_id:6.1f} {d.gm*1e6:7.1f} {d.vgs:6.3f} {d.vdsat:6.3f} {d.vds:6.3f} {reg:7s} {d.role}")
     out.append("")
     out.append(f"Cc = {D.cc_pf:.2f} pF ({D.cc_m} x MIM {D.cc_wl} x {D.cc_wl} um); "
-               f"Rz = {D.rz:.0f} ohm (2 x res_high_po_1p41 l={D.rz_l}); "
+               f"Rz = {D.rz:.0f} ohm (res_high_po_1p41 l={D.rz_l}); "
                f"CM sense R = {D.rs/1e3:.0f} kohm (res_high_po_0p35 l={D.rs_l})")
     for k, v in D.figures.items():
         out.append(f"  {k:22s} {v:10.3f}")

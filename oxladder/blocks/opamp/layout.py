@@ -27,7 +27,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import BUS_W, COL_W, RowDevice, RowPlan
+from oxladder.signoff.place import BUS_W, COL_PITCH, COL_W, RowDevice, RowPlan
 
 from . import generator
 
@@ -89,6 +89,48 @@ def lvs_circuit(inputs=None):
     if "mdum" not in d:
         c.nfet("mdum", "vss", "vss", "vss", "vss", w=4 * DUMMY_NF * wf, l=p["l"], nf=4 * DUMMY_NF)
     return c
+
+
+SUPPLY_NETS = ("vss", "vdd")
+STRAP_W = 120       # metal3 strap over a supply bus: 0.6 um (the bus pitch, so it never overlaps a neighbour)
+
+
+def _supply_straps(cell, plan, cols, order, top_y):
+    """Low-resistance supplies.  The shared router's 0.32 um metal2 buses and metal1 columns
+    put tens of ohms in vss and vdd (m5a's 240 uA crossed the whole row to the right-hand
+    column): the extraction lost 9-16 dB of PSRR at ss_125C_1v62 to that common impedance
+    (56.9/59.3 dB; 67.4/67.0 dB with the vss and vdd wiring resistance shorted, measured).
+    Each vss/vdd bus gets a 0.6 um metal3 strap on top of it, via2 at every device stub, and
+    each of the two columns a metal4 strap (~0.9 um) joined to every strap by via2 + via3.
+    The metal4 runs on up to the pin row and drops to the port's metal1 there: vss has no bus
+    above the nfet rows, so without it every vss ampere came down ~100 um of the 0.32 um metal1
+    column from the pin (60 mV at ss_125C_1v62; vdd 41 mV, measured in the extraction)."""
+    xr = cols[order[0]][0] - COL_W // 2           # left edge of the first (vss) column
+    for k, net in enumerate(SUPPLY_NETS):
+        if net not in cols or net not in plan.buses:
+            continue
+        cx, lo, hi = cols[net]
+        for by in sorted({yy for yy, _ in plan.buses[net]}):
+            xs = sorted({xx for yy, xx in plan.buses[net] if yy == by})
+            cell.paint_iu("metal3", xs[0] - 40, by - STRAP_W // 2, cx + 50, by + STRAP_W // 2)
+            for xx in xs:
+                cell.via2_iu(xx, by)
+            cell.via2_iu(cx, by)
+            cell.paint_iu("metal4", cx - 40, by - 40, cx + 40, by + 40)
+            cell.paint_iu("via3", cx - 32, by - 32, cx + 32, by + 32)
+        # vertical metal4: vss widened to the left (towards the block, 0.4 um clear of it),
+        # vdd to the right over the other (metal1) columns
+        if k == 0:
+            x1, x2 = xr - 120, cx + 40
+        else:
+            x1, x2 = cx - 40, cx + 40 + COL_PITCH
+        yp = top_y + 170 * k                      # the two pin stacks staggered (metal3 spacing)
+        cell.paint_iu("metal1", cx - 32, top_y, cx + 32, yp + 32)
+        cell.via1_iu(cx, yp)
+        cell.via2_iu(cx, yp)
+        cell.paint_iu("metal3", cx - 50, yp - 50, cx + 50, yp + 50)
+        cell.paint_iu("via3", cx - 32, yp - 32, cx + 32, yp + 32)
+        cell.paint_iu("metal4", x1, lo - 40, x2, max(hi, yp) + 40)
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
@@ -236,6 +278,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         cols["outp"] = (cx, ys[0], ys[-1])
         plan._grow(cx - COL_W // 2 - 200, plan.extent[1], plan.extent[2], plan.extent[3])
     top_y = plan.port_pins(cell, cols, circ.ports)
+    _supply_straps(cell, plan, cols, order, top_y)
     if "net_short" in faults:
         plan.short_ports(cell, cols, "outp", "outn", top_y)
     if "spacing_cut" in faults:
