@@ -14,7 +14,7 @@ What it does today (a floorplan, not a routed top):
   sides, and the kit's cap_mim_m3_1 generator draws at most 30 um, so the drawn
   units are 30 x 30 (the generator has to split its MIMs into units of <= 30 um);
 - places them as sub-cells (Magic ``getcell``), packed in shelves by a small
-  search for the smallest outline, 2 um apart;
+  search for the smallest outline (at most one instance turned 90 degrees), 2 um apart;
 - draws a vss ring (outer) and a vdd ring (inner) in metal4 round the blocks,
   labelled as the top's vdd / vss ports.
 
@@ -240,14 +240,23 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
                  "xlad": blocks["dac"]["name"], "xglue": blocks["glue"]["name"]}
     bb = _bboxes(outdir, sorted(set(inst_cell.values())))
     sizes = {i: (bb[c][2] - bb[c][0], bb[c][3] - bb[c][1]) for i, c in inst_cell.items()}
-    pos, (W, H) = floorplan(sizes)
+    # the floorplan, with at most one instance turned by 90 degrees (the best of these)
+    best = None
+    for rot in [None] + sorted(sizes):
+        sz = {i: (v[::-1] if i == rot else v) for i, v in sizes.items()}
+        p, (w, h) = floorplan(sz)
+        if best is None or w * h < best[0]:
+            best = (w * h, rot, p, (w, h))
+    _, rot, pos, (W, H) = best
     off = 2 * (RING_W + RING_GAP)     # blocks start inside both rings
     cell = M.Cell(name)
     cell.lines += [f"addpath {outdir}"]
     for i, c in inst_cell.items():
         x, y = pos[i]
-        cell.lines += ["box 0 0 0 0", f"getcell {c}", f"identify {i}", f"select cell {i}",
-                       f"move to {x + off} {y + off}"]
+        cell.lines += ["box 0 0 0 0", f"getcell {c}", f"identify {i}", f"select cell {i}"]
+        if i == rot:
+            cell.lines += ["rotate 90"]
+        cell.lines += [f"move to {x + off} {y + off}"]
     # rings: vss outer, vdd inner (metal4), centre-lines on the outline
     X2, Y2 = W + 2 * off, H + 2 * off
 
@@ -274,4 +283,4 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
     area = X2 * Y2 * GRID * GRID
     return {"name": name, "gds": gds, "mag": outdir / f"{name}.mag", "dir": outdir, "log": log,
             "circuit": circ, "area_um2": area, "blocks": blocks, "positions": pos, "sizes": sizes,
-            "outline_iu": (0, 0, X2, Y2), "routed": False}
+            "outline_iu": (0, 0, X2, Y2), "rotated": rot, "routed": False}
