@@ -89,9 +89,9 @@ def test_top_benches_ran(nominal):
     assert corners == {"tt_27C_1v8"}
     errs = [l for l in lines if str(l["verdict"]).startswith("ERROR")]
     assert not errs, res.format_table(errs)
-    # the chain is in its right state: bandgap near 1.2 V, outputs at the 0.9 V common mode
+    # the chain is in its right state (bandgap near 1.2 V) in the code sweep and in both noise decks
     vbg = [r["value"] for r in nominal["rows"] if r["measure"] == "vbg_v"]
-    assert len(vbg) == 1 and all(1.1 < v < 1.3 for v in vbg)
+    assert len(vbg) == 3 and all(1.1 < v < 1.3 for v in vbg)     # codesweep, noise, noise_fs
     # the code sweep samples settled (DC) values: the output moved < 0.05 LSB over the last half
     # of every code's interval
     drift = [r["value"] for r in nominal["rows"] if r["measure"] == "static_drift_lsb"]

@@ -1,16 +1,18 @@
-"""Top-level bench: reference (bandgap), bias, reference buffer, ladder and output buffer together.
+"""Top-level bench: reference (bandgap), bias, reference drivers, ladder and output buffer together.
 
 benches(inputs, faults) -> [(Bench, [Condition, ...]), ...] (blocks/README.md)
 
 Every block comes from its own generator (generator.py); the benches hold only the supply,
 the code inputs and the 2 pF loads.  Decks:
-- codesweep   (this block): every code, transient staircase, the DAC's metrics.inc for
-              endpoint/best-fit INL and DNL, monotonicity and output CM.
+- codesweep   (this block): every code, a slow staircase (1 us a code, static_drift_lsb shows
+              the samples are settled), the DAC's metrics.inc for endpoint/best-fit INL and
+              DNL, monotonicity and output CM.
 - step        the DAC block's step.spice, on a bench wrapper of the top cell with the DAC
               deck's port order (its refp/refn ports are left unconnected inside the wrapper,
               so the deck's reference sources drive nothing; BUFPORTS is empty).
-- noise, noise_fs  the DAC block's noise.spice at mid code (0x80) and at full scale (0xFF):
-              the reference's noise reaches the output only away from mid scale.
+- noise, noise_fs  (this block) .noise at mid code (0x80) and at full scale (0xFF): the
+              reference's noise reaches the output only away from mid scale; the deck prints
+              the state it was taken on (vbg, refp, refn, output).
 """
 from __future__ import annotations
 
@@ -31,12 +33,14 @@ BLOCK = "top"
 # filter; ngspice then refines it with Newton.  The decks check vbg and the output common mode.
 # No rshunt: the chain converges without it (the old 1e12 ohm shunts are gone).
 OPTRAN = "optran 1 0 0 1u 600u 100u"
-# The noise analysis re-solves its own operating point: with a supply ramp that second transient
-# op ended in a code-independent dead state (noise at codes 0x80 and 0xFF equal to six digits,
-# tt 2026-12-16), so the noise decks use a transient op without the ramp (the bandgap start-up
-# leg starts it from the supply step) and print the state after it.
-OPTRAN_NOISE = "optran 1 0 0 1u 600u 0"
+# The noise analysis re-solves its own operating point.  With the supply ramp that second
+# transient op ended in a code-independent state (noise at codes 0x80 and 0xFF equal to six
+# digits, tt and ff, 2026-12-16); without the ramp but with noopiter it failed at ff_m40C_1v98
+# (timestep too small).  So the noise decks let ngspice try Newton, gmin and source stepping
+# first and fall back to an unramped transient op, and print the state after the analysis.
+OPTRAN_NOISE = "optran 0 0 0 1u 600u 0"
 BENCH_OPTIONS = ""
+CODESWEEP_T = 1e-6      # code interval of the static code sweep (see benches())
 
 
 def _wrapper(top, N):
@@ -68,7 +72,7 @@ def benches(inputs, faults=()):
     # T = 1 us: 5x the 200 ns settling limit; static_drift_lsb checks the samples are settled.
     # The step may grow to 20 ns where nothing moves (the flat part of each code), so the run
     # costs about what the old 400 ns staircase at 5 ns did.
-    T = 1e-6
+    T = CODESWEEP_T
     src = []
     for i in range(N):
         h = T * 2 ** i
@@ -98,12 +102,14 @@ def benches(inputs, faults=()):
                       ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "out_cm_err_mv",
                        "fs_final_v"], bp, 1800.0), conds))
 
-    # ---- noise: the DAC deck at mid code and at full scale ----------------------------------
+    # ---- noise: at mid code and at full scale (the reference's noise reaches the output only
+    # away from mid scale); this block's noise.spice on the top cell -------------------------
     for name, code in (("noise", 2 ** (N - 1)), ("noise_fs", 2 ** N - 1)):
-        q = dict(bp, OPTRAN=OPTRAN_NOISE)
+        q = dict(common, OPTRAN=OPTRAN_NOISE, CODE=f"0x{code:02X}")
         q["BITSRC_MID"] = "\n".join(
             f"vd{i} d{i} 0 {'{vddp}' if (code >> i) & 1 else '0'}" + (" ac 1" if i == 0 else "")
             for i in range(N))
-        out.append((Bench(BLOCK, name, DAC_BENCH / "noise.spice", nets,
-                          ["noise_uvrms", "out_cm_err_mv"], q, 1800.0), conds))
+        out.append((Bench(BLOCK, name, BENCH_DIR / "noise.spice", nets,
+                          ["noise_uvrms", "out_cm_err_mv", "vbg_v", "refp_v", "refn_v", "vod_v"],
+                          q, 1800.0), conds))
     return out

@@ -47,7 +47,7 @@ VREF_NOM = 1.2          # bandgap design target (oxladder/blocks/bandgap/hand.py
 VOCM = 0.9
 KT = 1.380649e-23 * 300.15
 MAX_UNITS = 24
-CF_UNIT_PF = 2.5        # MIM unit (square plate) for cap arrays
+CF_UNIT_PF = 1.8        # MIM unit for cap arrays: <= 30 um side (the kit MIM generator draws at most 30 um)
 # string unit: res_high_po_1p41, l = 6.27 um: 325 ohm/sq * 6.27/1.41 + ~277 ohm head ~ 1.72 kohm
 # (kit-notes: l = 3.135 gives 1.0 kohm).  Low ohms keep the taps' thermal noise down
 # (n = 14 units: ~24 kohm, ~58 uA from refp; tap Thevenin <= ~6 kohm, 10 nV/rtHz).
@@ -78,7 +78,10 @@ M_TAIL = 4              # each driver OTA tail: 20 uA (gm1 ~ 10 uA * 20 /V = 0.2
 # wide pair in weak inversion (Vgs ~0.62 V).
 P_PAIR = dict(w=40.0, l=1.0, m=2)       # 80 um2 per device: flicker ~ 23 uVrms per device
 P_LOAD = dict(w=40.0, l=1.0, m=1)
-P_PASS = dict(w=40.0, l=0.5, nf=4, m=2)  # 80/0.5: 0.22 V Vds at 1.62 V with ~150 uA
+# pass device: at ss_125C_1v62 refp = 1.4 V leaves Vsd 0.22 V and the OTA output cannot pull the
+# gate below its tail (~0.6 V): Vsg <= 1.0 V.  80/0.5 ran out there (refp 1.356 V, 49 mV of
+# code-dependent droop, INL 3.3 LSB), so 4x that width
+P_PASS = dict(w=160.0, l=0.5, nf=16, m=2)
 # refn driver: pfet pair (input CM 0.4 V), nfet mirror load, NMOS pass
 N_PAIR = dict(w=40.0, l=1.0, m=2)       # wide: Vsg low, room for the tail at 1.62 V
 N_LOAD = dict(w=5.0, l=2.0, m=1)
