@@ -30,6 +30,38 @@ reference feed carried a code-dependent current. Re-routed, the R+C extraction g
 DNL 0.16 LSB at tt (0.10 / 0.20 at ss_125C_1v62, 0.07 / 0.13 at ff_m40C_1v98); area 0.0536 mm2.
 Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
 
+### The op-amp after extraction (2026-12-16)
+
+Extracted (R+C, stage `pex`) at the short form, every op-amp row passes; schematic in brackets:
+
+| row | tt_27C_1v8 | ss_125C_1v62 | ff_m40C_1v98 | limit |
+|---|---|---|---|---|
+| UGB | 69.3 (67.4) MHz | 52.5 (52.7) MHz | 87.6 (82.1) MHz | >= 50 |
+| PM | 70.8 (76.7) deg | 68.2 (72.5) deg | 70.9 (79.7) deg | >= 60 |
+| gain margin | 13.0 (16.2) dB | 15.3 (18.7) dB | 10.7 (13.5) dB | >= 10 |
+| PSRR vdd / vss | 70.0 / 70.7 dB | 65.5 / 65.7 dB | 71.6 / 71.9 dB | >= 60 |
+
+(DC gain 95.4-102.2 dB, swing 2.60-3.16 Vpp, power 1.23-1.52 mW, noise 8.6-12.4 nV/rtHz,
+CMRR >= 74.8 dB, slew >= 40.4 V/us, offset < 8 uV, vocm error < 2.5 mV.)  Before: PM 53.1-59.5 deg,
+UGB 46.2 MHz and PSRR 56.9 / 59.3 dB at ss_125C_1v62. Two causes, neither the parasitic C:
+
+- **Rz.** It was drawn as one res_high_po_1p41 with `m=2`. The kit's resistor subckt ignores `m`
+  (measured: m=2 and m=1 give the same 984 ohm), so the schematic simulated 984 ohm and the layout
+  drew two resistors, 492 ohm. The extraction with every R and C removed still gave PM 56.8 deg at
+  ss_125C_1v62; with the two layout resistors drawn as separate instances, so did the schematic.
+  Rz is now one resistor per side, and `Circuit.res` refuses `m != 1`. Its value (Rz*gm2 = 2.25, 852
+  ohm) comes from an Rz sweep in the extracted loopgain bench (`hand.py`, RZ_GM2): the ss UGB wants
+  it larger, the ff gain margin smaller. **Both margins are thin**: +2.5 MHz at ss, +0.7 dB at ff.
+- **Supply resistance.** The router's 0.32 um metal2 buses and metal1 columns, and the ~100 um of
+  metal1 column between the vss pin and the highest vss bus, put 60 mV (vss) and 41 mV (vdd) of IR
+  drop into the extracted block at ss_125C_1v62. The common impedance cost 9-16 dB of PSRR. `layout.py` now puts
+  a 0.6 um metal3 strap on every vss/vdd bus and a metal4 strap on each of the two columns, running up to
+  the pin.
+
+The largest extracted parasitics are about 300 fF on each output (the two MIM bottom plates, about
+70 fF each, sit on the output, the low-impedance node), about 130 fF on each z node (the MIM top
+plates), and 95 / 137 fF on o1b / o1a (o1a's route to the right-hand column is longer).
+
 MOS with several fingers and a short L (below the kit's `min_allc`): the kit generator forces
 alternating top/bottom gate contacts whatever `topc`/`botc` say. `place.py` then joins all the
 fingers with a poly bar at the bottom contact row, straps the top pads in metal1, and lifts each
