@@ -2,8 +2,7 @@
 
 What it does today (a floorplan, not a routed top):
 - builds every block's layout with the block's own writer, each in its own build
-  sub-directory: bandgap, bias, op-amp (one cell, placed twice: the reference
-  amplifier xref and the DAC's output buffer), the ladder (dac), and a "glue" cell
+  sub-directory: bandgap, bias, op-amp, the ladder (dac), and a "glue" cell
   holding every kit device the top generator (oxladder/blocks/top/generator.py)
   and the DAC's buffered wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw
   outside the blocks: bias mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso,
@@ -13,7 +12,9 @@ What it does today (a floorplan, not a routed top):
   except for MIM properties: the top generator asks for MIM units of 35.21 / 38.58 um
   sides, and the kit's cap_mim_m3_1 generator draws at most 30 um, so the drawn
   units are 30 x 30 (the generator has to split its MIMs into units of <= 30 um);
-- places them as sub-cells (Magic ``getcell``), packed in shelves by a small
+- places one sub-cell (Magic ``getcell``) per block instance of the top generator's
+  Circuit (instances(): today xbg, xbias, and inside the DAC wrapper xdac_xlad and
+  xdac_xoa, the output op-amp), plus the glue cell, packed in shelves by a small
   search for the smallest outline (at most one instance turned 90 degrees), 2 um apart;
 - draws a vss ring (outer) and a vdd ring (inner) in metal4 round the blocks,
   labelled as the top's vdd / vss ports.
@@ -157,6 +158,33 @@ def _block_layouts(root: Path, inputs) -> dict:
             "glue": glue_layout(root / "glue", inputs)}
 
 
+def instances(circ, blocks: dict, inputs=None) -> dict:
+    """{instance: block cell} read from the top generator's Circuit: every block
+    instance of the top and, inside sub-circuits that are not blocks (the DAC wrapper:
+    ladder + op-amp), theirs; plus the glue cell.  A sub-circuit with neither a block
+    layout nor instances inside is an error (the floorplan would miss it)."""
+    from oxladder.blocks.bandgap import generator as bgg
+    from oxladder.blocks.bias import generator as big
+    from oxladder.blocks.dac import generator as dg
+    from oxladder.blocks.opamp import generator as og
+    inputs = _inputs(inputs)
+    by_name = {mod.generate(inputs).name: blocks[key]["name"]
+               for key, mod in (("bandgap", bgg), ("bias", big), ("opamp", og), ("dac", dg))}
+    out = {"xglue": blocks["glue"]["name"]}
+
+    def walk(c, prefix):
+        for ins in c.instances:
+            n = prefix + ins.name
+            if ins.circuit.name in by_name:
+                out[n] = by_name[ins.circuit.name]
+            elif ins.circuit.instances:
+                walk(ins.circuit, n + "_")
+            else:
+                raise ValueError(f"top layout: no layout for instance {n} ({ins.circuit.name})")
+    walk(circ, "")
+    return out
+
+
 def _body(f: Path) -> str:
     return re.sub(r"^timestamp .*$", "", f.read_text(), flags=re.M)
 
@@ -234,10 +262,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
     name = name or circ.name
     blocks = blocks or _block_layouts(outdir / "blocks", inputs)
     _gather(outdir, blocks)
-    # the instances of the top: block cell per instance
-    inst_cell = {"xbg": blocks["bandgap"]["name"], "xbias": blocks["bias"]["name"],
-                 "xref": blocks["opamp"]["name"], "xbuf": blocks["opamp"]["name"],
-                 "xlad": blocks["dac"]["name"], "xglue": blocks["glue"]["name"]}
+    inst_cell = instances(circ, blocks, inputs)
     bb = _bboxes(outdir, sorted(set(inst_cell.values())))
     sizes = {i: (bb[c][2] - bb[c][0], bb[c][3] - bb[c][1]) for i, c in inst_cell.items()}
     # the floorplan, with at most one instance turned by 90 degrees (the best of these)
