@@ -1,4 +1,4 @@
-"""Top-level chain: bandgap, bias, reference buffer, ladder and output buffer together.
+"""Top-level chain: bandgap, bias, reference drivers, ladder and output buffer together.
 
 In `make test` the chain runs at typical only (tt_27C_1v8: the code sweep alone is about
 3 CPU-minutes a condition); `make` runs it at every corner. The code sweep, the step and the

@@ -1,7 +1,7 @@
 """Top-level chain: bandgap, bias, reference drivers, DAC ladder + output buffer (hand.py).
 
 Ports: vdd vss d0 .. d<N-1> outp outn
-Every block comes from its own generator (bandgap, bias, op-amp, dac); the reference buffer
+Every block comes from its own generator (bandgap, bias, op-amp, dac); the reference drivers
 and the top bias mirror are drawn here from kit devices.  Nothing ideal inside.
 
 Faults: the DAC generator's (leg_2r_open, switch_4x), the op-amp's, the bandgap's and the

@@ -37,6 +37,16 @@ Why this shape (issue 5):
   1/(2 pi UGB).
 - Noise: each driver adds its OTA's input noise (times 1/beta) inside its loop bandwidth; the
   string's thermal noise at the taps (unit R_STR_OHM) is kept small by a low-ohm string.
+
+Measured (oxladder run --blocks top --form short, schematic, 2026-12-16; before -> after this
+design): INL tt 0.91 -> 0.22, ss_125C_1v62 10.97 -> 0.35, ff_m40C_1v98 1.41 -> 0.16 LSB;
+DNL 0.96 -> 0.14, 9.58 -> 0.20, 1.44 -> 0.11 LSB; FS settling 260 -> 134, 278 -> 144,
+254 -> 125 ns; noise mid / full scale tt 112 / 152, ss 133 / 182, ff 97 / 130 uVrms (the old
+decks' noise figures were taken on a code-independent operating point and are not comparable).
+The INL figures now come from a static sweep (1 us a code, settled to < 0.001 LSB); the old ones
+from a 400 ns staircase.  ss full-scale noise (182 of 200 uVrms) is the thinnest margin: the
+drivers' OTA noise inside their loop bandwidth; a larger Cc (narrower loop) trades it against
+settling (144 of 200 ns at ss).
 """
 from __future__ import annotations
 
