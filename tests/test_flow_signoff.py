@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from oxladder import flow, results
+from oxladder import flow, results, spec
 from oxladder.blocks.opamp import signoff as opamp_signoff
 from oxladder.config import Inputs
 from oxladder.conditions import short_form
@@ -51,9 +51,18 @@ def test_every_extracted_bench_ran_at_short_form(clean):
 
 
 def test_extracted_rows_pass(clean):
-    lines, ok = results.check(clean, blocks=["opamp"], stages=["pex"])
+    lines, _ = results.check(clean, blocks=["opamp"], stages=["pex"])
+    # rows of the benches that are not re-run on the extraction (op, cmloop, mc: see
+    # oxladder/blocks/opamp/signoff.py) come back as MISSING without a corner; every other
+    # row must be measured at every short-form corner and pass
+    bench_of = {r.id: r.bench for r in spec.load()}
+    unmeasured = [l for l in lines if l["corner"] == "-"]
+    assert all(bench_of[l["row"]] not in opamp_signoff.PEX_BENCHES for l in unmeasured), \
+        results.format_table(unmeasured)
     lines = [l for l in lines if l["corner"] != "-"]
-    assert ok, results.format_table([l for l in lines if l["verdict"] != "PASS"])
+    assert lines
+    bad = [l for l in lines if l["verdict"] != "PASS"]
+    assert not bad, results.format_table(bad)
 
 
 def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):
