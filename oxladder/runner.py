@@ -52,6 +52,9 @@ FATAL_PATTERNS = [
         # stepping; only when that fails too is the operating point lost.
         r"source stepping failed", r"simulation\(s\) aborted", r"fatal",
         r"unknown subckt", r"unable to find definition", r"measure .* failed",
+        # an .ic or .nodeset on a node the netlist lacks is dropped with a warning: the
+        # deck then tests another state than it says (e.g. an extraction without the label)
+        r"on non-existent node",
     )
 ]
 RESULT_RE = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")

@@ -28,6 +28,7 @@ def test_good_run(tmp_path):
     (GOOD_DEV, ECHO, ("id", "gm"), "missing"),                                            # one of two missing
     ("xm1 d g 0 0 no_such_model w=5 l=0.5", ECHO, ("id",), ""),                           # unknown model
     (GOOD_DEV, "echo RESULT id nan", ("id",), "finite"),                                  # not a number
+    (GOOD_DEV + "\n.ic v(no_such_node)=0", ECHO, ("id",), "non-existent"),            # .ic on nothing
 ])
 def test_failures_become_error_rows(tmp_path, fault, echo, measures, what):
     ms = run_bench(bench(fault, echo, measures), Condition(), tmp_path)

@@ -42,3 +42,16 @@ def test_broken_layout_gives_error_rows(tmp_path, monkeypatch):
     lines, ok = results.check(data, blocks=["opamp"], stages=["layout"])
     lay_lines = [l for l in lines if l["stage"] == "layout"]
     assert not ok and len(lay_lines) >= 4 and all(l["verdict"].startswith("ERROR") for l in lay_lines)
+
+
+def test_wrapped_extraction_keeps_port_order_and_internal_names():
+    """The extraction stands in for the schematic sub-circuit with the schematic's port
+    order; an internal label (vg) stays one level down, so `.ic v(xdut.vg)` means the same
+    net at sch and pex; a layout-only port becomes a local net; a missing port is refused."""
+    from oxladder.signoff import pex
+    lay = ".subckt amp_flat b sub a\nr1 a vg 1\nr2 vg b 1\nc1 vg sub 1f\n.ends\n"
+    out = pex.wrap_layout_subckt(lay, "amp_flat", "amp", ["a", "b"])
+    assert out.splitlines()[0] == ".subckt amp a b"
+    assert "r1 a vg 1" in out and "amp_flat" not in out and stage.defines(out, "amp")
+    with pytest.raises(RuntimeError):
+        pex.wrap_layout_subckt(lay, "amp_flat", "amp", ["a", "b", "c"])

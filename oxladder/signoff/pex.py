@@ -52,9 +52,9 @@ ext2spice -p {pdir} -o {raw}
     run_magic(tcl, pdir, f"pex_{cell}")
     if not raw.exists():
         raise RuntimeError(f"PEX wrote no netlist for {cell} (see {pdir}/pex_{cell}.log)")
-    body = wrap_layout_subckt(raw.read_text(), flat, name, ports, suffix="__pex", nc_prefix="pexnc_",
+    body = wrap_layout_subckt(raw.read_text(), flat, name, ports,
                               header=f"{name}: flattened R+C extraction of layout cell {cell} (Magic extresist)",
-                              where=f"PEX of {cell}", inst="xpex")
+                              where=f"PEX of {cell}")
     text = body
     out = Path(out or mag_dir / f"{name}_pex.spice")
     out.write_text(body)
@@ -63,15 +63,16 @@ ext2spice -p {pdir} -o {raw}
     return {"path": out, "text": body, "seconds": time.monotonic() - t0, "resistors": nr, "capacitors": nc}
 
 
-def wrap_layout_subckt(text: str, cell: str, name: str, ports: list, suffix: str = "__lay",
-                       nc_prefix: str = "laync_", header: str = "", where: str = "",
-                       inst: str = "xlay") -> str:
-    """SPICE text of an extracted layout cell (subckt ``cell``) -> the same text with that
-    subckt renamed ``<name><suffix>`` plus a wrapper subckt ``name`` with the schematic's
-    port order (``ports``), so a bench written for the schematic runs on it unchanged.
+def wrap_layout_subckt(text: str, cell: str, name: str, ports: list, header: str = "",
+                       where: str = "") -> str:
+    """SPICE text of an extracted layout cell (subckt ``cell``) -> the same sub-circuit
+    renamed ``name`` with the schematic's port order (``ports``), so a bench written for
+    the schematic runs on it unchanged.  The extraction's own nets stay one level down,
+    as in the schematic: a label on an internal net (say ``vg``) is ``xdut.vg`` in both,
+    so a bench's .ic or probe on an internal node means the same net at sch and pex.
 
-    Every schematic port must be a port (label) of the layout cell; layout-only ports
-    (e.g. a substrate node named by Magic) tie to a fresh net ``<nc_prefix><port>``."""
+    Every schematic port must be a port (label) of the layout cell; a layout-only port
+    (e.g. a substrate node named by Magic) becomes a net local to the sub-circuit."""
     where = where or cell
     text = re.sub(r"\n\+", " ", text)
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
@@ -81,13 +82,9 @@ def wrap_layout_subckt(text: str, cell: str, name: str, ports: list, suffix: str
     missing = [p for p in ports if p not in lay_ports]
     if missing:
         raise RuntimeError(f"{where}: ports {missing} have no label in the layout")
-    core = f"{name}{suffix}"
-    text = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{core}", text, flags=re.M | re.I)
-    text = re.sub(rf"^(\.ends)\s+{re.escape(cell)}\b", r"\1", text, flags=re.M | re.I)
-    conn = [p if p in ports else f"{nc_prefix}{p}" for p in lay_ports]
-    wrapper = (f"\n.subckt {name} {' '.join(ports)}\n"
-               f"{inst} {' '.join(conn)} {core}\n.ends {name}\n")
-    return (f"* {header}\n" if header else "") + text + wrapper
+    text = text[:m.start()] + f".subckt {name} {' '.join(ports)}" + text[m.end():]
+    text = re.sub(rf"^(\.ends)\s+{re.escape(cell)}\b", rf"\1 {name}", text, flags=re.M | re.I)
+    return (f"* {header}\n" if header else "") + text
 
 
 def as_pex(bench, files: dict):

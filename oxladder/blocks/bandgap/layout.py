@@ -39,6 +39,8 @@ from oxladder.signoff.place import RowDevice, RowPlan
 
 from . import generator
 
+BENCH_NETS = ("vg", "ng", "va", "vb", "tail", "da", "vr", "sx")   # .ic/.nodeset in benches/*.spice
+
 FAULTS = ("spacing_cut", "r2_open", "startup_open")
 NGEN = "sky130_fd_pr__nfet_01v8"
 PGEN = "sky130_fd_pr__pfet_01v8"
@@ -384,6 +386,13 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     order += [n for n in plan.buses if n not in order]
     cols = plan.join(order)
     top_y = plan.port_pins(cell, cols, circ.ports)
+    # Internal nets a bench addresses by name (the start-up bench holds a copy at the zero
+    # state with .ic on them): labelled, not ports, so the extraction keeps their names and
+    # the bench's .ic means the same net at sch and pex.
+    for net in BENCH_NETS:
+        cx, lo, hi = cols[net]
+        mid = (lo + hi) // 2
+        cell.label_iu(net, "metal1", cx - 32, mid - 32, cx + 32, mid + 32, port=False)
     if "spacing_cut" in faults:
         plan.spacing_cut(cell)
     res = cell.build(outdir)

@@ -482,6 +482,6 @@ def extracted_netlist(res: dict) -> str:
     path = Path(res["dir"]) / f"{name}_lay.spice"
     if not path.exists():
         path = lvs.extract(res["dir"], name)
-    return pex.wrap_layout_subckt(path.read_text(), name, name, ports, suffix="__lay", nc_prefix="laync_",
+    return pex.wrap_layout_subckt(path.read_text(), name, name, ports,
                                   header=f"{name}: device-level extraction of the layout (no parasitics)",
-                                  where=str(path), inst="xlay")
+                                  where=str(path))

@@ -16,7 +16,7 @@ xdut2 vdd2 0 vref2 ibg2 oxl_bandgap
 .control
 let lo = ${VLO}
 let hi = ${VHI}
-tran 20n ${TSHORT} 0 100n uic
+tran 20n ${TSHORT} 0 100n
 let v1 = v(vref)[length(v(vref)) - 1]
 let v0 = v(vref2)[length(v(vref2)) - 1]
 let started_ramp1us = (v1 gt lo) and (v1 lt hi)
@@ -28,7 +28,7 @@ echo RESULT vref_end_zero $&v0
 echo RESULT started_ramp1us $&started_ramp1us
 echo RESULT started_zero $&started_zero
 alter @vramp[pwl] = [ 0 0 1m ${VDD} ]
-tran 1u ${TLONG} 0 0.2u uic
+tran 1u ${TLONG} 0 0.2u
 let v2 = v(vref)[length(v(vref)) - 1]
 let started_ramp1ms = (v2 gt lo) and (v2 lt hi)
 wrdata startup_ramp1ms.txt v(vdd) v(vref)
