@@ -99,39 +99,37 @@ Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE.
 
-## Status (what meets its spec today, measured by the benches, 2026-12-16)
+## Status (what meets its spec today, measured by the benches, 2026-12-16, session 3)
 
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
-netlist in the same benches (stage `pex`).
+netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
+block with sign-off made at the end of this session (see its inputs table); `make` (the full
+sweep) has not been run end to end.
 
-- **Op-amp, schematic:** every row passes at the short-form corners: DC gain 95.8-102.1 dB,
-  UGB 55.5-92.9 MHz, PM 77.7-83.8 deg, swing 2.64-3.16 Vpp, power 1.24-1.53 mW, noise
-  8.4-12.2 nV/rtHz, PSRR 68.8-79.5 dB. MC (8 seeds): offset 1.9 mV, CMRR 73.8 dB.
-  Full-form spot checks still fail PSRR at cold low-supply corners: sf_m40C_1v62 vdd 41.0 /
-  vss 52.8 dB and ss_m40C_1v62 vdd 56.7 dB, against 60 dB. The 50 mV saturation margin of the
-  CMFB pair is short by about 8 mV at sf_m40C_1v62. The full 45-condition sweep has not been
-  re-run on this design.
-- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Extracted
-  PM 53.1-59.5 deg (limit 60), UGB 46.2 MHz at ss_125C_1v62 (limit 50), PSRR 56.9 / 59.3 dB at
-  ss_125C_1v62: all three **fail**. Other extracted rows pass. Test: strict xfail in
-  `tests/test_flow_signoff.py`.
-- **Bandgap:** Vref 1.187-1.201 V; drift 18.9-22.4 ppm/C; MC drift (40 seeds) worst
-  38.8 ppm/C. Noise 77.5 uVrms (tt), worst 89.7 (limit 100), after an on-chip 2 Mohm / 12.7 pF
-  output filter. PSRR 1 kHz >= 32.6 dB. Start-up passes at every corner. Layout DRC/LVS clean,
-  0.0895 mm2.
-- **Bias:** 20 uA delivered, -5.5 .. +2.5 % over the short form. The op-amp, run from this bias
-  instead of an ideal current: tt 102 dB, 73.5 MHz, 81.9 deg. At ss_125C_1v62 its UGB is
-  49.6-52.2 MHz, at the 50 MHz edge, depending on the run. Layout DRC/LVS clean, 0.0048 mm2.
-- **DAC (ladder + op-amp buffer, ideal references):** INL/DNL, settling and noise pass at the
-  short form and over MC. The re-routed ladder layout is DRC/LVS clean, ring and shield pass,
-  0.0536 mm2. Extracted ladder: INL 0.08 / DNL 0.16 LSB at tt (was 2.88 / 1.41).
-- **Top (the whole chain: bandgap, bias, reference buffer, ladder, output buffer):** **fails**.
-  At tt, INL 0.91 / DNL 0.96 LSB and full-scale settling 260 ns, against 0.5 LSB and 200 ns;
-  ss_125C_1v62 is far worse (INL 10.9 LSB). The reference buffer (the project's op-amp driving
-  refp/refn) rings on the ladder's switching load. Noise 112 / 167 uVrms (mid / full scale, tt)
-  passes. Test: strict xfail in `tests/test_top.py`.
-- **Area:** no top-level layout yet, so `top.area` is not measured. The signed-off blocks
-  already sum to about 0.19 mm2 (op-amp 0.046, bandgap 0.090, ladder 0.054, bias 0.005), and a
-  second op-amp as reference buffer adds about 0.05 mm2. The brief's 0.15 mm2 will **not** be met
-  without shrinking the bandgap (its MIM filter capacitor and 5x5 pnp array) and the op-amp
-  (its MIM caps).
+- **Op-amp, schematic:** every row passes at the short-form corners (UGB 52.7-82.1 MHz, PM
+  72.5-79.7 deg, gain margin 13.5-18.7 dB, PSRR >= 68.8 dB, CMFB PM 62.4-68.2 deg; MC 8 seeds:
+  offset 1.9 mV, CMRR 73.8 dB). The Miller resistor was drawn as one resistor with `m=2`, which
+  ngspice ignores on the kit's resistor (schematic 984 ohm, layout 492 ohm): it is now one
+  resistor per side (852 ohm, Rz*gm2 = 2.25), and `Circuit.res` refuses `m != 1`.
+  Full-form spot checks (session 2, not re-run) failed PSRR at cold low-supply corners
+  (sf_m40C_1v62 vdd 41.0 / vss 52.8 dB, ss_m40C_1v62 vdd 56.7 dB, against 60 dB).
+- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Every
+  re-run row passes at the three corners: PM 68.2-70.9 deg, UGB 52.5-87.6 MHz, gain margin
+  10.7-15.3 dB, PSRR >= 65.5 dB. Thin margins: UGB +2.5 MHz at ss, gain margin +0.7 dB at ff.
+  The op and cmloop benches are not re-run on the extraction (see `blocks/opamp/signoff.py`).
+- **Bandgap:** schematic rows pass (drift about 19-25 ppm/C, noise < 100 uVrms). Layout
+  0.0612 mm2 (MIMs now over the device rows), DRC/LVS clean. The start-up bench now runs on
+  the extraction too (the extraction keeps the bench's internal net names).
+- **Bias:** the op-amp run from the bias at ss_125C_1v62 is on the 50 MHz UGB edge
+  (`tests/test_bias.py` still allows that one corner; see the datasheet for this run's figure).
+- **DAC (ladder + buffer, ideal references):** passes at the short form and MC; ladder layout
+  0.0487 mm2, DRC/LVS clean, ring and shield pass.
+- **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
+  row at the three short-form corners: INL 0.16-0.35 LSB, DNL 0.11-0.20 LSB (static: each code
+  held 1 us, `static_drift_lsb` < 0.001 LSB proves the samples settled), full-scale settling
+  125-144 ns, noise at full scale 130-182 uVrms (limit 200). The full sweep and MC of the chain
+  have not been run.
+- **Area: fails.** The top floorplan (every block as a sub-cell with supply rings, DRC clean)
+  is 0.2481 mm2 against the brief's 0.15 mm2. It is not routed between blocks and has no top
+  LVS or extraction: `top.area` is the only top layout row, and the floorplan is not called
+  signed off.
