@@ -14,11 +14,13 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: `make test` took 15.5 to 17.5 minutes on 8 cores (95-97 CPU-minutes) on a
-clean clone on 2026-12-16, plus about 1 minute for the venv. On 2 cores that is about 45 minutes if it
-scales with CPU time; this has not been measured with `taskset -c 0,1` since the layout sign-off
-and the top-level chain were added. The landing CI run before they were added took 416 s. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
-for every block) is much longer; it has not yet been timed end to end.
+How long they take here: on a clean clone of 30d9490 (2026-12-16), `make test JOBS=4` passed 147
+tests in 31.5 minutes (117 CPU-minutes) on an 8-core machine shared with other runs; the landing CI
+run of session 2 took 743 s. A 2-core run (`taskset -c 0,1`) has **not** been measured: at 117
+CPU-minutes it would exceed the 60-minute budget if it scaled with CPU time, so the short form
+needs trimming. A short-form `oxladder run` of every block with sign-off took 58 minutes wall
+(195 CPU-minutes) on the shared machine. `make` (the full sweep: 45 corner conditions and 40 Monte
+Carlo seeds for every block) has not been timed end to end.
 
 ## What it produces
 
@@ -120,8 +122,9 @@ sweep) has not been run end to end.
 - **Bandgap:** schematic rows pass (drift about 19-25 ppm/C, noise < 100 uVrms). Layout
   0.0612 mm2 (MIMs now over the device rows), DRC/LVS clean. The start-up bench now runs on
   the extraction too (the extraction keeps the bench's internal net names).
-- **Bias:** the op-amp run from the bias at ss_125C_1v62 is on the 50 MHz UGB edge
-  (`tests/test_bias.py` still allows that one corner; see the datasheet for this run's figure).
+- **Bias:** the op-amp run from the bias **fails** its UGB at ss_125C_1v62: 49.84 MHz against
+  50 (schematic and extracted), since the real Miller resistor lowered the op-amp's ss UGB to
+  52.7 MHz; `tests/test_bias.py` still allows that one corner (MAY_FAIL), a hole to close.
 - **DAC (ladder + buffer, ideal references):** passes at the short form and MC; ladder layout
   0.0487 mm2, DRC/LVS clean, ring and shield pass.
 - **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
