@@ -297,7 +297,7 @@ def design(inputs=None, corner="tt") -> Design:
     D = Design(load_pf=load_pf, swing_vpp=swing)
     CL = load_pf * 1e-12
     I1, I2 = 60e-6, 240e-6            # per side
-    ugb_target = 1.4 * 50e6           # 40 % margin: ss_125C_1v62 measured 0.79 x tt
+    ugb_target = 1.45 * 50e6          # 45 % margin: ss_125C_1v62 measured 0.78 x tt, and the bias-fed op-amp loses another 5 % there (bias hand.py)
 
     dv = {}
     # input pair: near weak inversion for noise (gm/ID 22), L = 1 for flicker area
