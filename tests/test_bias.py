@@ -10,11 +10,6 @@ from oxladder.config import Inputs
 
 BLOCK = "bias"
 OPAMP_ROWS = {"bias.opamp_dc_gain", "bias.opamp_ugb", "bias.opamp_pm", "bias.opamp_power"}
-# Reported, not hidden: with the real bias the op-amp's UGB at ss_125C_1v62 sits at the
-# 50 MHz limit (49.6 MHz measured with 18.9 uA delivered there; 52.5 MHz with an ideal
-# 20 uA).  The bias's -5.5 % at 125 C is the res_high_po TC of the bandgap current, inside
-# the +/-20 % tolerance the op-amp is meant to absorb (docs/limits.md, bias.iref_error).
-MAY_FAIL = {("bias.opamp_ugb", "ss_125C_1v62")}
 
 
 def _run(tmp_path_factory, faults=()):
@@ -40,9 +35,10 @@ def test_every_row_passes(clean):
     _, lines, ok = clean
     assert lines
     assert {l["row"] for l in lines} >= {"bias.iref_error", "bias.iref_error_mc"} | OPAMP_ROWS
-    # every row measured (no ERROR), and passing unless listed above
-    bad = [l for l in lines if l["verdict"] != "PASS"
-           and not (l["verdict"] == "FAIL" and (l["row"], l["corner"]) in MAY_FAIL)]
+    # every row measured (no ERROR) and passing: the bias-fed op-amp's UGB at ss_125C_1v62
+    # (5.5 % less current there, the res_high_po TC of the bandgap current) is covered by the
+    # op-amp's Cc margin (opamp hand.py, ugb_target)
+    bad = [l for l in lines if l["verdict"] != "PASS"]
     assert not bad, results.format_table(bad)
 
 
