@@ -14,6 +14,20 @@ def cases():
     return CASES
 
 
+def layout_builds(tmp_path_factory, name, layout):
+    """A module's layout builds, one per planted-fault set, each built once and shared by
+    the module's tests: get(*faults) -> layout(dir, faults=...) result."""
+    root = tmp_path_factory.mktemp(name)
+    cache = {}
+
+    def get(*faults):
+        key = tuple(sorted(faults))
+        if key not in cache:
+            cache[key] = layout(root / ("_".join(key) or "clean"), faults=key)
+        return cache[key]
+    return get
+
+
 # ---------------------------------------------------------------------------
 # The fault gate (issue 7): every fault the brief and the issues name is planted by
 # one test, which passes only when the spec, LVS, DRC or layout check catches it.

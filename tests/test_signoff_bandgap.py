@@ -6,6 +6,7 @@ layout faults fail their checks.  The bandgap's two faults share one build to ke
 the test time down (a metal2 spacing cut for DRC, an open tap-divider segment for LVS:
 the clean build shows each check passing without them)."""
 import pytest
+from conftest import layout_builds
 
 from oxladder.blocks.bandgap import layout as GL
 from oxladder.blocks.bias import layout as BL
@@ -14,15 +15,7 @@ from oxladder.signoff import drc, lvs
 
 @pytest.fixture(scope="module")
 def bg_built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("bandgap_layout")
-    cache = {}
-
-    def get(*faults):
-        key = tuple(sorted(faults))
-        if key not in cache:
-            cache[key] = GL.layout(root / ("_".join(key) or "clean"), faults=key)
-        return cache[key]
-    return get
+    return layout_builds(tmp_path_factory, "bandgap_layout", GL.layout)
 
 
 def test_clean_bandgap_signs_off(bg_built):
@@ -47,15 +40,7 @@ def test_bandgap_faults_caught(bg_built):
 
 @pytest.fixture(scope="module")
 def bias_built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("bias_layout")
-    cache = {}
-
-    def get(*faults):
-        key = tuple(sorted(faults))
-        if key not in cache:
-            cache[key] = BL.layout(root / ("_".join(key) or "clean"), faults=key)
-        return cache[key]
-    return get
+    return layout_builds(tmp_path_factory, "bias_layout", BL.layout)
 
 
 def test_clean_bias_signs_off(bias_built):

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import layout_builds
 import yaml
 
 from oxladder.blocks import dac
@@ -33,15 +34,7 @@ RES_GROUP = "66/13"          # res_high_po marker layer: the devices the ring mu
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("dac_layout")
-    cache = {}
-
-    def get(*faults):
-        key = tuple(sorted(faults))
-        if key not in cache:
-            cache[key] = L.layout(root / ("_".join(key) or "clean"), faults=key)
-        return cache[key]
-    return get
+    return layout_builds(tmp_path_factory, "dac_layout", L.layout)
 
 
 def _ring(r):

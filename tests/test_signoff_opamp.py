@@ -3,6 +3,7 @@ DRC clean in Magic (drc(full)) and KLayout (sky130A_mr.drc, feol+beol), LVS
 against the generator's Circuit (plus the pair's layout dummies), pair ring
 closed; each planted layout fault fails its check."""
 import pytest
+from conftest import layout_builds
 
 from oxladder.blocks.opamp import layout as L
 from oxladder.signoff import drc, lvs, rings
@@ -10,15 +11,7 @@ from oxladder.signoff import drc, lvs, rings
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("opamp_layout")
-    cache = {}
-
-    def get(*faults):
-        key = tuple(sorted(faults))
-        if key not in cache:
-            cache[key] = L.layout(root / ("_".join(key) or "clean"), faults=key)
-        return cache[key]
-    return get
+    return layout_builds(tmp_path_factory, "opamp_layout", L.layout)
 
 
 def test_clean_opamp_signs_off(built):

@@ -337,3 +337,19 @@ class RowPlan:
             c.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
         self._grow(self.extent[0], self.extent[1], xr + len(nets) * COL_PITCH, self.extent[3])
         return cols
+
+
+def check_faults(block: str, faults, known) -> None:
+    """A layout writer's guard: a named layout fault it does not know is an error."""
+    bad = set(faults) - set(known)
+    if bad:
+        raise ValueError(f"unknown {block} layout faults {sorted(bad)}; known {known}")
+
+
+def device_units(circ, name: str) -> list:
+    """One (instance, device) pair per parallel unit (m) of the Circuit's device `name`;
+    none when the generator did not draw it (an optional device)."""
+    devs = {d.name: d for d in circ.devices}
+    if name not in devs:
+        return []
+    return [(f"{name}_{k}", name) for k in range(int(devs[name].params.get("m", 1)))]

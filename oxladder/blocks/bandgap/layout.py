@@ -35,7 +35,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import RowDevice, RowPlan
+from oxladder.signoff.place import RowDevice, RowPlan, check_faults, device_units
 
 from . import generator
 
@@ -290,18 +290,14 @@ def _cap_array(cell, plan, caps, G, devs):
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
-    bad = set(faults) - set(FAULTS)
-    if bad:
-        raise ValueError(f"unknown bandgap layout faults {sorted(bad)}; known {FAULTS}")
+    check_faults("bandgap", faults, FAULTS)
     outdir = Path(outdir)
     circ = generator.generate(inputs)
     name = name or circ.name
     devs = {d.name: d for d in circ.devices}
 
     def units(n):
-        if n not in devs:
-            return []
-        return [(f"{n}_{k}", n) for k in range(int(devs[n].params.get("m", 1)))]
+        return device_units(circ, n)
 
     def series(prefix):
         return [u for n in sorted((n for n in devs if n.startswith(prefix + "_")),

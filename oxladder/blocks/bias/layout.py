@@ -21,7 +21,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import RowDevice, RowPlan
+from oxladder.signoff.place import RowDevice, RowPlan, check_faults, device_units
 
 from . import generator
 
@@ -68,16 +68,14 @@ def _interleave(a: list, b: list) -> list:
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
-    bad = set(faults) - set(FAULTS)
-    if bad:
-        raise ValueError(f"unknown bias layout faults {sorted(bad)}; known {FAULTS}")
+    check_faults("bias", faults, FAULTS)
     outdir = Path(outdir)
     circ = generator.generate(inputs)
     name = name or circ.name
     devs = {d.name: d for d in circ.devices}
 
     def units(n):
-        return [(f"{n}_{k}", n) for k in range(int(devs[n].params.get("m", 1)))]
+        return device_units(circ, n)
 
     rows = [
         ("n", _interleave(units("MN1")[:2], units("MN0")) + units("MN1")[2:]),

@@ -52,7 +52,7 @@ from pathlib import Path
 
 from oxladder.netlist import Circuit
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import BUS_W, RowDevice, RowPlan
+from oxladder.signoff.place import BUS_W, RowDevice, RowPlan, check_faults
 
 from . import generator, hand
 
@@ -195,9 +195,7 @@ def _tracks(spans: dict, first: list = (), last: list = ()) -> dict:
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
-    bad = set(faults) - set(FAULTS)
-    if bad:
-        raise ValueError(f"unknown dac layout faults {sorted(bad)}; known {FAULTS}")
+    check_faults("dac", faults, FAULTS)
     outdir = Path(outdir)
     inputs = _inputs(inputs)
     circ = lvs_circuit(inputs)

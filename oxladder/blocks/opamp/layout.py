@@ -27,7 +27,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import BUS_W, COL_PITCH, COL_W, RowDevice, RowPlan
+from oxladder.signoff.place import BUS_W, COL_PITCH, COL_W, RowDevice, RowPlan, check_faults
 
 from . import generator
 
@@ -134,9 +134,7 @@ def _supply_straps(cell, plan, cols, order, top_y):
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
-    bad = set(faults) - set(FAULTS)
-    if bad:
-        raise ValueError(f"unknown op-amp layout faults {sorted(bad)}; known {FAULTS}")
+    check_faults("op-amp", faults, FAULTS)
     outdir = Path(outdir)
     circ = generator.generate(inputs)
     name = name or circ.name
