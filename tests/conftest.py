@@ -28,6 +28,21 @@ def layout_builds(tmp_path_factory, name, layout):
     return get
 
 
+@pytest.hookimpl(tryfirst=True)      # before xdist reads the marks (it suffixes "@group")
+def pytest_collection_modifyitems(config, items):
+    """Tests that share a module-scoped fixture (a simulation or a layout build) go to one
+    xdist worker (`make test` runs --dist loadgroup): otherwise each worker that gets one
+    of them runs the fixture again (the dac short form ran twice, 295 s + 285 s)."""
+    for item in items:
+        info = getattr(item, "_fixtureinfo", None)
+        if info is None or any(m.name == "xdist_group" for m in item.iter_markers()):
+            continue
+        shared = sorted(n for n, defs in info.name2fixturedefs.items()
+                        if defs and defs[-1].scope == "module")
+        if shared:
+            item.add_marker(pytest.mark.xdist_group(f"{item.module.__name__}:{'+'.join(shared)}"))
+
+
 # ---------------------------------------------------------------------------
 # The fault gate (issue 7): every fault the brief and the issues name is planted by
 # one test, which passes only when the spec, LVS, DRC or layout check catches it.
@@ -72,8 +87,10 @@ _gate_outcomes: dict = {}
 
 def pytest_runtest_logreport(report):
     # runs in the controller under xdist too, so the table sees every worker's tests
+    # under --dist loadgroup xdist suffixes a grouped test's id with "@group"
+    nodeid = report.nodeid.split("@")[0]
     for _, _, _, node in FAULT_GATE:
-        if report.nodeid == node:
+        if nodeid == node:
             prev = _gate_outcomes.get(node)
             if report.when == "call" or (report.outcome != "passed" and prev in (None, "passed")):
                 _gate_outcomes[node] = report.outcome

@@ -14,14 +14,14 @@ BENCH_DIR = Path(__file__).with_name("benches")
 IBIAS_A = 20e-6     # op-amp ibias port current (into the pin), per oxladder/blocks/opamp
 
 
-def _bit_lines(N, vdd_expr="vddv"):
-    src = "\n".join(f"vd{i} d{i} 0 0" for i in range(N))
-    setbits = []
-    for i in range(N):
-        setbits += [f"  let bit = floor(code / {2 ** i}) - 2 * floor(code / {2 ** (i + 1)})",
-                    f"  let vbit = bit * {vdd_expr}",
-                    f"  alter vd{i} dc = $&vbit"]
-    return src, "\n".join(setbits)
+def _bit_lines(N, vdd_expr="v(vdd)"):
+    """Bench-only code sources: bit i of the swept code voltage v(code) (held at n + 0.5 so
+    floor() never meets an integer edge), so that one `dc` sweep steps through every code
+    from the previous code's solution.  An `op` per code (the old loop) started each code
+    from nothing: 28 min against 4 min for the extracted ladder at tt, the same INL/DNL to
+    five digits (measured)."""
+    return "vcode code 0 0\n" + "\n".join(f"bd{i} d{i} 0 v = {vdd_expr} * (floor(v(code) / {2 ** i}) - 2 * floor(v(code) / {2 ** (i + 1)}))"
+                     for i in range(N))
 
 
 def _metrics():
@@ -48,10 +48,10 @@ def benches(inputs, faults=()):
     top = generate(inputs, faults)
     _, text = emit(top)
     nets = {"dac.spice": text}
-    src, setbits = _bit_lines(N)
+    src = _bit_lines(N)
     common = dict(TOP=top.name, REFP=round(d.refp, 6), REFN=round(d.refn, 6),
                   BITSRC=src, BITNETS=" ".join(f"d{i}" for i in range(N)),
-                  NCODES=2 ** N, SETBITS=setbits, VOCM=hand.VOCM, CMTOL=50, METRICS=_metrics(), NBITS=N,
+                  NCODES=2 ** N, CODEHI=2 ** N - 0.5, VOCM=hand.VOCM, CMTOL=50, METRICS=_metrics(), NBITS=N,
                   CLOAD=f"{inputs.load_pf:g}p")
     conds = inputs.conditions()
     out = []

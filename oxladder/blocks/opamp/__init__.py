@@ -83,6 +83,8 @@ def benches(inputs, faults=()):
         "VSTEP": 0.8,
         "SWLO": hand.VCM - 0.8,
         "SWHI": hand.VCM + 0.8,
+        # swing ramp: 0.4 us per 10 mV of the input (benches/swing.spice says why)
+        "SWT": f"{1.6 / 0.01 * 0.4:g}u",
     }
     out = []
     for name, meas in MEASURES.items():

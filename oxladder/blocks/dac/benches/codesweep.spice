@@ -1,4 +1,4 @@
-* dac codesweep: every code at DC, one ngspice run (alter in a .control loop)
+* dac codesweep: every code at DC, one ngspice run (one dc sweep of the code voltage)
 * bench-only ideal elements: supply, refp/refn (set from inputs.swing_vpp), code bit sources
 ${LIB}
 .temp ${TEMP}
@@ -11,20 +11,10 @@ xdut vdd 0 refp refn ${BITNETS} outp outn ${TOP}
 .control
 let vddv = ${VDD}
 let ncodes = ${NCODES}
-let vd = vector(ncodes)
-let vc = vector(ncodes)
-let code = 0
-while code < ncodes
-${SETBITS}
-  op
-  let tmpd = v(outp) - v(outn)
-  let tmpc = (v(outp) + v(outn))/2
-  setplot const
-  let vd[code] = op1.tmpd
-  let vc[code] = op1.tmpc
-  destroy op1
-  let code = code + 1
-end
+* the code sources bd* (bench only) decode v(code): each code is a dc point solved from the last
+dc vcode 0.5 ${CODEHI} 1
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn))/2
 ${METRICS}
 echo RESULT inl_lsb $&inl_lsb
 echo RESULT dnl_lsb $&dnl_lsb

@@ -12,29 +12,19 @@ xdut vdd 0 refp refn ${BITNETS} outp outn ${TOP}
 let vddv = ${VDD}
 let ncodes = ${NCODES}
 let nseeds = ${SEEDS}
-let vd = vector(ncodes)
-let vc = vector(ncodes)
 let run = 0
 while run < nseeds
   let sd = run + 1
   setseed $&sd
   mc_source
-  let code = 0
-  while code < ncodes
-${SETBITS}
-    op
-    let tmpd = v(outp) - v(outn)
-    let tmpc = (v(outp) + v(outn))/2
-    setplot const
-    let vd[code] = op1.tmpd
-    let vc[code] = op1.tmpc
-    destroy op1
-    let code = code + 1
-  end
+  dc vcode 0.5 ${CODEHI} 1
+  let vd = v(outp) - v(outn)
+  let vc = (v(outp) + v(outn))/2
 ${METRICS}
   echo RESULT inl_lsb $&inl_lsb
   echo RESULT dnl_lsb $&dnl_lsb
   echo RESULT inl_bestfit_lsb $&inl_bf
+  destroy all
   let run = run + 1
 end
 .endc

@@ -26,7 +26,9 @@ clpc outpc 0 ${CLOAD}
 clnc outnc 0 ${CLOAD}
 .control
 ${OPTRAN}
-tran 0.05n ${TSTOP} 0 0.05n
+* tmax 0.2 ns: settling within 0.1 ns and glitch area within 1 % of tmax 0.05 ns at tt
+* (139.89 / 139.96 ns, 432 / 435 pV.s, measured), 30 % less time
+tran 0.05n ${TSTOP} 0 0.2n
 let tol = ${LSB} / 2
 let vdf = v(outpf) - v(outnf)
 let vdc = v(outpc) - v(outnc)

@@ -22,7 +22,9 @@ rf1 outp inn ${RF}
 rf2 outn inp ${RF}
 .control
 set noaskquit
-tran 0.05n 600n
+* tmax 0.2 ns (with tstep 0.05 ns ngspice would cap every step at 0.05 ns): the same slew to
+* 0.01 % at tt on the extraction, 3x faster (66 against 199 s, measured)
+tran 0.05n 600n 0 0.2n
 meas tran p0 find v(outp) at=19n
 meas tran p1 find v(outp) at=315n
 meas tran n0 find v(outn) at=19n
