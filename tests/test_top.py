@@ -3,8 +3,9 @@
 In `make test` the chain runs at typical only (tt_27C_1v8: the code sweep alone is about
 3 CPU-minutes a condition); `make` runs it at every corner. The code sweep, the step and the
 noise run on the whole chain through oxladder.flow.simulate; every top row is judged against the
-spec table (the verdicts are asserted in test_top_rows_pass), and a planted DAC fault
-(leg_2r_open, passed through the top generator) must fail DNL on the whole chain.
+spec table (the verdicts are asserted in test_top_rows_pass), a planted DAC fault
+(leg_2r_open, passed through the top generator) must fail DNL on the whole chain, and a chain
+left in its zero state (bandgap start-up leg removed) must make the code sweep an ERROR.
 """
 from __future__ import annotations
 
@@ -96,6 +97,9 @@ def test_top_benches_ran(nominal):
     # of every code's interval
     drift = [r["value"] for r in nominal["rows"] if r["measure"] == "static_drift_lsb"]
     assert len(drift) == 1 and drift[0] < 0.05
+    # the code sweep's own state check: the bandgap in 1.0-1.4 V at every sampled code
+    ok = [r["value"] for r in nominal["rows"] if r["measure"] == "vref_ok"]
+    assert ok == [1.0]
     # the noise decks really set their code: mid scale and full scale differ (the old decks'
     # second operating point was code-independent and gave both the same to six digits)
     nz = {r["bench"]: r["value"] for r in nominal["rows"] if r["measure"] == "noise_uvrms"}
@@ -118,3 +122,18 @@ def test_fault_leg_2r_open_fails_dnl(tmp_path):
     rows = [r for r in res.rows_from_measurements(ms) if r["spec_id"] == "top.dnl"]
     assert len(rows) == 1 and not rows[0]["error"]
     assert not rows[0]["pass"] and rows[0]["value"] > 1.0
+
+
+@need_ngspice
+def test_codesweep_dead_chain_is_an_error(tmp_path):
+    """A chain out of its working state must give an ERROR, never an INL/DNL figure: with the
+    bandgap's start-up leg removed the chain stays in its zero state (vbg ~0 V; the sweep's numbers
+    were INL 155 LSB, DNL 144 LSB, 2026-12-16), and the deck's per-code bandgap check must fire."""
+    inp = Inputs(form="short").validate()
+    jobs = [(b, c) for b, c in flow.collect(inp, ["top"], ("startup_removed",))
+            if b.name == "codesweep" and c.name == "tt_27C_1v8"]
+    assert len(jobs) == 1
+    ms = run_all(jobs, tmp_path, 1)
+    rows = [r for r in res.rows_from_measurements(ms) if r["spec_id"] in ("top.inl", "top.dnl")]
+    assert len(rows) == 2
+    assert all(r["error"] and "bandgap outside" in r["error"] for r in rows), rows

@@ -41,6 +41,8 @@ OPTRAN = "optran 1 0 0 1u 600u 100u"
 OPTRAN_NOISE = "optran 0 0 0 1u 600u 0"
 BENCH_OPTIONS = ""
 CODESWEEP_T = 1e-6      # code interval of the static code sweep (see benches())
+# the bandgap's working state in the code sweep: outside it the deck prints an ERROR, not a figure
+VBG_MIN, VBG_MAX = 1.0, 1.4
 
 
 def _wrapper(top, N):
@@ -77,11 +79,12 @@ def benches(inputs, faults=()):
     for i in range(N):
         h = T * 2 ** i
         src.append(f"vd{i} d{i} 0 pulse(0 {{vddp}} {h:g} 1n 1n {h - 1e-9:g} {2 * h:g})")
-    p = dict(common, METRICS=_metrics(), TCODE=f"{T:g}", TSAMPLE="20n", TSTEP="10n", TSTEPMAX="20n",
+    p = dict(common, METRICS=_metrics(), VBG_MIN=VBG_MIN, VBG_MAX=VBG_MAX, TCODE=f"{T:g}", TSAMPLE="20n", TSTEP="10n", TSTEPMAX="20n",
              TSTOP=f"{T * 2 ** N:g}", OPTRAN=OPTRAN)
     p["BITSRC"] = "\n".join(src)
     sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "dnl_bestfit_lsb", "monotonic", "static_drift_lsb",
-             "fs_vpp", "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v"]
+             "fs_vpp", "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v",
+             "vbg_min_v", "vbg_max_v", "vref_ok"]
     out.append((Bench(BLOCK, "codesweep", BENCH_DIR / "codesweep.spice", nets, sweep, p, 1800.0), conds))
 
     # ---- step: the DAC deck, full scale and major carry ------------------------------------

@@ -4,7 +4,12 @@
 * change of the differential output over the last half of any interval: near 0 proves the samples
 * are DC values, not settling (a DC sweep with .op per code does not work here: ngspice's own op
 * lands in the bandgap's dead state from any guess we gave it, and its optran ramps every source,
-* the code too, in a dc sweep).
+* the code too, in a dc sweep; measured 2026-12-16: even 1 mV continuation steps of vdd, or an op
+* seeded by .nodeset on every node from a converged solution, fail Newton, and a dc sweep whose
+* points are transient operating points seeded from the previous code cost 293-381 CPU s a corner
+* against this deck's 209-221 and had not settled at ff_m40C_1v98: drift 0.19 LSB).
+* The bandgap must sit within ${VBG_MIN}-${VBG_MAX} V at every sampled code, or the deck prints an
+* ERROR line and no figure counts (a chain in a dead state gives a clean-looking sweep).
 * Bench-only ideal elements: supply, code bit sources, the 2 pF loads.
 ${LIB}
 .temp ${TEMP}
@@ -31,6 +36,7 @@ let dr = vector(ncodes)
 let vc = vector(ncodes)
 let rp = vector(ncodes)
 let rn = vector(ncodes)
+let bgs = vector(ncodes)
 let code = 0
 while code < ncodes
   let idx = floor(((code + 1) * ${TCODE} - ${TSAMPLE}) / ${TSTEP} + 0.5)
@@ -40,7 +46,24 @@ while code < ncodes
   let vc[code] = vct[idx]
   let rp[code] = rpt[idx]
   let rn[code] = rnt[idx]
+  let bgs[code] = bgt[idx]
   let code = code + 1
+end
+* the chain's state at every sampled code: the bandgap in its working state
+let bgmin = vecmin(bgs)
+let bgmax = vecmax(bgs)
+let vref_ok = 1
+if bgmin < ${VBG_MIN}
+  let vref_ok = 0
+end
+if bgmax > ${VBG_MAX}
+  let vref_ok = 0
+end
+echo RESULT vbg_min_v $&bgmin
+echo RESULT vbg_max_v $&bgmax
+echo RESULT vref_ok $&vref_ok
+if vref_ok = 0
+  echo ERROR: bandgap outside ${VBG_MIN}-${VBG_MAX} V in the code sweep, min $&bgmin V max $&bgmax V: the chain is not in its working state, no figure counts
 end
 ${METRICS}
 * endpoint INL/DNL (held), best fit (information), monotonicity, output CM over codes
