@@ -7,7 +7,8 @@
 * the code too, in a dc sweep; measured 2026-12-16: even 1 mV continuation steps of vdd, or an op
 * seeded by .nodeset on every node from a converged solution, fail Newton, and a dc sweep whose
 * points are transient operating points seeded from the previous code cost 293-381 CPU s a corner
-* against this deck's 209-221 and had not settled at ff_m40C_1v98: drift 0.19 LSB).
+* against 209-294 for this deck (two runs, shared machine) and had not settled at ff_m40C_1v98:
+* drift 0.19 LSB, INL 0.51 LSB).
 * The bandgap must sit within ${VBG_MIN}-${VBG_MAX} V at every sampled code, or the deck prints an
 * ERROR line and no figure counts (a chain in a dead state gives a clean-looking sweep).
 * Bench-only ideal elements: supply, code bit sources, the 2 pF loads.

@@ -133,8 +133,8 @@ sweep) has not been run end to end.
   125-144 ns, noise at full scale 130-182 uVrms (limit 200). The full sweep and MC of the chain
   have not been run. The code sweep is a staircase, not the DC sweep the brief asks for: ngspice's
   Newton does not converge on the chain (the op-amp alone needs gmin stepping even for 1 mV
-  steps of vdd), and a dc sweep of transient operating points was slower (293-381 against 209-221
-  CPU s a corner) and unsettled at ff_m40C_1v98 (header of `blocks/top/benches/codesweep.spice`).
+  steps of vdd), and a dc sweep of transient operating points was no faster (293-381 against
+  209-294 CPU s a corner) and unsettled at ff_m40C_1v98 (header of `blocks/top/benches/codesweep.spice`).
   The deck errors unless the bandgap sits within 1.0-1.4 V at every code (test: start-up leg
   removed).
 - **Area: fails.** The top floorplan (every block as a sub-cell with supply rings, DRC clean)
