@@ -15,7 +15,7 @@ Floorplan, bottom to top, every row centred on x = 0:
     bottom metal2 strap tracks
     resistor row   D D | 25 P and 25 N units interleaved around Dc | D D   (55 units)
     top metal2 strap tracks
-  a grounded metal3 shield over the whole ring interior (outp/outn live there only)
+  a grounded metal3 shield over the whole ring interior and over the outputs' way out
 
 Chain order.  Each ladder's units run t1 t0 b0 a0 r0 b1 a1 r1 ... b7 a7 (chain()):
 every node's units are within two places of each other and joined by short 1 um
@@ -34,9 +34,13 @@ Routing of the currents that set INL/DNL.
   channel, the channel to a landing under the leg's stub (a few ohms, equal per leg).
 - References: refp/refn reach the switch sources through a metal3 plate over each
   switch row (via2 to the row's source bus at every free strip, the two refp
-  plates tied by metal4 straps) and the ports' labels sit on those plates.  A long
-  shared metal2 bus + metal1 column here is a code-dependent common resistance,
-  which by itself costs about 3 LSB of INL on this ladder.
+  plates tied by metal4 straps), and each port is a metal5 strap from a via stack on
+  its plate straight up to the top edge (_ref_pins).  A long shared metal2 bus +
+  metal1 column here is a code-dependent common resistance, which by itself costs
+  about 3 LSB of INL on this ladder.
+- Pins: every port is on the top edge (the top level's router meets them there):
+  metal1 column ends, the references' metal5 straps; outp/outn leave the ring on
+  their own bottom tracks to columns of their own, under a metal3 shield piece.
 
 Layout faults (named options):
   leg_2r_open  the P-ladder MSB 2R leg (rpleg7b) left unconnected at its outp end: LVS fails,
@@ -408,7 +412,6 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         cell.paint_iu("metal4", xx - 100, cy1 - 100, xx + 100, cy2 + 100)
         for cy in (cy1, cy2):
             cell.paint_iu("via3", xx - 60, cy - 60, xx + 60, cy + 60)
-    rail_label = {ref: rails[ref][0] for ref in rails}
 
     # ---- guard ring round the row and its tracks, tied to the vss tracks on its right side
     gaps = []
@@ -425,19 +428,23 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     ports = list(generator.generate(inputs).ports)
     outs = [p for p in ("outp", "outn") if p in ports]
+    # the outputs leave the ring on their own bottom tracks, to the right (the MSB end, so
+    # nothing else shares a track past them), to a metal1 column like every other port:
+    # every port is a pin on the top edge, where the top level's router meets it
+    for net in outs:
+        x2 = spans["b"][net][1]
+        for other, k in trk["b"].items():
+            if other != net and k == trk["b"][net] and spans["b"].get(other, (0, 0))[1] > x2:
+                raise ValueError(f"dac layout: {other} shares {net}'s track to its right")
+        plan.buses.setdefault(net, []).append((yb[net], x2))
     col_order = [p for p in ports if p in plan.buses] + [n for n in plan.buses if n not in ports]
     cols = plan.join(col_order, extra_x=400)
     top_y = plan.extent[3] + 200
+    ref_x = _ref_pins(cell, rails, straps, used, top_y)
     for net in ports:
-        if net in outs:
-            x1, _ = spans["b"][net]
-            ty = yb[net]
-            cell.label_iu(net, "metal2", x1 + 20, ty - 40, x1 + 100, ty + 40)
-            continue
-        if net in rail_label:
-            x1, y1, x2, y2 = rail_label[net]
-            cx, cy = (x1 + x2) // 2, (y1 + y2) // 2
-            cell.label_iu(net, "metal3", cx - 60, cy - 60, cx + 60, cy + 60)
+        if net in ref_x:
+            x = ref_x[net]
+            cell.label_iu(net, "metal5", x - M5_W // 2, top_y - 32, x + M5_W // 2, top_y + 32)
             continue
         if net not in cols:
             raise ValueError(f"port {net} has no metal in the layout")
@@ -449,6 +456,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     shield = (ring[0] + 120, ring[1] + 120, ring[2] - 120, ring[3] - 120)
     if "no_shield" not in faults:
         cell.paint_iu("metal3", *shield)
+        # and over the outputs' way out: their tracks past the ring and their columns up to
+        # the pins on the top edge (one piece with the shield)
+        ox = max(cols[n][0] for n in outs) + 100
+        oy = min(yb[n] for n in outs) - 200
+        cell.paint_iu("metal3", shield[2] - 200, oy, ox, top_y + 32)
         for yy in (yb["vss"], yt["vss"]):
             for xx in range(X0, X0 + row_w, 4000):
                 cell.via2_iu(xx, yy)
@@ -462,6 +474,37 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                shield=shield, width_um=w_um, height_um=h_um, area_um2=w_um * h_um,
                ring_um=((rx2 - rx1) * GRID, (ry2 - ry1) * GRID), trunks=trunks, channels=ch_y)
     return res
+
+
+M5_W = 320           # metal5 reference straps, 1.6 um (met5.1)
+V4 = 118             # half a via4 area (1.18 um: via4.1 + 2 x via4.4)
+
+
+def _ref_pins(cell, rails, straps, used, top_y) -> dict:
+    """refp and refn up to the top edge on metal5 straps, straight from their metal3
+    plates (a via3/via4 stack on each plate), so the reference enters at the plates (a
+    shared bus or column in series costs INL, see the module notes) and the pins sit on
+    the top edge with the others.  metal5 is used nowhere else in the ladder.  refp's
+    stack sits on a metal4 strap (which ties its two plates), between the strap's via3s;
+    refn's on its plate, clear of the metal4 trunks.  Returns {net: strap x}."""
+    out = {}
+    pa, pb = rails["refp"]
+    xp = min(straps, key=abs)
+    yp = ((pa[1] + pa[3]) // 2 + (pb[1] + pb[3]) // 2) // 2
+    n = rails["refn"][0]
+    cy = (n[1] + n[3]) // 2
+    cands = sorted(range(n[0] + 400, n[2] - 400, 10), key=abs)
+    xn = next(x for x in cands if all(abs(x - u) >= 340 for u in used)
+              and abs(x - xp) >= 2 * M5_W + 200 and all(abs(x - s) >= 400 for s in straps))
+    for net, x, yv in (("refp", xp, yp), ("refn", xn, cy + 60 + 2 * V4)):
+        if net == "refn":
+            cell.paint_iu("metal4", x - V4, cy - 60, x + V4, yv + V4)
+            cell.paint_iu("via3", x - 40, cy - 40, x + 40, cy + 40)
+        cell.paint_iu("metal4", x - V4, yv - V4, x + V4, yv + V4)
+        cell.paint_iu("via4", x - V4, yv - V4, x + V4, yv + V4)
+        cell.paint_iu("metal5", x - M5_W // 2, yv - V4 - 30, x + M5_W // 2, top_y + 32)
+        out[net] = x
+    return out
 
 
 def _pads(g):

@@ -1,35 +1,35 @@
-"""Top-level floorplan of the whole subsystem (Magic Tcl through oxladder.signoff).
+"""Top level of the whole subsystem, placed and routed (Magic Tcl through oxladder.signoff).
 
-What it does today (a floorplan, not a routed top):
-- builds every block's layout with the block's own writer, each in its own build
-  sub-directory: bandgap, bias, op-amp, the ladder (dac), and a "glue" cell
-  holding every kit device the top generator (oxladder/blocks/top/generator.py)
-  and the DAC's buffered wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw
-  outside the blocks: bias mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso,
-  C_DEC.  The glue cell is laid out in rows (oxladder.signoff.place.RowPlan) and
-  routed internally, its most common MIM unit as an array over the rows (the
-  bandgap's _cap_array).  Against glue_circuit() it is DRC clean and matches in LVS
-  except for MIM properties: the top generator asks for MIM units of 35.21 / 38.58 um
-  sides, and the kit's cap_mim_m3_1 generator draws at most 30 um, so the drawn
-  units are 30 x 30 (the generator has to split its MIMs into units of <= 30 um);
-- places one sub-cell (Magic ``getcell``) per block instance of the top generator's
-  Circuit (instances(): today xbg, xbias, and inside the DAC wrapper xdac_xlad and
-  xdac_xoa, the output op-amp), plus the glue cell, packed in shelves by a small
-  search for the smallest outline (at most one instance turned 90 degrees), 2 um apart;
-- draws a vss ring (outer) and a vdd ring (inner) in metal4 round the blocks,
-  labelled as the top's vdd / vss ports.
+- Every block's layout comes from the block's own writer, each in its own build
+  sub-directory: bandgap, bias, op-amp, the ladder (dac), and a "glue" cell holding every
+  kit device the top generator (oxladder/blocks/top/generator.py) and the DAC's buffered
+  wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw outside the blocks: bias
+  mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso, C_DEC.  The glue cell is laid
+  out in rows (oxladder.signoff.place.RowPlan), its most common MIM unit as an array over
+  the rows (the bandgap's _cap_array).
+- One sub-cell (Magic ``getcell``) per block instance of the top generator's Circuit
+  (instances(): xbg, xbias, and inside the DAC wrapper xdac_xlad and xdac_xoa, the output
+  op-amp), plus the glue cell, in two shelves with one routing channel between them
+  (floorplan()): the lower shelf upright with its tops on the channel, the upper shelf
+  upside down, so every block's pins (all on its top edge, in metal1, or metal5 for the
+  ladder's references) face the channel.
+- Routing (one metal3 track per net in the channel, metal2 drops from the pins, the
+  tracks ordered so that no two drops of different nets overlap): every net between the
+  blocks, from the nets the generator's Circuit gives each block pin (instance_nets()).
+  vdd and vss get 2 um tracks that run ring to ring and drop into the metal4 rings
+  (vss outer, vdd inner) by via3; refp/refn 2 um tracks too.  The code bits (one pin
+  each) end in labelled metal2 stubs; outp/outn are labelled on their tracks.
+- LVS (signoff.py) compares the top cell, hierarchically, with lvs_circuit(): the top
+  generator's Circuit with each block as the sub-circuit its own sign-off LVS uses.
 
-What it does NOT do yet: the nets between blocks (vref/ibg/iop/refp/refn/vcm, the
-bias currents, the bits and the outputs) are not routed, and the blocks' vdd/vss
-pins are not tied to the rings, so the top cell does not match the top generator in
-LVS.  The area (the outline of this cell) is real; top LVS is not done.
-
-Layout faults: spacing_cut (a metal4 notch 0.1 um from the vss ring: DRC).
+Layout faults:
+  spacing_cut  a metal4 notch 0.1 um from the vss ring: DRC fails
+  net_short    a metal2 bar joining the outp and outn tracks: LVS fails
+  route_open   the bias block's ibg pin left off its track (bandgap -> bias cut): LVS fails
 """
 from __future__ import annotations
 
 import copy
-import itertools
 import re
 import shutil
 from pathlib import Path
@@ -40,13 +40,13 @@ from oxladder.signoff.place import RowDevice, RowPlan
 
 from . import generator
 
-FAULTS = ("spacing_cut",)
+FAULTS = ("spacing_cut", "net_short", "route_open")
+OPEN_PIN = ("xbias", "ibg")   # route_open: the bias block's ibg pin left off its track
 GRID = 0.005
 BLOCK_GAP = 400          # 2 um between blocks (nwell.2a 1.27, capm.11 metal3 keep-out 1.34)
 RING_W = 200             # 1 um metal4 rings
 RING_GAP = 200           # 1 um ring to ring and ring to blocks
 GLUE_ROW_MAX = 40000     # 200 um
-MAX_ASPECT = 2.0         # outline sides within 2:1
 
 
 def _inputs(inputs):
@@ -214,40 +214,107 @@ def _bboxes(outdir: Path, cells: list) -> dict:
     return out
 
 
-def floorplan(sizes: dict, gap: int = BLOCK_GAP, aspect: float = MAX_ASPECT):
-    """Shelf packing: every order of the instances and every split into shelves;
-    the smallest outline with sides within ``aspect`` of each other wins.
-    sizes: {inst: (w, h)}.  Returns ({inst: (x, y)}, (W, H))."""
+def cell_pins(mag: Path) -> dict:
+    """{port: (layer, x1, y1, x2, y2)} of a saved cell's port labels (internal units)."""
+    text = Path(mag).read_text()
+    m = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    f = 2 * int(m.group(1)) // int(m.group(2)) if m else 2
+    lines = text.splitlines()
+    out = {}
+    for i, line in enumerate(lines[:-1]):
+        if line.startswith(("rlabel ", "flabel ")) and lines[i + 1].startswith("port "):
+            t = line.split()
+            k = 2 if t[0] == "rlabel" else 3      # flabel carries a font name before the box
+            box = [f * int(v) for v in t[k:k + 4]]
+            out[t[-1]] = (t[1], *box)
+    return out
+
+
+def instance_nets(circ) -> dict:
+    """{layout instance: {cell port: top net}}, read from the top generator's Circuit
+    the way instances() names them; the glue cell's ports are top nets already."""
+    out = {}
+
+    def walk(c, prefix, netmap):
+        for ins in c.instances:
+            n = prefix + ins.name
+            conns = {p: netmap(v) for p, v in ins.conns.items()}
+            out[n] = conns
+            if ins.circuit.instances:
+                inner = dict(conns)
+                walk(ins.circuit, n + "_", lambda v, inner=inner, n=n: inner.get(v, f"{n}_{v}"))
+    walk(circ, "", lambda v: v)
+    return out
+
+
+def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0):
+    """Two shelves with one routing channel between them: every split of the
+    instances into a lower and an upper shelf (each packed left to right, tallest
+    first), the smallest outline wins.  The lower shelf's blocks stand upright with
+    their tops on the channel; the upper shelf's are turned upside down, so every
+    block's pin edge (its top) faces the channel.  sizes: {inst: (w, h)}.
+    Returns (lower [inst], upper [inst], (W, H))."""
     names = sorted(sizes)
     best = None
-    for perm in itertools.permutations(names):
-        for cut in range(1 << (len(perm) - 1)):
-            shelves, cur = [], [perm[0]]
-            for i, n in enumerate(perm[1:]):
-                if cut >> i & 1:
-                    shelves.append(cur)
-                    cur = []
-                cur.append(n)
-            shelves.append(cur)
-            W = max(sum(sizes[n][0] for n in s) + gap * (len(s) - 1) for s in shelves)
-            H = sum(max(sizes[n][1] for n in s) for s in shelves) + gap * (len(shelves) - 1)
-            if max(W, H) > aspect * min(W, H):
-                continue
-            if best is None or W * H < best[0]:
-                best = (W * H, shelves, W, H)
-    _, shelves, W, H = best
-    pos, y = {}, 0
-    for s in shelves:
-        x = 0
-        for n in s:
-            pos[n] = (x, y)
-            x += sizes[n][0] + gap
-        y += max(sizes[n][1] for n in s) + gap
-    return pos, (W, H)
+    for mask in range(1, (1 << len(names)) - 1):
+        lo = [n for i, n in enumerate(names) if mask >> i & 1]
+        hi = [n for n in names if n not in lo]
+        W = max(sum(sizes[n][0] for n in s) + gap * (len(s) - 1) for s in (lo, hi))
+        H = max(sizes[n][1] for n in lo) + channel + max(sizes[n][1] for n in hi)
+        key = (W * H, max(W, H))
+        if best is None or key < best[0]:
+            best = (key, lo, hi, (W, H))
+    _, lo, hi, wh = best
+    order = lambda s: sorted(s, key=lambda n: (-sizes[n][1], n))   # noqa: E731
+    return order(lo), order(hi), wh
+
+
+# ---- routing channel between the shelves (internal units) --------------------------------
+CH_MARGIN = 400          # shelf edge to the first track (capm.11 keeps metal3 1.34 um off a MIM)
+CH_TOP = 600             # last track to the upper shelf: room for the port stubs
+TRACK_W = 80             # metal3 signal track (0.4 um, the via2 pad)
+WIDE_W = 400             # metal3 track of a supply or reference net, or of a metal5 pin (2 um)
+TRACK_SPACE = 80         # 0.4 um (met3.2 0.3)
+PIN_DEPTH = 300          # a metal1 pin this far below its block's top edge is reached by metal1
+VIA1_OFF = 100           # pin edge to its via1 centre
+DROP_SEP = 120           # metal2 drops of different nets closer than this conflict
+STUB = 200               # a port stub's length past the pin edge
+WIDE_NETS = ("vdd", "vss", "refp", "refn")
+V4 = 118                 # half a via4 area (1.18 um)
+
+
+def _track_order(nets, drops, wide):
+    """One metal3 track per net; a lower-shelf drop (coming up) and an upper-shelf drop
+    (coming down) of different nets at nearly the same x must not overlap, so the lower
+    one's net takes the lower track (the vertical constraint graph, sorted).  A cycle
+    is an error: the floorplan would need a dogleg."""
+    below = {n: set() for n in nets}          # n -> nets that must be below n
+    for (na, xa, sa, la) in drops:
+        for (nb, xb, sb, lb) in drops:
+            if sa == "lo" and sb == "hi" and na != nb and la != "metal5" and lb != "metal5" \
+                    and abs(xa - xb) < DROP_SEP and na in below and nb in below:
+                below[nb].add(na)
+    order, done = [], set()
+    # supplies first (low), then by name: deterministic
+    pending = sorted(nets, key=lambda n: (n not in ("vss", "vdd"), n))
+    while pending:
+        ready = [n for n in pending if below[n] <= done]
+        if not ready:
+            raise M.MagicError(f"top routing: cyclic channel constraints among {pending}")
+        n = ready[0]
+        order.append(n)
+        done.add(n)
+        pending.remove(n)
+    y, out = CH_MARGIN, {}
+    for n in order:
+        w = WIDE_W if n in wide else TRACK_W
+        out[n] = (y + w // 2, w)
+        y += w + TRACK_SPACE
+    return out, y - TRACK_SPACE + CH_TOP
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None = None) -> dict:
-    """The top floorplan in outdir.  ``blocks`` (a previous result's "blocks") reuses
+    """The routed top in outdir.  ``blocks`` (a previous result's "blocks") reuses
     block layouts already built for the same inputs instead of building them again."""
     bad = set(faults) - set(FAULTS)
     if bad:
@@ -265,26 +332,68 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
     inst_cell = instances(circ, blocks, inputs)
     bb = _bboxes(outdir, sorted(set(inst_cell.values())))
     sizes = {i: (bb[c][2] - bb[c][0], bb[c][3] - bb[c][1]) for i, c in inst_cell.items()}
-    # the floorplan, with at most one instance turned by 90 degrees (the best of these)
-    best = None
-    for rot in [None] + sorted(sizes):
-        sz = {i: (v[::-1] if i == rot else v) for i, v in sizes.items()}
-        p, (w, h) = floorplan(sz)
-        if best is None or w * h < best[0]:
-            best = (w * h, rot, p, (w, h))
-    _, rot, pos, (W, H) = best
+
+    # ---- pins: every block port is a label on the block's top edge, named by its top net
+    nets_of = instance_nets(circ)
+    glue = blocks["glue"]["circuit"]
+    nets_of["xglue"] = {p: p for p in glue.ports}
+    pins = {}
+    for i, c in inst_cell.items():
+        pl = cell_pins(outdir / f"{c}.mag")
+        for port, net in nets_of[i].items():
+            if port not in pl:
+                raise M.MagicError(f"top: {c} ({i}) has no pin {port}")
+            layer, x1, y1, x2, y2 = pl[port]
+            depth = bb[c][3] - y2      # a metal1 pin may sit a little below the edge (the op-amp's supply stacks rise above its pin row)
+            if not (layer == "metal1" and 0 <= depth <= PIN_DEPTH or layer == "metal5" and depth == 0):
+                raise M.MagicError(f"top: pin {port} of {c} is not on its top edge in metal1/metal5")
+            pins.setdefault(i, []).append((net, layer, x1 - bb[c][0], x2 - bb[c][0], depth))
+
+    # ---- tracks: nets with two or more pins, and the supplies; single-pin top ports get stubs
+    count = {}
+    for i, pl in pins.items():
+        for net, *_ in pl:
+            count[net] = count.get(net, 0) + 1
+    for net, k in count.items():
+        if k < 2 and net not in circ.ports:
+            raise M.MagicError(f"top: net {net} has one pin and is no top port")
+    track_nets = sorted(n for n, k in count.items() if k >= 2 or n in ("vdd", "vss"))
+    m5_nets = {net for pl in pins.values() for net, layer, *_ in pl if layer == "metal5"}
+    wide = set(WIDE_NETS) | m5_nets
+
+    lo, hi, _ = floorplan(sizes)
     off = 2 * (RING_W + RING_GAP)     # blocks start inside both rings
+    H_lo = max(sizes[n][1] for n in lo)
+    y_lo = off + H_lo                  # the lower shelf's top edge (pins), the channel's bottom
+
+    def xs(shelf):
+        out, x = {}, off
+        for n in shelf:
+            out[n] = x
+            x += sizes[n][0] + BLOCK_GAP
+        return out
+    X = {**xs(lo), **xs(hi)}
+    drops = []                         # (net, x centre, shelf, layer)
+    for i in lo + hi:
+        for net, layer, x1, x2, _ in pins[i]:
+            drops.append((net, X[i] + (x1 + x2) // 2, "lo" if i in lo else "hi", layer))
+    tracks, ch_h = _track_order(track_nets, drops, wide)
+    y_hi = y_lo + ch_h                 # the upper shelf's bottom edge (pins)
+    W = max(X[n] + sizes[n][0] for n in lo + hi) - off
+    H = H_lo + ch_h + max(sizes[n][1] for n in hi)
+
     cell = M.Cell(name)
     cell.lines += [f"addpath {outdir}"]
-    for i, c in inst_cell.items():
-        x, y = pos[i]
+    for i in lo + hi:
+        c = inst_cell[i]
         cell.lines += ["box 0 0 0 0", f"getcell {c}", f"identify {i}", f"select cell {i}"]
-        if i == rot:
-            cell.lines += ["rotate 90"]
-        cell.lines += [f"move to {x + off} {y + off}"]
-    # rings: vss outer, vdd inner (metal4), centre-lines on the outline
+        if i in hi:
+            cell.lines += ["upsidedown"]
+        y = y_lo - sizes[i][1] if i in lo else y_hi
+        cell.lines += [f"move to {X[i]} {y}"]
     X2, Y2 = W + 2 * off, H + 2 * off
 
+    # ---- rings: vss outer, vdd inner (metal4)
     def ring(k, net):
         a = k * (RING_W + RING_GAP)
         x1, y1, x2, y2 = a, a, X2 - a, Y2 - a
@@ -295,6 +404,64 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
         return (x1, y1, x2, y2)
     vss_ring = ring(0, "vss")
     ring(1, "vdd")
+
+    # ---- the channel: metal3 tracks; supplies run ring to ring and drop into both rings
+    ty = {n: y_lo + tracks[n][0] for n in track_nets}
+    span = {}
+    for net, x, _, _ in drops:
+        a, b = span.get(net, (x, x))
+        span[net] = (min(a, x), max(b, x))
+    for net in track_nets:
+        w = tracks[net][1]
+        y1, y2 = ty[net] - w // 2, ty[net] + w // 2
+        if net in ("vdd", "vss"):
+            k = 0 if net == "vss" else 1
+            a = k * (RING_W + RING_GAP)
+            cell.paint_iu("metal3", a, y1, X2 - a, y2)
+            for rx in (a, X2 - a - RING_W):
+                cell.paint_iu("via3", rx + 20, y1 + 20, rx + RING_W - 20, y2 - 20)
+        else:
+            a, b = span[net]
+            cell.paint_iu("metal3", a - 400, y1, b + 400, y2)
+    opened = OPEN_PIN if "route_open" in faults else None
+    for i in lo + hi:
+        up = i in lo
+        edge = y_lo if up else y_hi
+        s = 1 if up else -1
+        for net, layer, x1, x2, depth in pins[i]:
+            cx = X[i] + (x1 + x2) // 2
+            stub = net not in ty
+            end = edge + s * (VIA1_OFF + STUB) if stub else ty[net]
+            if layer == "metal5":
+                if stub:
+                    raise M.MagicError(f"top: metal5 pin {net} needs a track")
+                cell.paint_iu("metal5", X[i] + x1, edge - s * 64, X[i] + x2, end + s * (V4 + 30))
+                cell.paint_iu("metal4", cx - V4, end - V4, cx + V4 + 260, end + V4)
+                cell.paint_iu("via4", cx - V4, end - V4, cx + V4, end + V4)
+                cell.paint_iu("via3", cx + V4 + 120, end - 40, cx + V4 + 200, end + 40)
+                continue
+            yv = edge + s * VIA1_OFF
+            cell.paint_iu("metal1", cx - 32, edge - s * (depth + 64), cx + 32, yv + s * 32)
+            cell.via1_iu(cx, yv)
+            cell.paint_iu("metal2", cx - 32, yv, cx + 32, end)
+            if stub:
+                cell.label_iu(net, "metal2", cx - 32, min(end, end - s * 64), cx + 32, max(end, end - s * 64))
+            elif (i, net) != opened:
+                cell.via2_iu(cx, end)
+    for net in ("outp", "outn"):
+        if net in ty:
+            a, _ = span[net]
+            w = tracks[net][1]
+            cell.label_iu(net, "metal3", a - 400, ty[net] - w // 2, a - 320, ty[net] + w // 2)
+
+    if "net_short" in faults:
+        # a metal2 bar joining the outp and outn tracks, clear of every drop
+        lo_x = max(span["outp"][0], span["outn"][0]) - 350
+        hi_x = min(span["outp"][1], span["outn"][1]) + 350
+        xb = next(x for x in range(lo_x, hi_x, 10) if all(abs(x - d[1]) >= 200 for d in drops))
+        for net in ("outp", "outn"):
+            cell.via2_iu(xb, ty[net])
+        cell.paint_iu("metal2", xb - 38, min(ty["outp"], ty["outn"]), xb + 38, max(ty["outp"], ty["outn"]))
     if "spacing_cut" in faults:
         # a metal4 piece 0.1 um inside the vss ring (met4.2 spacing 0.3 um)
         x1, y1 = vss_ring[0], vss_ring[1]
@@ -307,5 +474,26 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
         raise M.MagicError(f"no GDS written for {name} (see {outdir})")
     area = X2 * Y2 * GRID * GRID
     return {"name": name, "gds": gds, "mag": outdir / f"{name}.mag", "dir": outdir, "log": log,
-            "circuit": circ, "area_um2": area, "blocks": blocks, "positions": pos, "sizes": sizes,
-            "outline_iu": (0, 0, X2, Y2), "rotated": rot, "routed": False}
+            "circuit": circ, "lvs_circuit": lvs_circuit(circ, blocks), "area_um2": area,
+            "blocks": blocks, "shelves": (lo, hi), "x": X, "sizes": sizes, "tracks": tracks,
+            "outline_iu": (0, 0, X2, Y2), "routed": True}
+
+
+def lvs_circuit(circ, blocks: dict) -> Circuit:
+    """The top generator's Circuit with each block's sub-circuit replaced by the circuit
+    that block's own LVS is judged against (the same devices and nets; the DAC's adds its
+    layout-only centre dummy, all pins on vss).  Everything else, the DAC wrapper's and
+    the top's own devices, is the generator's."""
+    by_name = {r["circuit"].name: r["circuit"] for k, r in blocks.items() if k != "glue"}
+    top = copy.copy(circ)
+
+    def swap(c):
+        c = copy.copy(c)
+        c.instances = [copy.copy(i) for i in c.instances]
+        for ins in c.instances:
+            if ins.circuit.name in by_name:
+                ins.circuit = by_name[ins.circuit.name]
+            elif ins.circuit.instances:
+                ins.circuit = swap(ins.circuit)
+        return c
+    return swap(top)
