@@ -31,8 +31,10 @@ run: venv
 	  $(PY) -m oxladder report --out docs/datasheet.md; exit $$rc
 
 # The short form: typical + two extreme corners + short fixed-seed Monte Carlo, and every test.
+# --dist loadgroup: a module's tests marked xdist_group run on one worker, so a module-scoped
+# layout build (tests/test_signoff_top.py) is made once, not once per worker.
 test: venv
-	$(PY) -m pytest -q -n $(JOBS) -p no:cacheprovider tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup -p no:cacheprovider tests
 
 clean:
 	rm -rf build

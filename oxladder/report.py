@@ -89,7 +89,7 @@ def layout_table(rows: list) -> list[str]:
                 v = x["value"]
                 txt = _fmt(v) if k == "area_mm2" else (("yes" if v >= 1 else "NO") if k in ("ring_closed", "shield_ok") else f"{v:g}")
                 cells.append(txt if x.get("pass") in (True, None) else red(txt))
-                if k == "area_mm2" and isinstance(v, (int, float)):
+                if k == "area_mm2" and isinstance(v, (int, float)) and b != "top":   # the top holds them all
                     total += v
         out.append(f"| {b} | " + " | ".join(cells) + " |")
     out += ["", f"Sum of the signed-off block cells: {total:.4g} mm2 (blocks only; the top-level "

@@ -51,6 +51,12 @@ FAULT_GATE = [
      "tests/test_signoff_opamp.py::test_lvs_faults[device_missize-property errors]"),
     ("ring_gap (op-amp)", "op-amp layout", "guard-ring check",
      "tests/test_signoff_opamp.py::test_ring_gap"),
+    ("spacing_cut (top)", "top layout", "DRC in Magic and KLayout",
+     "tests/test_signoff_top.py::test_top_spacing_cut_caught"),
+    ("net_short (top)", "top layout", "LVS",
+     "tests/test_signoff_top.py::test_top_lvs_faults_caught[net_short]"),
+    ("route_open (top)", "top layout", "LVS",
+     "tests/test_signoff_top.py::test_top_lvs_faults_caught[route_open]"),
 ]
 
 _gate_outcomes: dict = {}

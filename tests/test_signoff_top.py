@@ -1,32 +1,49 @@
-"""The top floorplan (oxladder/blocks/top/layout.py): every block as a sub-cell plus the
-glue devices of the top generator, vdd/vss rings.  Clean: zero DRC errors in Magic
-(drc(full)) and KLayout (sky130A_mr.drc, feol+beol), and the sign-off stage gives the
-outline area as the top.area figure.  Planted spacing_cut (metal4 0.1 um from the vss
-ring): both DRCs fail and the stage gives an error row, never an area.  The top is not
-routed between blocks: no top LVS yet (the view is floorplan_only)."""
+"""The routed top (oxladder/blocks/top/layout.py): every block as a sub-cell plus the
+glue devices of the top generator, every net between the blocks routed in one channel,
+the block supplies on the vdd/vss rings.  Clean: zero DRC errors in Magic (drc(full))
+and KLayout (sky130A_mr.drc, feol+beol), LVS against the top generator's Circuit (each
+block as the sub-circuit its own LVS uses) matches uniquely with pins and properties,
+and the sign-off stage gives drc/lvs/area rows.  Planted faults, each caught:
+spacing_cut (metal4 0.1 um from the vss ring: both DRCs), net_short (outp and outn
+tracks joined: LVS), route_open (the bias block's ibg pin off its track: LVS).
+
+One clean build per module (blocks + top, about a minute); the fault builds reuse its
+block layouts.  The module's tests run on one xdist worker (xdist_group; make test
+uses --dist loadgroup)."""
 import shutil
 
 import pytest
 
 from oxladder.blocks.top import layout as TL
 from oxladder.blocks.top import signoff as TS
-from oxladder.signoff import drc, stage
+from oxladder.signoff import drc, lvs, stage
 
-pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout")),
-                                reason="layout tools missing")
+pytestmark = [pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen")),
+                                 reason="layout tools missing"),
+              pytest.mark.xdist_group("top_layout")]
 
 
-def test_floorplan_packs_without_overlap():
+def test_floorplan_two_shelves_without_overlap():
     sizes = {"a": (100, 50), "b": (60, 40), "c": (30, 90), "d": (100, 20)}
-    pos, (W, H) = TL.floorplan(sizes, gap=5)
-    boxes = {n: (x, y, x + sizes[n][0], y + sizes[n][1]) for n, (x, y) in pos.items()}
-    for a in boxes:
-        assert boxes[a][2] <= W and boxes[a][3] <= H
-        for b in boxes:
-            if a < b:
-                A, B = boxes[a], boxes[b]
-                assert A[2] <= B[0] or B[2] <= A[0] or A[3] <= B[1] or B[3] <= A[1], (a, b)
-    assert W * H <= (100 + 60 + 30 + 100 + 15) * 90      # no worse than one shelf
+    lo, hi, (W, H) = TL.floorplan(sizes, gap=5, channel=10)
+    assert sorted(lo + hi) == sorted(sizes) and lo and hi
+    for shelf in (lo, hi):
+        assert sum(sizes[n][0] for n in shelf) + 5 * (len(shelf) - 1) <= W
+    assert H == max(sizes[n][1] for n in lo) + 10 + max(sizes[n][1] for n in hi)
+    assert W * H <= (100 + 60 + 5) * (90 + 10 + 100)   # no worse than an obvious split
+
+
+def test_track_order_keeps_facing_drops_apart():
+    # a lower-shelf drop of "a" and an upper-shelf drop of "b" at the same x: a's track lower
+    drops = [("a", 1000, "lo", "metal1"), ("b", 1050, "hi", "metal1"), ("a", 5000, "hi", "metal1"),
+             ("b", 9000, "lo", "metal1")]
+    tracks, _ = TL._track_order(["b", "a"], drops, wide=set())
+    assert tracks["a"][0] < tracks["b"][0]
+    # and the opposite pair too: no order satisfies both
+    drops.append(("b", 7000, "lo", "metal1"))
+    drops.append(("a", 7010, "hi", "metal1"))
+    with pytest.raises(Exception, match="cyclic"):
+        TL._track_order(["a", "b"], drops, wide=set())
 
 
 @pytest.fixture(scope="module")
@@ -34,22 +51,37 @@ def clean(tmp_path_factory):
     return TS.view(tmp_path_factory.mktemp("top_layout") / "clean", None)
 
 
-def test_clean_top_floorplan(clean):
+def test_clean_top_signed_off(clean):
     v = clean
-    assert drc.magic_drc(v.dir, v.cell).passed
-    assert drc.klayout_drc(v.gds, v.cell).passed
-    rows = stage.judge(v, "top", log=lambda *_: None)
-    assert [r.name for r in rows] == ["area_mm2"]
-    assert not rows[0].error and rows[0].values == [pytest.approx(v.area_um2 * 1e-6)]
-    assert 0.2 < v.area_um2 * 1e-6 < 1.0
+    rows = {r.name: r for r in stage.judge(v, "top", log=lambda *_: None)}
+    assert set(rows) == {"drc_magic_errors", "drc_klayout_errors", "lvs_errors", "area_mm2"}
+    for name, r in rows.items():
+        assert not r.error, (name, r.error)
+    assert rows["drc_magic_errors"].values == [0]
+    assert rows["drc_klayout_errors"].values == [0]
+    assert rows["lvs_errors"].values == [0]
+    assert rows["area_mm2"].values == [pytest.approx(v.area_um2 * 1e-6)]
+    # the LVS compared the blocks as sub-circuits, with the top's pins
+    report = (v.dir / f"lvs_{v.cell}.out").read_text()
+    for blk in ("oxl_bandgap", "oxl_bias", "oxl_opamp", "dac8"):
+        assert f"Device classes {blk} and {blk} are equivalent" in report
+    assert f"Device classes {v.cell} and {v.cell} are equivalent" in report
+    assert report.rstrip().count("Final result: Circuits match uniquely.") >= 1
+
+
+def _build(clean, tmp_path, fault):
+    return TL.layout(tmp_path / fault, faults=(fault,), blocks=clean.blocks)
 
 
 def test_top_spacing_cut_caught(clean, tmp_path):
-    # the fault is in the top cell only: reuse the clean build's block layouts
-    r = TL.layout(tmp_path / "cut", faults=("spacing_cut",), blocks=clean.blocks)
-    v = stage.View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"],
-                   area_um2=r["area_um2"], floorplan_only=TS.NOT_SIGNED_OFF)
-    assert not drc.magic_drc(v.dir, v.cell).passed
-    assert not drc.klayout_drc(v.gds, v.cell).passed
-    rows = stage.judge(v, "top", log=lambda *_: None)
-    assert rows[0].error and rows[0].values == []
+    r = _build(clean, tmp_path, "spacing_cut")
+    assert not drc.magic_drc(r["dir"], r["name"]).passed
+    assert not drc.klayout_drc(r["gds"], r["name"]).passed
+
+
+@pytest.mark.parametrize("fault", ["net_short", "route_open"])
+def test_top_lvs_faults_caught(clean, tmp_path, fault):
+    r = _build(clean, tmp_path, fault)
+    v = lvs.lvs_cell(r["dir"], r["name"], r["lvs_circuit"])
+    assert not v.passed, fault
+    assert any("final result" in x for x in v.reasons), v.reasons

@@ -152,6 +152,12 @@ rows:
      brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
   - {id: bias.lvs, block: bias, bench: layout, measure: lvs_errors, unit: errors,
      brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
+  - {id: top.drc_magic, block: top, bench: layout, measure: drc_magic_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: top.drc_klayout, block: top, bench: layout, measure: drc_klayout_errors, unit: errors,
+     brief: {text: "zero errors, full DRC deck", max: 0}, limit: {max: 0}, where: typical}
+  - {id: top.lvs, block: top, bench: layout, measure: lvs_errors, unit: errors,
+     brief: {text: "LVS match incl. pins and sizes", max: 0}, limit: {max: 0}, where: typical}
   # ---------------- area (brief) ----------------
   - {id: top.area, block: top, bench: layout, measure: area_mm2, unit: mm2,
      brief: {text: "<= 0.15 mm2, whole subsystem", max: 0.15}, limit: {max: 0.15}, where: typical}
