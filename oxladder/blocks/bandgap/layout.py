@@ -223,10 +223,10 @@ def _via3_iu(cell, cx, cy):
     cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
 
 
-def _cap_array(cell, plan, caps, G, devs):
+def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS):
     """The MIM capacitors as an array laid OVER the MOS rows and resistors (these use
     no metal3/metal4/via2: their routing is li, metal1, metal2), top-aligned with the
-    rows.  One net per column (its units stacked CAP_ROWS high): the column's top plates
+    rows.  One net per column (its units stacked ``rows`` high): the column's top plates
     are joined by a metal4 strap down the column centre, the bottom plates (every one
     vss here) by the generator's own metal4 strip at each cell's right edge, continued
     across the gaps.  Both run up past the array to metal3 buses, one per net, 1.5 um
@@ -238,8 +238,8 @@ def _cap_array(cell, plan, caps, G, devs):
         return
     cols = []
     for units_ in caps:
-        for k in range(0, len(units_), CAP_ROWS):
-            cols.append(units_[k:k + CAP_ROWS])
+        for k in range(0, len(units_), rows):
+            cols.append(units_[k:k + rows])
     W, H = G[cols[0][0][1]].size
     for col in cols:
         for _, n in col:
@@ -250,7 +250,7 @@ def _cap_array(cell, plan, caps, G, devs):
     px, py = W + CAP_GAP, H + CAP_GAP
     width = len(cols) * px - CAP_GAP
     y_top = plan.extent[3]
-    y0 = y_top - CAP_ROWS * py + CAP_GAP
+    y0 = y_top - rows * py + CAP_GAP
     x0 = -width // 2
     g = G[cols[0][0][1]]
     m4 = sorted(g.local("metal4"), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))

@@ -6,7 +6,7 @@
   wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw outside the blocks: bias
   mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso, C_DEC.  The glue cell is laid
   out in rows (oxladder.signoff.place.RowPlan), its most common MIM unit as an array over
-  the rows (the bandgap's _cap_array).
+  the rows (the bandgap's _cap_array); GLUE_* below give its shape.
 - One sub-cell (Magic ``getcell``) per block instance of the top generator's Circuit
   (instances(): xbg, xbias, and inside the DAC wrapper xdac_xlad and xdac_xoa, the output
   op-amp), plus the glue cell, in two shelves with one routing channel between them
@@ -46,7 +46,7 @@ GRID = 0.005
 BLOCK_GAP = 400          # 2 um between blocks (nwell.2a 1.27, capm.11 metal3 keep-out 1.34)
 RING_W = 200             # 1 um metal4 rings
 RING_GAP = 200           # 1 um ring to ring and ring to blocks
-GLUE_ROW_MAX = 40000     # 200 um
+GLUE_ROW_MAX = 34000     # 170 um
 
 
 def _inputs(inputs):
@@ -80,62 +80,90 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
     return c
 
 
-def glue_layout(outdir: Path, inputs=None) -> dict:
-    """The glue devices in rows: nfets, pfets, resistors by model, MIMs (RowPlan)."""
+# The glue's shape, chosen by building it for every row grouping, row length and MIM
+# column height tried (2026-12-16) and keeping the smallest top outline: all kinds in one
+# group cut into rows of <= 170 um, the 18 C_DEC/C_FILT MIM units in columns of 6 over
+# them (glue 207.5 x 245.5 um, 0.0510 mm2; it was 232.5 x 288.2, 0.0670, in rows by kind
+# under a 6 x 4 array that mostly covered empty space).
+GLUE_GROUPS = (("nfet", "pfet", "res"),)   # the glue's row groups, bottom up (see glue_layout)
+GLUE_CAP_ROWS = 6
+KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
+
+
+def glue_layout(outdir: Path, inputs=None, row_max: int = None, cap_rows: int = None,
+                groups_spec=None) -> dict:
+    """The glue devices in rows (RowPlan), bottom up: one group of rows per entry of
+    ``groups_spec`` (kinds "nfet", "pfet", "res", in that order within a row, KIND_GAP
+    where the kind changes), each group cut into rows of at most ``row_max``; then the
+    most common MIM unit as an array laid over the rows, top-aligned with them (the
+    bandgap's _cap_array: ``cap_rows`` units per column), and the other MIMs in a row
+    above it."""
     from oxladder.blocks.bandgap.layout import _cap_array, gencell_of
+    row_max = row_max or GLUE_ROW_MAX
+    cap_rows = cap_rows or GLUE_CAP_ROWS
+    groups_spec = groups_spec or GLUE_GROUPS
     circ = glue_circuit(inputs)
     devs = {d.name: d for d in circ.devices}
     units = [(f"{d.name}_{k}", d.name) for d in circ.devices for k in range(int(d.params.get("m", 1)))]
     want = {n: gencell_of(devs[n]) for _, n in units}
     keys = list(want)
     G = dict(zip(keys, M.probe([want[k] for k in keys], Path(outdir) / "probe")))
-    # MIMs: the most common unit size goes into an array over the rows (as the bandgap's);
-    # the others get a row of their own above it
     mims = [d.name for d in circ.devices if d.kind == "mim"]
     sizes = {}
     for n in mims:
         sizes.setdefault(G[n].size, []).append(n)
     arr = max(sizes.values(), key=lambda v: sum(int(devs[n].params.get("m", 1)) for n in v)) if mims else []
-    groups = {}
-    for inst, n in units:
+
+    def kind(n):
         d = devs[n]
-        if n in arr:
-            continue
-        key = (0, d.model) if d.kind == "mos" else (1, "res") if d.kind == "res" else (3, "mim")
-        groups.setdefault(key, []).append((inst, n))
+        if d.kind == "mos":
+            return "nfet" if "nfet" in d.model else "pfet"
+        return d.kind
+    by_kind = {}
+    for inst, n in units:
+        if n not in arr:
+            by_kind.setdefault(kind(n), []).append((inst, n))
+    missing = set(by_kind) - {"mim"} - {k for g in groups_spec for k in g}
+    if missing:
+        raise ValueError(f"glue layout: no row group for {sorted(missing)}")
     cell = M.Cell(circ.name)
     plan = RowPlan(cell)
 
-    def rowdev(inst, n):
+    def rowdev(inst, n, space):
         d = devs[n]
         nets = dict(d.pins)
         if d.kind == "mos":
-            return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"])
+            return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], space_before=space)
         if d.kind == "res":
-            return RowDevice(inst, G[n], p=nets["p"], n=nets["n"])
+            return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], space_before=space)
         return RowDevice(inst, G[n], c0=nets["c0"], c1=nets["c1"])
 
-    y = 0
-    for key, g in sorted(groups.items()):
-        if key[0] == 3 and arr:     # the array first, then the odd MIMs clear of it
-            _cap_array(cell, plan, [[u for u in units if u[1] == n] for n in arr], G, devs)
-            y = plan.extent[3] + 400
-            arr = []
+    def rows_of(members):
         chunk, width, rows = [], 0, []
-        for inst, n in g:
-            w = G[n].size[0] + plan.gap
-            if chunk and width + w > GLUE_ROW_MAX:
+        for inst, n in members:
+            w = G[n].size[0] + plan.gap + (KIND_GAP if chunk and kind(n) != kind(chunk[-1][1]) else 0)
+            if chunk and width + w > row_max:
                 rows.append(chunk)
                 chunk, width = [], 0
             chunk.append((inst, n))
             width += w
-        if chunk:
-            rows.append(chunk)
-        for r in rows:
-            rd = [rowdev(i, n) for i, n in r]
-            y = plan.row(rd, y=y, center=0, gap=0 if rd[0].kind == "mos" else None)
+        return rows + ([chunk] if chunk else [])
+
+    y = 0
+    for spec in groups_spec:
+        members = [u for k in spec for u in by_kind.get(k, [])]
+        for r in rows_of(members):
+            # MOS units of one kind abut (their wells and guard rings merge); resistors keep
+            # the usual gap; a change of kind gets KIND_GAP
+            rd = [rowdev(i, n, 0 if not k else KIND_GAP if kind(n) != kind(r[k - 1][1])
+                         else plan.gap if kind(n) == "res" else 0)
+                  for k, (i, n) in enumerate(r)]
+            y = plan.row(rd, y=y, center=0, gap=0)
     if arr:
-        _cap_array(cell, plan, [[u for u in units if u[1] == n] for n in arr], G, devs)
+        _cap_array(cell, plan, [[u for u in units if u[1] == n] for n in arr], G, devs, rows=cap_rows)
+        y = plan.extent[3] + 400
+    for r in rows_of(by_kind.get("mim", [])):
+        y = plan.row([rowdev(i, n, 0) for i, n in r], y=y, center=0)
     order = [p for p in ("vss", "vdd") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
     cols = plan.join(order)
@@ -270,11 +298,11 @@ def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0):
 
 
 # ---- routing channel between the shelves (internal units) --------------------------------
-CH_MARGIN = 400          # shelf edge to the first track (capm.11 keeps metal3 1.34 um off a MIM)
-CH_TOP = 600             # last track to the upper shelf: room for the port stubs
+CH_MARGIN = 300          # shelf edge to the first track (capm.11 keeps metal3 1.34 um off a MIM)
+CH_TOP = 450             # last track to the upper shelf: room for the port stubs
 TRACK_W = 80             # metal3 signal track (0.4 um, the via2 pad)
-WIDE_W = 400             # metal3 track of a supply or reference net, or of a metal5 pin (2 um)
-TRACK_SPACE = 80         # 0.4 um (met3.2 0.3)
+WIDE_W = 300             # metal3 track of a supply or reference net, or of a metal5 pin (1.5 um)
+TRACK_SPACE = 60         # 0.3 um (met3.2)
 PIN_DEPTH = 300          # a metal1 pin this far below its block's top edge is reached by metal1
 VIA1_OFF = 100           # pin edge to its via1 centre
 DROP_SEP = 120           # metal2 drops of different nets closer than this conflict
