@@ -476,11 +476,15 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
                 cell.label_iu(net, "metal2", cx - 32, min(end, end - s * 64), cx + 32, max(end, end - s * 64))
             elif (i, net) != opened:
                 cell.via2_iu(cx, end)
-    for net in ("outp", "outn"):
-        if net in ty:
-            a, _ = span[net]
-            w = tracks[net][1]
-            cell.label_iu(net, "metal3", a - 400, ty[net] - w // 2, a - 320, ty[net] + w // 2)
+    # every track carries its net's name (the top's outputs as ports): the extraction keeps
+    # them, so the benches' probes (xdut.vbg, xdut.refp, ...) name the same nets at sch and pex
+    for net in track_nets:
+        if net in ("vdd", "vss"):
+            continue
+        a, _ = span[net]
+        w = tracks[net][1]
+        cell.label_iu(net, "metal3", a - 400, ty[net] - w // 2, a - 320, ty[net] + w // 2,
+                      port=net in circ.ports)
 
     if "net_short" in faults:
         # a metal2 bar joining the outp and outn tracks, clear of every drop
