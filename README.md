@@ -132,7 +132,16 @@ sweep) has not been run end to end.
   held 1 us, `static_drift_lsb` < 0.001 LSB proves the samples settled), full-scale settling
   125-144 ns, noise at full scale 130-182 uVrms (limit 200). The full sweep and MC of the chain
   have not been run.
-- **Area: fails.** The top floorplan (every block as a sub-cell with supply rings, DRC clean)
-  is 0.2481 mm2 against the brief's 0.15 mm2. It is not routed between blocks and has no top
-  LVS or extraction: `top.area` is the only top layout row, and the floorplan is not called
-  signed off.
+- **Top layout (session 4):** placed and routed from the tool's Magic Tcl: the four blocks and a
+  glue cell of the top's own devices in two shelves, every net between them in one metal3
+  channel, block supplies on the vdd/vss rings (docs/signoff.md). Magic and KLayout full DRC 0
+  errors, netgen LVS against the top generator's Circuit (the blocks as sub-circuits) matches
+  uniquely with pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC)
+  are caught. Top sign-off (build, both DRCs, LVS) took 73 s wall, 78 CPU-s.
+  The top extraction (flattened R+C, 8.6 s, 27.6 k resistors, 12.4 k capacitors) is **not**
+  re-simulated: at tt the extracted step bench failed its transient operating point ("timestep
+  too small", with and without KLU) and the noise bench passed ngspice's 30-minute timeout, so
+  it is in neither `make test` nor `--form full`.
+- **Area: fails.** The top outline is 0.2440 mm2 (was 0.2481 as an unrouted floorplan; the glue
+  cell went from 0.0670 to 0.0510 mm2) against the brief's 0.15 mm2; the block cells alone sum to
+  about 0.21 mm2.

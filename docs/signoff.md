@@ -87,3 +87,31 @@ Benches not re-run after extraction, and why:
 - op-amp `op`: its device checks address schematic instance names that the flattened extraction renames.
 - op-amp `cmloop`: it needs the CM loop broken at a port the layout does not have.
 - every block's Monte Carlo.
+
+## The top level (`oxladder/blocks/top/layout.py`, `signoff.py`)
+
+The top cell holds one sub-cell per block instance of the top generator's Circuit (bandgap,
+bias, the ladder and the output op-amp of the DAC wrapper) plus a "glue" cell with every kit
+device the top generator and the DAC wrapper draw outside the blocks (reference drivers, filter,
+string, Rin/Rf/Cf, C_DEC). Placement is two shelves with one routing channel between them: the
+lower shelf stands upright with its tops on the channel, the upper shelf is turned upside down,
+so every block's pins, all on its top edge, face the channel. Every block writer puts each port
+on its top edge (metal1 column ends; the ladder's refp/refn are metal5 straps straight from their
+reference plates, so the reference current enters at the plates as before).
+
+Routing comes from the generator's Circuit (`instance_nets()`): one metal3 track per net in the
+channel, metal2 drops from the pins (via1 at the pin, via2 at the track). A drop coming up from the
+lower shelf and one coming down from the upper shelf at nearly the same x would overlap, so the
+tracks are ordered by that vertical constraint (`_track_order`; a cycle is an error). vdd and
+vss get 1.5 um tracks from ring to ring with via3 arrays into the metal4 rings (vss outer, vdd
+inner); refp/refn 1.5 um tracks. The code bits end in labelled metal2 stubs, outp/outn are
+labelled ports on their tracks, and every other track carries its net's name.
+
+LVS compares the top, hierarchically, with `lvs_circuit()`: the top generator's Circuit with each
+block's sub-circuit replaced by the circuit that block's own LVS uses (the ladder's adds its
+layout-only centre dummy, all pins on vss). netgen matches the four blocks as sub-circuits and
+flattens the two cells that exist on one side only (the schematic's DAC wrapper, the layout's glue
+cell) into the top. Planted faults: `net_short` (outp and outn tracks joined by metal2: LVS fails),
+`route_open` (the bias block's ibg pin left off its track: LVS fails), `spacing_cut` (metal4
+0.1 um from the vss ring: both DRCs fail); tests/test_signoff_top.py holds each, and the fault gate
+lists them. Density and fill are not checked on the top either: it is not a finished tile.
