@@ -55,3 +55,20 @@ def test_wrapped_extraction_keeps_port_order_and_internal_names():
     assert "r1 a vg 1" in out and "amp_flat" not in out and stage.defines(out, "amp")
     with pytest.raises(RuntimeError):
         pex.wrap_layout_subckt(lay, "amp_flat", "amp", ["a", "b", "c"])
+
+
+def test_pex_jobs_typical_only_and_bench_filter(tmp_path):
+    """A target marked typical_only re-runs only at the typical condition (the top's full
+    form); without it every non-MC condition of the bench stays; benches narrows by name."""
+    from oxladder.conditions import Condition
+    from oxladder.runner import Bench
+    deck = tmp_path / "d.spice"
+    deck.write_text("* deck\n")
+    conds = [Condition(), Condition(corner="ss", temp=125, vdd=1.62), Condition(corner="ff", temp=-40, vdd=1.98)]
+    jobs = [(Bench("b", "one", deck, {"n.spice": NET}, ["x"]), conds),
+            (Bench("b", "two", deck, {"n.spice": NET}, ["x"]), conds)]
+    every = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"]), PEX)
+    assert [len(cs) for _, cs in every] == [3, 3]
+    typ = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"], benches=("two",), typical_only=True), PEX)
+    assert [(b.name, [c.name for c in cs]) for b, cs in typ] == [("two", [Condition().name])]
+    assert all(b.stage == "pex" for b, _ in typ)

@@ -15,10 +15,12 @@ from .magic import run_magic
 
 
 def extract_pex(mag_dir: Path, cell: str, ports: list, name: str | None = None,
-                out: Path | None = None, tolerance: float = 10) -> dict:
+                out: Path | None = None, tolerance: float = 10, resistance: bool = True) -> dict:
     """Return {"path", "text", "seconds", "resistors", "capacitors"}.
 
-    ports: the schematic's port order; every one must be a label in the layout."""
+    ports: the schematic's port order; every one must be a label in the layout.
+    resistance=False: devices and wiring capacitance only (no extresist), for a cell whose
+    R+C netlist is too big to simulate (the top: see oxladder/blocks/top/signoff.py)."""
     mag_dir = Path(mag_dir).resolve()
     name = name or cell
     flat = f"{cell}_flat"
@@ -28,6 +30,17 @@ def extract_pex(mag_dir: Path, cell: str, ports: list, name: str | None = None,
         if f.is_file():
             f.unlink()
     raw = pdir / f"{flat}.spice"
+    r_on = f"""extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p {pdir}
+extresist tolerance {tolerance}
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on""" if resistance else """extract all
+ext2spice lvs
+ext2spice cthresh 0"""
     tcl = f"""
 addpath {mag_dir}
 load {mag_dir}/{cell}.mag
@@ -37,23 +50,16 @@ load {flat}
 cellname filepath {flat} {pdir}
 select top cell
 extract path {pdir}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim -p {pdir}
-extresist tolerance {tolerance}
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
+{r_on}
 ext2spice -p {pdir} -o {raw}
 """
     t0 = time.monotonic()
     run_magic(tcl, pdir, f"pex_{cell}")
     if not raw.exists():
         raise RuntimeError(f"PEX wrote no netlist for {cell} (see {pdir}/pex_{cell}.log)")
+    kind = "R+C extraction" if resistance else "C-only extraction (no wiring resistance)"
     body = wrap_layout_subckt(raw.read_text(), flat, name, ports,
-                              header=f"{name}: flattened R+C extraction of layout cell {cell} (Magic extresist)",
+                              header=f"{name}: flattened {kind} of layout cell {cell} (Magic)",
                               where=f"PEX of {cell}")
     text = body
     out = Path(out or mag_dir / f"{name}_pex.spice")

@@ -35,6 +35,8 @@ class PexTarget:
     subckt: str                 # the schematic sub-circuit the extraction stands in for
     ports: list                 # its port order (every one a label in the layout)
     benches: tuple | None = None  # bench names to re-run (None: every bench whose netlist defines it)
+    resistance: bool = True     # False: devices + wiring capacitance only (pex.extract_pex)
+    typical_only: bool = False  # re-run at the typical condition only, whatever the form
 
 
 @dataclass
@@ -131,7 +133,7 @@ def _judge_floorplan(view: View, block: str, log=print) -> list[Measurement]:
 def extract(view: View) -> str:
     """Flattened R+C extraction, wrapped as the schematic sub-circuit."""
     t = view.pex
-    return pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt)["text"]
+    return pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt, resistance=t.resistance)["text"]
 
 
 # The KLU solver: with thousands of parasitic resistors the default sparse solver needs
@@ -161,6 +163,8 @@ def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> 
         if not files:
             continue
         cs = [c for c in (conditions if conditions is not None else conds) if not c.is_mc]
+        if target.typical_only:
+            cs = [c for c in cs if c.name == Condition().name]
         if cs:
             out.append((pex.as_pex(bench, files), cs))
     return out

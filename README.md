@@ -138,10 +138,14 @@ sweep) has not been run end to end.
   errors, netgen LVS against the top generator's Circuit (the blocks as sub-circuits) matches
   uniquely with pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC)
   are caught. Top sign-off (build, both DRCs, LVS) took 73 s wall, 78 CPU-s.
-  The top extraction (flattened R+C, 8.6 s, 27.6 k resistors, 12.4 k capacitors) is **not**
-  re-simulated: at tt the extracted step bench failed its transient operating point ("timestep
-  too small", with and without KLU) and the noise bench passed ngspice's 30-minute timeout, so
-  it is in neither `make test` nor `--form full`.
+  Top extraction: the flattened R+C netlist (8.6 s, 27.6 k resistors, 12.4 k capacitors) does
+  **not** simulate: at tt the step bench's transient operating point failed ("timestep too
+  small") under KLU and ran past the 30-minute bench timeout without it; the noise bench also
+  passed 30 minutes. So only `--form full` re-runs the top's step bench, at typical only, on a
+  **C-only** extraction (devices and wiring capacitance, no wiring resistance): full-scale
+  settling 144.0 ns (schematic 133.3), major carry 66.3 ns (45.6), both within 200 ns. That top
+  sign-off costs 663 s wall, 11.4 CPU-minutes (the step bench 557 s), too much for `make test`.
+  No R+C figure of the whole chain exists; each block's figures hold on its own R+C extraction.
 - **Area: fails.** The top outline is 0.2440 mm2 (was 0.2481 as an unrouted floorplan; the glue
   cell went from 0.0670 to 0.0510 mm2) against the brief's 0.15 mm2; the block cells alone sum to
   about 0.21 mm2.

@@ -115,3 +115,11 @@ cell) into the top. Planted faults: `net_short` (outp and outn tracks joined by 
 `route_open` (the bias block's ibg pin left off its track: LVS fails), `spacing_cut` (metal4
 0.1 um from the vss ring: both DRCs fail); tests/test_signoff_top.py holds each, and the fault gate
 lists them. Density and fill are not checked on the top either: it is not a finished tile.
+
+Extraction of the top: the flattened R+C netlist (27.6 k resistors, 12.4 k capacitors) did not
+simulate (the step bench's transient operating point failed under KLU and ran past 30 minutes
+without it; the noise bench ran past 30 minutes). `--form full` therefore re-runs the step bench,
+at typical only (`PexTarget.typical_only`), on a C-only extraction (`PexTarget.resistance=False`:
+devices and wiring capacitance, no wiring resistance), which checks the dynamics the routing
+loads; static INL/DNL would not change without resistance, so the code sweep is not re-run. The
+short form has no top extraction (about 11 CPU-minutes).
