@@ -7,8 +7,8 @@ and the sign-off stage gives drc/lvs/area rows.  Planted faults, each caught:
 spacing_cut (metal4 0.1 um from the vss ring: both DRCs), net_short (outp and outn
 tracks joined: LVS), route_open (the bias block's ibg pin off its track: LVS).
 
-One clean build per module (blocks + top, about a minute); the fault builds reuse its
-block layouts.  The module's tests run on one xdist worker (xdist_group; make test
+One clean build per module (blocks + top); the fault builds reuse its block layouts.
+The module took 165-190 s wall, about 175 CPU-s, on the shared machine (2026-12-16).  The module's tests run on one xdist worker (xdist_group; make test
 uses --dist loadgroup)."""
 import shutil
 
