@@ -29,8 +29,11 @@ izp 0 inn dc 0 ac 0
 izn inp 0 dc 0 ac 0
 .control
 set noaskquit
-* transient operating point (the chain has a zero-current state; source stepping fails at ff -40 C)
-optran 1 0 0 1u 300u 0
+* transient operating point (the chain has a zero-current state; source stepping fails at ff -40 C),
+* with the supplies ramped over 100 us: without the ramp it failed ("timestep too small") at
+* sf_27C_1v62 and fs_m40C_1v98 in the full form; with it those give 67.0 / 88.0 MHz and tt,
+* ss_125C_1v62, ff_m40C_1v98 keep their UGB to 0.01 % (measured)
+optran 1 0 0 1u 300u 100u
 op
 let iop_ua = i(viop) * 1e6
 let pwr = (-i(vdda) + i(viop)) * ${VDD} * 1000
