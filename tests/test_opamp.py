@@ -61,6 +61,31 @@ def test_fault_input_w_double(tmp_path):
         assert r["pass"] is False, (rid, r["value"])
 
 
+def test_fault_cm_sense_cap_open(tmp_path):
+    """The port-only CMFB stability row (bench cmstep, which also runs on the extraction)
+    must catch a CM loop near instability: the sense feed-forward MIMs left out."""
+    rows = _run_fault(tmp_path, "cm_sense_cap_open", {"cmstep", "cmloop"})
+    r = rows["opamp.cmfb_pm_port"]
+    assert not r["error"], r["error"]
+    assert r["pass"] is False and r["value"] < 47, r
+    assert rows["opamp.cmfb_pm"]["pass"] is False          # the probe agrees it is a real fault
+
+
+def test_cm_port_pm_reads_the_probe_loop(tmp_path):
+    """cmstep's port figure against cmloop's probe PM in the schematic: it reads 12.8-14.1 deg
+    lower over the full form (the CMFB pair's tail pole, see spec.yaml cmfb_pm_port); a bench
+    that drifted from the probe's loop would leave that band."""
+    from oxladder.blocks import opamp
+    inputs = Inputs(form="short").validate()
+    jobs = [(b, c) for b, conds in opamp.benches(inputs) if b.name in ("cmloop", "cmstep")
+            for c in conds if c.name in ("tt_27C_1v8", "ss_125C_1v62")]
+    ms = run_all(jobs, tmp_path)
+    v = {(m.condition.name, m.name): m.value for m in ms}
+    for c in ("tt_27C_1v8", "ss_125C_1v62"):
+        d = v[(c, "cm_pm_deg")] - v[(c, "cm_port_pm_deg")]
+        assert 12.0 < d < 15.0, (c, v[(c, "cm_pm_deg")], v[(c, "cm_port_pm_deg")])
+
+
 def test_netlist_has_no_ideal_element():
     from oxladder.blocks.opamp import generate
     from oxladder.netlist import emit
