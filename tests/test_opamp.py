@@ -83,7 +83,7 @@ def test_fault_cm_sense_cap_open(tmp_path):
 
 
 def test_cm_port_pm_reads_the_probe_loop(tmp_path):
-    """cmstep's port figure against cmloop's probe PM in the schematic: it reads 12.8-14.1 deg
+    """cmstep's port figure against cmloop's probe PM in the schematic: it reads 12.8-14.2 deg
     lower over the full form (the CMFB pair's tail pole, see spec.yaml cmfb_pm_port); a bench
     that drifted from the probe's loop would leave that band."""
     from oxladder.blocks import opamp

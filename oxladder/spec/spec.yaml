@@ -36,7 +36,7 @@ rows:
   # gain recovered from the vcm -> output-CM transfer, T = H / (1 - H)), so that it also runs
   # on the extraction, where cmloop (which breaks the loop inside) cannot.  It reads the loop
   # through the tail node of the CMFB pair, one more pole than the probe sees: over the 45
-  # full-form corners it read 12.8-14.1 deg below cmloop's cm_pm_deg (measured 2026-12-16).
+  # full-form corners it read 12.8-14.2 deg below cmloop's cm_pm_deg (measured 2026-12-16).
   # 47 = the cmfb_pm limit 60 minus the smallest of those offsets, rounded down: a loop
   # at the probe's limit reads at least 47.2 here.
   - {id: opamp.cmfb_pm_port, block: opamp, bench: cmstep, measure: cm_port_pm_deg, unit: deg,

@@ -10,7 +10,7 @@
 * (H is used as it is, not as H / H(0): H(0) rounds to exactly 1 when the loop gain is high).
 * T' is not exactly T: a signal on mc2 reaches mc1's current through the pair's tail node
 * (one more pole), so T_est's phase margin cm_port_pm_deg reads lower than cmloop's probe
-* figure, by 12.8-14.1 deg over the full form (measured; spec.yaml, opamp.cmfb_pm_port).
+* figure, by 12.8-14.2 deg over the full form (measured; spec.yaml, opamp.cmfb_pm_port).
 * The closed-loop poles are those of 1 + T either way: a loop near instability shows as a
 * collapse of cm_port_pm_deg (cm_sense_cap_open fault: ~4.5 deg, probe ~5.5) and as peaking
 * of |H| (cm_peak_db), printed beside it.
