@@ -61,22 +61,8 @@ def test_extracted_rows_pass(clean):
         results.format_table(unmeasured)
     lines = [l for l in lines if l["corner"] != "-"]
     assert lines
-    bad = [l for l in lines if l["verdict"] != "PASS" and l["row"] not in KNOWN_PEX_FAILURES]
+    bad = [l for l in lines if l["verdict"] != "PASS"]
     assert not bad, results.format_table(bad)
-
-
-# Known and reported (datasheet, README, issue note), not hidden: the CMFB loop loses ~8 deg in
-# the layout; the port-only figure reads 44.3 deg at tt and 42.7 at ss_125C_1v62 on the
-# extraction against 47 (schematic 52.9 / 50.9).  The strict xfail below turns the run red
-# the day it passes, so that this list is emptied then.
-KNOWN_PEX_FAILURES = {"opamp.cmfb_pm_port"}
-
-
-@pytest.mark.xfail(strict=True, reason="extracted CMFB port PM below 47 deg (44.3 tt, 42.7 ss_125C_1v62)")
-def test_extracted_cmfb_port_pm(clean):
-    lines, _ = results.check(clean, blocks=["opamp"], stages=["pex"])
-    rows = [l for l in lines if l["row"] in KNOWN_PEX_FAILURES and l["corner"] != "-"]
-    assert rows and all(l["verdict"] == "PASS" for l in rows), results.format_table(rows)
 
 
 def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):
