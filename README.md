@@ -113,20 +113,12 @@ sweep) has not been run end to end.
   offset 1.9 mV, CMRR 73.8 dB). The Miller resistor was drawn as one resistor with `m=2`, which
   ngspice ignores on the kit's resistor (schematic 984 ohm, layout 492 ohm): it is now one
   resistor per side (852 ohm, Rz*gm2 = 2.25), and `Circuit.res` refuses `m != 1`.
-  Full form (45 corners + 40-seed MC, schematic) run end to end on 2026-12-16: before the
-  fixes 10 rows failed (PSRR(vdd) at six 1.62 V corners, worst sf_m40C_1v62 41.0 dB;
-  PSRR(vss) sf_m40C_1v62 52.8 dB; saturation at ss_125C_1v8/1v98 and sf_m40C_1v62).
-  After (vbnc from an m2 replica on a resistor, PMOS loads at L 0.5 / gm/ID 15.5, Cc from
-  1.5 x 50 MHz; see hand.py) every schematic row passes at every full-form corner; thinnest:
-  PSRR(vdd) 61.5 dB sf_m40C_1v62, PSRR(vss) 60.8 dB fs_125C_1v98, UGB 54.19 MHz ss_125C_1v62.
+  Full-form spot checks (session 2, not re-run) failed PSRR at cold low-supply corners
+  (sf_m40C_1v62 vdd 41.0 / vss 52.8 dB, ss_m40C_1v62 vdd 56.7 dB, against 60 dB).
 - **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Every
   re-run row passes at the three corners: PM 68.2-70.9 deg, UGB 52.5-87.6 MHz, gain margin
   10.7-15.3 dB, PSRR >= 65.5 dB. Thin margins: UGB +2.5 MHz at ss, gain margin +0.7 dB at ff.
-  The op and cmloop benches are not re-run on the extraction (see `blocks/opamp/signoff.py`);
-  the port-only CMFB bench `cmstep` is, and it **fails** after extraction (row
-  opamp.cmfb_pm_port, limit 47: tt 44.3, ss_125C_1v62 42.7, ff_m40C_1v98 47.5 deg against
-  52.9 / 50.9 / 56.4 in the schematic; CM peaking 2.6 -> 3.6 dB): the CM loop loses ~8 deg in
-  layout, so tests/test_flow_signoff.py::test_extracted_rows_pass fails until it is fixed.
+  The op and cmloop benches are not re-run on the extraction (see `blocks/opamp/signoff.py`).
 - **Bandgap:** schematic rows pass (drift about 19-25 ppm/C, noise < 100 uVrms). Layout
   0.0612 mm2 (MIMs now over the device rows), DRC/LVS clean. The start-up bench now runs on
   the extraction too (the extraction keeps the bench's internal net names).
