@@ -101,56 +101,62 @@ Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE.
 
-## Status (what meets its spec today, measured by the benches, 2026-12-16, session 3)
+## Status (what meets its spec today, measured by the benches, 2026-12-16, session 4)
 
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
 netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
-block with sign-off made at the end of this session (see its inputs table); `make` (the full
-sweep) has not been run end to end.
+block with sign-off made at the end of session 4 (its inputs table says so). `make` (the full
+sweep with sign-off at every corner) has **not** been run end to end; the full form was run at
+schematic level for every block except the top (below).
 
-- **Op-amp, schematic:** every row passes at the short-form corners (UGB 52.7-82.1 MHz, PM
-  72.5-79.7 deg, gain margin 13.5-18.7 dB, PSRR >= 68.8 dB, CMFB PM 62.4-68.2 deg; MC 8 seeds:
-  offset 1.9 mV, CMRR 73.8 dB). The Miller resistor was drawn as one resistor with `m=2`, which
-  ngspice ignores on the kit's resistor (schematic 984 ohm, layout 492 ohm): it is now one
-  resistor per side (852 ohm, Rz*gm2 = 2.25), and `Circuit.res` refuses `m != 1`.
-  Full-form spot checks (session 2, not re-run) failed PSRR at cold low-supply corners
-  (sf_m40C_1v62 vdd 41.0 / vss 52.8 dB, ss_m40C_1v62 vdd 56.7 dB, against 60 dB).
+- **Op-amp, schematic:** every row passes at the short-form corners and the 8-seed MC (Cc now
+  from a 1.45 x 50 MHz UGB target, for the bias-fed UGB at ss_125C_1v62). The full form (45
+  corners + 40-seed MC, schematic) was run this session and **10 rows fail**: PSRR(vdd) at six
+  1.62 V corners (worst sf_m40C_1v62 41.0 dB, ss_m40C_1v62 56.7, tt_m40C_1v62 57.2,
+  ff_m40C_1v62 57.6, sf_27C_1v62 53.4), PSRR(vss) at sf_m40C_1v62 (52.8 dB), and saturation at
+  ss_125C_1v8/1v98 (m2) and sf_m40C_1v62 (CMFB pair). A fix exists on branch `h_opamp` (commit 085beda, kept in this repository, not on main) (vbnc
+  from a replica of the NMOS cascode on a resistor, stage-1 PMOS loads and CMFB diodes at L 0.5
+  / gm/ID 15.5, Cc from 1.5 x 50 MHz): with it every schematic row passes at all 45 corners,
+  but it was **not merged**: it slowed the DAC's full-scale settling to 232 ns at tt and more
+  than 350 ns at ss_125C_1v62 (limit 200; 140 ns before), and its new port-only CMFB stability
+  row (`cmstep`, >= 47 deg) fails after extraction (44.3 deg tt, 42.7 ss_125C_1v62).
 - **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Every
-  re-run row passes at the three corners: PM 68.2-70.9 deg, UGB 52.5-87.6 MHz, gain margin
-  10.7-15.3 dB, PSRR >= 65.5 dB. Thin margins: UGB +2.5 MHz at ss, gain margin +0.7 dB at ff.
-  The op and cmloop benches are not re-run on the extraction (see `blocks/opamp/signoff.py`).
-- **Bandgap:** schematic rows pass (drift about 19-25 ppm/C, noise < 100 uVrms). Layout
-  0.0612 mm2 (MIMs now over the device rows), DRC/LVS clean. The start-up bench now runs on
-  the extraction too (the extraction keeps the bench's internal net names).
-- **Bias:** the op-amp run from the bias **fails** its UGB at ss_125C_1v62: 49.84 MHz against
-  50 (schematic and extracted), since the real Miller resistor lowered the op-amp's ss UGB to
-  52.7 MHz; `tests/test_bias.py` still allows that one corner (MAY_FAIL), a hole to close.
-- **DAC (ladder + buffer, ideal references):** passes at the short form and MC; ladder layout
-  0.0487 mm2, DRC/LVS clean, ring and shield pass.
+  re-run row passes at the three corners (numbers in the datasheet; gain margin at
+  ff_m40C_1v98 is the thinnest, +0.7 dB). The op and cmloop benches cannot run on the
+  extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
+  shown on main; the `h_opamp` branch's `cmstep` bench says it loses ~8 deg there.
+- **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC
+  (drift, start-up at both ramps, line regulation, PSRR, noise, power). Layout 0.0612 mm2,
+  DRC/LVS clean; its benches re-run on the extraction at the short form.
+- **Bias:** at the full form (schematic) every current row passes; the op-amp run from the bias passed at 43 corners and did not start
+  at sf_27C_1v62 and fs_m40C_1v98. Its bench now starts with a 100 us supply ramp: those two
+  give 67.0 / 88.0 MHz and the other corners keep their UGB to 0.01 % (spot-checked, not a full
+  re-run). The MAY_FAIL allowance in `tests/test_bias.py` is gone: the bias-fed UGB at
+  ss_125C_1v62 is above 50 MHz at the short form (datasheet).
+- **DAC (ladder + buffer, ideal references):** passes every row at the full form (schematic,
+  45 corners, 40 seeds) and at the short form after extraction; ladder layout DRC/LVS clean,
+  ring and shield pass. The code sweep is one dc sweep of a decoded code voltage (every code
+  solved from the last: 4 min instead of 28 for the extracted ladder, same INL/DNL).
 - **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
-  row at the three short-form corners: INL 0.16-0.35 LSB, DNL 0.11-0.20 LSB (static: each code
-  held 1 us, `static_drift_lsb` < 0.001 LSB proves the samples settled), full-scale settling
-  125-144 ns, noise at full scale 130-182 uVrms (limit 200). The full sweep and MC of the chain
-  have not been run. The code sweep is a staircase, not the DC sweep the brief asks for: ngspice's
-  Newton does not converge on the chain (the op-amp alone needs gmin stepping even for 1 mV
-  steps of vdd), and a dc sweep of transient operating points was no faster (293-381 against
-  209-294 CPU s a corner) and unsettled at ff_m40C_1v98 (header of `blocks/top/benches/codesweep.spice`).
-  The deck errors unless the bandgap sits within 1.0-1.4 V at every code (test: start-up leg
-  removed).
-- **Top layout (session 4):** placed and routed from the tool's Magic Tcl: the four blocks and a
-  glue cell of the top's own devices in two shelves, every net between them in one metal3
-  channel, block supplies on the vdd/vss rings (docs/signoff.md). Magic and KLayout full DRC 0
-  errors, netgen LVS against the top generator's Circuit (the blocks as sub-circuits) matches
-  uniquely with pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC)
-  are caught. Top sign-off (build, both DRCs, LVS) took 73 s wall, 78 CPU-s.
-  Top extraction: the flattened R+C netlist (8.6 s, 27.6 k resistors, 12.4 k capacitors) does
-  **not** simulate: at tt the step bench's transient operating point failed ("timestep too
-  small") under KLU and ran past the 30-minute bench timeout without it; the noise bench also
-  passed 30 minutes. So only `--form full` re-runs the top's step bench, at typical only, on a
-  **C-only** extraction (devices and wiring capacitance, no wiring resistance): full-scale
-  settling 144.0 ns (schematic 133.3), major carry 66.3 ns (45.6), both within 200 ns. That top
-  sign-off costs 663 s wall, 11.4 CPU-minutes (the step bench 557 s), too much for `make test`.
-  No R+C figure of the whole chain exists; each block's figures hold on its own R+C extraction.
-- **Area: fails.** The top outline is 0.2440 mm2 (was 0.2481 as an unrouted floorplan; the glue
-  cell went from 0.0670 to 0.0510 mm2) against the brief's 0.15 mm2; the block cells alone sum to
-  about 0.21 mm2.
+  row at the three short-form corners (INL, DNL, settling, noise; numbers in the datasheet).
+  The full sweep and MC of the chain have not been run. The code sweep is a staircase (each
+  code held 1 us, `static_drift_lsb` proves the samples settled), not the DC sweep the brief
+  asks for: ngspice's Newton does not converge on the chain (the op-amp alone needs gmin
+  stepping even for 1 mV steps of vdd), and a dc sweep of transient operating points was no
+  faster (293-381 against 209-294 CPU s a corner) and unsettled at ff_m40C_1v98 (header of
+  `blocks/top/benches/codesweep.spice`). The deck errors unless the bandgap sits within
+  1.0-1.4 V at every code (test: start-up leg removed).
+- **Top layout:** placed and routed from the tool's Magic Tcl: the four blocks and a glue cell
+  of the top's own devices in two shelves, every net between them in one metal3 channel, block
+  supplies on the vdd/vss rings (docs/signoff.md). Magic and KLayout full DRC 0 errors, netgen
+  LVS against the top generator's Circuit (the blocks as sub-circuits) matches uniquely with
+  pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC) are caught.
+  Top extraction: the flattened R+C netlist (27.6 k resistors, 12.4 k capacitors) does **not**
+  simulate (the step bench's operating point failed, "timestep too small", and the noise bench
+  passed the 30-minute timeout). Only `--form full` re-runs the top's step bench, at typical,
+  on a **C-only** extraction: full-scale settling 144.0 ns (schematic 133.3), major carry
+  66.3 ns (45.6). No R+C figure of the whole chain exists; each block's figures hold on its
+  own R+C extraction.
+- **Area: fails.** `top.area` 0.2440 mm2 (datasheet) against the brief's 0.15 mm2; the block cells alone sum to about 0.21 mm2, so the
+  limit needs smaller circuits (decoupling and filter capacitance, the bandgap's resistors),
+  not tighter packing.
