@@ -147,7 +147,7 @@ assume that the first letter names the nfet.
 | `bias.iref_error_mc` | abs <= 20 %, worst of MC | mirror mismatch sigma ~2.5 % | **set, ±20 %**, the same tolerance the op-amp absorbs at the corners. |
 | `bias.opamp_dc_gain`, `bias.opamp_ugb`, `bias.opamp_pm`, `bias.opamp_power` | >= 80 dB, >= 50 MHz, >= 60 deg, <= 1.8 mW | the op-amp's own figures, with the real reference chain (bandgap ibg -> bias mirrors -> ibias pin) in place of an ideal 20 uA | **set (session 2), the op-amp brief's limits**: the bias spread (-5.5 % at 125 C, +2.5 % at -40 C) is held against them, not absorbed by a looser limit. |
 | `top.inl`, `top.dnl`, `top.monotonic`, `top.settling`, `top.settling_carry`, `top.noise`, `top.noise_fs` | 0.5 LSB, 0.5 LSB, monotonic, 200 ns, 200 ns, 200 uVrms, 200 uVrms | the whole chain (bandgap, bias, reference buffer, ladder, output buffer) in the top-level bench the brief asks for | **set (session 2), the brief's DAC figures unchanged**; the major-carry step and the full-scale noise are held to the same figures as the full-scale step and the mid-code noise. |
-| `opamp.drc_magic`, `opamp.drc_klayout`, `opamp.lvs`, `dac.drc_magic`, `dac.drc_klayout`, `dac.lvs`, `bandgap.drc_magic`, `bandgap.drc_klayout`, `bandgap.lvs`, `bias.drc_magic`, `bias.drc_klayout`, `bias.lvs`; `opamp.ring`, `dac.ring`, `dac.shield` | 0 errors, 0 errors, 0 errors, closed, closed, covered | the brief's sign-off: zero errors on the kit's full DRC deck (both tools), LVS match with pins and sizes, rings and shield confirmed by a layout check | **set (session 2), the brief's own words as rows** (stage `layout` in results.json, `oxladder/signoff/stage.py`). |
+| `opamp.drc_magic`, `opamp.drc_klayout`, `opamp.lvs`, `dac.drc_magic`, `dac.drc_klayout`, `dac.lvs`, `bandgap.drc_magic`, `bandgap.drc_klayout`, `bandgap.lvs`, `bias.drc_magic`, `bias.drc_klayout`, `bias.lvs`, `top.drc_magic`, `top.drc_klayout`, `top.lvs` (top rows added in session 4, when the top was routed); `opamp.ring`, `dac.ring`, `dac.shield` | 0 errors, 0 errors, 0 errors, closed, closed, covered | the brief's sign-off: zero errors on the kit's full DRC deck (both tools), LVS match with pins and sizes, rings and shield confirmed by a layout check | **set (session 2), the brief's own words as rows** (stage `layout` in results.json, `oxladder/signoff/stage.py`). |
 
 ## Tolerances the hand analysis states for the operating-point bench
 
