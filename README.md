@@ -14,13 +14,16 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: on a clean clone of 30d9490 (2026-12-16), `make test JOBS=4` passed 147
-tests in 31.5 minutes (117 CPU-minutes) on an 8-core machine shared with other runs; the landing CI
-run of session 2 took 743 s. A 2-core run (`taskset -c 0,1`) has **not** been measured: at 117
-CPU-minutes it would exceed the 60-minute budget if it scaled with CPU time, so the short form
-needs trimming. A short-form `oxladder run` of every block with sign-off took 58 minutes wall
-(195 CPU-minutes) on the shared machine. `make` (the full sweep: 45 corner conditions and 40 Monte
-Carlo seeds for every block) has not been timed end to end.
+How long they take here: on a clean clone of 8775eb5 (2026-12-16, session 4), `make test` pinned
+to two cores (`taskset -c 0,1 make test`, so JOBS=2) took **55.2 minutes** wall (53.5 min of
+pytest, 105 CPU-minutes), within the 60-minute budget. Every planted fault was caught. 151 tests
+passed and one failed: docs/limits.md lacked the top's new DRC/LVS rows. That is fixed in the next
+commit (a docs line, checked by `tests/test_hand.py` alone). For the first 28 minutes the other
+six cores were running a short-form `oxladder run`.
+A short-form `oxladder run` of every block with sign-off took 28.7 minutes wall (123
+CPU-minutes) on six cores. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
+for every block, sign-off at every corner) has not been timed end to end. At schematic level the
+full form of bandgap + bias + DAC took 37 minutes on 3 jobs.
 
 ## What it produces
 
