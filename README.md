@@ -123,7 +123,7 @@ schematic level for every block except the top (below).
   but it was **not merged**: it slowed the DAC's full-scale settling to 232 ns at tt and more
   than 350 ns at ss_125C_1v62 (limit 200; 140 ns before), and its new port-only CMFB stability
   row (`cmstep`, >= 47 deg) fails after extraction (44.3 deg tt, 42.7 ss_125C_1v62).
-- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.046 mm2. Every
+- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.0442 mm2 (datasheet). Every
   re-run row passes at the three corners (numbers in the datasheet; gain margin at
   ff_m40C_1v98 is the thinnest, +0.7 dB). The op and cmloop benches cannot run on the
   extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
