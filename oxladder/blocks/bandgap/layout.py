@@ -21,9 +21,13 @@ against that same Circuit.  Floorplan, bottom to top:
                plates and bottom plates joined in metal4 and taken to metal3 buses
                above the array (_cap_array).  The bottom plates are vss: a grounded
                metal3 plane over the devices.  (Session 2 had three cap rows of
-               their own: 0.0895 mm2; this floorplan is 0.0612 mm2.)
+               their own: 0.0895 mm2; the next floorplan, every resistor in one 270 um row above
+               the pnp array, 0.0612 mm2.)
+  bottom band  the pnp array at the left; R3, RS, RF beside it (SIDE_CHAINS), every
+               array bus leaving below the array; rows of MP0 / MS1 units in the rest
+               of the band.  201 x 275 um, 0.0556 mm2 (measured 2026-12-16).
 
-Rows wrap at ROW_MAX.  Nets join on metal1 columns at the right
+Rows wrap at the width of the wider of the pnp band and the core chains.  Nets join on metal1 columns at the right
 (oxladder.signoff.place.RowPlan), where the port labels sit.
 
 Layout faults (named options): spacing_cut (a metal2 notch next to the vss
@@ -46,7 +50,9 @@ NGEN = "sky130_fd_pr__nfet_01v8"
 PGEN = "sky130_fd_pr__pfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 0.005
-ROW_MAX = 50000          # 250 um
+SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains beside the pnp array
+BAND_DEVICES = ("MP0", "MS1")    # pfet units in rows beside the side resistor block
+SIDE_GAP = 400           # 2 um: pnp array to the side resistor block
 PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
 ARRAY = 5                # 5 x 5 pnp cells: Q1 in the centre, 24 x Q2
 
@@ -120,36 +126,56 @@ def _pnp_array(cell, geom, q1_net, q2_net, x0, y0, plan):
             continue
         xs = centers[(i, 0)][0]
         cell.paint_iu("metal2", xs - 32, centers[(i, 0)][1] - 32, xs + 32, centers[(i, ARRAY - 1)][1] + 32)
-    plan.buses.setdefault(q2_net, []).append((centers[(0, 0)][1], centers[(0, 0)][0]))
-    # Q1: via2 on its emitter, metal3 up over the grid, back to metal2 above the array
+    # Every bus of the array leaves BELOW it (vss, then q1, then q2, each a metal2 line
+    # running right to its join column), so devices may stand to the array's right: their
+    # metal2 lies above the array's bottom edge.  Q1 and Q2 reach their lines on metal3.
+    yv = y0 - 250
+    yq1 = y0 - 500
+    yq2 = y0 - 750
+    # Q1: via2 on its emitter, metal3 down over the grid to its line
     qx, qy = centers[(c, c)]
     cell.via2_iu(qx, qy)
-    ya = top + 250
-    cell.paint_iu("metal3", qx - 40, qy - 40, qx + 40, ya + 40)
-    cell.via2_iu(qx, ya)
-    cell.paint_iu("metal2", qx - 32, ya - 32, qx + 32, ya + 32)
-    plan.buses.setdefault(q1_net, []).append((ya, qx))
+    cell.paint_iu("metal3", qx - 40, yq1 - 40, qx + 40, qy + 40)
+    cell.via2_iu(qx, yq1)
+    cell.paint_iu("metal2", qx - 32, yq1 - 32, qx + 32, yq1 + 32)
+    plan.buses.setdefault(q1_net, []).append((yq1, qx))
+    # Q2: via2 where the grid's first row and column cross, metal3 down to its line
+    gx, gy = centers[(0, 0)]
+    cell.via2_iu(gx, gy)
+    cell.paint_iu("metal3", gx - 40, yq2 - 40, gx + 40, gy + 40)
+    cell.via2_iu(gx, yq2)
+    cell.paint_iu("metal2", gx - 32, yq2 - 32, gx + 32, yq2 + 32)
+    plan.buses.setdefault(q2_net, []).append((yq2, gx))
     # vss: metal1 stubs from the bottom-row collector contacts down to a metal2 line
-    yv = y0 - 250
     for i in range(ARRAY):
         x = x0 + i * P + 100
         cell.paint_iu("metal1", x - 29, yv, x + 29, y0 + 43 + 29)
         cell.via1_iu(x, yv)
         plan.buses.setdefault("vss", []).append((yv, x))
-    plan._grow(x0, yv - 40, x0 + ARRAY * P, ya + 40)
-    return ya + 300
+    plan._grow(x0, yq2 - 40, x0 + ARRAY * P - PNP_GAP, top)
+    return top + 300
 
 
-def _res_block(cell, plan, chains, G, devs, y0, open_inst=None):
+def _res_width(chains, G) -> int:
+    """Width (internal units) of a _res_block of these chains."""
+    segs = [n for ch in chains for _, n in ch]
+    return sum(G[n].size[0] for n in segs) + RES_GAP * (len(segs) - 1)
+
+
+RES_GAP = 160            # 0.8 um between resistor segments
+
+
+def _res_block(cell, plan, chains, G, devs, y0, open_inst=None, x0=None):
     """Resistor chains placed side by side from x = -width/2 at y0, each chain's
     segments joined locally: top pad of segment i -> metal2 over the gap ->
     bottom pad of segment i+1 (no bus per internal node).  Chain ends go to
     metal2 bus levels of their own (one per net, below or above the row), which
-    RowPlan.join takes to the net columns.  Returns the y above the block."""
+    RowPlan.join takes to the net columns.  ``x0``: the block's left edge (default:
+    centred on x = 0).  Returns the y above the block."""
     from oxladder.signoff.place import _clusters
-    gap = 160
+    gap = RES_GAP
     segs = [(inst, n) for ch in chains for inst, n in ch]
-    width = sum(G[n].size[0] for _, n in segs) + gap * (len(segs) - 1)
+    width = _res_width(chains, G)
     lo_nets, hi_nets = [], []
     for ch in chains:
         p0 = dict(devs[ch[0][1]].pins)["p"]
@@ -165,7 +191,8 @@ def _res_block(cell, plan, chains, G, devs, y0, open_inst=None):
     h = max(G[n].size[1] for _, n in segs)
     yT = dev_y + h + 160
     y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
-    x = -width // 2
+    x = -width // 2 if x0 is None else x0
+    xl = x
     pos = {}
     for inst, n in segs:
         geom = G[n]
@@ -206,7 +233,7 @@ def _res_block(cell, plan, chains, G, devs, y0, open_inst=None):
             cell.via1_iu(lx2, yB)
             cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
     top = max(y_hi_bus.values()) + 32
-    plan._grow(-width // 2, y0, width - width // 2, top)
+    plan._grow(xl, y0, xl + width, top)
     return top + 300
 
 
@@ -310,8 +337,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         ("n", _mix(units("MLA"), units("MLB")) + units("MND")),
     ]
     caps = [units(n) for n in ("CNG", "CF", "CREF") if n in devs]
-    # resistor chains, A side mirrored onto B side about R1 (local chain routing)
-    chains = [[series(p) for p in ("R2AA", "R2AB", "R1", "R2BB", "R2BA", "R3", "RS", "RF")]]
+    # resistor chains, A side mirrored onto B side about R1 (local chain routing), in one
+    # block above the pnp array; R3, RS and RF, which match nothing, in a block beside the
+    # array (SIDE_CHAINS: the array is narrower than the core's chains, its flanks were empty)
+    chains = [[series(p) for p in ("R2AA", "R2AB", "R1", "R2BB", "R2BA")],
+              [series(p) for p in SIDE_CHAINS]]
     chains = [[c for c in blk if c] for blk in chains]
     placed = {n for _, g in groups for _, n in g} | {"Q1", "Q2"} | {n for c in caps for _, n in c} | \
         {n for blk in chains for ch in blk for _, n in ch}
@@ -341,8 +371,6 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     q2 = dict(devs["Q2"].pins)
     if int(devs["Q1"].params.get("m", 1)) != 1 or int(devs["Q2"].params.get("m", 1)) != ARRAY * ARRAY - 1:
         raise ValueError("bandgap layout: the pnp array is drawn for 1 : 24")
-    y = _pnp_array(cell, g_pnp, q1["e"], q2["e"], -(ARRAY * (g_pnp.size[0] + PNP_GAP)) // 2, 0, plan)
-
     def rowdev(inst, n):
         d = devs[n]
         nets = dict(d.pins)
@@ -355,15 +383,51 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], open_pins=op)
         return RowDevice(inst, G[n], c0=nets["c0"], c1=nets["c1"])
 
-    for blk in chains:
-        y = _res_block(cell, plan, blk, G, devs, y,
-                       open_inst="R2BB_0_0" if "r2_open" in faults else None)
+    # bottom band: the pnp array, then the side resistor block to its right (the array's
+    # buses all leave below it); the core chains above; every row no wider than the wider
+    # of the two bands (or the widest single device)
+    arr_w = ARRAY * (g_pnp.size[0] + PNP_GAP) - PNP_GAP
+    main, side = chains
+    band_w = arr_w + SIDE_GAP + _res_width(side, G)
+    row_max = max(band_w, _res_width(main, G), max(G[n].size[0] for _, g in groups for _, n in g))
+    xa = -row_max // 2
+    y_arr = _pnp_array(cell, g_pnp, q1["e"], q2["e"], xa, 0, plan)
+    x_side = xa + arr_w + SIDE_GAP
+    y_side = _res_block(cell, plan, side, G, devs, 0, x0=x_side)
+    y = max(y_arr, y_side)
+    # the rest of the bottom band (right of the side block, between its bus levels) takes
+    # rows of BAND_DEVICES units (the mirror's diode MP0 and the start-up copy MS1: none of
+    # the core's matched sources); their buses run right to the join columns like any row's
+    band_x1, band_x2 = x_side + _res_width(side, G) + SIDE_GAP, row_max - row_max // 2
+    band_top = y_side - 300 - 4 * 120           # below the side block's upper bus levels
+    pool = [u for u in groups[0][1] if u[1] in BAND_DEVICES]
+    yb = 400
+    while pool:
+        k, w = 0, 0
+        while k < len(pool) and w + G[pool[k][1]].size[0] <= band_x2 - band_x1:
+            w += G[pool[k][1]].size[0]
+            k += 1
+        if k == 0:
+            break
+        trial = RowPlan(M.Cell("_trial"))
+        h = trial.row([RowDevice(i, G[n], **{p_: q for p_, q in devs[n].pins}) for i, n in pool[:k]],
+                      y=0, gap=0, center=0)
+        if yb + h > band_top:
+            break
+        yb = plan.row([rowdev(i, n) for i, n in pool[:k]], y=yb, gap=0, center=(band_x1 + band_x2) // 2)
+        moved = {i for i, _ in pool[:k]}
+        groups[0] = (groups[0][0], [u for u in groups[0][1] if u[0] not in moved])
+        pool = pool[k:]
+
+
+    y = _res_block(cell, plan, main, G, devs, y,
+                   open_inst="R2BB_0_0" if "r2_open" in faults else None)
     for kind, g in groups:
         chunk, width = [], 0
         rows = []
         for inst, n in g:
             w = G[n].size[0] + plan.gap
-            if chunk and width + w > ROW_MAX:
+            if chunk and width + w > row_max:
                 rows.append(chunk)
                 chunk, width = [], 0
             chunk.append((inst, n))
