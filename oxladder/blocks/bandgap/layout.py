@@ -25,9 +25,9 @@ against that same Circuit.  Floorplan, bottom to top:
                the pnp array, 0.0612 mm2.)
   bottom band  the pnp array at the left; R3, RS, RF beside it (SIDE_CHAINS), every
                array bus leaving below the array; rows of MP0 / MS1 units in the rest
-               of the band.  201 x 275 um, 0.0556 mm2 (measured 2026-12-16).
+               of the band.  221 x 244 um, 0.0539 mm2 (measured 2026-12-16).
 
-Rows wrap at the width of the wider of the pnp band and the core chains.  Nets join on metal1 columns at the right
+Rows wrap at the widest of the pnp band, the core chains and ROW_MIN.  Nets join on metal1 columns at the right
 (oxladder.signoff.place.RowPlan), where the port labels sit.
 
 Layout faults (named options): spacing_cut (a metal2 notch next to the vss
@@ -51,6 +51,7 @@ PGEN = "sky130_fd_pr__pfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 0.005
 SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains beside the pnp array
+ROW_MIN = 42000          # 210 um: the narrowest row wrap (see layout())
 BAND_DEVICES = ("MP0", "MS1")    # pfet units in rows beside the side resistor block
 SIDE_GAP = 400           # 2 um: pnp array to the side resistor block
 PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
@@ -250,7 +251,7 @@ def _via3_iu(cell, cx, cy):
     cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
 
 
-def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS):
+def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
     """The MIM capacitors as an array laid OVER the MOS rows and resistors (these use
     no metal3/metal4/via2: their routing is li, metal1, metal2), top-aligned with the
     rows.  One net per column (its units stacked ``rows`` high): the column's top plates
@@ -267,28 +268,29 @@ def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS):
     for units_ in caps:
         for k in range(0, len(units_), rows):
             cols.append(units_[k:k + rows])
-    W, H = G[cols[0][0][1]].size
+    # one unit size per column (columns of different sizes share the pitch of the largest;
+    # with equal units this is the plain array)
     for col in cols:
-        for _, n in col:
-            if G[n].size != (W, H):
-                raise ValueError("bandgap layout: the MIM array needs equal unit caps")
+        if len({G[n].size for _, n in col}) != 1:
+            raise ValueError("MIM array: one unit size per column")
+    W = max(G[col[0][1]].size[0] for col in cols)
+    H = max(G[col[0][1]].size[1] for col in cols)
     nets_c0 = {dict(devs[n].pins)["c0"] for col in cols for _, n in col}
     nets_c1 = {dict(devs[n].pins)["c1"] for col in cols for _, n in col}
     px, py = W + CAP_GAP, H + CAP_GAP
     width = len(cols) * px - CAP_GAP
     y_top = plan.extent[3]
     y0 = y_top - rows * py + CAP_GAP
-    x0 = -width // 2
-    g = G[cols[0][0][1]]
-    m4 = sorted(g.local("metal4"), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
-    # the bottom-plate strip: the via3 column at the cell's right edge
-    v3 = g.local("via3")[0]
-    sx1, sx2 = v3[0], v3[2]
-    plate = g.local("mimcapcontact")[0]
+    x0 = -width // 2 if x_left is None else x_left
     bus_nets = sorted(nets_c1) + sorted(nets_c0)
     ybus = {n: y_top + CAP_GAP + M3_BUS // 2 + k * M3_PITCH for k, n in enumerate(bus_nets)}
     for ci, col in enumerate(cols):
         x = x0 + ci * px
+        g = G[col[0][1]]
+        # the bottom-plate strip: the via3 column at the cell's right edge
+        v3 = g.local("via3")[0]
+        sx1, sx2 = v3[0], v3[2]
+        plate = g.local("mimcapcontact")[0]
         c0 = dict(devs[col[0][1]].pins)["c0"]
         c1s = {dict(devs[n].pins)["c1"] for _, n in col}
         if len(c1s) != 1:
@@ -385,11 +387,13 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     # bottom band: the pnp array, then the side resistor block to its right (the array's
     # buses all leave below it); the core chains above; every row no wider than the wider
-    # of the two bands (or the widest single device)
+    # of the two bands, the widest single device or ROW_MIN (the top's shelves want the
+    # bandgap about as tall as the op-amp and the ladder: 210 um rows give 221 x 244 um)
     arr_w = ARRAY * (g_pnp.size[0] + PNP_GAP) - PNP_GAP
     main, side = chains
     band_w = arr_w + SIDE_GAP + _res_width(side, G)
-    row_max = max(band_w, _res_width(main, G), max(G[n].size[0] for _, g in groups for _, n in g))
+    row_max = max(band_w, _res_width(main, G), max(G[n].size[0] for _, g in groups for _, n in g),
+                  ROW_MIN)
     xa = -row_max // 2
     y_arr = _pnp_array(cell, g_pnp, q1["e"], q2["e"], xa, 0, plan)
     x_side = xa + arr_w + SIDE_GAP
