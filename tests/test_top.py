@@ -29,9 +29,11 @@ def test_generator_has_every_block_and_no_ideal_element():
     assert c.ports == ["vdd", "vss"] + [f"d{i}" for i in range(8)] + ["outp", "outn"]
     subs = {i.circuit.name for i in c.instances}
     assert {"oxl_bandgap", "oxl_bias", "dac8_buf"} <= subs
-    # the reference drivers: PMOS pass to refp, NMOS pass from refn, decoupling on both rails
+    # the reference drivers: PMOS pass to refp, NMOS pass from refn, their Miller caps and the
+    # bandgap filter cap; no decoupling cap on the rails (hand.C_DEC_PF = 0, measured unneeded)
     devs_top = {d.name: d for d in c.devices}
-    assert {"mpp", "mnp", "cdp", "cdn"} <= set(devs_top)
+    assert {"mpp", "mnp", "ccp", "ccn", "cflt"} <= set(devs_top)
+    assert ("cdp" in devs_top) == ("cdn" in devs_top) == (hand.C_DEC_PF > 0)
     assert ("d", "refp") in devs_top["mpp"].pins and ("d", "refn") in devs_top["mnp"].pins
     text = emit(c, "spice")[1]
     for line in text.splitlines():

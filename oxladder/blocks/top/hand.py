@@ -11,7 +11,7 @@ The chain (generator.py):
          set point (tap t_n)
       -> refn driver (sink LDO): pfet-pair OTA (input CM ~0.4 V), NMOS pass device refn -> vss,
            Miller Cc; refn follows tap t_n: refn = vref * t_n / t_fb
-      -> C_DEC (MIM) on refp and on refn to vss
+      -> no decoupling cap on refp / refn (C_DEC_PF: measured unnecessary)
       -> DAC ladder + output buffer (oxladder.blocks.dac.generate_buffered), vcm = the tap.
     bias: bandgap ibg -> oxladder.blocks.bias -> iop (20 uA) -> a top mirror: the DAC op-amp's
     ibias (20 uA) and each driver's OTA tail.
@@ -30,11 +30,12 @@ Why this shape (issue 5):
   t_n)/t_fb, CM = vref (n + t_n)/(2 t_fb); vcm = vref t_cm/t_fb.
 - No follower on the bandgap: the refp OTA's gate is the bandgap's only load.
 - Stability (Miller LDO): loop UGB ~ beta gm1/(2 pi Cc) with beta = t_fb/n (refp) or 1 (refn);
-  the output pole gm_pass/(2 pi C_DEC) must sit above about 2 UGB.  See design() for figures.
+  the output pole gm_pass/(2 pi C_out) must sit above about 2 UGB; with no C_DEC, C_out is the
+  ladders' and wiring capacitance, so it does.  See design() for figures.
 - Settling: a code step changes the ladder current little at full scale (both end codes draw
   about (refp - vcm)/2R from refp); what moves refp/refn is the switch kick (the switch inverters
-  are powered from refp/refn).  C_DEC absorbs the kick charge, the loop restores it in a few
-  1/(2 pi UGB).
+  are powered from refp/refn).  The loop restores it in a few 1/(2 pi UGB); a C_DEC would
+  only shrink the kick, and measured it bought no settling worth its area (C_DEC_PF below).
 - Noise: each driver adds its OTA's input noise (times 1/beta) inside its loop bandwidth; the
   string's thermal noise at the taps (unit R_STR_OHM) is kept small by a low-ohm string.
 
@@ -64,14 +65,41 @@ CF_UNIT_PF = 1.8        # MIM unit for cap arrays: <= 30 um side (the kit MIM ge
 R_STR_W = "1p41"
 R_STR_L = 6.27
 R_STR_OHM = 325 * R_STR_L / 1.41 + 277
-C_DEC_PF = 10.0         # decoupling MIM on refp and on refn to vss
+# Decoupling MIM on refp and on refn to vss: none (C_DEC_PF = 0, so no cdn/cdp).  Measured
+# (oxladder run --blocks top --form short, schematic, 2026-12-16), FS settling
+# tt / ss_125C_1v62 / ff_m40C_1v98 against C_DEC per rail (C_FILT 10 pF): 10 pF 133.3 / 142.7
+# ns (datasheet), 3.6 pF 132.7 / 145.9 / 125.6, 1.8 pF 133.3 / 147.0 / 125.9; with C_FILT 1.8 pF:
+# 1.8 pF 133.5 / 147.3 / 126.0, 0 pF 134.4 / 149.2 / 126.5 (limit 200); INL and DNL moved by
+# < 0.002 LSB and noise by < 1.5 uVrms between C_DEC values.  Chosen (C_DEC 0, C_FILT 5.4 pF):
+# 134.2 / 148.9 / 126.4 ns; noise_fs 150.6 / 178.8 / 130.7 uVrms; INL 0.22 / 0.36 / 0.16 LSB.  The switch kick is
+# restored by the drivers' loops (UGB ~ beta gm1 / (2 pi Cc), a few MHz) whatever C_DEC is: 10 pF
+# bought 6.5 ns for 2 x 6 MIM units (~0.011 mm2), so it goes.  The refp output pole is then
+# gm_pass over the ladders' and wiring capacitance: far above the loop's UGB (design()).
+C_DEC_PF = 0.0
 CC_P_PF = 3.0           # Miller cap, refp driver (pass gate -> refp): UGB below the output pole
 CC_N_PF = 3.0           # Miller cap, refn driver
 # bandgap noise filter ahead of the refp OTA's gate (no DC error): R in res_high_po_0p35
 # segments, C on MIM to vss.  Pole 1/(2 pi R C); its own noise is kT/C.
 R_FILT_SEG_L = 100.0    # um per segment (~93 kohm)
 R_FILT_SEGS = 11        # ~1.0 Mohm
-C_FILT_PF = 10.0
+# C_FILT from its own kT/C noise: the filter's output noise is sqrt(kT/C) (whatever R), and
+# reaches the output at full scale with about the reference gain G_FS = swing / (2 vref)
+# (0.83).  Budget FILT_NOISE_UV at the output (1/8 of the 200 uVrms limit, so it adds
+# < 2 % in quadrature to the ~180 uVrms rest at ss_125C_1v62): C >= kT G^2 / v^2 = 4.6 pF,
+# rounded up to whole CF_UNIT_PF units: 5.4 pF.  Measured (schematic, short form): noise_fs
+# at ss_125C_1v62 181.8 (10 pF, datasheet), 178.8 (5.4 pF), 185.2 uVrms (1.8 pF, kT/C 48 uV); at 1.8 pF
+# the ss INL / DNL also rose 0.35 -> 0.37 / 0.20 -> 0.23 LSB.
+FILT_NOISE_UV = 25.0
+
+
+def c_filt_pf(swing_vpp=2.0, vref=None) -> float:
+    vref = vref or VREF_NOM
+    g = swing_vpp / (2 * vref)
+    c = KT * g ** 2 / (FILT_NOISE_UV * 1e-6) ** 2 * 1e12
+    return math.ceil(c / CF_UNIT_PF - 1e-9) * CF_UNIT_PF
+
+
+C_FILT_PF = c_filt_pf()
 
 # top bias mirror (per m at I_UNIT); same unit devices as oxladder/blocks/bias
 I_UNIT = 5e-6
@@ -148,7 +176,7 @@ def design(inputs, vref=VREF_NOM) -> TopDesign:
     from oxladder.blocks.dac import hand as dh
     ru = dh.design(inputs).r_unit
     i_pass = i_str + 2 * (refp - VOCM) / (2 * ru)
-    p2 = 10 * i_pass / (2 * math.pi * C_DEC_PF * 1e-12)
+    p2 = 10 * i_pass / (2 * math.pi * C_DEC_PF * 1e-12) if C_DEC_PF > 0 else math.inf
     return TopDesign(inputs.swing_vpp, vref, n, t_fb, t_cm, t_n, 2 * (refp - refn), refp, refn, vcm,
                      i_str * 1e6, ugb / 1e6, p2 / 1e6, R_STR_OHM)
 
@@ -163,10 +191,12 @@ def report(inputs=None) -> str:
         f" taps fbp {d.t_fb} / vcm {d.t_cm} / refn {d.t_n} u from vss: refp {d.refp:.4f} V,"
         f" refn {d.refn:.4f} V, vcm {d.vcm:.4f} V, swing {d.swing_real:.4f} Vpp"
         f" ({(d.swing_real / d.swing_target - 1) * 100:+.2f} % from the input); string {d.i_string_ua:.0f} uA",
-        f"  refp loop: UGB ~{d.ugb_p_mhz:.1f} MHz (Cc {CC_P_PF:g} pF), output pole ~{d.p2_p_mhz:.1f} MHz"
-        f" (C_DEC {C_DEC_PF:g} pF per rail)",
+        f"  refp loop: UGB ~{d.ugb_p_mhz:.1f} MHz (Cc {CC_P_PF:g} pF), "
+        + (f"output pole ~{d.p2_p_mhz:.1f} MHz (C_DEC {C_DEC_PF:g} pF per rail)" if C_DEC_PF > 0
+           else "no C_DEC (the output pole is gm_pass over the ladders' and wiring capacitance)"),
         f"  bandgap filter {R_FILT_SEGS} x {R_FILT_SEG_L:g} um 0p35 (~{R_FILT_SEGS * R_FILT_SEG_L * 929 / 1e6:.2f} Mohm),"
-        f" {C_FILT_PF:g} pF",
+        f" {C_FILT_PF:g} pF (kT/C {math.sqrt(KT / (C_FILT_PF * 1e-12)) * 1e6:.0f} uVrms, budget"
+        f" {FILT_NOISE_UV:g} uVrms at the output)",
         f"  bias mirror: iop {M_IOP * I_UNIT * 1e6:.0f} uA in, {M_OPAMP * I_UNIT * 1e6:.0f} uA to the DAC op-amp,"
         f" driver OTA tails {M_TAIL * I_UNIT * 1e6:.0f} uA each",
     ])

@@ -4,9 +4,9 @@
   sub-directory: bandgap, bias, op-amp, the ladder (dac), and a "glue" cell holding every
   kit device the top generator (oxladder/blocks/top/generator.py) and the DAC's buffered
   wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw outside the blocks: bias
-  mirror, follower, RC filter, strings, Rin/Rf, Cf, Riso, C_DEC.  The glue cell is laid
-  out in rows (oxladder.signoff.place.RowPlan), its most common MIM unit as an array over
-  the rows (the bandgap's _cap_array); GLUE_* below give its shape.
+  mirror, reference drivers, RC filter, string, Rin/Rf, Cf.  The glue cell: the tap-free
+  resistor chains in one block, the other devices in rows beside it
+  (oxladder.signoff.place.RowPlan), the MIMs in rows above; GLUE_* below give its shape.
 - One sub-cell (Magic ``getcell``) per block instance of the top generator's Circuit
   (instances(): xbg, xbias, and inside the DAC wrapper xdac_xlad and xdac_xoa, the output
   op-amp), plus the glue cell, in two shelves with one routing channel between them
@@ -46,7 +46,6 @@ GRID = 0.005
 BLOCK_GAP = 400          # 2 um between blocks (nwell.2a 1.27, capm.11 metal3 keep-out 1.34)
 RING_W = 200             # 1 um metal4 rings
 RING_GAP = 200           # 1 um ring to ring and ring to blocks
-GLUE_ROW_MAX = 34000     # 170 um
 
 
 def _inputs(inputs):
@@ -80,52 +79,78 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
     return c
 
 
-# The glue's shape, chosen by building it for every row grouping, row length and MIM
-# column height tried (2026-12-16) and keeping the smallest top outline: all kinds in one
-# group cut into rows of <= 170 um, the 18 C_DEC/C_FILT MIM units in columns of 6 over
-# them (glue 207.5 x 245.5 um, 0.0510 mm2; it was 232.5 x 288.2, 0.0670, in rows by kind
-# under a 6 x 4 array that mostly covered empty space).
-GLUE_GROUPS = (("nfet", "pfet", "res"),)   # the glue's row groups, bottom up (see glue_layout)
-GLUE_CAP_ROWS = 6
+# The glue's shape (2026-12-16, area work).  Its devices are few but tall and thin (the
+# bandgap filter's 104 um res_high_po_0p35 segments, the buffer's 89 um Rin/Rf, 42 um tall
+# single-finger 40 um MOS), so rows by kind left most of each row's height empty (glue
+# 207.5 x 245.5 um, 0.0510 mm2).  Now, as the bandgap's bottom band:
+#   - the resistor chains without taps (filter, Rin, Rf: _chains) in one block at the left,
+#     each chain joined locally (bandgap.layout._res_block), only its ends on buses;
+#   - every other device in rows RIGHT of that block, between its lower and upper bus
+#     levels, tallest first (rows of similar height), GLUE_BAND_W wide; rows that do not
+#     fit go above at the same width;
+#   - the MIMs in rows above, no wider than the rest (GLUE_CAP_ROWS = 0), or, with
+#     GLUE_CAP_ROWS > 0, as columns of one net each laid over the rows
+#     (bandgap.layout._cap_array, the largest unit's pitch, at most that many units a column).
+# The MIM nets are many (cflt, ccp, ccn, cfp, cfn: one column each, 1-3 units), so the
+# array is wide and short (203 x 145 um); the top's shelves want the glue narrow and as tall
+# as the other blocks, so rows it is.  GLUE_BAND_W from building 60..90 um bands
+# (2026-12-16, C_DEC 0, C_FILT 5.4 pF): 90 um gives 143 x 244 um (0.0351 mm2), the smallest
+# top outline with the other blocks' cells.
+GLUE_BAND_W = 18000      # 90 um: rows right of the resistor block
+GLUE_CAP_ROWS = 0
 KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
+MIM_ROW_GAP = 300        # MIM_GAP of place.RowPlan
+RES_SIDE_GAP = 400       # 2 um: resistor block to the band rows
 
 
-def glue_layout(outdir: Path, inputs=None, row_max: int = None, cap_rows: int = None,
-                groups_spec=None) -> dict:
-    """The glue devices in rows (RowPlan), bottom up: one group of rows per entry of
-    ``groups_spec`` (kinds "nfet", "pfet", "res", in that order within a row, KIND_GAP
-    where the kind changes), each group cut into rows of at most ``row_max``; then the
-    most common MIM unit as an array laid over the rows, top-aligned with them (the
-    bandgap's _cap_array: ``cap_rows`` units per column), and the other MIMs in a row
-    above it."""
-    from oxladder.blocks.bandgap.layout import _cap_array, gencell_of
-    row_max = row_max or GLUE_ROW_MAX
-    cap_rows = cap_rows or GLUE_CAP_ROWS
-    groups_spec = groups_spec or GLUE_GROUPS
+def _chains(circ, devs) -> list:
+    """Series chains of resistors whose inner nets touch nothing else (no taps, no
+    ports), each ordered so that one segment's n is the next one's p: [[name, ...]]."""
+    pins_of = {}
+    for d in circ.devices:
+        for _, n in d.pins:
+            pins_of[n] = pins_of.get(n, 0) + 1
+    res = [d for d in circ.devices if d.kind == "res"]
+    by_p = {dict(d.pins)["p"]: d.name for d in res}
+    inner = {n for n, k in pins_of.items() if k == 2 and n not in circ.ports and n in by_p
+             and any(dict(d.pins)["n"] == n for d in res)}
+    starts = [d.name for d in res if dict(d.pins)["p"] not in inner]
+    out = []
+    for s0 in starts:
+        ch = [s0]
+        while dict(devs[ch[-1]].pins)["n"] in inner:
+            ch.append(by_p[dict(devs[ch[-1]].pins)["n"]])
+        out.append(ch)
+    return out
+
+
+def glue_layout(outdir: Path, inputs=None, band_w: int = None, cap_rows: int = None,
+                chain_models=("0p35", "2p85")) -> dict:
+    """The glue devices: resistor block, band rows, MIM columns over them (see above).
+    ``chain_models``: the res_high_po widths whose chains go in the resistor block
+    (the vcm string, 1p41 with taps, stays in the rows)."""
+    from oxladder.blocks.bandgap.layout import _cap_array, _res_block, _res_width, gencell_of
+    band_w = GLUE_BAND_W if band_w is None else band_w
+    cap_rows = GLUE_CAP_ROWS if cap_rows is None else cap_rows
     circ = glue_circuit(inputs)
     devs = {d.name: d for d in circ.devices}
     units = [(f"{d.name}_{k}", d.name) for d in circ.devices for k in range(int(d.params.get("m", 1)))]
     want = {n: gencell_of(devs[n]) for _, n in units}
     keys = list(want)
     G = dict(zip(keys, M.probe([want[k] for k in keys], Path(outdir) / "probe")))
+    chains = [[(f"{n}_0", n) for n in ch] for ch in _chains(circ, devs)
+              if all(devs[n].model.endswith(chain_models) for n in ch)]
+    in_block = {n for ch in chains for _, n in ch}
     mims = [d.name for d in circ.devices if d.kind == "mim"]
-    sizes = {}
-    for n in mims:
-        sizes.setdefault(G[n].size, []).append(n)
-    arr = max(sizes.values(), key=lambda v: sum(int(devs[n].params.get("m", 1)) for n in v)) if mims else []
 
     def kind(n):
         d = devs[n]
         if d.kind == "mos":
             return "nfet" if "nfet" in d.model else "pfet"
         return d.kind
-    by_kind = {}
-    for inst, n in units:
-        if n not in arr:
-            by_kind.setdefault(kind(n), []).append((inst, n))
-    missing = set(by_kind) - {"mim"} - {k for g in groups_spec for k in g}
-    if missing:
-        raise ValueError(f"glue layout: no row group for {sorted(missing)}")
+    order = {"nfet": 0, "pfet": 1, "res": 2}
+    rest = sorted([u for u in units if u[1] not in in_block and u[1] not in mims],
+                  key=lambda u: (-G[u[1]].size[1], order[kind(u[1])], u[1], u[0]))
     cell = M.Cell(circ.name)
     plan = RowPlan(cell)
 
@@ -134,11 +159,9 @@ def glue_layout(outdir: Path, inputs=None, row_max: int = None, cap_rows: int = 
         nets = dict(d.pins)
         if d.kind == "mos":
             return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], space_before=space)
-        if d.kind == "res":
-            return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], space_before=space)
-        return RowDevice(inst, G[n], c0=nets["c0"], c1=nets["c1"])
+        return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], space_before=space)
 
-    def rows_of(members):
+    def rows_of(members, row_max):
         chunk, width, rows = [], 0, []
         for inst, n in members:
             w = G[n].size[0] + plan.gap + (KIND_GAP if chunk and kind(n) != kind(chunk[-1][1]) else 0)
@@ -149,24 +172,55 @@ def glue_layout(outdir: Path, inputs=None, row_max: int = None, cap_rows: int = 
             width += w
         return rows + ([chunk] if chunk else [])
 
-    y = 0
-    for spec in groups_spec:
-        members = [u for k in spec for u in by_kind.get(k, [])]
-        for r in rows_of(members):
-            # MOS units of one kind abut (their wells and guard rings merge); resistors keep
-            # the usual gap; a change of kind gets KIND_GAP
-            rd = [rowdev(i, n, 0 if not k else KIND_GAP if kind(n) != kind(r[k - 1][1])
-                         else plan.gap if kind(n) == "res" else 0)
-                  for k, (i, n) in enumerate(r)]
-            y = plan.row(rd, y=y, center=0, gap=0)
-    if arr:
-        _cap_array(cell, plan, [[u for u in units if u[1] == n] for n in arr], G, devs, rows=cap_rows)
-        y = plan.extent[3] + 400
-    for r in rows_of(by_kind.get("mim", [])):
-        y = plan.row([rowdev(i, n, 0) for i, n in r], y=y, center=0)
-    order = [p for p in ("vss", "vdd") if p in plan.buses]
-    order += [n for n in plan.buses if n not in order]
-    cols = plan.join(order)
+    def place_row(r, y, x_left):
+        # MOS units of one kind abut (their wells and guard rings merge); resistors keep
+        # the usual gap; a change of kind gets KIND_GAP
+        rd = [rowdev(i, n, 0 if not k else KIND_GAP if kind(n) != kind(r[k - 1][1])
+                     else plan.gap if kind(n) == "res" else 0)
+              for k, (i, n) in enumerate(r)]
+        w = RowPlan.width(rd, 0)
+        return plan.row(rd, y=y, center=x_left + w // 2, gap=0)
+
+    res_w = _res_width(chains, G) if chains else 0
+    x_band = res_w + RES_SIDE_GAP if chains else 0
+    y_res = _res_block(cell, plan, chains, G, devs, 0, x0=0) if chains else 0
+    # band: from above the block's lower bus levels to below its upper ones
+    n_hi = len({dict(devs[ch[-1][1]].pins)["n"] for ch in chains})
+    band_top = y_res - 300 - (n_hi + 1) * 120
+    y = 120 * (len({dict(devs[ch[0][1]].pins)["p"] for ch in chains}) + 2)
+    pending = rows_of(rest, band_w)
+    while pending:
+        trial = RowPlan(M.Cell("_trial"))
+        r = pending[0]
+        h = trial.row([rowdev(i, n, 0) for i, n in r], y=0, gap=0)
+        if y + h > band_top:
+            break
+        y = place_row(pending.pop(0), y, x_band)
+    y = max(y, y_res)
+    for r in pending:
+        y = place_row(r, y, x_band)
+    if mims and cap_rows > 0:
+        caps = [[u for u in units if u[1] == n] for n in mims]
+        _cap_array(cell, plan, caps, G, devs, rows=cap_rows, x_left=plan.extent[0])
+    elif mims:
+        # MIM rows above everything, no wider than the rest
+        mim_units = [u for u in units if u[1] in mims]
+        wmax = plan.extent[2] - plan.extent[0]
+        chunk, w = [], 0
+        for u in mim_units:
+            uw = G[u[1]].size[0] + MIM_ROW_GAP
+            if chunk and w + uw > wmax:
+                y = plan.row([RowDevice(i, G[n], c0=dict(devs[n].pins)["c0"], c1=dict(devs[n].pins)["c1"])
+                              for i, n in chunk], y=y + 300, center=plan.extent[0] + w // 2)
+                chunk, w = [], 0
+            chunk.append(u)
+            w += uw
+        if chunk:
+            y = plan.row([RowDevice(i, G[n], c0=dict(devs[n].pins)["c0"], c1=dict(devs[n].pins)["c1"])
+                          for i, n in chunk], y=y + 300, center=plan.extent[0] + w // 2)
+    order_ = [p for p in ("vss", "vdd") if p in plan.buses]
+    order_ += [n for n in plan.buses if n not in order_]
+    cols = plan.join(order_)
     plan.port_pins(cell, cols, [p for p in circ.ports if p in cols])
     res = cell.build(outdir)
     res.update(name=circ.name, circuit=circ, plan=plan, area_um2=plan.bbox_area_um2(GRID))
