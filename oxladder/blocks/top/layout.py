@@ -506,6 +506,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
             a, b = span[net]
             cell.paint_iu("metal3", a - 400, y1, b + 400, y2)
     opened = OPEN_PIN if "route_open" in faults else None
+    track_vias = {}
+    spans = []                         # (net, x, y1, y2) of every metal2 drop
     for i in lo + hi:
         up = i in lo
         edge = y_lo if up else y_hi
@@ -523,6 +525,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
                 cell.paint_iu("via3", cx + V4 + 120, end - 40, cx + V4 + 200, end + 40)
                 continue
             yv = edge + s * VIA1_OFF
+            spans.append((net, cx, min(yv, end) - 38, max(yv, end) + 38))
             cell.paint_iu("metal1", cx - 32, edge - s * (depth + 64), cx + 32, yv + s * 32)
             cell.via1_iu(cx, yv)
             cell.paint_iu("metal2", cx - 32, yv, cx + 32, end)
@@ -530,6 +533,20 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
                 cell.label_iu(net, "metal2", cx - 32, min(end, end - s * 64), cx + 32, max(end, end - s * 64))
             elif (i, net) != opened:
                 cell.via2_iu(cx, end)
+                track_vias.setdefault(net, []).append(cx)
+    # two drops of one net landing on its track a little apart (a lower-shelf and an
+    # upper-shelf pin at nearly the same x) would leave sub-0.14 um notches between their
+    # via2 pads (met2.2): one metal2 bar over both pads
+    for net, xs_ in track_vias.items():
+        xs_ = sorted(xs_)
+        for a, b in zip(xs_, xs_[1:]):
+            if 0 < b - a < 2 * DROP_SEP:
+                y = ty[net]
+                clash = [(n, x) for n, x, y1, y2 in spans if n != net and a - 100 < x < b + 100
+                         and y1 < y + 70 and y2 > y - 70]
+                if clash:
+                    raise M.MagicError(f"top routing: {clash} cross the {net} track between its drops")
+                cell.paint_iu("metal2", a - 38, ty[net] - 38, b + 38, ty[net] + 38)
     # every track carries its net's name (the top's outputs as ports): the extraction keeps
     # them, so the benches' probes (xdut.vbg, xdut.refp, ...) name the same nets at sch and pex
     for net in track_nets:
