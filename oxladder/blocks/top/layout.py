@@ -559,9 +559,17 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
 
     if "net_short" in faults:
         # a metal2 bar joining the outp and outn tracks, clear of every drop
-        lo_x = max(span["outp"][0], span["outn"][0]) - 350
-        hi_x = min(span["outp"][1], span["outn"][1]) + 350
-        xb = next(x for x in range(lo_x, hi_x, 10) if all(abs(x - d[1]) >= 200 for d in drops))
+        # (0.6 um from every metal2 drop: met2.2 needs 0.49; where the two tracks do not both
+        # run, the shorter one is carried on along its own track row, which no other net uses)
+        lo_x = min(span["outp"][0], span["outn"][0]) - 350
+        hi_x = max(span["outp"][1], span["outn"][1]) + 350
+        xb = next((x for x in range(lo_x, hi_x, 10) if all(abs(x - d[1]) >= 120 for d in drops)), None)
+        if xb is None:
+            raise M.MagicError("net_short: no room for the bar between the outp and outn tracks")
+        for net in ("outp", "outn"):
+            w = tracks[net][1]
+            cell.paint_iu("metal3", min(xb - 100, span[net][0] - 400), ty[net] - w // 2,
+                          max(xb + 100, span[net][1] + 400), ty[net] + w // 2)
         for net in ("outp", "outn"):
             cell.via2_iu(xb, ty[net])
         cell.paint_iu("metal2", xb - 38, min(ty["outp"], ty["outn"]), xb + 38, max(ty["outp"], ty["outn"]))

@@ -93,7 +93,10 @@ Benches not re-run after extraction, and why:
 The top cell holds one sub-cell per block instance of the top generator's Circuit (bandgap,
 bias, the ladder and the output op-amp of the DAC wrapper) plus a "glue" cell with every kit
 device the top generator and the DAC wrapper draw outside the blocks (reference drivers, filter,
-string, Rin/Rf/Cf, C_DEC). Placement is two shelves with one routing channel between them: the
+string, Rin/Rf/Cf). The glue cell puts its tap-free resistor chains (filter, Rin, Rf) in one
+block at the left, joined locally like the bandgap's, every other device in rows beside it
+(tallest first, 90 um wide), and its MIMs in rows above: 143 x 244 um, 0.0351 mm2 (it was
+207.5 x 245.5, 0.0510, in rows by kind). Placement is two shelves with one routing channel between them: the
 lower shelf stands upright with its tops on the channel, the upper shelf is turned upside down,
 so every block's pins, all on its top edge, face the channel. Every block writer puts each port
 on its top edge (metal1 column ends; the ladder's refp/refn are metal5 straps straight from their
@@ -105,7 +108,10 @@ lower shelf and one coming down from the upper shelf at nearly the same x would 
 tracks are ordered by that vertical constraint (`_track_order`; a cycle is an error). vdd and
 vss get 1.5 um tracks from ring to ring with via3 arrays into the metal4 rings (vss outer, vdd
 inner); refp/refn 1.5 um tracks. The code bits end in labelled metal2 stubs, outp/outn are
-labelled ports on their tracks, and every other track carries its net's name.
+labelled ports on their tracks, and every other track carries its net's name. Two drops of one net
+that land on its track a little apart (the bandgap's and the bias block's supply pins now sit
+0.4 um apart) get one metal2 bar over both via2 pads, or their pads leave sub-0.14 um
+notches (met2.2); the writer refuses if another net's drop crosses the track between them.
 
 LVS compares the top, hierarchically, with `lvs_circuit()`: the top generator's Circuit with each
 block's sub-circuit replaced by the circuit that block's own LVS uses (the ladder's adds its
