@@ -8,7 +8,8 @@ against that same Circuit.  Floorplan, bottom to top:
                arrangement).  Each cell's base ring is strapped to its
                collector ring in li (base = collector = vss); Q2 emitters are
                joined on a metal2 grid that skips the centre cell; Q1's
-               emitter leaves on metal3 over the grid.
+               emitter and the Q2 grid leave on metal3 down over the array to
+               metal2 lines below it (every array bus leaves below).
   pfet rows    MP0..MP4, MS1, MPT units interleaved (MP1 / MP2 / MP3 common
                centroid, the current sources that set the core ratio)
   pair row     MIA / MIB units A B B A (own n-wells, body = tail)

@@ -129,8 +129,10 @@ schematic level for every block except the top (below).
   extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
   shown on main; the `h_opamp` branch's `cmstep` bench says it loses ~8 deg there.
 - **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC
-  (drift, start-up at both ramps, line regulation, PSRR, noise, power). Layout 0.0612 mm2,
-  DRC/LVS clean; its benches re-run on the extraction at the short form.
+  (drift, start-up at both ramps, line regulation, PSRR, noise, power). Layout 0.0539 mm2
+  (221 x 244 um; 0.0612 before the area work: pnp array, R3/RS/RF and MP0/MS1 rows now share
+  one bottom band), DRC/LVS clean; its benches re-run on the extraction at the short form and
+  pass (run2 figures below).
 - **Bias:** at the full form (schematic) every current row passes; the op-amp run from the bias passed at 43 corners and did not start
   at sf_27C_1v62 and fs_m40C_1v98. Its bench now starts with a 100 us supply ramp: those two
   give 67.0 / 88.0 MHz and the other corners keep their UGB to 0.01 % (spot-checked, not a full
@@ -160,6 +162,24 @@ schematic level for every block except the top (below).
   on a **C-only** extraction: full-scale settling 144.0 ns (schematic 133.3), major carry
   66.3 ns (45.6). No R+C figure of the whole chain exists; each block's figures hold on its
   own R+C extraction.
-- **Area: fails.** `top.area` 0.2440 mm2 (datasheet) against the brief's 0.15 mm2; the block cells alone sum to about 0.21 mm2, so the
-  limit needs smaller circuits (decoupling and filter capacitance, the bandgap's resistors),
-  not tighter packing.
+- **Area: fails, 0.2122 mm2** (`top.area`, branch h_area, `oxladder run --blocks top,bandgap
+  --form short`, 2026-12-16) against the brief's 0.15 mm2; it was 0.2440. Outline 409.6 x
+  517.9 um. Block cells: op-amp 0.0442 (179 x 247 um), bandgap 0.0539 (221 x 244; was 0.0612),
+  bias 0.0048 (40 x 118), ladder 0.0491 (211 x 232), glue 0.0351 (143 x 244; was 0.0510):
+  sum 0.1871, so rings, channel and shelf mismatch cost 0.025. What moved:
+  - refp/refn decoupling removed (C_DEC 10 pF per rail -> 0) and the bandgap filter cap from
+    a kT/C budget (10 -> 5.4 pF): `blocks/top/hand.py` gives the measurements. Top rows at
+    schematic, tt / ss_125C_1v62 / ff_m40C_1v98: FS settling 134.2 / 148.9 / 126.4 ns (was
+    133.3 / 142.7 / -), noise_fs 150.6 / 178.8 / 130.7 uVrms (was 151.9 / 181.8 / -), INL 0.22 /
+    0.36 / 0.16, DNL 0.14 / 0.21 / 0.11 LSB (was 0.22 / 0.35 / - and 0.14 / 0.20 / -).
+  - glue re-laid out (resistor chains in one block, devices in rows beside it, MIMs above);
+  - bandgap re-laid out (pnp array, R3/RS/RF and MP0/MS1 rows in one bottom band, rows 210 um);
+    extracted drift 17.7 / 19.7 / 18.3 ppm/C, vref 1.188 / 1.183 / 1.193 V, noise 75.1 / 81.6 /
+    70.0 uVrms, all rows pass.
+  The C-only extracted top step bench (`--form full` only) was not re-run after these changes.
+  What 0.15 would take: the two shelves are each set by a block about 245 um tall (op-amp 247,
+  glue/bandgap 244), the width by op-amp + bandgap (402 um). Block cells must fall by about
+  0.055 mm2: the op-amp and ladder layouts have large empty areas (the ladder's resistor array
+  is ~0.019 of its 0.049 mm2), the bandgap is MIM-limited (19 units of 30 x 30 um over its rows)
+  and resistor-limited (the 2p85 tap dividers are set by the drift MC), and the glue holds 9
+  MIM units of 5 nets that cannot share a column.
