@@ -68,7 +68,7 @@ R_STR_OHM = 325 * R_STR_L / 1.41 + 277
 # Decoupling MIM on refp and on refn to vss: none (C_DEC_PF = 0, so no cdn/cdp).  Measured
 # (oxladder run --blocks top --form short, schematic, 2026-12-16), FS settling
 # tt / ss_125C_1v62 / ff_m40C_1v98 against C_DEC per rail (C_FILT 10 pF): 10 pF 133.3 / 142.7
-# ns (datasheet), 3.6 pF 132.7 / 145.9 / 125.6, 1.8 pF 133.3 / 147.0 / 125.9; with C_FILT 1.8 pF:
+# / 124.8 ns, 3.6 pF 132.7 / 145.9 / 125.6, 1.8 pF 133.3 / 147.0 / 125.9; with C_FILT 1.8 pF:
 # 1.8 pF 133.5 / 147.3 / 126.0, 0 pF 134.4 / 149.2 / 126.5 (limit 200); INL and DNL moved by
 # < 0.002 LSB and noise by < 1.5 uVrms between C_DEC values.  Chosen (C_DEC 0, C_FILT 5.4 pF):
 # 134.2 / 148.9 / 126.4 ns; noise_fs 150.6 / 178.8 / 130.7 uVrms; INL 0.22 / 0.36 / 0.16 LSB.  The switch kick is
@@ -87,7 +87,7 @@ R_FILT_SEGS = 11        # ~1.0 Mohm
 # (0.83).  Budget FILT_NOISE_UV at the output (1/8 of the 200 uVrms limit, so it adds
 # < 2 % in quadrature to the ~180 uVrms rest at ss_125C_1v62): C >= kT G^2 / v^2 = 4.6 pF,
 # rounded up to whole CF_UNIT_PF units: 5.4 pF.  Measured (schematic, short form): noise_fs
-# at ss_125C_1v62 181.8 (10 pF, datasheet), 178.8 (5.4 pF), 185.2 uVrms (1.8 pF, kT/C 48 uV); at 1.8 pF
+# at ss_125C_1v62 181.8 (10 pF), 178.8 (5.4 pF), 185.2 uVrms (1.8 pF, kT/C 48 uV); at 1.8 pF
 # the ss INL / DNL also rose 0.35 -> 0.37 / 0.20 -> 0.23 LSB.
 FILT_NOISE_UV = 25.0
 

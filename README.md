@@ -170,8 +170,10 @@ schematic level for every block except the top (below).
   - refp/refn decoupling removed (C_DEC 10 pF per rail -> 0) and the bandgap filter cap from
     a kT/C budget (10 -> 5.4 pF): `blocks/top/hand.py` gives the measurements. Top rows at
     schematic, tt / ss_125C_1v62 / ff_m40C_1v98: FS settling 134.2 / 148.9 / 126.4 ns (was
-    133.3 / 142.7 / -), noise_fs 150.6 / 178.8 / 130.7 uVrms (was 151.9 / 181.8 / -), INL 0.22 /
-    0.36 / 0.16, DNL 0.14 / 0.21 / 0.11 LSB (was 0.22 / 0.35 / - and 0.14 / 0.20 / -).
+    133.3 / 142.7 / 124.8), noise_fs 150.6 / 178.8 / 130.7 uVrms (was 151.9 / 181.8 / 130.4),
+    INL 0.22 / 0.36 / 0.16, DNL 0.14 / 0.21 / 0.11 LSB (was 0.22 / 0.35 / 0.16 and 0.14 / 0.20 /
+    0.11); mid-scale noise unchanged (112.1 / 133.6 / 97.5). "Was": the same benches with the old
+    caps, re-run on this branch.
   - glue re-laid out (resistor chains in one block, devices in rows beside it, MIMs above);
   - bandgap re-laid out (pnp array, R3/RS/RF and MP0/MS1 rows in one bottom band, rows 210 um);
     extracted drift 17.7 / 19.7 / 18.3 ppm/C, vref 1.188 / 1.183 / 1.193 V, noise 75.1 / 81.6 /
