@@ -195,8 +195,9 @@ def report(inputs=None) -> str:
         + (f"output pole ~{d.p2_p_mhz:.1f} MHz (C_DEC {C_DEC_PF:g} pF per rail)" if C_DEC_PF > 0
            else "no C_DEC (the output pole is gm_pass over the ladders' and wiring capacitance)"),
         f"  bandgap filter {R_FILT_SEGS} x {R_FILT_SEG_L:g} um 0p35 (~{R_FILT_SEGS * R_FILT_SEG_L * 929 / 1e6:.2f} Mohm),"
-        f" {C_FILT_PF:g} pF (kT/C {math.sqrt(KT / (C_FILT_PF * 1e-12)) * 1e6:.0f} uVrms, budget"
-        f" {FILT_NOISE_UV:g} uVrms at the output)",
+        f" {C_FILT_PF:g} pF (kT/C {math.sqrt(KT / (C_FILT_PF * 1e-12)) * 1e6:.1f} uVrms,"
+        f" {math.sqrt(KT / (C_FILT_PF * 1e-12)) * 1e6 * inputs.swing_vpp / (2 * d.vref):.1f} at the output"
+        f" at full scale, budget {FILT_NOISE_UV:g})",
         f"  bias mirror: iop {M_IOP * I_UNIT * 1e6:.0f} uA in, {M_OPAMP * I_UNIT * 1e6:.0f} uA to the DAC op-amp,"
         f" driver OTA tails {M_TAIL * I_UNIT * 1e6:.0f} uA each",
     ])
