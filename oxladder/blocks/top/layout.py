@@ -79,28 +79,58 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
     return c
 
 
-# The glue's shape (2026-12-16, area work).  Its devices are few but tall and thin (the
-# bandgap filter's 104 um res_high_po_0p35 segments, the buffer's 89 um Rin/Rf, 42 um tall
-# single-finger 40 um MOS), so rows by kind left most of each row's height empty (glue
-# 207.5 x 245.5 um, 0.0510 mm2).  Now, as the bandgap's bottom band:
-#   - the resistor chains without taps (filter, Rin, Rf: _chains) in one block at the left,
-#     each chain joined locally (bandgap.layout._res_block), only its ends on buses;
-#   - every other device in rows RIGHT of that block, between its lower and upper bus
-#     levels, tallest first (rows of similar height), GLUE_BAND_W wide; rows that do not
-#     fit go above at the same width;
-#   - the MIMs in rows above, no wider than the rest (GLUE_CAP_ROWS = 0), or, with
-#     GLUE_CAP_ROWS > 0, as columns of one net each laid over the rows
-#     (bandgap.layout._cap_array, the largest unit's pitch, at most that many units a column).
-# The MIM nets are many (cflt, ccp, ccn, cfp, cfn: one column each, 1-3 units), so the
-# array is wide and short (203 x 145 um); the top's shelves want the glue narrow and as tall
-# as the other blocks, so rows it is.  GLUE_BAND_W from building 60..90 um bands
-# (2026-12-16, C_DEC 0, C_FILT 5.4 pF): 90 um gives 143 x 244 um (0.0351 mm2), the smallest
-# top outline with the other blocks' cells.
-GLUE_BAND_W = 18000      # 90 um: rows right of the resistor block
-GLUE_CAP_ROWS = 0
+# The glue's shape.  Its devices are few but tall and thin (the bandgap filter's 104 um
+# res_high_po_0p35 segments, the buffer's 89 um Rin/Rf, 42 um tall single-finger 40 um MOS)
+# and its MIMs (9 units, 0.0072 mm2) are a fifth of its device area.
+#   first (2026-12-16, area work): rows by kind, 207.5 x 245.5 um, 0.0510 mm2; then the
+#   tap-free chains in a block at the left, rows beside it and the MIMs in rows ABOVE
+#   everything: 143 x 244 um, 0.0351 mm2 (the MIM rows were ~115 um of the 244).
+# Now (h_gluearea):
+#   - the tap-free 0p35/2p85 chains (filter, Rin, Rf: _chains) in one block at the left,
+#     each chain joined locally (_res_block), only its ends on buses;
+#   - the vcm string's tap-free runs (1p41) in a small block of their own among the band
+#     rows (GLUE_STRING_BLOCK): as a row, each of its 14 units put both pins on buses and its
+#     10 inner nets took 10 join columns (7.5 um of width) and ~28 bus levels;
+#   - every other device in rows RIGHT of the resistor block, between its lower and upper
+#     bus levels, tallest first, GLUE_BAND_W wide; rows that do not fit go above;
+#   - the MIMs as an array OVER all of that (_glue_caps), top-aligned: the rows and the
+#     resistor blocks route in li/metal1/metal2 only, so metal3/metal4 above them are free
+#     (capm.11 keeps unrelated metal3 1.34 um from a cap: the array's buses sit 1.5 um above
+#     it).  One net per column (cflt 3 units, ccp 2, ccn 2, cfp 1, cfn 1), each column at
+#     its own unit's pitch; the filter cap (bottom plate vss) sits over the filter
+#     resistors.  Its metal3 buses, one per net, run to via stacks at the array's LEFT end,
+#     so the array may also cover the join columns (metal1/metal2) at the right.
+# The glue's height is then the resistor block's (the 104 um filter segments) plus the
+# array's buses; GLUE_BAND_W sets its width (see the measured table in the report).
+GLUE_BAND_W = 12000      # 60 um: rows right of the resistor block
+GLUE_STRING_BLOCK = True
 KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
-MIM_ROW_GAP = 300        # MIM_GAP of place.RowPlan
 RES_SIDE_GAP = 400       # 2 um: resistor block to the band rows
+RES_GAP = 160            # 0.8 um between resistor segments
+CAP_GAP = 300            # 1.5 um between MIM cells, and from the array to its buses (capm.11: 1.34)
+M3_BUS = 100             # metal3 bus width above the MIM array (0.5 um)
+M3_PITCH = 220
+NGEN = "sky130_fd_pr__nfet_01v8"
+PGEN = "sky130_fd_pr__pfet_01v8"
+
+
+def _g(x):
+    return round(round(x / GRID) * GRID, 4)
+
+
+def gencell_of(dev):
+    """The kit generator call of one device unit (as the bandgap's writer draws them, so
+    a cell both draw has one name and one content: _gather checks)."""
+    p = dev.params
+    if dev.kind == "mos":
+        gen = NGEN if "nfet" in dev.model else PGEN
+        return gen, {"w": _g(p["w"] / p["nf"]), "l": p["l"], "nf": p["nf"], "guard": 1,
+                     "topc": 0, "botc": 1, "viagl": 100, "viagr": 100}
+    if dev.kind == "res":
+        return dev.model, {"l": _g(p["l"]), "guard": 0}
+    if dev.kind == "mim":
+        return dev.model, {"w": _g(p["w"]), "l": _g(p["l"])}
+    raise ValueError(f"{dev.name}: no row layout for device kind {dev.kind}")
 
 
 def _chains(circ, devs) -> list:
@@ -124,23 +154,222 @@ def _chains(circ, devs) -> list:
     return out
 
 
-def glue_layout(outdir: Path, inputs=None, band_w: int = None, cap_rows: int = None,
-                chain_models=("0p35", "2p85")) -> dict:
-    """The glue devices: resistor block, band rows, MIM columns over them (see above).
-    ``chain_models``: the res_high_po widths whose chains go in the resistor block
-    (the vcm string, 1p41 with taps, stays in the rows)."""
-    from oxladder.blocks.bandgap.layout import _cap_array, _res_block, _res_width, gencell_of
+def _res_width(chains, G) -> int:
+    """Width (internal units) of a _res_block of these chains."""
+    segs = [n for ch in chains for _, n in ch]
+    return sum(G[n].size[0] for n in segs) + RES_GAP * (len(segs) - 1)
+
+
+def _res_block(cell, plan, chains, G, devs, y0, x0=0):
+    """Resistor chains side by side from x0 at y0, each chain's segments joined locally
+    (top pad of segment i -> metal2 over the gap -> bottom pad of segment i+1: no bus
+    per inner node).  Chain ends go to metal2 bus levels of their own (one per net, below
+    or above the row), which RowPlan.join takes to the net columns.  Returns the y above
+    the block.  (The bandgap writer's block, kept here so the two can change apart.)"""
+    from oxladder.signoff.place import _clusters
+    gap = RES_GAP
+    segs = [(inst, n) for ch in chains for inst, n in ch]
+    width = _res_width(chains, G)
+    lo_nets, hi_nets = [], []
+    for ch in chains:
+        p0 = dict(devs[ch[0][1]].pins)["p"]
+        n1 = dict(devs[ch[-1][1]].pins)["n"]
+        if p0 not in lo_nets:
+            lo_nets.append(p0)
+        if n1 not in hi_nets:
+            hi_nets.append(n1)
+    pitch = 120
+    y_lo_bus = {n: y0 + 32 + k * pitch for k, n in enumerate(lo_nets)}
+    yB = y0 + 32 + len(lo_nets) * pitch
+    dev_y = yB + 32 + 160
+    h = max(G[n].size[1] for _, n in segs)
+    yT = dev_y + h + 160
+    y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
+    x = x0
+    pos = {}
+    for inst, n in segs:
+        geom = G[n]
+        pl = cell.device(inst, geom, x * GRID, dev_y * GRID)
+        pads = sorted(_clusters(geom.local("metal1") + geom.local("viali")), key=lambda c: c[1])
+        lo, hi = pads[0], pads[-1]
+        pos[inst] = (pl.x + (lo[0] + lo[2]) // 2, pl.y + lo[1], pl.y + lo[3],
+                     pl.x + (hi[0] + hi[2]) // 2, pl.y + hi[1], pl.y + hi[3], pl.x, pl.x + geom.size[0])
+        x += geom.size[0] + gap
+    for ch in chains:
+        for k, (inst, n) in enumerate(ch):
+            lx, ly1, ly2, hx, hy1, hy2, bx1, bx2 = pos[inst]
+            nets = dict(devs[n].pins)
+            if k == 0:          # chain start: bottom pad down to its bus level
+                by = y_lo_bus[nets["p"]]
+                cell.paint_iu("metal1", lx - 23, by, lx + 23, ly2)
+                cell.via1_iu(lx, by)
+                plan.buses.setdefault(nets["p"], []).append((by, lx))
+            if k == len(ch) - 1:    # chain end: top pad up to its bus level
+                by = y_hi_bus[nets["n"]]
+                cell.paint_iu("metal1", hx - 23, hy1, hx + 23, by)
+                cell.via1_iu(hx, by)
+                plan.buses.setdefault(nets["n"], []).append((by, hx))
+                continue
+            nx_inst = ch[k + 1][0]
+            lx2 = pos[nx_inst][0]
+            ly2b = pos[nx_inst][2]
+            xm = (bx2 + pos[nx_inst][6]) // 2
+            cell.paint_iu("metal1", hx - 23, hy1, hx + 23, yT)
+            cell.via1_iu(hx, yT)
+            cell.paint_iu("metal2", hx - 32, yT - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, lx2 + 32, yB + 32)
+            cell.via1_iu(lx2, yB)
+            cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
+    top = max(y_hi_bus.values()) + 32
+    plan._grow(x0, y0, x0 + width, top)
+    return top + 300
+
+
+def _via3_iu(cell, cx, cy):
+    """via3 0.32 with a 0.40 metal4 pad and a 0.50 metal3 pad (as place._stack)."""
+    cell.paint_iu("metal4", cx - 40, cy - 40, cx + 40, cy + 40)
+    cell.paint_iu("metal3", cx - 50, cy - 50, cx + 50, cy + 50)
+    cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
+
+
+GAP_LINE = 80             # a metal4 line in a gap between MIM columns (0.4 um)
+COL_GAP2 = 400           # 2 um between MIM columns when a gap carries two lines (met4.2: 0.3)
+
+
+def _group_h(g, G):
+    return len(g) * G[g[0][1]].size[1] + (len(g) - 1) * CAP_GAP
+
+
+def _caps_columns(groups, G, h_max):
+    """Columns of the MIM array: each at most two groups (units of one net pair) stacked,
+    the lower one routed up through the gaps beside the column (_glue_caps).  Groups
+    widest first; a group goes under a column's group when both fit in h_max, else it
+    opens a column.  A group taller than h_max is split."""
+    gs = []
+    for g in groups:
+        per = max(1, (h_max + CAP_GAP) // (G[g[0][1]].size[1] + CAP_GAP))
+        gs += [g[k:k + per] for k in range(0, len(g), per)]
+    gs.sort(key=lambda g: (-G[g[0][1]].size[0], -len(g)))
+    cols = []
+    for g in gs:
+        for c in cols:
+            if len(c) == 1 and _group_h(c[0], G) + CAP_GAP + _group_h(g, G) <= h_max:
+                c.append(g)
+                break
+        else:
+            cols.append([g])
+    return cols
+
+
+def _caps_size(cols, G):
+    """(width, height) of a _glue_caps array (internal units, the array only)."""
+    w = sum(max(G[g[0][1]].size[0] for g in c) for c in cols) + \
+        sum(COL_GAP2 if len(a) > 1 or len(b) > 1 else CAP_GAP for a, b in zip(cols, cols[1:]))
+    h = max(sum(_group_h(g, G) for g in c) + CAP_GAP * (len(c) - 1) for c in cols)
+    return w, h
+
+
+def _glue_caps(cell, plan, cols, G, devs, x_left, y_top):
+    """The MIMs as an array laid OVER the rows and resistor blocks (li/metal1/metal2 only
+    there), top edge at y_top, left edge at x_left.  ``cols``: [[group, ...]] (at most two
+    groups a column, top first), a group [(inst, dev), ...] of one net pair (c0 top plate,
+    c1 bottom plate) and one unit size.  The top group's plates are joined by a metal4 strap
+    down the column centre, its bottom plates by the generator's own metal4 strip at each
+    cell's right edge, continued across the gaps; both run up past the array to metal3
+    buses, one per net, CAP_GAP above it.  The lower group's strap and strip rise into the
+    gap under the top group and turn to metal4 lines in the gaps left (c0) and right (c1)
+    of the column, which run up to the buses.  Each bus ends at the array's LEFT end in a
+    via stack down to metal2 (RowPlan.join takes it from there to the net's column).
+    Returns the array's (x1, y1, x2, y2) without its buses; the plan's extent grows by the
+    buses only in y (the caller grows x after the join, so the array may cover the join
+    columns)."""
+    from oxladder.signoff.place import _stack
+    W, H = _caps_size(cols, G)
+    pair = lambda g: (dict(devs[g[0][1]].pins)["c0"], dict(devs[g[0][1]].pins)["c1"])  # noqa: E731
+    for c in cols:
+        if len(c) > 2:
+            raise ValueError("glue MIM array: at most two groups a column")
+        for g in c:
+            if any((dict(devs[n].pins)["c0"], dict(devs[n].pins)["c1"]) != pair(g) for _, n in g):
+                raise ValueError("glue MIM array: one net pair per group")
+            if len({G[n].size for _, n in g}) != 1:
+                raise ValueError("glue MIM array: one unit size per group")
+    bus_nets = list(dict.fromkeys([pair(g)[1] for c in cols for g in c] + [pair(g)[0] for c in cols for g in c]))
+    ybus = {n: y_top + CAP_GAP + M3_BUS // 2 + k * M3_PITCH for k, n in enumerate(bus_nets)}
+    xs = x_left + 50                     # the via stacks, left end
+    reach = {n: xs for n in bus_nets}
+    x = x_left
+    for ci, col in enumerate(cols):
+        colw = max(G[g[0][1]].size[0] for g in col)
+        y = y_top
+        for gi, grp in enumerate(col):
+            c0, c1 = pair(grp)
+            g = G[grp[0][1]]
+            v3 = g.local("via3")[0]
+            plate = g.local("mimcapcontact")[0]
+            for r, (inst, n) in enumerate(grp):
+                cell.device(inst, g, x * GRID, (y - (r + 1) * g.size[1] - r * CAP_GAP) * GRID)
+            ybot = y - _group_h(grp, G)
+            cx = x + (plate[0] + plate[2]) // 2
+            bx = x + (v3[0] + v3[2]) // 2
+            if gi == 0:
+                cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ybus[c0] + 40)
+                _via3_iu(cell, cx, ybus[c0])
+                cell.paint_iu("metal4", x + v3[0], ybot + v3[1], x + v3[2], ybus[c1] + 40)
+                _via3_iu(cell, bx, ybus[c1])
+                reach[c0] = max(reach[c0], cx)
+                reach[c1] = max(reach[c1], bx)
+            else:
+                # up into the gap under the group above, then out to the gap lines
+                ym = y + CAP_GAP // 2
+                xl = x - 110                 # left gap line centre (c0)
+                xr = x + colw + 110          # right gap line centre (c1)
+                cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ym + 40)
+                cell.paint_iu("metal4", xl - GAP_LINE // 2, ym - 40, cx + 80, ym + 40)
+                cell.paint_iu("metal4", xl - GAP_LINE // 2, ym - 40, xl + GAP_LINE // 2, ybus[c0] + 40)
+                _via3_iu(cell, xl, ybus[c0])
+                cell.paint_iu("metal4", x + v3[0], ybot + v3[1], x + v3[2], ym + 40)
+                cell.paint_iu("metal4", x + v3[0], ym - 40, xr + GAP_LINE // 2, ym + 40)
+                cell.paint_iu("metal4", xr - GAP_LINE // 2, ym - 40, xr + GAP_LINE // 2, ybus[c1] + 40)
+                _via3_iu(cell, xr, ybus[c1])
+                reach[c0] = max(reach[c0], xl)
+                reach[c1] = max(reach[c1], xr)
+            y = ybot - CAP_GAP
+        nxt = cols[ci + 1] if ci + 1 < len(cols) else None
+        x += colw + ((COL_GAP2 if len(col) > 1 or len(nxt) > 1 else CAP_GAP) if nxt else 0)
+    if x_left - 110 - GAP_LINE // 2 < x_left and len(cols[0]) > 1:
+        raise ValueError("glue MIM array: the first column cannot carry a lower group (no gap at its left)")
+    for n in bus_nets:
+        yb = ybus[n]
+        cell.paint_iu("metal3", xs - 50, yb - M3_BUS // 2, reach[n] + 50, yb + M3_BUS // 2)
+        for layer, rr in _stack(xs, yb, top_layer=3):
+            cell.paint_iu(layer, *rr)
+        plan.buses.setdefault(n, []).append((yb, xs))
+    top = max(ybus.values()) + M3_BUS // 2
+    plan._grow(plan.extent[0], min(plan.extent[1], y_top - H), plan.extent[2], top)
+    return (x_left, y_top - H, x_left + W, y_top)
+
+
+def glue_layout(outdir: Path, inputs=None, band_w: int = None,
+                chain_models=("0p35", "2p85"), string_block: bool = None) -> dict:
+    """The glue devices: resistor block, band rows (and the string block), the MIM array
+    over them (see above).  ``chain_models``: the res_high_po widths whose chains go in the
+    resistor block."""
     band_w = GLUE_BAND_W if band_w is None else band_w
-    cap_rows = GLUE_CAP_ROWS if cap_rows is None else cap_rows
+    string_block = GLUE_STRING_BLOCK if string_block is None else string_block
     circ = glue_circuit(inputs)
     devs = {d.name: d for d in circ.devices}
     units = [(f"{d.name}_{k}", d.name) for d in circ.devices for k in range(int(d.params.get("m", 1)))]
     want = {n: gencell_of(devs[n]) for _, n in units}
     keys = list(want)
     G = dict(zip(keys, M.probe([want[k] for k in keys], Path(outdir) / "probe")))
-    chains = [[(f"{n}_0", n) for n in ch] for ch in _chains(circ, devs)
+    all_chains = _chains(circ, devs)
+    chains = [[(f"{n}_0", n) for n in ch] for ch in all_chains
               if all(devs[n].model.endswith(chain_models) for n in ch)]
-    in_block = {n for ch in chains for _, n in ch}
+    str_chains = [[(f"{n}_0", n) for n in ch] for ch in all_chains
+                  if string_block and len(ch) > 1 and all(devs[n].model.endswith("1p41") for n in ch)]
+    in_block = {n for ch in chains + str_chains for _, n in ch}
     mims = [d.name for d in circ.devices if d.kind == "mim"]
 
     def kind(n):
@@ -181,6 +410,18 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None, cap_rows: int = N
         w = RowPlan.width(rd, 0)
         return plan.row(rd, y=y, center=x_left + w // 2, gap=0)
 
+    def height(item):
+        """Height of a band item (a row, or the string block) placed at y = 0."""
+        t = M.Cell("_trial")
+        if item == "string":
+            return _res_block(t, RowPlan(t), str_chains, G, devs, 0, x0=0)
+        return RowPlan(t).row([rowdev(i, n, 0) for i, n in item], y=0, gap=0)
+
+    def place(item, y, x_left):
+        if item == "string":
+            return _res_block(cell, plan, str_chains, G, devs, y, x0=x_left)
+        return place_row(item, y, x_left)
+
     res_w = _res_width(chains, G) if chains else 0
     x_band = res_w + RES_SIDE_GAP if chains else 0
     y_res = _res_block(cell, plan, chains, G, devs, 0, x0=0) if chains else 0
@@ -189,38 +430,35 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None, cap_rows: int = N
     band_top = y_res - 300 - (n_hi + 1) * 120
     y = 120 * (len({dict(devs[ch[0][1]].pins)["p"] for ch in chains}) + 2)
     pending = rows_of(rest, band_w)
-    while pending:
-        trial = RowPlan(M.Cell("_trial"))
-        r = pending[0]
-        h = trial.row([rowdev(i, n, 0) for i, n in r], y=0, gap=0)
-        if y + h > band_top:
-            break
-        y = place_row(pending.pop(0), y, x_band)
+    if str_chains:
+        if _res_width(str_chains, G) > band_w:
+            raise ValueError("glue: the string block is wider than the band")
+        # after the rows at least as tall as the string's units
+        k = sum(1 for r in pending if max(G[n].size[1] for _, n in r) >= max(G[n].size[1] for ch in str_chains for _, n in ch))
+        pending.insert(k, "string")
+    # fill the band bottom-up; an item that does not fit waits for the space above
+    later = []
+    for item in pending:
+        h = height(item)
+        if y + h <= band_top:
+            y = place(item, y, x_band)
+        else:
+            later.append(item)
     y = max(y, y_res)
-    for r in pending:
-        y = place_row(r, y, x_band)
-    if mims and cap_rows > 0:
+    for item in later:
+        y = place(item, y, x_band)
+    if mims:
         caps = [[u for u in units if u[1] == n] for n in mims]
-        _cap_array(cell, plan, caps, G, devs, rows=cap_rows, x_left=plan.extent[0])
-    elif mims:
-        # MIM rows above everything, no wider than the rest
-        mim_units = [u for u in units if u[1] in mims]
-        wmax = plan.extent[2] - plan.extent[0]
-        chunk, w = [], 0
-        for u in mim_units:
-            uw = G[u[1]].size[0] + MIM_ROW_GAP
-            if chunk and w + uw > wmax:
-                y = plan.row([RowDevice(i, G[n], c0=dict(devs[n].pins)["c0"], c1=dict(devs[n].pins)["c1"])
-                              for i, n in chunk], y=y + 300, center=plan.extent[0] + w // 2)
-                chunk, w = [], 0
-            chunk.append(u)
-            w += uw
-        if chunk:
-            y = plan.row([RowDevice(i, G[n], c0=dict(devs[n].pins)["c0"], c1=dict(devs[n].pins)["c1"])
-                          for i, n in chunk], y=y + 300, center=plan.extent[0] + w // 2)
+        h_max = plan.extent[3] - plan.extent[1]
+        ccols = _caps_columns(caps, G, h_max)
+        # a column with a lower group needs a gap at its left: not the first one
+        ccols.sort(key=lambda c: len(c) > 1)
+        arr = _glue_caps(cell, plan, ccols, G, devs, x_left=plan.extent[0], y_top=plan.extent[3])
     order_ = [p for p in ("vss", "vdd") if p in plan.buses]
     order_ += [n for n in plan.buses if n not in order_]
     cols = plan.join(order_)
+    if mims:
+        plan._grow(*arr)
     plan.port_pins(cell, cols, [p for p in circ.ports if p in cols])
     res = cell.build(outdir)
     res.update(name=circ.name, circuit=circ, plan=plan, area_um2=plan.bbox_area_um2(GRID))
