@@ -102,7 +102,11 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
 #     so the array may also cover the join columns (metal1/metal2) at the right.
 # The glue's height is then the resistor block's (the 104 um filter segments) plus the
 # array's buses; GLUE_BAND_W sets its width (see the measured table in the report).
-GLUE_BAND_W = 12000      # 60 um: rows right of the resistor block
+GLUE_BAND_W = 12000      # 60 um: rows right of the resistor block (the default shape)
+# layout() builds the glue at whichever of these band widths gives the smallest top
+# outline with the other blocks' cells (placement only, no Magic run per candidate); each
+# was built and checked clean (DRC 0 / 0, LVS match) on 2026-12-16
+GLUE_BAND_CHOICES = (12000, 14000, 16000, 20000, 24000)   # 10000 gave 100 x 182 um: over 170
 GLUE_STRING_BLOCK = True
 KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
 RES_SIDE_GAP = 400       # 2 um: resistor block to the band rows
@@ -352,10 +356,11 @@ def _glue_caps(cell, plan, cols, G, devs, x_left, y_top):
 
 
 def glue_layout(outdir: Path, inputs=None, band_w: int = None,
-                chain_models=("0p35", "2p85"), string_block: bool = None) -> dict:
+                chain_models=("0p35", "2p85"), string_block: bool = None, build: bool = True) -> dict:
     """The glue devices: resistor block, band rows (and the string block), the MIM array
     over them (see above).  ``chain_models``: the res_high_po widths whose chains go in the
-    resistor block."""
+    resistor block.  ``build=False``: place only (no Magic run once the devices are
+    probed) and return {"size_iu": (w, h)}, the cell's size with its pin row."""
     band_w = GLUE_BAND_W if band_w is None else band_w
     string_block = GLUE_STRING_BLOCK if string_block is None else string_block
     circ = glue_circuit(inputs)
@@ -460,8 +465,11 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None,
     if mims:
         plan._grow(*arr)
     plan.port_pins(cell, cols, [p for p in circ.ports if p in cols])
+    e = plan.extent
+    if not build:
+        return {"size_iu": (e[2] - e[0], e[3] - e[1] + 200), "band_w": band_w}
     res = cell.build(outdir)
-    res.update(name=circ.name, circuit=circ, plan=plan, area_um2=plan.bbox_area_um2(GRID))
+    res.update(name=circ.name, circuit=circ, plan=plan, area_um2=plan.bbox_area_um2(GRID), band_w=band_w)
     return res
 
 
@@ -567,13 +575,16 @@ def instance_nets(circ) -> dict:
     return out
 
 
-def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0):
+def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0, margin: int = 0):
     """Two shelves with one routing channel between them: every split of the
     instances into a lower and an upper shelf (each packed left to right, tallest
     first), the smallest outline wins.  The lower shelf's blocks stand upright with
     their tops on the channel; the upper shelf's are turned upside down, so every
-    block's pin edge (its top) faces the channel.  sizes: {inst: (w, h)}.
-    Returns (lower [inst], upper [inst], (W, H))."""
+    block's pin edge (its top) faces the channel.  sizes: {inst: (w, h)}; ``channel``
+    the channel's height and ``margin`` what the rings add on each side: the outline
+    judged is (W + 2 margin) x (H + 2 margin) (layout() passes both; with the defaults,
+    the cells' box alone).  Returns (lower [inst], upper [inst], (W, H)), W and H
+    without the margin."""
     names = sorted(sizes)
     best = None
     for mask in range(1, (1 << len(names)) - 1):
@@ -581,7 +592,7 @@ def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0):
         hi = [n for n in names if n not in lo]
         W = max(sum(sizes[n][0] for n in s) + gap * (len(s) - 1) for s in (lo, hi))
         H = max(sizes[n][1] for n in lo) + channel + max(sizes[n][1] for n in hi)
-        key = (W * H, max(W, H))
+        key = ((W + 2 * margin) * (H + 2 * margin), max(W, H))
         if best is None or key < best[0]:
             best = (key, lo, hi, (W, H))
     _, lo, hi, wh = best
@@ -633,6 +644,40 @@ def _track_order(nets, drops, wide):
     return out, y - TRACK_SPACE + CH_TOP
 
 
+def _outline(sizes: dict, channel: int) -> int:
+    """The top's outline area (internal units squared) from the cells' sizes: the best
+    floorplan, the channel, both rings."""
+    off = 2 * (RING_W + RING_GAP)
+    _, _, (W, H) = floorplan(sizes, channel=channel, margin=off)
+    return (W + 2 * off) * (H + 2 * off)
+
+
+def _choose_glue(outdir: Path, inputs, circ, blocks: dict, inst_cell: dict, sizes: dict) -> int:
+    """The glue band width (GLUE_BAND_CHOICES) whose glue gives the smallest top outline
+    with the other cells as built.  Each candidate is placed without Magic (its size);
+    the channel height is the same for every candidate (the same nets and pins)."""
+    glue_inst = [i for i, c in inst_cell.items() if c == blocks["glue"]["name"]]
+    # the channel: the tracks layout() will draw (nets with two or more pins, the supplies)
+    nets_of = instance_nets(circ)
+    nets_of["xglue"] = {p: p for p in blocks["glue"]["circuit"].ports}
+    count = {}
+    for i in inst_cell:
+        for net in nets_of[i].values():
+            count[net] = count.get(net, 0) + 1
+    track_nets = sorted(n for n, k in count.items() if k >= 2 or n in ("vdd", "vss"))
+    channel = _track_order(track_nets, [], set(WIDE_NETS))[1]
+    best = None
+    for band in GLUE_BAND_CHOICES:
+        w, h = glue_layout(outdir / "blocks" / "glue_trial", inputs, band_w=band, build=False)["size_iu"]
+        trial = dict(sizes)
+        for i in glue_inst:
+            trial[i] = (w, h)
+        key = (_outline(trial, channel), band != blocks["glue"]["band_w"])
+        if best is None or key < best[0]:
+            best = (key, band)
+    return best[1]
+
+
 def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None = None) -> dict:
     """The routed top in outdir.  ``blocks`` (a previous result's "blocks") reuses
     block layouts already built for the same inputs instead of building them again."""
@@ -647,11 +692,20 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
             f.unlink()
     circ = generator.generate(inputs)
     name = name or circ.name
+    built_here = not blocks
     blocks = blocks or _block_layouts(outdir / "blocks", inputs)
     _gather(outdir, blocks)
     inst_cell = instances(circ, blocks, inputs)
     bb = _bboxes(outdir, sorted(set(inst_cell.values())))
     sizes = {i: (bb[c][2] - bb[c][0], bb[c][3] - bb[c][1]) for i, c in inst_cell.items()}
+    if built_here:
+        band = _choose_glue(outdir, inputs, circ, blocks, inst_cell, sizes)
+        if band != blocks["glue"]["band_w"]:
+            blocks["glue"] = glue_layout(outdir / "blocks" / "glue", inputs, band_w=band)
+            (outdir / f"{blocks['glue']['name']}.mag").unlink()
+            _gather(outdir, blocks)
+            bb = _bboxes(outdir, sorted(set(inst_cell.values())))
+            sizes = {i: (bb[c][2] - bb[c][0], bb[c][3] - bb[c][1]) for i, c in inst_cell.items()}
 
     # ---- pins: every block port is a label on the block's top edge, named by its top net
     nets_of = instance_nets(circ)
@@ -681,8 +735,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
     m5_nets = {net for pl in pins.values() for net, layer, *_ in pl if layer == "metal5"}
     wide = set(WIDE_NETS) | m5_nets
 
-    lo, hi, _ = floorplan(sizes)
     off = 2 * (RING_W + RING_GAP)     # blocks start inside both rings
+    # the channel's height does not depend on the track order: judge each split by the
+    # whole outline (channel and rings too), not the cells' box alone
+    lo, hi, _ = floorplan(sizes, channel=_track_order(track_nets, [], wide)[1], margin=off)
     H_lo = max(sizes[n][1] for n in lo)
     y_lo = off + H_lo                  # the lower shelf's top edge (pins), the channel's bottom
 
