@@ -316,10 +316,13 @@ class RowPlan:
     def _bus(self, net, y, x):
         self.buses.setdefault(net, []).append((y, x))
 
-    def join(self, order: list | None = None, extra_x: int = 200):
+    def join(self, order: list | None = None, extra_x: int = 200, pitch: int = COL_PITCH):
         """Draw each net's metal2 buses and the metal1 column joining them at the
-        right; returns {net: (column x, y low, y high)}."""
+        right; returns {net: (column x, y low, y high)}.  ``pitch``: column pitch
+        (at least COL_W + 28, met1 spacing 0.14 um)."""
         c = self.cell
+        if pitch < COL_W + 28:
+            raise ValueError(f"join: column pitch {pitch} below metal1 width + spacing")
         nets = order or list(self.buses)
         xr = self.extent[2] + extra_x
         cols = {}
@@ -327,7 +330,7 @@ class RowPlan:
         if missing:
             raise ValueError(f"nets with buses but no column: {sorted(missing)}")
         for i, net in enumerate(nets):
-            cx = xr + i * COL_PITCH + COL_W // 2
+            cx = xr + i * pitch + COL_W // 2
             ys = sorted({y for y, _ in self.buses[net]})
             for by in ys:
                 xs = [x for y, x in self.buses[net] if y == by]
@@ -335,7 +338,7 @@ class RowPlan:
                 c.via1_iu(cx, by)
             cols[net] = (cx, ys[0], ys[-1])
             c.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
-        self._grow(self.extent[0], self.extent[1], xr + len(nets) * COL_PITCH, self.extent[3])
+        self._grow(self.extent[0], self.extent[1], xr + len(nets) * pitch, self.extent[3])
         return cols
 
 

@@ -45,7 +45,7 @@ OPEN_PIN = ("xbias", "ibg")   # route_open: the bias block's ibg pin left off it
 GRID = 0.005
 BLOCK_GAP = 400          # 2 um between blocks (nwell.2a 1.27, capm.11 metal3 keep-out 1.34)
 RING_W = 200             # 1 um metal4 rings
-RING_GAP = 200           # 1 um ring to ring and ring to blocks
+RING_GAP = 100           # 0.5 um ring to ring and ring to blocks (met4.2 0.3; was 1 um)
 
 
 def _inputs(inputs):
@@ -108,6 +108,7 @@ GLUE_BAND_W = 12000      # 60 um: rows right of the resistor block (the default 
 # was built and checked clean (DRC 0 / 0, LVS match) on 2026-12-16
 GLUE_BAND_CHOICES = (12000, 14000, 16000, 20000, 24000)   # 10000 gave 100 x 182 um: over 170
 GLUE_STRING_BLOCK = True
+GLUE_COL_PITCH = 100     # 0.5 um join columns (0.32 metal1, met1.2 0.14; place.COL_PITCH is 0.75)
 KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
 RES_SIDE_GAP = 400       # 2 um: resistor block to the band rows
 RES_GAP = 160            # 0.8 um between resistor segments
@@ -461,7 +462,7 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None,
         arr = _glue_caps(cell, plan, ccols, G, devs, x_left=plan.extent[0], y_top=plan.extent[3])
     order_ = [p for p in ("vss", "vdd") if p in plan.buses]
     order_ += [n for n in plan.buses if n not in order_]
-    cols = plan.join(order_)
+    cols = plan.join(order_, pitch=GLUE_COL_PITCH)
     if mims:
         plan._grow(*arr)
     plan.port_pins(cell, cols, [p for p in circ.ports if p in cols])
@@ -614,11 +615,17 @@ WIDE_NETS = ("vdd", "vss", "refp", "refn")
 V4 = 118                 # half a via4 area (1.18 um)
 
 
-def _track_order(nets, drops, wide):
+SOLO_NETS = ("outp", "outn")   # own track rows: the net_short fault carries them on along their rows
+
+
+def _track_order(nets, drops, wide, share: bool = True):
     """One metal3 track per net; a lower-shelf drop (coming up) and an upper-shelf drop
     (coming down) of different nets at nearly the same x must not overlap, so the lower
     one's net takes the lower track (the vertical constraint graph, sorted).  A cycle
-    is an error: the floorplan would need a dogleg."""
+    is an error: the floorplan would need a dogleg.  ``share``: narrow tracks whose
+    x-spans (their drops, plus the 2 um the track runs on past them) lie apart share a
+    track row (the left-edge rule under the same constraints); wide nets, SOLO_NETS and
+    nets without drops keep rows of their own.  Returns ({net: (y, width)}, height)."""
     below = {n: set() for n in nets}          # n -> nets that must be below n
     for (na, xa, sa, la) in drops:
         for (nb, xb, sb, lb) in drops:
@@ -636,11 +643,33 @@ def _track_order(nets, drops, wide):
         order.append(n)
         done.add(n)
         pending.remove(n)
-    y, out = CH_MARGIN, {}
+    span = {}
+    for n, x, _, _ in drops:
+        if n in below:
+            a, b = span.get(n, (x, x))
+            span[n] = (min(a, x), max(b, x))
+    rows, row_of = [], {}                     # rows: [width, [(x1, x2)] or None]
     for n in order:
         w = WIDE_W if n in wide else TRACK_W
-        out[n] = (y + w // 2, w)
+        first = max([row_of[m] + 1 for m in below[n]], default=0)
+        iv = None
+        if share and n not in wide and n not in SOLO_NETS and n in span:
+            iv = (span[n][0] - 400 - TRACK_SPACE, span[n][1] + 400 + TRACK_SPACE)
+        k = None
+        if iv is not None:
+            k = next((k for k in range(first, len(rows)) if rows[k][1] is not None
+                      and all(iv[1] <= a or b <= iv[0] for a, b in rows[k][1])), None)
+        if k is None:
+            rows.append([w, [] if iv is not None else None])
+            k = len(rows) - 1
+        if iv is not None:
+            rows[k][1].append(iv)
+        row_of[n] = k
+    y, ys = CH_MARGIN, []
+    for w, _ in rows:
+        ys.append(y + w // 2)
         y += w + TRACK_SPACE
+    out = {n: (ys[k], rows[k][0]) for n, k in row_of.items()}
     return out, y - TRACK_SPACE + CH_TOP
 
 
@@ -870,7 +899,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
     if "spacing_cut" in faults:
         # a metal4 piece 0.1 um inside the vss ring (met4.2 spacing 0.3 um)
         x1, y1 = vss_ring[0], vss_ring[1]
-        cell.paint_iu("metal4", x1 + 2000, y1 + RING_W + 20, x1 + 2400, y1 + RING_W + 100)
+        cell.paint_iu("metal4", x1 + 2000, y1 + RING_W + 20, x1 + 2400, y1 + RING_W + 80)
     # run in outdir: a bare cell name (a path would rename the cell)
     script = cell.lines + [f"load {name}", "select top cell", f"gds write {name}.gds", f"save {name}"]
     log = M.run_magic("\n".join(script), outdir, f"build_{name}")
