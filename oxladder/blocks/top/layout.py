@@ -100,8 +100,12 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
 #     its own unit's pitch; the filter cap (bottom plate vss) sits over the filter
 #     resistors.  Its metal3 buses, one per net, run to via stacks at the array's LEFT end,
 #     so the array may also cover the join columns (metal1/metal2) at the right.
-# The glue's height is then the resistor block's (the 104 um filter segments) plus the
-# array's buses; GLUE_BAND_W sets its width (see the measured table in the report).
+# The glue's height is then the resistor block's (the 104 um filter segments) or the rows',
+# plus the array's buses; GLUE_BAND_W sets its shape.  Measured (glue alone, 2026-12-16,
+# build/scratch glue builds, each Magic DRC 0, KLayout DRC 0, LVS match), band width ->
+# glue: 50 um 100 x 182 um (0.0182 mm2; join columns then at 0.75 um), 60 um 102.4 x 162.0
+# (0.0166), 120 um 155.6 x 123.9 (0.0193); at 0.75 um columns 70 / 80 / 100 um gave
+# 119.0 x 153.0, 126.3 x 142.6, 143.7 x 134.2 um.
 GLUE_BAND_W = 12000      # 60 um: rows right of the resistor block (the default shape)
 # layout() builds the glue at whichever of these band widths gives the smallest top
 # outline with the other blocks' cells (placement only, no Magic run per candidate); each
@@ -603,7 +607,7 @@ def floorplan(sizes: dict, gap: int = BLOCK_GAP, channel: int = 0, margin: int =
 
 # ---- routing channel between the shelves (internal units) --------------------------------
 CH_MARGIN = 300          # shelf edge to the first track (capm.11 keeps metal3 1.34 um off a MIM)
-CH_TOP = 450             # last track to the upper shelf: room for the port stubs
+CH_TOP = 300             # last track to the upper shelf (as CH_MARGIN: capm.11; the port stubs are metal2, the tracks metal3; was 2.25 um)
 TRACK_W = 80             # metal3 signal track (0.4 um, the via2 pad)
 WIDE_W = 300             # metal3 track of a supply or reference net, or of a metal5 pin (1.5 um)
 TRACK_SPACE = 60         # 0.3 um (met3.2)

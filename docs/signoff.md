@@ -94,9 +94,17 @@ The top cell holds one sub-cell per block instance of the top generator's Circui
 bias, the ladder and the output op-amp of the DAC wrapper) plus a "glue" cell with every kit
 device the top generator and the DAC wrapper draw outside the blocks (reference drivers, filter,
 string, Rin/Rf/Cf). The glue cell puts its tap-free resistor chains (filter, Rin, Rf) in one
-block at the left, joined locally like the bandgap's, every other device in rows beside it
-(tallest first, 90 um wide), and its MIMs in rows above: 143 x 244 um, 0.0351 mm2 (it was
-207.5 x 245.5, 0.0510, in rows by kind). Placement is two shelves with one routing channel between them: the
+block at the left, joined locally like the bandgap's, the vcm string's tap-free runs in a small
+block of their own, every other device in rows beside them (tallest first), and its 9 MIM units
+as an array laid OVER all of that (the rows and resistor blocks route in li/metal1/metal2 only):
+one net pair per group, at most two groups stacked in a column, the lower group's plates taken
+up through metal4 lines in the gaps beside its column; metal3 buses above the array end in via
+stacks at its left, so the array may also cover the join columns (0.5 um pitch). 102 x 162 um,
+0.0166 mm2 at the default 60 um band (it was 143 x 244, 0.0351, with the MIMs in rows above the
+devices, and 207.5 x 245.5, 0.0510, in rows by kind). The top builds the glue at whichever band
+width of `GLUE_BAND_CHOICES` (60-120 um: 102 x 162 to 156 x 124 um, each checked DRC/LVS clean)
+gives the smallest outline with the other cells, placed without Magic to judge; `floorplan()`
+judges each shelf split by the whole outline (channel and rings included). Placement is two shelves with one routing channel between them: the
 lower shelf stands upright with its tops on the channel, the upper shelf is turned upside down,
 so every block's pins, all on its top edge, face the channel. Every block writer puts each port
 on its top edge (metal1 column ends; the ladder's refp/refn are metal5 straps straight from their
@@ -105,9 +113,11 @@ reference plates, so the reference current enters at the plates as before).
 Routing comes from the generator's Circuit (`instance_nets()`): one metal3 track per net in the
 channel, metal2 drops from the pins (via1 at the pin, via2 at the track). A drop coming up from the
 lower shelf and one coming down from the upper shelf at nearly the same x would overlap, so the
-tracks are ordered by that vertical constraint (`_track_order`; a cycle is an error). vdd and
+tracks are ordered by that vertical constraint (`_track_order`; a cycle is an error); narrow
+tracks whose spans lie apart share a row under the same constraints (outp/outn and the wide nets
+keep rows of their own: the net_short fault runs along theirs). vdd and
 vss get 1.5 um tracks from ring to ring with via3 arrays into the metal4 rings (vss outer, vdd
-inner); refp/refn 1.5 um tracks. The code bits end in labelled metal2 stubs, outp/outn are
+inner; 1 um wide, 0.5 um apart and from the blocks); refp/refn 1.5 um tracks. The code bits end in labelled metal2 stubs, outp/outn are
 labelled ports on their tracks, and every other track carries its net's name. Two drops of one net
 that land on its track a little apart (the bandgap's and the bias block's supply pins now sit
 0.4 um apart) get one metal2 bar over both via2 pads, or their pads leave sub-0.14 um
