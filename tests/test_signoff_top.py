@@ -46,6 +46,28 @@ def test_track_order_keeps_facing_drops_apart():
         TL._track_order(["a", "b"], drops, wide=set())
 
 
+def test_track_rows_shared_only_when_apart():
+    # a and b run apart: one row; c overlaps both; outp/outn keep rows of their own
+    drops = [("a", 1000, "lo", "metal1"), ("a", 2000, "hi", "metal1"),
+             ("b", 5000, "lo", "metal1"), ("b", 6000, "hi", "metal1"),
+             ("c", 1500, "lo", "metal1"), ("c", 5500, "hi", "metal1"),
+             ("outp", 9000, "lo", "metal1"), ("outp", 9500, "hi", "metal1"),
+             ("outn", 12000, "lo", "metal1"), ("outn", 12500, "hi", "metal1")]
+    nets = ["a", "b", "c", "outp", "outn"]
+    tracks, h = TL._track_order(nets, drops, wide=set())
+    assert tracks["a"][0] == tracks["b"][0]
+    assert tracks["c"][0] != tracks["a"][0]
+    assert tracks["outp"][0] != tracks["outn"][0]
+    assert len({tracks[n][0] for n in nets}) == 4
+    _, h_own = TL._track_order(nets, drops, wide=set(), share=False)
+    assert h < h_own
+    # a vertical constraint still holds inside shared rows: b's lower-shelf drop under
+    # a's upper-shelf drop puts b below a
+    drops.append(("b", 1990, "lo", "metal1"))
+    tracks, _ = TL._track_order(nets, drops, wide=set())
+    assert tracks["b"][0] < tracks["a"][0]
+
+
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
     return TS.view(tmp_path_factory.mktemp("top_layout") / "clean", None)

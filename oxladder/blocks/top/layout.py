@@ -6,7 +6,9 @@
   wrapper (dac.generator.generate_buffered: Rin, Rf, Cf) draw outside the blocks: bias
   mirror, reference drivers, RC filter, string, Rin/Rf, Cf.  The glue cell: the tap-free
   resistor chains in one block, the other devices in rows beside it
-  (oxladder.signoff.place.RowPlan), the MIMs in rows above; GLUE_* below give its shape.
+  (oxladder.signoff.place.RowPlan), the MIMs as an array laid over them; GLUE_* below
+  give its shape, and layout() picks the band width (GLUE_BAND_CHOICES) that gives the
+  smallest top outline with the other cells.
 - One sub-cell (Magic ``getcell``) per block instance of the top generator's Circuit
   (instances(): xbg, xbias, and inside the DAC wrapper xdac_xlad and xdac_xoa, the output
   op-amp), plus the glue cell, in two shelves with one routing channel between them
