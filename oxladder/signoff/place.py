@@ -14,7 +14,7 @@ Routing style (Manhattan, two metals):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .magic import Cell, DeviceGeom, Placed
 
@@ -262,16 +262,23 @@ class RowPlan:
             self.buses["vss"].append((by, ring[2]))
         return ring[3] + 300
 
-    def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None):
+    def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None,
+            mim_local: bool = False):
         """Place one row of RowDevice left to right (centred on x=center if given),
         with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on
         metal2 buses below and the 'up' ones on buses above; returns the y above
-        the row's top bus."""
+        the row's top bus.  A row holding a MIM spaces every device MIM_GAP apart;
+        with ``mim_local`` only the gaps beside a MIM widen to MIM_GAP."""
         c = self.cell
         y = self.y0 if y is None else y
         gap = self.gap if gap is None else gap
         if any(d.kind == "mim" for d in devs):
-            gap = max(gap, MIM_GAP)
+            if mim_local:
+                devs = [d if k == 0 or (d.kind != "mim" and devs[k - 1].kind != "mim") else
+                        replace(d, space_before=d.space_before + max(0, MIM_GAP - gap))
+                        for k, d in enumerate(devs)]
+            else:
+                gap = max(gap, MIM_GAP)
         terms = [_terminals(d) for d in devs]
         down_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "down"))
         up_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "up"))

@@ -85,8 +85,11 @@ def generate(inputs=None, faults=()) -> Circuit:
             c.res(f"rz{s}", o1, top, "vss", D.rz_l, width="1p41", m=D.rz_m)
         c.mim(f"cc{s}", top, out, D.cc_wl, D.cc_wl, m=D.cc_m)
     # ---- CMFB: resistive sense, NMOS pair against vcm, diode loads ----------
-    c.res("rsa", "outp", cms, "vss", D.rs_l, width="0p35")
-    c.res("rsb", "outn", cms, "vss", D.rs_l, width="0p35")
+    # each sense resistor as D.rs_n series segments rs{a,b}_0 .. (nets rs{a,b}1 ..): a short chain
+    for s, out in (("a", "outp"), ("b", "outn")):
+        nets = [out] + [f"rs{s}{k}" for k in range(1, D.rs_n)] + [cms]
+        for k in range(D.rs_n):
+            c.res(f"rs{s}_{k}", nets[k], nets[k + 1], "vss", D.rs_l, width="0p35")
     c.mim("csa", "outp", cms, D.cs_wl, D.cs_wl)
     c.mim("csb", "outn", cms, D.cs_wl, D.cs_wl)
     n("mct", "ctail", "ibias", "vss", "mct")

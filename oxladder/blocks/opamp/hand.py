@@ -268,7 +268,8 @@ class Design:
     rz: float = 0.0
     rz_l: float = 0.0
     rz_m: int = 1               # one resistor: the kit res_high_po subckt ignores m
-    rs_l: float = 0.0           # CM sense resistor length (0p35)
+    rs_l: float = 0.0           # CM sense resistor segment length (0p35)
+    rs_n: int = 1               # series segments per CM sense resistor
     rs: float = 0.0
     cs_wl: float = 0.0
     figures: dict = field(default_factory=dict)
@@ -279,6 +280,7 @@ class Design:
 RES_SHEET = 325.0       # ohm/sq, res_high_po body (kit-notes)
 HEAD_1P41 = 278.0       # ohm, 1p41 head: 999.9 ohm at l=3.135 (kit-notes) minus 325*3.135/1.41
 HEAD_0P35 = 963.0
+RS_SEG = 4              # CM sense resistor segments: ~26 um each, about a Miller MIM's height
 
 
 def _size(d: Dev, corner="tt"):
@@ -428,9 +430,13 @@ def design(inputs=None, corner="tt") -> Design:
     D.rz = RZ_GM2 / gm2
     # one 1p41 resistor: rz = head + 325 l / 1.41 (m > 1 is ignored by the kit subckt, see RZ_GM2)
     D.rz_l = round((D.rz - HEAD_1P41) * 1.41 / RES_SHEET, 3)
-    # CM sense resistors: 100 kohm each, 0p35
+    # CM sense resistors: 100 kohm each, 0p35, drawn as RS_SEG equal series segments so the
+    # layout is a short chain (one 107 um resistor set the height of its row).  Each segment
+    # carries its own head resistance: RS_SEG * (HEAD_0P35 + 325 l / 0.35) = 100 kohm.
+    # (Series, not m: the kit's res subckt ignores m, see RZ_GM2.)
     D.rs = 100e3
-    D.rs_l = round((D.rs - HEAD_0P35) * 0.35 / RES_SHEET, 2)
+    D.rs_n = RS_SEG
+    D.rs_l = round((D.rs / RS_SEG - HEAD_0P35) * 0.35 / RES_SHEET, 2)
     # Cs across each sense resistor: the zero 1/(Rs Cs) cancels the sense pole
     # 1/(Rs (Cs + Cg/2)) that the CMFB gate would otherwise put at ~30 MHz
     D.cs_wl = CS_SIDE
@@ -485,7 +491,7 @@ def report(inputs=None) -> str:
     out.append("")
     out.append(f"Cc = {D.cc_pf:.2f} pF ({D.cc_m} x MIM {D.cc_wl} x {D.cc_wl} um); "
                f"Rz = {D.rz:.0f} ohm (res_high_po_1p41 l={D.rz_l}); "
-               f"CM sense R = {D.rs/1e3:.0f} kohm (res_high_po_0p35 l={D.rs_l})")
+               f"CM sense R = {D.rs/1e3:.0f} kohm ({D.rs_n} x res_high_po_0p35 l={D.rs_l} in series)")
     for k, v in D.figures.items():
         out.append(f"  {k:22s} {v:10.3f}")
     out.append("Margins: ID within +-25 % of the table (+-50 % anti-latch); |VDS| >= Vdsat + 50 mV (diodes excepted).")

@@ -62,15 +62,20 @@ def gencell_of(dev, half=False, guard=1):
 
 # floorplan: rows of (left, right) name lists; right is mirrored about x = 0.
 # "NAME*" = all m copies of NAME; "~A/B" = copies of A and B interleaved.
+# "=NAME" = the series chain NAME_0, NAME_1, ... (joined locally, see _chain_pins).
+# Rows are balanced to about the width of the Miller-cap row (the widest that cannot split
+# without another cap row): the CMFB tail mct moved from the bias row to the mc1/mc2 row, the
+# two upper pfet rows merged, the sense caps csa/csb beside m6, and the 100 kohm sense
+# resistors (one 107 um resistor each, which set a 119 um row) drawn as short chains.
 ROWS = [
-    ("n", ["msna", "mbnc", "mbn3", "mbn3s", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mct", "mt*R"]),
+    ("n", ["msna", "mbnc", "mbn3", "mbn3s", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mt*R"]),
     ("pair", None, None),
-    ("n", ["m5a", "m2a", "mc1"], ["m5b", "m2b", "mc2"]),
-    ("p", ["m3a", "mbp2", "mbpc"], ["m3b", "msp", "mbp3"]),
-    ("p", ["mc3", "~m4a/m4b"], ["mc4", "~m4b/m4a"]),
-    ("p", ["~m6a/m6b"], ["~m6b/m6a"]),
-    ("r", ["rsa", "csa", "rza*", "cca*"], ["rsb", "csb", "rzb*", "ccb*"]),
+    ("n", ["mct*L", "m5a", "m2a", "mc1"], ["mct*R", "m5b", "m2b", "mc2"]),
+    ("p", ["mc3", "m3a", "mbp2", "mbpc", "~m4a/m4b"], ["mc4", "m3b", "msp", "mbp3", "~m4b/m4a"]),
+    ("c", ["csa", "~m6a/m6b"], ["csb", "~m6b/m6a"]),
+    ("r", ["=rsa", "rza*", "cca*"], ["=rsb", "rzb*", "ccb*"]),
 ]
+RES_GAP = 160       # 0.8 um between resistor segments (as the bandgap's chains)
 
 
 DUMMY_NF = 2
@@ -89,6 +94,65 @@ def lvs_circuit(inputs=None):
     if "mdum" not in d:
         c.nfet("mdum", "vss", "vss", "vss", "vss", w=4 * DUMMY_NF * wf, l=p["l"], nf=4 * DUMMY_NF)
     return c
+
+
+def _chain_pins(row, nets_of, devs):
+    """Series resistor chains in a row: runs of adjacent resistors where each shares a net
+    with the next.  They snake: neighbours j, j+1 share their top pads for even j and their
+    bottom pads for odd j, so each inner node is one short metal1 strap between two pads
+    (no bus, no column).  Returns ({inst: RowDevice pin kwargs}, [(inst, inst, 'top'|'bot')])."""
+    pins, joins = {}, []
+    runs, cur = [], []
+    for inst, n in row:
+        if devs[n].kind == "res" and cur and set(nets_of[cur[-1][1]].values()) & set(nets_of[n].values()) - {"vss"}:
+            cur.append((inst, n))
+            continue
+        if len(cur) > 1:
+            runs.append(cur)
+        cur = [(inst, n)] if devs[n].kind == "res" else []
+    if len(cur) > 1:
+        runs.append(cur)
+    for run in runs:
+        nets = [(nets_of[n]["p"], nets_of[n]["n"]) for _, n in run]
+        shared = []
+        for a, b in zip(nets, nets[1:]):
+            c = set(a) & set(b)
+            if len(c) != 1:
+                raise ValueError(f"resistor chain {[i for i, _ in run]}: neighbours share {sorted(c)}")
+            shared.append(c.pop())
+        outer0 = [x for x in nets[0] if x != shared[0]][0]
+        outer1 = [x for x in nets[-1] if x != shared[-1]][0]
+        c = [outer0] + shared + [outer1]          # c[j] .. c[j+1]: the nets of position j
+        last = len(run) - 1
+        for j, (inst, _) in enumerate(run):
+            lo_, hi_ = (c[j], c[j + 1]) if j % 2 == 0 else (c[j + 1], c[j])
+            op = set()
+            # the pad holding a shared net is joined locally, not routed
+            if not (j == 0 and j % 2 == 0) and not (j == last and j % 2 == 1):
+                op.add("p")
+            if not (j == last and j % 2 == 0):
+                op.add("n")
+            pins[inst] = dict(p=lo_, n=hi_, open_pins=tuple(sorted(op)))
+        for j in range(last):
+            joins.append((run[j][0], run[j + 1][0], "top" if j % 2 == 0 else "bot"))
+    return pins, joins
+
+
+def _chain_joins(cell, plan, joins):
+    """Metal1 straps between the pads of neighbouring chain segments (see _chain_pins)."""
+    from oxladder.signoff.place import _clusters
+    for a, b, where in joins:
+        pads = []
+        for inst in (a, b):
+            pl = plan.devices[inst]
+            cl = sorted(_clusters(pl.geom.local("metal1") + pl.geom.local("viali")), key=lambda q: q[1])
+            q = cl[-1] if where == "top" else cl[0]
+            pads.append((q[0] + pl.x, q[1] + pl.y, q[2] + pl.x, q[3] + pl.y))
+        (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = pads
+        y1, y2 = max(ay1, by1), min(ay2, by2)
+        if y2 - y1 < 28:
+            raise ValueError(f"chain pads {a} / {b} do not line up")
+        cell.paint_iu("metal1", min(ax1, bx1), y1, max(ax2, bx2), y2)
 
 
 SUPPLY_NETS = ("vss", "vdd")
@@ -144,6 +208,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     def copies(n):
         return int(devs[n].params.get("m", 1))
 
+    def _chain(prefix):
+        segs = [n for n in devs if n.startswith(prefix + "_") and n[len(prefix) + 1:].isdigit()]
+        return sorted(segs, key=lambda n: int(n[len(prefix) + 1:]))
+
     # ---- resolve the floorplan into rows of (instance name, device name, half?)
     used = {}
     rows = []
@@ -164,6 +232,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                 k = used.get(n, 0)
                 used[n] = k + 1
                 out.append((f"{n}_{k}", n))
+            return out
+        if tok.startswith("="):
+            for n in _chain(tok[1:]):
+                used[n] = used.get(n, 0) + 1
+                out.append((f"{n}_0", n))
             return out
         n, star = (tok.split("*")[0], tok.split("*")[1] if "*" in tok else None)
         if n not in devs:
@@ -227,6 +300,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             op = ("g",) if ("cmfb_float" in faults and n == "mc1") else ()
             return RowDevice(inst, geom, d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op)
         if d.kind == "res":
+            if inst in chain_pins:
+                return RowDevice(inst, geom, **chain_pins[inst])
             return RowDevice(inst, geom, p=nets["p"], n=nets["n"])
         return RowDevice(inst, geom, c0=nets["c0"], c1=nets["c1"])
 
@@ -234,6 +309,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan = RowPlan(cell)
     y = 0
     ring = None
+    chain_pins = {}
     for kind, r in rows:
         if kind == "pair":
             a, b = nets_of["m1a"], nets_of["m1b"]
@@ -252,9 +328,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             ring = (x1, y0 - 160, x2, y2 - plan.row_space + 160)
             y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
             continue
+        chain_pins, joins = _chain_pins(r, nets_of, devs)
         rd = [rowdev(i, n) for i, n in r]
-        gap = 0 if kind in ("n", "p") else None
-        y = plan.row(rd, y=y, center=0, gap=gap)
+        gap = {"n": 0, "p": 0, "c": 0, "r": RES_GAP}.get(kind)
+        y = plan.row(rd, y=y, center=0, gap=gap, mim_local=kind in ("c", "r"))
+        _chain_joins(cell, plan, joins)
 
     # ---- join: ports first, outp/outn side by side
     # outp: every outp pin sits in the left ("a") half, so its buses go to a column of its own
