@@ -280,8 +280,11 @@ class RowPlan:
             else:
                 gap = max(gap, MIM_GAP)
         terms = [_terminals(d) for d in devs]
-        down_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "down"))
-        up_nets = list(dict.fromkeys(t[3] for tl, _ in terms for t in tl if t[2] == "up"))
+        # open pins (left unconnected, or joined locally by the caller) get no bus level
+        down_nets = list(dict.fromkeys(t[3] for d, (tl, _) in zip(devs, terms) for t in tl
+                                       if t[2] == "down" and t[4] not in d.open_pins))
+        up_nets = list(dict.fromkeys(t[3] for d, (tl, _) in zip(devs, terms) for t in tl
+                                     if t[2] == "up" and t[4] not in d.open_pins))
         for d, (tl, _) in zip(devs, terms):
             for t in tl:
                 if not t[3]:

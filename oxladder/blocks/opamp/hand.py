@@ -280,7 +280,7 @@ class Design:
 RES_SHEET = 325.0       # ohm/sq, res_high_po body (kit-notes)
 HEAD_1P41 = 278.0       # ohm, 1p41 head: 999.9 ohm at l=3.135 (kit-notes) minus 325*3.135/1.41
 HEAD_0P35 = 963.0
-RS_SEG = 4              # CM sense resistor segments: ~26 um each, about a Miller MIM's height
+RS_SEG = 8              # CM sense resistor segments: ~12 um each, about the sense MIM's height
 
 
 def _size(d: Dev, corner="tt"):

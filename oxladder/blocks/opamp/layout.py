@@ -24,6 +24,7 @@ error), ring_gap (pair ring opened: ring check).
 """
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 
 from oxladder.signoff import magic as M
@@ -65,17 +66,20 @@ def gencell_of(dev, half=False, guard=1):
 # "=NAME" = the series chain NAME_0, NAME_1, ... (joined locally, see _chain_pins).
 # Rows are balanced to about the width of the Miller-cap row (the widest that cannot split
 # without another cap row): the CMFB tail mct moved from the bias row to the mc1/mc2 row, the
-# two upper pfet rows merged, the sense caps csa/csb beside m6, and the 100 kohm sense
-# resistors (one 107 um resistor each, which set a 119 um row) drawn as short chains.
+# two upper pfet rows merged, and the sense caps csa/csb beside m6 with the 100 kohm sense
+# resistors (one 107 um resistor each, which set a 119 um row) as short chains beside them.
+# "pair": the input pair's two rows inside their ring, each flanked outside the ring by
+# nfets (lists per pair row, bottom first); the flanks held the bias/tail row, which was
+# as wide as the block and left the ring's sides empty.
 ROWS = [
-    ("n", ["msna", "mbnc", "mbn3", "mbn3s", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mt*R"]),
-    ("pair", None, None),
+    ("pair", [["msna", "mbnc", "mbn3", "mb0"], ["mt*L"]], [["msnb", "msd", "mbn2", "mbn3s"], ["mt*R"]]),
     ("n", ["mct*L", "m5a", "m2a", "mc1"], ["mct*R", "m5b", "m2b", "mc2"]),
     ("p", ["mc3", "m3a", "mbp2", "mbpc", "~m4a/m4b"], ["mc4", "m3b", "msp", "mbp3", "~m4b/m4a"]),
-    ("c", ["csa", "~m6a/m6b"], ["csb", "~m6b/m6a"]),
-    ("r", ["=rsa", "rza*", "cca*"], ["=rsb", "rzb*", "ccb*"]),
+    ("c", ["=rsa", "csa", "~m6a/m6b"], ["=rsb", "csb", "~m6b/m6a"]),
+    ("r", ["rza*", "cca*"], ["rzb*", "ccb*"]),
 ]
 RES_GAP = 160       # 0.8 um between resistor segments (as the bandgap's chains)
+FLANK_SPACE = 460   # pair bbox to a flank device: the ring's centre line 0.8 um out, 1.5 um clear beyond
 
 
 DUMMY_NF = 2
@@ -132,7 +136,7 @@ def _chain_pins(row, nets_of, devs):
                 op.add("p")
             if not (j == last and j % 2 == 0):
                 op.add("n")
-            pins[inst] = dict(p=lo_, n=hi_, open_pins=tuple(sorted(op)))
+            pins[inst] = dict(p=lo_, n=hi_, open_pins=tuple(sorted(op)), space_before=RES_GAP if j else 0)
         for j in range(last):
             joins.append((run[j][0], run[j + 1][0], "top" if j % 2 == 0 else "bot"))
     return pins, joins
@@ -258,7 +262,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     for kind, left, right in ROWS:
         if kind == "pair":
-            rows.append(("pair", None))
+            fl = []
+            for lt, rt in zip(left, right):
+                fl.append(([x for t in lt for x in take(t, "L")], [x for t in rt for x in take(t, "R")][::-1]))
+            rows.append(("pair", fl))
             continue
         L = [x for t in left for x in take(t, "L")]
         R = [x for t in right for x in take(t, "R")]
@@ -277,7 +284,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # ---- probe every distinct generated cell once
     want = {}
     for kind, r in rows:
-        for inst, n in (r or []):
+        for inst, n in (r if kind != "pair" else [u for a, b in r for u in a + b]):
             half = "device_missize" in faults and n == "m5a"
             want[(n, half)] = gencell_of(devs[n], half=half)
     p1 = devs["m1a"].params
@@ -317,20 +324,36 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             B = dict(d=b["d"], g=b["g"], s=b["s"])
             V = dict(d="vss", g="vss", s="vss")
             y0 = y + 300
-            r0 = [RowDevice("XD0", g_dum, **V), RowDevice("m1a_0", g_hi, **A),
-                  RowDevice("m1b_0", g_hi, **B), RowDevice("XD1", g_dum, **V)]
-            r1 = [RowDevice("XD2", g_dum, **V), RowDevice("m1b_1", g_lo, **B),
-                  RowDevice("m1a_1", g_lo, **A), RowDevice("XD3", g_dum, **V)]
-            y1 = plan.row(r0, y=y0, center=0)
-            y2 = plan.row(r1, y=y1, center=0)
-            x1 = min(plan.rows[-1][0], plan.rows[-2][0]) - 160
-            x2 = max(plan.rows[-1][2], plan.rows[-2][2]) + 160
+            core = ([RowDevice("XD0", g_dum, **V), RowDevice("m1a_0", g_hi, **A),
+                     RowDevice("m1b_0", g_hi, **B), RowDevice("XD1", g_dum, **V)],
+                    [RowDevice("XD2", g_dum, **V), RowDevice("m1b_1", g_lo, **B),
+                     RowDevice("m1a_1", g_lo, **A), RowDevice("XD3", g_dum, **V)])
+            yy = y0
+            for k, pr in enumerate(core):
+                fl_l, fl_r = r[k] if k < len(r) else ([], [])
+                L_ = [rowdev(i, n) for i, n in fl_l]
+                R_ = [rowdev(i, n) for i, n in fl_r]
+                if L_:
+                    pr[0] = replace(pr[0], space_before=FLANK_SPACE)
+                if R_:
+                    R_[0] = replace(R_[0], space_before=FLANK_SPACE)
+                # centred so that the pair itself sits on x = 0 whatever the flanks' widths
+                wl = RowPlan.width(L_, plan.gap) + plan.gap if L_ else 0
+                wr = RowPlan.width(R_, plan.gap) + plan.gap if R_ else 0
+                yy = plan.row(L_ + pr + R_, y=yy, center=(wr - wl) // 2)
+            y2 = yy
+            pd = [plan.devices[n] for n in ("XD0", "XD1", "XD2", "XD3")]
+            x1 = min(q.x for q in pd) - 160
+            x2 = max(q.x + q.geom.size[0] for q in pd) + 160
+            if abs(x1 + x2) > 2:
+                raise ValueError(f"op-amp pair off the axis: ring x {x1} .. {x2}")
             ring = (x1, y0 - 160, x2, y2 - plan.row_space + 160)
             y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
+            plan._grow(x1 - 100, y0 - 260, x2 + 100, ring[3] + 100)     # the ring's own width
             continue
         chain_pins, joins = _chain_pins(r, nets_of, devs)
         rd = [rowdev(i, n) for i, n in r]
-        gap = {"n": 0, "p": 0, "c": 0, "r": RES_GAP}.get(kind)
+        gap = {"n": 0, "p": 0, "c": 0}.get(kind)
         y = plan.row(rd, y=y, center=0, gap=gap, mim_local=kind in ("c", "r"))
         _chain_joins(cell, plan, joins)
 
