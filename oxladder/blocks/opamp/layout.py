@@ -4,11 +4,17 @@ Every device comes from the generator's Circuit (names, nets, sizes), so the
 layout follows the hand-sized schematic; LVS is run against that same Circuit.
 Floorplan, bottom to top, symmetric about x = 0 (the "a" half left, "b" right):
 
-  nfet bias/tail row      msna .. mt/2 | mt/2 .. msnb
-  input pair (2 rows)     D A B D / D b a D, guard ring round both rows
-  nfet row                m5a m2a mc1 | mc2 m2b m5b
-  pfet rows               m3a .. m3b;  m4a/m4b interleaved;  m6a/m6b interleaved
-  resistors, caps         rsa csa rza.. cca.. | ..ccb ..rzb csb rsb
+  input pair (2 rows)     D A B D / D b a D, guard ring round both rows; outside the
+                          ring the bias nfets (msna mbnc mbn3 mb0 | mbn3s mbn2 msd msnb)
+                          flank the lower row, the CMFB tail mct (3 | 3) the upper one
+  nfet row                mt/2 m5a m2a mc1 | mc2 m2b m5b mt/2
+  pfet row                mc3 m3a mbp2 mbpc m4a | m4b mbp3 msp m3b mc4
+  sense row               rsa chain, csa, m6a/m6b interleaved, csb, rsb chain
+  Miller row              rza cca cca | ccb ccb rzb
+
+The 100 kohm CM sense resistors are series chains of short segments (hand.RS_SEG), each
+inner node one metal1 strap between neighbouring pads (_chain_pins); 140 x 145 um
+(it was 179 x 247 with each sense resistor one 107 um device setting a row's height).
 
 Nets are joined by metal1 columns at the right, except outp, whose pins all lie in the
 left half: its column is at the left edge (short buses, less output load).
@@ -65,15 +71,18 @@ def gencell_of(dev, half=False, guard=1):
 # "NAME*" = all m copies of NAME; "~A/B" = copies of A and B interleaved.
 # "=NAME" = the series chain NAME_0, NAME_1, ... (joined locally, see _chain_pins).
 # Rows are balanced to about the width of the Miller-cap row (the widest that cannot split
-# without another cap row): the CMFB tail mct moved from the bias row to the mc1/mc2 row, the
+# without another cap row): the pair tail mt moved from the bias row to the m5/mc1 row (its
+# current reaches the pair through the tail column, as before), the
 # two upper pfet rows merged, and the sense caps csa/csb beside m6 with the 100 kohm sense
 # resistors (one 107 um resistor each, which set a 119 um row) as short chains beside them.
 # "pair": the input pair's two rows inside their ring, each flanked outside the ring by
-# nfets (lists per pair row, bottom first); the flanks held the bias/tail row, which was
-# as wide as the block and left the ring's sides empty.
+# nfets (lists per pair row, bottom first); the flanks hold what was a bias/tail row as wide
+# as the block.  No flank device may share a net with the pair but vss: the pair tail mt in
+# the upper flanks put its 120 uA on that row's tail bus only, a left/right source drop the
+# common centroid does not cancel (extracted offset -106 uV, CMRR 70.2 dB at ff_m40C_1v98).
 ROWS = [
-    ("pair", [["msna", "mbnc", "mbn3", "mb0"], ["mt*L"]], [["msnb", "msd", "mbn2", "mbn3s"], ["mt*R"]]),
-    ("n", ["mct*L", "m5a", "m2a", "mc1"], ["mct*R", "m5b", "m2b", "mc2"]),
+    ("pair", [["msna", "mbnc", "mbn3", "mb0"], ["mct*L"]], [["msnb", "msd", "mbn2", "mbn3s"], ["mct*R"]]),
+    ("n", ["mt*L", "m5a", "m2a", "mc1"], ["mt*R", "m5b", "m2b", "mc2"]),
     ("p", ["mc3", "m3a", "mbp2", "mbpc", "~m4a/m4b"], ["mc4", "m3b", "msp", "mbp3", "~m4b/m4a"]),
     ("c", ["=rsa", "csa", "~m6a/m6b"], ["=rsb", "csb", "~m6b/m6a"]),
     ("r", ["rza*", "cca*"], ["rzb*", "ccb*"]),
