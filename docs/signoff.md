@@ -67,6 +67,24 @@ alternating top/bottom gate contacts whatever `topc`/`botc` say. `place.py` then
 fingers with a poly bar at the bottom contact row, straps the top pads in metal1, and lifts each
 source/drain strip over the top pads on a metal2 hop (via1 on the strip, via1 above the pads).
 
+### The op-amp floor plan after the area work (2026-12-16, branch h_oparea)
+
+140.4 x 145.8 um, 0.0205 mm2 (cell bbox; it was 178.9 x 246.5, 0.0441). The 100 kohm CM sense
+resistors were one 107 um res_high_po_0p35 each and set a 119 um row; they are now 8 series
+segments of l=12.42 um (hand.py RS_SEG: 8 x (963 + 325 l / 0.35) ohm = 100 kohm), laid as a
+snake whose inner nodes are single metal1 straps between neighbouring pads (no bus, no column),
+beside csa/csb and the m6 row. The bias nfets flank the input pair outside its ring (no full-width
+bias row), the two upper pfet rows are one, and the pair tail mt sits in the m5/mc1 row.
+Do not put a device that shares a net with the pair (other than vss) in the pair's flanks: mt
+there put the 120 uA tail current on one pair row's tail bus only, and the extracted offset went
+to -106 uV and CMRR to 70.2 dB at ff_m40C_1v98. Extracted at the short form, against the old
+layout re-extracted in the same run set (tt / ss_125C_1v62 / ff_m40C_1v98): every row passes;
+offset 42 / 46 / 36 uV (3 / 7 / -4), CMRR 84.8 / 93.5 / 72.9 dB (87.6 / 100.5 / 74.8), PSRR(vss)
+66.5 / 63.4 / 66.7 dB (70.8 / 65.8 / 72.0), PSRR(vdd) 74.8 / 69.6 / 77.1 dB (70.0 / 65.5 / 71.6),
+vocm error 3.3 / 3.0 / 3.7 mV (2.1 / 1.8 / 2.4); UGB, PM, gain margin, noise and swing within
+4 % of the old layout. mt now shares the m5 row's vss return (PSRR(vss) at ss is 3.4 dB inside
+its limit).
+
 ## The sign-off stage of the flow (`oxladder/signoff/stage.py`, `flow.signoff`)
 
 `oxladder run` (and so `make`) ends with the sign-off stage; `--no-signoff` skips it. A block takes
