@@ -4,11 +4,17 @@ Every device comes from the generator's Circuit (names, nets, sizes), so the
 layout follows the hand-sized schematic; LVS is run against that same Circuit.
 Floorplan, bottom to top, symmetric about x = 0 (the "a" half left, "b" right):
 
-  nfet bias/tail row      msna .. mt/2 | mt/2 .. msnb
-  input pair (2 rows)     D A B D / D b a D, guard ring round both rows
-  nfet row                m5a m2a mc1 | mc2 m2b m5b
-  pfet rows               m3a .. m3b;  m4a/m4b interleaved;  m6a/m6b interleaved
-  resistors, caps         rsa csa rza.. cca.. | ..ccb ..rzb csb rsb
+  input pair (2 rows)     D A B D / D b a D, guard ring round both rows; outside the
+                          ring the bias nfets (msna mbnc mbn3 mb0 | mbn3s mbn2 msd msnb)
+                          flank the lower row, the CMFB tail mct (3 | 3) the upper one
+  nfet row                mt/2 m5a m2a mc1 | mc2 m2b m5b mt/2
+  pfet row                mc3 m3a mbp2 mbpc m4a | m4b mbp3 msp m3b mc4
+  sense row               rsa chain, csa, m6a/m6b interleaved, csb, rsb chain
+  Miller row              rza cca cca | ccb ccb rzb
+
+The 100 kohm CM sense resistors are series chains of short segments (hand.RS_SEG), each
+inner node one metal1 strap between neighbouring pads (_chain_pins); 140 x 145 um
+(it was 179 x 247 with each sense resistor one 107 um device setting a row's height).
 
 Nets are joined by metal1 columns at the right, except outp, whose pins all lie in the
 left half: its column is at the left edge (short buses, less output load).
@@ -24,6 +30,7 @@ error), ring_gap (pair ring opened: ring check).
 """
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 
 from oxladder.signoff import magic as M
@@ -62,15 +69,26 @@ def gencell_of(dev, half=False, guard=1):
 
 # floorplan: rows of (left, right) name lists; right is mirrored about x = 0.
 # "NAME*" = all m copies of NAME; "~A/B" = copies of A and B interleaved.
+# "=NAME" = the series chain NAME_0, NAME_1, ... (joined locally, see _chain_pins).
+# Rows are balanced to about the width of the Miller-cap row (the widest that cannot split
+# without another cap row): the pair tail mt moved from the bias row to the m5/mc1 row (its
+# current reaches the pair through the tail column, as before), the
+# two upper pfet rows merged, and the sense caps csa/csb beside m6 with the 100 kohm sense
+# resistors (one 107 um resistor each, which set a 119 um row) as short chains beside them.
+# "pair": the input pair's two rows inside their ring, each flanked outside the ring by
+# nfets (lists per pair row, bottom first); the flanks hold what was a bias/tail row as wide
+# as the block.  No flank device may share a net with the pair but vss: the pair tail mt in
+# the upper flanks put its 120 uA on that row's tail bus only, a left/right source drop the
+# common centroid does not cancel (extracted offset -106 uV, CMRR 70.2 dB at ff_m40C_1v98).
 ROWS = [
-    ("n", ["msna", "mbnc", "mbn3", "mbn3s", "mb0", "mt*L"], ["msnb", "msd", "mbn2", "mct", "mt*R"]),
-    ("pair", None, None),
-    ("n", ["m5a", "m2a", "mc1"], ["m5b", "m2b", "mc2"]),
-    ("p", ["m3a", "mbp2", "mbpc"], ["m3b", "msp", "mbp3"]),
-    ("p", ["mc3", "~m4a/m4b"], ["mc4", "~m4b/m4a"]),
-    ("p", ["~m6a/m6b"], ["~m6b/m6a"]),
-    ("r", ["rsa", "csa", "rza*", "cca*"], ["rsb", "csb", "rzb*", "ccb*"]),
+    ("pair", [["msna", "mbnc", "mbn3", "mb0"], ["mct*L"]], [["msnb", "msd", "mbn2", "mbn3s"], ["mct*R"]]),
+    ("n", ["mt*L", "m5a", "m2a", "mc1"], ["mt*R", "m5b", "m2b", "mc2"]),
+    ("p", ["mc3", "m3a", "mbp2", "mbpc", "~m4a/m4b"], ["mc4", "m3b", "msp", "mbp3", "~m4b/m4a"]),
+    ("c", ["=rsa", "csa", "~m6a/m6b"], ["=rsb", "csb", "~m6b/m6a"]),
+    ("r", ["rza*", "cca*"], ["rzb*", "ccb*"]),
 ]
+RES_GAP = 160       # 0.8 um between resistor segments (as the bandgap's chains)
+FLANK_SPACE = 460   # pair bbox to a flank device: the ring's centre line 0.8 um out, 1.5 um clear beyond
 
 
 DUMMY_NF = 2
@@ -89,6 +107,65 @@ def lvs_circuit(inputs=None):
     if "mdum" not in d:
         c.nfet("mdum", "vss", "vss", "vss", "vss", w=4 * DUMMY_NF * wf, l=p["l"], nf=4 * DUMMY_NF)
     return c
+
+
+def _chain_pins(row, nets_of, devs):
+    """Series resistor chains in a row: runs of adjacent resistors where each shares a net
+    with the next.  They snake: neighbours j, j+1 share their top pads for even j and their
+    bottom pads for odd j, so each inner node is one short metal1 strap between two pads
+    (no bus, no column).  Returns ({inst: RowDevice pin kwargs}, [(inst, inst, 'top'|'bot')])."""
+    pins, joins = {}, []
+    runs, cur = [], []
+    for inst, n in row:
+        if devs[n].kind == "res" and cur and set(nets_of[cur[-1][1]].values()) & set(nets_of[n].values()) - {"vss"}:
+            cur.append((inst, n))
+            continue
+        if len(cur) > 1:
+            runs.append(cur)
+        cur = [(inst, n)] if devs[n].kind == "res" else []
+    if len(cur) > 1:
+        runs.append(cur)
+    for run in runs:
+        nets = [(nets_of[n]["p"], nets_of[n]["n"]) for _, n in run]
+        shared = []
+        for a, b in zip(nets, nets[1:]):
+            c = set(a) & set(b)
+            if len(c) != 1:
+                raise ValueError(f"resistor chain {[i for i, _ in run]}: neighbours share {sorted(c)}")
+            shared.append(c.pop())
+        outer0 = [x for x in nets[0] if x != shared[0]][0]
+        outer1 = [x for x in nets[-1] if x != shared[-1]][0]
+        c = [outer0] + shared + [outer1]          # c[j] .. c[j+1]: the nets of position j
+        last = len(run) - 1
+        for j, (inst, _) in enumerate(run):
+            lo_, hi_ = (c[j], c[j + 1]) if j % 2 == 0 else (c[j + 1], c[j])
+            op = set()
+            # the pad holding a shared net is joined locally, not routed
+            if not (j == 0 and j % 2 == 0) and not (j == last and j % 2 == 1):
+                op.add("p")
+            if not (j == last and j % 2 == 0):
+                op.add("n")
+            pins[inst] = dict(p=lo_, n=hi_, open_pins=tuple(sorted(op)), space_before=RES_GAP if j else 0)
+        for j in range(last):
+            joins.append((run[j][0], run[j + 1][0], "top" if j % 2 == 0 else "bot"))
+    return pins, joins
+
+
+def _chain_joins(cell, plan, joins):
+    """Metal1 straps between the pads of neighbouring chain segments (see _chain_pins)."""
+    from oxladder.signoff.place import _clusters
+    for a, b, where in joins:
+        pads = []
+        for inst in (a, b):
+            pl = plan.devices[inst]
+            cl = sorted(_clusters(pl.geom.local("metal1") + pl.geom.local("viali")), key=lambda q: q[1])
+            q = cl[-1] if where == "top" else cl[0]
+            pads.append((q[0] + pl.x, q[1] + pl.y, q[2] + pl.x, q[3] + pl.y))
+        (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = pads
+        y1, y2 = max(ay1, by1), min(ay2, by2)
+        if y2 - y1 < 28:
+            raise ValueError(f"chain pads {a} / {b} do not line up")
+        cell.paint_iu("metal1", min(ax1, bx1), y1, max(ax2, bx2), y2)
 
 
 SUPPLY_NETS = ("vss", "vdd")
@@ -144,6 +221,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     def copies(n):
         return int(devs[n].params.get("m", 1))
 
+    def _chain(prefix):
+        segs = [n for n in devs if n.startswith(prefix + "_") and n[len(prefix) + 1:].isdigit()]
+        return sorted(segs, key=lambda n: int(n[len(prefix) + 1:]))
+
     # ---- resolve the floorplan into rows of (instance name, device name, half?)
     used = {}
     rows = []
@@ -165,6 +246,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                 used[n] = k + 1
                 out.append((f"{n}_{k}", n))
             return out
+        if tok.startswith("="):
+            for n in _chain(tok[1:]):
+                used[n] = used.get(n, 0) + 1
+                out.append((f"{n}_0", n))
+            return out
         n, star = (tok.split("*")[0], tok.split("*")[1] if "*" in tok else None)
         if n not in devs:
             return out
@@ -185,7 +271,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     for kind, left, right in ROWS:
         if kind == "pair":
-            rows.append(("pair", None))
+            fl = []
+            for lt, rt in zip(left, right):
+                fl.append(([x for t in lt for x in take(t, "L")], [x for t in rt for x in take(t, "R")][::-1]))
+            rows.append(("pair", fl))
             continue
         L = [x for t in left for x in take(t, "L")]
         R = [x for t in right for x in take(t, "R")]
@@ -204,7 +293,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # ---- probe every distinct generated cell once
     want = {}
     for kind, r in rows:
-        for inst, n in (r or []):
+        for inst, n in (r if kind != "pair" else [u for a, b in r for u in a + b]):
             half = "device_missize" in faults and n == "m5a"
             want[(n, half)] = gencell_of(devs[n], half=half)
     p1 = devs["m1a"].params
@@ -227,6 +316,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             op = ("g",) if ("cmfb_float" in faults and n == "mc1") else ()
             return RowDevice(inst, geom, d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op)
         if d.kind == "res":
+            if inst in chain_pins:
+                return RowDevice(inst, geom, **chain_pins[inst])
             return RowDevice(inst, geom, p=nets["p"], n=nets["n"])
         return RowDevice(inst, geom, c0=nets["c0"], c1=nets["c1"])
 
@@ -234,6 +325,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan = RowPlan(cell)
     y = 0
     ring = None
+    chain_pins = {}
     for kind, r in rows:
         if kind == "pair":
             a, b = nets_of["m1a"], nets_of["m1b"]
@@ -241,20 +333,38 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             B = dict(d=b["d"], g=b["g"], s=b["s"])
             V = dict(d="vss", g="vss", s="vss")
             y0 = y + 300
-            r0 = [RowDevice("XD0", g_dum, **V), RowDevice("m1a_0", g_hi, **A),
-                  RowDevice("m1b_0", g_hi, **B), RowDevice("XD1", g_dum, **V)]
-            r1 = [RowDevice("XD2", g_dum, **V), RowDevice("m1b_1", g_lo, **B),
-                  RowDevice("m1a_1", g_lo, **A), RowDevice("XD3", g_dum, **V)]
-            y1 = plan.row(r0, y=y0, center=0)
-            y2 = plan.row(r1, y=y1, center=0)
-            x1 = min(plan.rows[-1][0], plan.rows[-2][0]) - 160
-            x2 = max(plan.rows[-1][2], plan.rows[-2][2]) + 160
+            core = ([RowDevice("XD0", g_dum, **V), RowDevice("m1a_0", g_hi, **A),
+                     RowDevice("m1b_0", g_hi, **B), RowDevice("XD1", g_dum, **V)],
+                    [RowDevice("XD2", g_dum, **V), RowDevice("m1b_1", g_lo, **B),
+                     RowDevice("m1a_1", g_lo, **A), RowDevice("XD3", g_dum, **V)])
+            yy = y0
+            for k, pr in enumerate(core):
+                fl_l, fl_r = r[k] if k < len(r) else ([], [])
+                L_ = [rowdev(i, n) for i, n in fl_l]
+                R_ = [rowdev(i, n) for i, n in fl_r]
+                if L_:
+                    pr[0] = replace(pr[0], space_before=FLANK_SPACE)
+                if R_:
+                    R_[0] = replace(R_[0], space_before=FLANK_SPACE)
+                # centred so that the pair itself sits on x = 0 whatever the flanks' widths
+                wl = RowPlan.width(L_, plan.gap) + plan.gap if L_ else 0
+                wr = RowPlan.width(R_, plan.gap) + plan.gap if R_ else 0
+                yy = plan.row(L_ + pr + R_, y=yy, center=(wr - wl) // 2)
+            y2 = yy
+            pd = [plan.devices[n] for n in ("XD0", "XD1", "XD2", "XD3")]
+            x1 = min(q.x for q in pd) - 160
+            x2 = max(q.x + q.geom.size[0] for q in pd) + 160
+            if abs(x1 + x2) > 2:
+                raise ValueError(f"op-amp pair off the axis: ring x {x1} .. {x2}")
             ring = (x1, y0 - 160, x2, y2 - plan.row_space + 160)
             y = plan.vss_ring(cell, ring, gap="ring_gap" in faults)
+            plan._grow(x1 - 100, y0 - 260, x2 + 100, ring[3] + 100)     # the ring's own width
             continue
+        chain_pins, joins = _chain_pins(r, nets_of, devs)
         rd = [rowdev(i, n) for i, n in r]
-        gap = 0 if kind in ("n", "p") else None
-        y = plan.row(rd, y=y, center=0, gap=gap)
+        gap = {"n": 0, "p": 0, "c": 0}.get(kind)
+        y = plan.row(rd, y=y, center=0, gap=gap, mim_local=kind in ("c", "r"))
+        _chain_joins(cell, plan, joins)
 
     # ---- join: ports first, outp/outn side by side
     # outp: every outp pin sits in the left ("a") half, so its buses go to a column of its own
