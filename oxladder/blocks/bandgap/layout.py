@@ -40,7 +40,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import RowDevice, RowPlan, check_faults, device_units
+from oxladder.signoff.place import COL_PITCH, COL_W, RowDevice, RowPlan, check_faults, device_units
 
 from . import generator
 
@@ -54,7 +54,8 @@ GRID = 0.005
 SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains beside the pnp array
 ROW_MIN = 42000          # 210 um: the narrowest row wrap (see layout())
 BAND_DEVICES = ("MP0", "MS1")    # pfet units in rows beside the side resistor block
-SIDE_GAP = 400           # 2 um: pnp array to the side resistor block
+SIDE_GAP = 400           # 2 um: pnp array to the resistor block
+WELL_GAP = 300           # 1.5 um between pfet n-wells of different nets in one row (nwell.2a 1.27)
 PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
 ARRAY = 5                # 5 x 5 pnp cells: Q1 in the centre, 24 x Q2
 
@@ -131,9 +132,9 @@ def _pnp_array(cell, geom, q1_net, q2_net, x0, y0, plan):
     # Every bus of the array leaves BELOW it (vss, then q1, then q2, each a metal2 line
     # running right to its join column), so devices may stand to the array's right: their
     # metal2 lies above the array's bottom edge.  Q1 and Q2 reach their lines on metal3.
-    yv = y0 - 250
-    yq1 = y0 - 500
-    yq2 = y0 - 750
+    yv = y0 - 150       # bus pitch 0.6 um (0.32 lines, 0.38 via2 pads)
+    yq1 = y0 - 270
+    yq2 = y0 - 390
     # Q1: via2 on its emitter, metal3 down over the grid to its line
     qx, qy = centers[(c, c)]
     cell.via2_iu(qx, qy)
@@ -241,8 +242,9 @@ def _res_block(cell, plan, chains, G, devs, y0, open_inst=None, x0=None):
 
 CAP_ROWS = 4             # MIM array rows (over the MOS rows and resistors)
 CAP_GAP = 300            # 1.5 um between MIM cells (capm.11: unrelated metal3 1.34 um away)
-M3_BUS = 100             # metal3 bus width above the MIM array (0.5 um)
-M3_PITCH = 220
+M3_BUS = 100             # metal3 bus width below the MIM array (0.5 um)
+JOIN_X = 200             # the rightmost device to the first join column (RowPlan.join extra_x)
+M3_PITCH = 160          # 0.5 um buses and via3/stack pads, 0.3 um apart (met3.2)
 
 
 def _via3_iu(cell, cx, cy):
@@ -258,13 +260,14 @@ def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
     rows.  One net per column (its units stacked ``rows`` high): the column's top plates
     are joined by a metal4 strap down the column centre, the bottom plates (every one
     vss here) by the generator's own metal4 strip at each cell's right edge, continued
-    across the gaps.  Both run up past the array to metal3 buses, one per net, 1.5 um
-    above it; each bus drops to metal2 through a via stack at the array's right, where
-    RowPlan.join takes the net to its column.  The bottom plates (vss) cover the
-    devices below as a grounded metal3 plane."""
-    from oxladder.signoff.place import _stack
+    across the gaps.  Both run DOWN past the array to metal3 buses, one per net, 1.5 um
+    below it (over the resistor block: no metal3 of any other net lies under the array
+    or its buses), so the array adds no height above the rows.  Returns {net: bus y}
+    and the buses' left end: each bus runs right to its net's join column, where
+    _cap_drops stacks it down to that column (metal3 crosses the other columns).  The
+    bottom plates (vss) cover the devices below as a grounded metal3 plane."""
     if not caps:
-        return
+        return {}, None
     cols = []
     for units_ in caps:
         for k in range(0, len(units_), rows):
@@ -284,7 +287,8 @@ def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
     y0 = y_top - rows * py + CAP_GAP
     x0 = -width // 2 if x_left is None else x_left
     bus_nets = sorted(nets_c1) + sorted(nets_c0)
-    ybus = {n: y_top + CAP_GAP + M3_BUS // 2 + k * M3_PITCH for k, n in enumerate(bus_nets)}
+    ybus = {n: y0 - CAP_GAP - M3_BUS // 2 - k * M3_PITCH for k, n in enumerate(bus_nets)}
+    ytop_cell = y_top - py + CAP_GAP          # the top row's cells
     for ci, col in enumerate(cols):
         x = x0 + ci * px
         g = G[col[0][1]]
@@ -292,31 +296,35 @@ def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
         v3 = g.local("via3")[0]
         sx1, sx2 = v3[0], v3[2]
         plate = g.local("mimcapcontact")[0]
-        c0 = dict(devs[col[0][1]].pins)["c0"]
         c1s = {dict(devs[n].pins)["c1"] for _, n in col}
         if len(c1s) != 1:
             raise ValueError("bandgap layout: one bottom-plate net per MIM column")
+        c0 = dict(devs[col[0][1]].pins)["c0"]
         c1 = c1s.pop()
         for r, (inst, n) in enumerate(col):
             cell.device(inst, G[n], x * GRID, (y_top - (r + 1) * py + CAP_GAP) * GRID)
-        ybot = y_top - len(col) * py + CAP_GAP
         cx = x + (plate[0] + plate[2]) // 2
-        # top plates: one metal4 strap from the lowest plate to the net's bus
-        cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ybus[c0] + 40)
+        # top plates: one metal4 strap from the net's bus up to the top cell's plate
+        cell.paint_iu("metal4", cx - 80, ybus[c0] - 40, cx + 80, ytop_cell + plate[3] - 200)
         _via3_iu(cell, cx, ybus[c0])
-        # bottom plates: the right-edge strip continued through the gaps up to the bus
+        # bottom plates: the right-edge strip continued through the gaps down to the bus
         bx = x + (sx1 + sx2) // 2
-        cell.paint_iu("metal4", x + sx1, ybot + v3[1], x + sx2, ybus[c1] + 40)
+        cell.paint_iu("metal4", x + sx1, ybus[c1] - 40, x + sx2, ytop_cell + v3[3])
         _via3_iu(cell, bx, ybus[c1])
-    xr = x0 + width + 400
-    for k, n in enumerate(bus_nets):
-        yb = ybus[n]
-        xs = xr + k * 200
+    plan._grow(x0, min(ybus.values()) - M3_BUS, x0 + width, y_top)
+    return ybus, x0
+
+
+def _cap_drops(cell, plan, ybus, x0, cols_x):
+    """Each MIM bus (metal3) runs right to its net's join column and drops to it there
+    through a via stack; the column's metal1 takes it (registered as a bus point there)."""
+    from oxladder.signoff.place import _stack
+    for n, yb in ybus.items():
+        xs = cols_x[n]
         cell.paint_iu("metal3", x0, yb - M3_BUS // 2, xs + 50, yb + M3_BUS // 2)
         for layer, rr in _stack(xs, yb, top_layer=3):
             cell.paint_iu(layer, *rr)
         plan.buses.setdefault(n, []).append((yb, xs))
-    plan._grow(x0, y0, xr + len(bus_nets) * 200, max(ybus.values()) + M3_BUS)
 
 
 def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
@@ -335,8 +343,10 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     groups = [
         ("p", _mix(units("MP1"), units("MP2"), units("MP3")) + units("MP4")
-         + units("MP0") + units("MS1") + units("MPT") + units("MS3")),
-        ("p", _mix(units("MIA"), units("MIB"))),
+         + units("MP0") + units("MS1") + units("MPT")),
+        # MS3 (the start-up injector, a vdd n-well) at the end of the pair row, WELL_GAP
+        # from the pair's own n-well (body = tail)
+        ("p", _mix(units("MIA"), units("MIB")) + units("MS3")),
         ("n", _mix(units("MLA"), units("MLB")) + units("MND")),
     ]
     caps = [units(n) for n in ("CNG", "CF", "CREF") if n in devs]
@@ -374,82 +384,66 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     q2 = dict(devs["Q2"].pins)
     if int(devs["Q1"].params.get("m", 1)) != 1 or int(devs["Q2"].params.get("m", 1)) != ARRAY * ARRAY - 1:
         raise ValueError("bandgap layout: the pnp array is drawn for 1 : 24")
-    def rowdev(inst, n):
+    def rowdev(inst, n, space=0):
         d = devs[n]
         nets = dict(d.pins)
         op = ()
         if "startup_open" in faults and n == "MS3":
             op = ("g",)
         if d.kind == "mos":
-            return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op)
+            return RowDevice(inst, G[n], d=nets["d"], g=nets["g"], s=nets["s"], b=nets["b"], open_pins=op,
+                             space_before=space)
         if d.kind == "res":
             return RowDevice(inst, G[n], p=nets["p"], n=nets["n"], open_pins=op)
         return RowDevice(inst, G[n], c0=nets["c0"], c1=nets["c1"])
 
-    # bottom band: the pnp array, then the side resistor block to its right (the array's
-    # buses all leave below it); the core chains above; every row no wider than the wider
-    # of the two bands, the widest single device or ROW_MIN (the top's shelves want the
-    # bandgap about as tall as the op-amp and the ladder: 210 um rows give 221 x 244 um)
+    # bottom band: the pnp array, then every resistor chain in ONE block to its right
+    # (the array's buses all leave below it, the block's on levels of their own below
+    # and above its segments); the MOS rows above, each as wide as the band (the top's
+    # shelves want blocks <= ~170 um tall: the band sets the width, the rows the rest)
     arr_w = ARRAY * (g_pnp.size[0] + PNP_GAP) - PNP_GAP
-    main, side = chains
-    band_w = arr_w + SIDE_GAP + _res_width(side, G)
-    row_max = max(band_w, _res_width(main, G), max(G[n].size[0] for _, g in groups for _, n in g),
-                  ROW_MIN)
+    res_chains = [ch for blk in chains for ch in blk]
+    band_w = arr_w + SIDE_GAP + _res_width(res_chains, G)
+    row_max = max(band_w, max(G[n].size[0] for _, g in groups for _, n in g), ROW_MIN)
     xa = -row_max // 2
     y_arr = _pnp_array(cell, g_pnp, q1["e"], q2["e"], xa, 0, plan)
-    x_side = xa + arr_w + SIDE_GAP
-    y_side = _res_block(cell, plan, side, G, devs, 0, x0=x_side)
-    y = max(y_arr, y_side)
-    # the rest of the bottom band (right of the side block, between its bus levels) takes
-    # rows of BAND_DEVICES units (the mirror's diode MP0 and the start-up copy MS1: none of
-    # the core's matched sources); their buses run right to the join columns like any row's
-    band_x1, band_x2 = x_side + _res_width(side, G) + SIDE_GAP, row_max - row_max // 2
-    band_top = y_side - 300 - 4 * 120           # below the side block's upper bus levels
-    pool = [u for u in groups[0][1] if u[1] in BAND_DEVICES]
-    yb = 400
-    while pool:
-        k, w = 0, 0
-        while k < len(pool) and w + G[pool[k][1]].size[0] <= band_x2 - band_x1:
-            w += G[pool[k][1]].size[0]
-            k += 1
+    y_res = _res_block(cell, plan, res_chains, G, devs, 0, x0=xa + arr_w + SIDE_GAP,
+                       open_inst="R2BB_0_0" if "r2_open" in faults else None)
+    y = max(y_arr, y_res)
+    def space(r, k):
+        """The gap before unit k of row r: WELL_GAP where the n-well net changes."""
         if k == 0:
-            break
-        trial = RowPlan(M.Cell("_trial"))
-        h = trial.row([RowDevice(i, G[n], **{p_: q for p_, q in devs[n].pins}) for i, n in pool[:k]],
-                      y=0, gap=0, center=0)
-        if yb + h > band_top:
-            break
-        yb = plan.row([rowdev(i, n) for i, n in pool[:k]], y=yb, gap=0, center=(band_x1 + band_x2) // 2)
-        moved = {i for i, _ in pool[:k]}
-        groups[0] = (groups[0][0], [u for u in groups[0][1] if u[0] not in moved])
-        pool = pool[k:]
+            return 0
+        b0, b1 = dict(devs[r[k - 1][1]].pins).get("b"), dict(devs[r[k][1]].pins).get("b")
+        return WELL_GAP if "pfet" in devs[r[k][1]].model and b0 != b1 else 0
 
-
-    y = _res_block(cell, plan, main, G, devs, y,
-                   open_inst="R2BB_0_0" if "r2_open" in faults else None)
     for kind, g in groups:
-        chunk, width = [], 0
+        gap = 0 if kind in ("n", "p") else plan.gap
+        chunk = []
         rows = []
         for inst, n in g:
-            w = G[n].size[0] + plan.gap
-            if chunk and width + w > row_max:
+            trial = chunk + [(inst, n)]
+            width = sum(G[m].size[0] for _, m in trial) + gap * (len(trial) - 1) \
+                + sum(space(trial, k) for k in range(len(trial)))
+            if chunk and width > row_max:
                 rows.append(chunk)
-                chunk, width = [], 0
+                chunk = []
             chunk.append((inst, n))
-            width += w
         if chunk:
             rows.append(chunk)
         for r in rows:
-            y = plan.row([rowdev(i, n) for i, n in r], y=y, center=0,
-                         gap=0 if kind in ("n", "p") else None)
-            if kind == "p" and any(n in ("MIA", "MIB") for _, n in r):
-                y += 200     # n-well of the pair (body = tail) apart from the vdd wells
+            y = plan.row([rowdev(i, n, space(r, k)) for k, (i, n) in enumerate(r)], y=y, center=0,
+                         gap=gap)
 
-    _cap_array(cell, plan, caps, G, devs)
+    ybus, cap_x0 = _cap_array(cell, plan, caps, G, devs)
 
     order = [p for p in ("vss", "vdd", "vref", "ibg") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
-    cols = plan.join(order)
+    order += [n for n in ybus if n not in order]
+    # the join columns' x (as RowPlan.join places them), so the MIM buses can drop onto them
+    xr = plan.extent[2] + JOIN_X
+    _cap_drops(cell, plan, ybus, cap_x0, {n: xr + order.index(n) * COL_PITCH + COL_W // 2 for n in ybus})
+    cols = plan.join(order, extra_x=JOIN_X)
     top_y = plan.port_pins(cell, cols, circ.ports)
     # Internal nets a bench addresses by name (the start-up bench holds a copy at the zero
     # state with .ic on them): labelled, not ports, so the extraction keeps their names and
