@@ -304,10 +304,17 @@ def sizes(d: BandgapDesign) -> dict:
 # reads it at 100 us).  RF carries no DC current (the port drives a
 # follower's gate), so its value and matching do not enter Vref: the
 # compact 0p35 width is used.
-RF_OHMS = 2.0e6
+# Split of the RC between R and C (area, Dec 2026): only the product sets fc, so the
+# split follows the layout.  The MIMs lie over the MOS rows for no area of their own,
+# while RF's segments sit in the resistor band that sets the cell's width (2 Mohm was
+# 34 segments, 39 um of the band).  RF 1 Mohm with CF doubled (14 units, 25.4 pF)
+# keeps fc (6.3 kHz) and tau, halves RF's band width (17 segments) and lowers RF's
+# own kT/CF noise (18 -> 12.8 uV).  (2 Mohm / 7 units was measured first; the
+# figures for this split are in the README.)
+RF_OHMS = 1.0e6
 RF_WIDTH = "0p35"
 RF_SEG_MAX = 60.0           # um per series segment (layout rows)
-CF_SIDE, CF_M = 30.0, 7     # MIM 30 x 30 um (the kit generator's largest), 7 units: ~12.7 pF
+CF_SIDE, CF_M = 30.0, 14    # MIM 30 x 30 um (the kit generator's largest), 14 units: ~25.4 pF
 
 
 def rf_length() -> float:

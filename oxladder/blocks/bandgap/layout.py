@@ -10,26 +10,35 @@ against that same Circuit.  Floorplan, bottom to top:
                joined on a metal2 grid that skips the centre cell; Q1's
                emitter and the Q2 grid leave on metal3 down over the array to
                metal2 lines below it (every array bus leaves below).
-  pfet rows    MP0..MP4, MS1, MPT units interleaved (MP1 / MP2 / MP3 common
-               centroid, the current sources that set the core ratio)
-  pair row     MIA / MIB units A B B A (own n-wells, body = tail)
+  bottom band  the pnp array at the left; every resistor chain in ONE block to its
+               right (_res_block): the tap dividers R2AA / R2AB / R2BA / R2BB
+               interleaved about R1, then R3, RS, RF.  The array's buses leave below
+               it, the block's on metal2 levels of their own below and above its
+               segments: nothing crosses.  The band sets the cell's width.
+  pfet rows    MP1 / MP2 / MP3 units interleaved (common centroid, the current
+               sources that set the core ratio), MP4, MP0, MPT, MS1: three rows as
+               wide as the band, filled first-fit (19, 19, 9 units + MPT)
+  pair row     MIA / MIB units A B B A (own n-wells, body = tail), then WELL_GAP and
+               the p rows' overflow (5 MS1 units) and MS3 in a vdd well
   nfet row     MLA / MLB interleaved, MND
-  res rows     the tap dividers R2AA / R2AB / R2BA / R2BB interleaved, R1;
-               R3, RS, RF
-  MIM array    CNG, CF, CREF: 5 columns x 4 rows of 30 x 30 um cells laid OVER the
+  MIM array    CNG, CF, CREF: 7 columns x 4 rows of 30 x 30 um cells laid OVER the
                MOS rows and resistors (their routing is li/metal1/metal2 only, so
-               no metal3/metal4/via2 lies under a cap); one net per column, top
-               plates and bottom plates joined in metal4 and taken to metal3 buses
-               above the array (_cap_array).  The bottom plates are vss: a grounded
-               metal3 plane over the devices.  (Session 2 had three cap rows of
-               their own: 0.0895 mm2; the next floorplan, every resistor in one 270 um row above
-               the pnp array, 0.0612 mm2.)
-  bottom band  the pnp array at the left; R3, RS, RF beside it (SIDE_CHAINS), every
-               array bus leaving below the array; rows of MP0 / MS1 units in the rest
-               of the band.  221 x 244 um, 0.0539 mm2 (measured 2026-12-16).
+               no metal3/metal4/via2 lies under a cap), top-aligned with the rows,
+               right of the pnp array (its Q1 / Q2 lines are metal3);
+               one net per column, top plates and bottom plates joined in metal4
+               and taken DOWN to metal3 buses below the array (over the resistor
+               block), each bus running right to its net's join column and
+               dropping onto it (_cap_array, _cap_drops): the array adds no height.
+               The bottom plates are vss: a grounded metal3 plane over the devices.
+  History: session 2 had three cap rows of their own (0.0895 mm2); every resistor in
+  one 270 um row above the pnp array, 0.0612; the pnp array, R3/RS/RF and MP0/MS1 rows
+  in a bottom band under 210 um rows, 221 x 244 um, 0.0539; this floorplan (rows at the
+  band width, the top's shelves want cells <= ~170 um tall) 308 x 169 um, 0.0520 mm2
+  with RF 2 Mohm, 288 x 169 um, 0.0487 mm2 with RF 1 Mohm / CF 14 units (hand.py
+  FILTER: the RC split moved to the MIMs, which cost no area over the rows).
 
-Rows wrap at the widest of the pnp band, the core chains and ROW_MIN.  Nets join on metal1 columns at the right
-(oxladder.signoff.place.RowPlan), where the port labels sit.
+Rows are as wide as the bottom band (or ROW_MIN, or the widest device).  Nets join on
+metal1 columns at the right (oxladder.signoff.place.RowPlan), where the port labels sit.
 
 Layout faults (named options): spacing_cut (a metal2 notch next to the vss
 bus: DRC), r2_open (one tap-divider segment left unconnected at one end:
@@ -51,9 +60,8 @@ NGEN = "sky130_fd_pr__nfet_01v8"
 PGEN = "sky130_fd_pr__pfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 0.005
-SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains beside the pnp array
+SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains after the core's in the band's block
 ROW_MIN = 42000          # 210 um: the narrowest row wrap (see layout())
-BAND_DEVICES = ("MP0", "MS1")    # pfet units in rows beside the side resistor block
 SIDE_GAP = 400           # 2 um: pnp array to the resistor block
 WELL_GAP = 300           # 1.5 um between pfet n-wells of different nets in one row (nwell.2a 1.27)
 PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
@@ -237,7 +245,7 @@ def _res_block(cell, plan, chains, G, devs, y0, open_inst=None, x0=None):
             cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
     top = max(y_hi_bus.values()) + 32
     plan._grow(xl, y0, xl + width, top)
-    return top + 300
+    return top + 100        # the next row's lowest metal is a metal2 bus (0.5 um > met2.2)
 
 
 CAP_ROWS = 4             # MIM array rows (over the MOS rows and resistors)
@@ -343,16 +351,15 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
 
     groups = [
         ("p", _mix(units("MP1"), units("MP2"), units("MP3")) + units("MP4")
-         + units("MP0") + units("MS1") + units("MPT")),
+         + units("MP0") + units("MPT") + units("MS1")),
         # MS3 (the start-up injector, a vdd n-well) at the end of the pair row, WELL_GAP
         # from the pair's own n-well (body = tail)
         ("p", _mix(units("MIA"), units("MIB")) + units("MS3")),
         ("n", _mix(units("MLA"), units("MLB")) + units("MND")),
     ]
     caps = [units(n) for n in ("CNG", "CF", "CREF") if n in devs]
-    # resistor chains, A side mirrored onto B side about R1 (local chain routing), in one
-    # block above the pnp array; R3, RS and RF, which match nothing, in a block beside the
-    # array (SIDE_CHAINS: the array is narrower than the core's chains, its flanks were empty)
+    # resistor chains, A side mirrored onto B side about R1 (local chain routing), then
+    # R3, RS and RF, which match nothing (SIDE_CHAINS), all in one block beside the array
     chains = [[series(p) for p in ("R2AA", "R2AB", "R1", "R2BB", "R2BA")],
               [series(p) for p in SIDE_CHAINS]]
     chains = [[c for c in blk if c] for blk in chains]
@@ -417,25 +424,41 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         b0, b1 = dict(devs[r[k - 1][1]].pins).get("b"), dict(devs[r[k][1]].pins).get("b")
         return WELL_GAP if "pfet" in devs[r[k][1]].model and b0 != b1 else 0
 
-    for kind, g in groups:
-        gap = 0 if kind in ("n", "p") else plan.gap
-        chunk = []
+    def width(r, gap):
+        return sum(G[m].size[0] for _, m in r) + gap * (len(r) - 1) + sum(space(r, k) for k in range(len(r)))
+
+    def fill(g, gap):
+        """First fit, in order: each device goes into the first row with room (so a
+        wide device such as MPT still finds the end of a part-filled row)."""
         rows = []
-        for inst, n in g:
-            trial = chunk + [(inst, n)]
-            width = sum(G[m].size[0] for _, m in trial) + gap * (len(trial) - 1) \
-                + sum(space(trial, k) for k in range(len(trial)))
-            if chunk and width > row_max:
-                rows.append(chunk)
-                chunk = []
-            chunk.append((inst, n))
-        if chunk:
-            rows.append(chunk)
+        for u in g:
+            for r in rows:
+                if width(r + [u], gap) <= row_max:
+                    r.append(u)
+                    break
+            else:
+                rows.append([u])
+        return rows
+
+    laid = [(kind, fill(g, 0 if kind in ("n", "p") else plan.gap)) for kind, g in groups]
+    # the pfet rows' last row, when it is only a few units, goes to the end of the pair
+    # row (which is narrower than the band), ahead of MS3: one row less
+    (k0, p_rows), (k1, pair_rows) = laid[0], laid[1]
+    if len(p_rows) > 1 and len(pair_rows) == 1:
+        last = p_rows[-1]
+        pr = pair_rows[0]
+        merged = pr[:-1] + last + pr[-1:] if devs[pr[-1][1]].name == "MS3" else pr + last
+        if width(merged, 0) <= row_max:
+            laid[0] = (k0, p_rows[:-1])
+            laid[1] = (k1, [merged])
+    for kind, rows in laid:
+        gap = 0 if kind in ("n", "p") else plan.gap
         for r in rows:
             y = plan.row([rowdev(i, n, space(r, k)) for k, (i, n) in enumerate(r)], y=y, center=0,
                          gap=gap)
 
-    ybus, cap_x0 = _cap_array(cell, plan, caps, G, devs)
+    # the MIM array right of the pnp array (whose Q1 / Q2 lines are metal3)
+    ybus, cap_x0 = _cap_array(cell, plan, caps, G, devs, x_left=xa + arr_w + SIDE_GAP)
 
     order = [p for p in ("vss", "vdd", "vref", "ibg") if p in plan.buses]
     order += [n for n in plan.buses if n not in order]
