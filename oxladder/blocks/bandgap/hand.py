@@ -304,17 +304,22 @@ def sizes(d: BandgapDesign) -> dict:
 # reads it at 100 us).  RF carries no DC current (the port drives a
 # follower's gate), so its value and matching do not enter Vref: the
 # compact 0p35 width is used.
-# Split of the RC between R and C (area, Dec 2026): only the product sets fc, so the
-# split follows the layout.  The MIMs lie over the MOS rows for no area of their own,
-# while RF's segments sit in the resistor band that sets the cell's width (2 Mohm was
-# 34 segments, 39 um of the band).  RF 1 Mohm with CF doubled (14 units, 25.4 pF)
-# keeps fc (6.3 kHz) and tau, halves RF's band width (17 segments) and lowers RF's
-# own kT/CF noise (18 -> 12.8 uV).  (2 Mohm / 7 units was measured first; the
-# figures for this split are in the README.)
+# Split of the RC between R and C (area, Dec 2026).  The MIMs lie over the MOS rows
+# for no area of their own, while RF's segments sit in the resistor band that sets
+# the cell's width (2 Mohm was 34 segments, 39 um of the band).  RF is driven from VR,
+# whose source resistance is R3 (MP3 is a current source), so the output's time
+# constant (start-up) and its noise pole are (RF + R3) CF, not RF CF: 2.16 Mohm x
+# 12.7 pF = 27.5 us before.  RF 1 Mohm keeps that with CF = 27.5 us / 1.16 Mohm =
+# 23.7 pF, 13 units (27.4 us): 17 RF segments instead of 34 (the band 20 um
+# narrower), kT/CF 18 -> 13 uV.  Measured at schematic, short-form corners tt /
+# ss_125C_1v62 / ff_m40C_1v98 (supply and start-up benches): with 2 Mohm / 7 units
+# noise 77.5 / 84.3 / 72.2 uVrms and Vref 100 us after a 1 us ramp 1.155 / 1.140 /
+# 1.157 V (window from 1.1 V); 1 Mohm / 14 units (RF C alone kept) gave noise 74.2 /
+# 80.4 / 69.4 but start-up 1.145 / 1.129 / 1.147 V (the R3 term: 29.6 us), so 13.
 RF_OHMS = 1.0e6
 RF_WIDTH = "0p35"
 RF_SEG_MAX = 60.0           # um per series segment (layout rows)
-CF_SIDE, CF_M = 30.0, 14    # MIM 30 x 30 um (the kit generator's largest), 14 units: ~25.4 pF
+CF_SIDE, CF_M = 30.0, 13    # MIM 30 x 30 um (the kit generator's largest), 13 units: ~23.7 pF
 
 
 def rf_length() -> float:
@@ -326,7 +331,9 @@ def rf_segments() -> int:
 
 
 def filter_fc() -> float:
-    return 1 / (2 * math.pi * RF_OHMS * mim_c(CF_SIDE, CF_SIDE, CF_M))
+    """The output pole: RF is driven from VR, whose source resistance is R3."""
+    r3 = design(k_trim=K_TRIM).r3
+    return 1 / (2 * math.pi * (RF_OHMS + r3) * mim_c(CF_SIDE, CF_SIDE, CF_M))
 
 
 def ibg_units(d) -> int:

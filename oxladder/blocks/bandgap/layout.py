@@ -34,7 +34,7 @@ against that same Circuit.  Floorplan, bottom to top:
   one 270 um row above the pnp array, 0.0612; the pnp array, R3/RS/RF and MP0/MS1 rows
   in a bottom band under 210 um rows, 221 x 244 um, 0.0539; this floorplan (rows at the
   band width, the top's shelves want cells <= ~170 um tall) 308 x 169 um, 0.0520 mm2
-  with RF 2 Mohm, 288 x 169 um, 0.0487 mm2 with RF 1 Mohm / CF 14 units (hand.py
+  with RF 2 Mohm, 288 x 169 um, 0.0487 mm2 with RF 1 Mohm / CF 13 units (hand.py
   FILTER: the RC split moved to the MIMs, which cost no area over the rows).
 
 Rows are as wide as the bottom band (or ROW_MIN, or the widest device).  Nets join on
