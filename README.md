@@ -129,10 +129,15 @@ schematic level for every block except the top (below).
   extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
   shown on main; the `h_opamp` branch's `cmstep` bench says it loses ~8 deg there.
 - **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC
-  (drift, start-up at both ramps, line regulation, PSRR, noise, power). Layout 0.0539 mm2
-  (221 x 244 um; 0.0612 before the area work: pnp array, R3/RS/RF and MP0/MS1 rows now share
-  one bottom band), DRC/LVS clean; its benches re-run on the extraction at the short form and
-  pass (run2 figures below).
+  (drift, start-up at both ramps, line regulation, PSRR, noise, power) with the old output
+  filter (RF 2 Mohm, CF 7 units); the present RF 1 Mohm / CF 13 units (same (RF + R3) CF,
+  `bandgap/hand.py`) was run at the short form only (branch h_bgarea: 52 of 52 bandgap rows
+  pass at sch and pex, `oxladder run --blocks bandgap --form short`). Layout 0.0487 mm2
+  (288 x 169 um; 0.0539 at 221 x 244 before, 0.0612 before that: pnp array and one block of
+  every resistor chain in the bottom band, MOS rows at the band's width, MIM buses below the
+  array), DRC/LVS clean; its benches re-run on the extraction at the short form and pass
+  (h_bgarea pex, tt / ss_125C_1v62 / ff_m40C_1v98: vref 1.184 / 1.179 / 1.189 V, drift 19.9 /
+  21.9 / 20.4 ppm/C, noise 74.7 / 81.2 / 69.8 uVrms, PSRR(1 kHz) 51.3 / 36.1 / 60.1 dB).
 - **Bias:** at the full form (schematic) every current row passes; the op-amp run from the bias passed at 43 corners and did not start
   at sf_27C_1v62 and fs_m40C_1v98. Its bench now starts with a 100 us supply ramp: those two
   give 67.0 / 88.0 MHz and the other corners keep their UGB to 0.01 % (spot-checked, not a full
