@@ -262,11 +262,14 @@ class RowPlan:
             self.buses["vss"].append((by, ring[2]))
         return ring[3] + 300
 
-    def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None):
+    def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None,
+            share: tuple = (), xs: dict | None = None):
         """Place one row of RowDevice left to right (centred on x=center if given),
         with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on
         metal2 buses below and the 'up' ones on buses above; returns the y above
-        the row's top bus."""
+        the row's top bus.  share: nets each local to one device of the row (their
+        metal2 pieces never meet), which all take one bus height, the first one's.
+        xs: {device: x} explicit lower-left x per device (else packed left to right)."""
         c = self.cell
         y = self.y0 if y is None else y
         gap = self.gap if gap is None else gap
@@ -279,16 +282,29 @@ class RowPlan:
             for t in tl:
                 if not t[3]:
                     raise ValueError(f"{d.name}: pin {t[4]} has no net")
-        db_y = [y + BUS_W // 2 + i * BUS_PITCH for i in range(len(down_nets))][::-1]
-        down_bus = dict(zip(down_nets, db_y))
+        for nets in (down_nets, up_nets):
+            for n in share:
+                owners = {d.name for d, (tl, _) in zip(devs, terms) for t in tl if t[3] == n}
+                if len(owners) > 1:
+                    raise ValueError(f"shared bus net {n} on more than one device: {sorted(owners)}")
+        def slots(nets):
+            first = next((n for n in nets if n in share), None)
+            keys = [n for n in nets if n not in share or n == first]
+            k = {n: i for i, n in enumerate(keys)}
+            return {n: k[first if n in share else n] for n in nets}, len(keys)
+        dslot, nd = slots(down_nets)
+        uslot, _ = slots(up_nets)
+        down_bus = {n: y + BUS_W // 2 + (nd - 1 - dslot[n]) * BUS_PITCH for n in down_nets}
         low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
-        dev_y = y + len(down_nets) * BUS_PITCH + CLEAR - low
+        dev_y = y + nd * BUS_PITCH + CLEAR - low
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
         for k, d in enumerate(devs):
             if k:
                 x += d.space_before
+            if xs is not None:
+                x = xs[d.name]
             pl = c.device(d.name, d.geom, x * 0.005, dev_y * 0.005)
             placed.append(pl)
             self.devices[d.name] = pl
@@ -296,7 +312,7 @@ class RowPlan:
         high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
                    for pl, (tl, _) in zip(placed, terms))
         ub_y0 = high + CLEAR + BUS_W // 2
-        up_bus = {n: ub_y0 + i * BUS_PITCH for i, n in enumerate(up_nets)}
+        up_bus = {n: ub_y0 + uslot[n] * BUS_PITCH for n in up_nets}
         for d, (tl, paint), pl in zip(devs, terms, placed):
             for layer, r in paint:
                 c.paint_iu(layer, r[0] + pl.x, r[1] + pl.y, r[2] + pl.x, r[3] + pl.y)
@@ -309,6 +325,9 @@ class RowPlan:
                 c.via1_iu(cx, by)
                 self._bus(net, by, cx)
         top = (max(up_bus.values()) + BUS_W // 2) if up_bus else high
+        if xs is not None:
+            x_start = min(pl.x for pl in placed)
+            x = max(pl.x + pl.geom.size[0] for pl in placed) + gap
         self.rows.append((x_start, y, x - gap, top))
         self._grow(x_start, y, x - gap, top)
         return top + self.row_space
@@ -316,9 +335,9 @@ class RowPlan:
     def _bus(self, net, y, x):
         self.buses.setdefault(net, []).append((y, x))
 
-    def join(self, order: list | None = None, extra_x: int = 200):
+    def join(self, order: list | None = None, extra_x: int = 200, pitch: int = COL_PITCH):
         """Draw each net's metal2 buses and the metal1 column joining them at the
-        right; returns {net: (column x, y low, y high)}."""
+        right (columns `pitch` apart); returns {net: (column x, y low, y high)}."""
         c = self.cell
         nets = order or list(self.buses)
         xr = self.extent[2] + extra_x
@@ -327,7 +346,7 @@ class RowPlan:
         if missing:
             raise ValueError(f"nets with buses but no column: {sorted(missing)}")
         for i, net in enumerate(nets):
-            cx = xr + i * COL_PITCH + COL_W // 2
+            cx = xr + i * pitch + COL_W // 2
             ys = sorted({y for y, _ in self.buses[net]})
             for by in ys:
                 xs = [x for y, x in self.buses[net] if y == by]
@@ -335,7 +354,7 @@ class RowPlan:
                 c.via1_iu(cx, by)
             cols[net] = (cx, ys[0], ys[-1])
             c.paint_iu("metal1", cx - COL_W // 2, ys[0] - 32, cx + COL_W // 2, ys[-1] + 32)
-        self._grow(self.extent[0], self.extent[1], xr + len(nets) * COL_PITCH, self.extent[3])
+        self._grow(self.extent[0], self.extent[1], xr + len(nets) * pitch, self.extent[3])
         return cols
 
 

@@ -169,6 +169,7 @@ CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
 CH_PITCH = 300
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
+COL_PITCH = 100       # metal1 join columns 0.32 um wide, 0.18 um apart (met1.2 0.14)
 
 
 def _via1_box(c, x1, y1, x2, y2):
@@ -259,7 +260,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan = RowPlan(cell)
     y = 0
     for kind, r in rows:
-        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0)
+        # each leg net is local to one device of a switch row: all share one bus height
+        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0, share=leg_nets)
     y_mos = plan.extent[3]
 
     # ---- geometry of the resistor row
@@ -297,9 +299,39 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     trk = {s: _tracks(spans[s], last=["vss"]) for s in "bt"}
     nb, nt = (max(trk[s].values()) + 1 for s in "bt")
 
+    # ---- switch drains (leg nets): a local metal2 bus over each device, a via stack to a
+    # metal4 trunk (positions chosen here, drawn below), the trunk up to the net's metal3
+    # channel, the channel to the leg's stub
+    leg_x = {t[0]: (t[2] + t[3]) // 2 for t in terms if t[5] == "leg"}
+    used = []
+    groups = []
+    for net in leg_nets:
+        pts = plan.buses.pop(net)
+        for by in sorted({yy for yy, _ in pts}):
+            bx = [xx for yy, xx in pts if yy == by]
+            groups.append((net, by, min(bx), max(bx)))
+    groups.sort(key=lambda g: g[3] - g[2])          # narrow devices choose first
+    trunks, trunk_at = {}, []
+    for net, by, x1, x2 in groups:
+        lo, hi = x1 + 60, x2 - 60
+        target = min(max(leg_x[net], lo), hi)
+        cands = sorted(range(lo, hi + 1, 10), key=lambda v: abs(v - target))
+        xt = next((v for v in cands if all(abs(v - u) >= TRUNK_SEP for u in used)), None)
+        if xt is None:
+            raise ValueError(f"no free trunk position for {net} over x {x1}..{x2}")
+        used.append(xt)
+        trunks.setdefault(net, []).append(xt)
+        trunk_at.append((net, by, x1, x2, xt))
+    # channels: a net's channel runs from its leftmost to its rightmost trunk or leg
+    # landing; channels whose spans are apart share a height (interval colouring)
+    ch_span = {net: (min(trunks[net] + [leg_x[net]]) - 80, max(trunks[net] + [leg_x[net]]) + 80)
+               for net in leg_nets}
+    ch_k = _tracks(ch_span)
+    n_ch = max(ch_k.values()) + 1
+
     # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
-    ch_y = {net: y_mos + 300 + k * CH_PITCH for k, net in enumerate(leg_nets)}
-    ring_y1 = y_mos + 300 + len(leg_nets) * CH_PITCH + 200
+    ch_y = {net: y_mos + 300 + ch_k[net] * CH_PITCH for net in leg_nets}
+    ring_y1 = y_mos + 300 + n_ch * CH_PITCH + 200
     YR = ring_y1 + 160 + 100 + (nb - 1) * TRACK_PITCH + 450 - bp[1]
     yb = {net: YR + bp[1] - 450 - k * TRACK_PITCH for net, k in trk["b"].items()}
     yt = {net: YR + tp[3] + 350 + k * TRACK_PITCH for net, k in trk["t"].items()}
@@ -347,27 +379,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         cell.paint_iu("metal1", x1, ty - TRACK_W // 2, x2, top)
         _via1_box(cell, x1, ty - TRACK_W // 2, x2, ty + TRACK_W // 2)
 
-    # ---- switch drains (leg nets): a local metal2 bus over each device, a via stack to a
-    # metal4 trunk, the trunk up to the net's metal3 channel, the channel to the leg's stub
-    leg_x = {t[0]: (t[2] + t[3]) // 2 for t in terms if t[5] == "leg"}
-    used = []
-    groups = []
-    for net in leg_nets:
-        pts = plan.buses.pop(net)
-        for by in sorted({yy for yy, _ in pts}):
-            bx = [xx for yy, xx in pts if yy == by]
-            groups.append((net, by, min(bx), max(bx)))
-    groups.sort(key=lambda g: g[3] - g[2])          # narrow devices choose first
-    trunks = {}
-    for net, by, x1, x2 in groups:
-        lo, hi = x1 + 60, x2 - 60
-        target = min(max(leg_x[net], lo), hi)
-        cands = sorted(range(lo, hi + 1, 10), key=lambda v: abs(v - target))
-        xt = next((v for v in cands if all(abs(v - u) >= TRUNK_SEP for u in used)), None)
-        if xt is None:
-            raise ValueError(f"no free trunk position for {net} over x {x1}..{x2}")
-        used.append(xt)
-        trunks.setdefault(net, []).append(xt)
+    # ---- switch drains: draw the buses, stacks and trunks chosen above
+    for net, by, x1, x2, xt in trunk_at:
         cell.paint_iu("metal2", x1 - 32, by - BUS_W // 2, x2 + 32, by + BUS_W // 2)
         cy = ch_y[net]
         cell.paint_iu("metal2", xt - 38, by - 38, xt + 38, by + 38)
@@ -436,7 +449,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                 raise ValueError(f"dac layout: {other} shares {net}'s track to its right")
         plan.buses.setdefault(net, []).append((yb[net], x2))
     col_order = [p for p in ports if p in plan.buses] + [n for n in plan.buses if n not in ports]
-    cols = plan.join(col_order, extra_x=400)
+    cols = plan.join(col_order, extra_x=400, pitch=COL_PITCH)
     top_y = plan.extent[3] + 200
     ref_x = _ref_pins(cell, rails, straps, used, top_y)
     for net in ports:
