@@ -203,6 +203,7 @@ class RowPlan:
     y0: int = 0
     gap: int = 100                      # bbox-to-bbox gap between devices (0.5 um)
     row_space: int = 60
+    bus_pitch: int = BUS_PITCH          # metal2 bus centre to centre (>= 0.46 um: 0.32 pads, met2.2)
     buses: dict = field(default_factory=dict)       # net -> [(y, x)]
     devices: dict = field(default_factory=dict)     # name -> Placed
     rows: list = field(default_factory=list)        # (x1, y1, x2, y2) of each row
@@ -294,9 +295,9 @@ class RowPlan:
             return {n: k[first if n in share else n] for n in nets}, len(keys)
         dslot, nd = slots(down_nets)
         uslot, _ = slots(up_nets)
-        down_bus = {n: y + BUS_W // 2 + (nd - 1 - dslot[n]) * BUS_PITCH for n in down_nets}
+        down_bus = {n: y + BUS_W // 2 + (nd - 1 - dslot[n]) * self.bus_pitch for n in down_nets}
         low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
-        dev_y = y + nd * BUS_PITCH + CLEAR - low
+        dev_y = y + nd * self.bus_pitch + CLEAR - low
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
@@ -312,7 +313,7 @@ class RowPlan:
         high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
                    for pl, (tl, _) in zip(placed, terms))
         ub_y0 = high + CLEAR + BUS_W // 2
-        up_bus = {n: ub_y0 + uslot[n] * BUS_PITCH for n in up_nets}
+        up_bus = {n: ub_y0 + uslot[n] * self.bus_pitch for n in up_nets}
         for d, (tl, paint), pl in zip(devs, terms, placed):
             for layer, r in paint:
                 c.paint_iu(layer, r[0] + pl.x, r[1] + pl.y, r[2] + pl.x, r[3] + pl.y)

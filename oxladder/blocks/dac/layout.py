@@ -169,6 +169,7 @@ CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
 CH_PITCH = 300
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
+BUS_PITCH = 100       # row buses 0.32 um wide, 0.18 um apart; via2 pads on a leg bus 0.15 um off
 COL_PITCH = 100       # metal1 join columns 0.32 um wide, 0.18 um apart (met1.2 0.14)
 
 
@@ -236,7 +237,9 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     sw_pn = [f"swn{i}_mp" for i in bits]
     # the inverters' nfets and pfets share one row (they share their gate and drain nets,
     # so one set of buses serves both); INV_NP_GAP keeps the pfet wells off the nfets
-    rows = [("inv", inv_n + inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn)]
+    # the inverters sit at the two ends of the switch nfet row (nfets left, pfets right):
+    # one set of gate buses serves both (the switch gates are the inverters' outputs)
+    rows = [("n", inv_n + sw_n + inv_p), ("p", sw_pp), ("p", sw_pn)]
     placed = {n for _, r in rows for n in r} | set(res_row)
     if placed != set(devs):
         raise ValueError(f"floorplan mismatch: missing {sorted(set(devs) - placed)} "
@@ -257,7 +260,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                          space_before=INV_NP_GAP if inv_p and n == inv_p[0] else 0)
 
     cell = M.Cell(name)
-    plan = RowPlan(cell)
+    plan = RowPlan(cell, bus_pitch=BUS_PITCH)
     y = 0
     for kind, r in rows:
         # each leg net is local to one device of a switch row: all share one bus height
@@ -399,12 +402,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # by metal4 straps; each port label sits on its plate (no long bus or column in series)
     rails = {}
     for k, (ref, rowname) in enumerate((("refn", "sw_n"), ("refp", "sw_pp"), ("refp", "sw_pn"))):
-        rx1, ry1, rx2, rtop = plan.rows[1 + k]
+        rx1, ry1, rx2, rtop = plan.rows[k]
         members = {"sw_n": sw_n, "sw_pp": sw_pp, "sw_pn": sw_pn}[rowname]
         dy = min(plan.devices[m].y for m in members)
         by = min(yy for yy, _ in plan.buses[ref] if ry1 <= yy <= rtop)
         xs_b = sorted(xx for yy, xx in plan.buses[ref] if yy == by)
-        plate = (xs_b[0] - 32, dy + 100, xs_b[-1] + 32, by - 20)   # wide metal3: 0.4 um to the stacks
+        plate = (xs_b[0] - 32, dy + 100, xs_b[-1] + 32, by - 30)   # wide metal3: 0.4 um to the stacks (met3.3d)
         cell.paint_iu("metal3", *plate)
         last = None
         for xx in xs_b:
