@@ -332,6 +332,17 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     ch_k = _tracks(ch_span)
     n_ch = max(ch_k.values()) + 1
 
+    # nets that never leave the MOS rows (the inverters' outputs, and refp/refn whose
+    # pins are the metal5 straps) join on columns right beside the rows, under the ring's
+    # span; only the ports' columns go on past the ring to the top edge
+    ports = list(generator.generate(inputs).ports)
+    top_nets = [p for p in ports if p not in ("refp", "refn")]
+    inner = [n for n in ("refp", "refn") if n in plan.buses] + [n for n in plan.buses if n not in ports]
+    rest = {n: b for n, b in plan.buses.items() if n not in inner}
+    plan.buses = {n: b for n, b in plan.buses.items() if n in inner}
+    inner_cols = plan.join(inner, extra_x=200, pitch=COL_PITCH)
+    plan.buses.update(rest)
+
     # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
     ch_y = {net: y_mos + 300 + ch_k[net] * CH_PITCH for net in leg_nets}
     ring_y1 = y_mos + 300 + n_ch * CH_PITCH + 200
@@ -440,7 +451,6 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan._grow(ring[0] - 100, ring[1] - 100, ring[2] + 100, ring[3] + 100)
     plan.rows.append(ring)
 
-    ports = list(generator.generate(inputs).ports)
     outs = [p for p in ("outp", "outn") if p in ports]
     # the outputs leave the ring on their own bottom tracks, to the right (the MSB end, so
     # nothing else shares a track past them), to a metal1 column like every other port:
@@ -451,8 +461,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             if other != net and k == trk["b"][net] and spans["b"].get(other, (0, 0))[1] > x2:
                 raise ValueError(f"dac layout: {other} shares {net}'s track to its right")
         plan.buses.setdefault(net, []).append((yb[net], x2))
-    col_order = [p for p in ports if p in plan.buses] + [n for n in plan.buses if n not in ports]
-    cols = plan.join(col_order, extra_x=400, pitch=COL_PITCH)
+    done = plan.buses
+    plan.buses = {n: b for n, b in done.items() if n not in inner}
+    cols = plan.join([p for p in top_nets if p in plan.buses], extra_x=200, pitch=COL_PITCH)
+    plan.buses = done
+    cols.update({n: c for n, c in inner_cols.items() if n not in cols})
     top_y = plan.extent[3] + 200
     ref_x = _ref_pins(cell, rails, straps, used, top_y)
     for net in ports:
