@@ -264,13 +264,14 @@ class RowPlan:
         return ring[3] + 300
 
     def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None,
-            share: tuple = (), xs: dict | None = None):
+            share: tuple = (), xs: dict | None = None, padded: tuple = (), pad_extra: int = 0):
         """Place one row of RowDevice left to right (centred on x=center if given),
         with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on
         metal2 buses below and the 'up' ones on buses above; returns the y above
         the row's top bus.  share: nets each local to one device of the row (their
         metal2 pieces never meet), which all take one bus height, the first one's.
-        xs: {device: x} explicit lower-left x per device (else packed left to right)."""
+        xs: {device: x} explicit lower-left x per device (else packed left to right).
+        padded, pad_extra: buses of these nets get pad_extra more room on each side."""
         c = self.cell
         y = self.y0 if y is None else y
         gap = self.gap if gap is None else gap
@@ -289,15 +290,21 @@ class RowPlan:
                 if len(owners) > 1:
                     raise ValueError(f"shared bus net {n} on more than one device: {sorted(owners)}")
         def slots(nets):
+            """{net: offset of its bus from the first one} and the last offset: buses
+            `bus_pitch` apart, `pad_extra` more beside a net in `padded` (via2 pads)."""
             first = next((n for n in nets if n in share), None)
             keys = [n for n in nets if n not in share or n == first]
-            k = {n: i for i, n in enumerate(keys)}
-            return {n: k[first if n in share else n] for n in nets}, len(keys)
-        dslot, nd = slots(down_nets)
+            off, acc = {}, 0
+            for i, n in enumerate(keys):
+                if i:
+                    acc += self.bus_pitch + (pad_extra if n in padded or keys[i - 1] in padded else 0)
+                off[n] = acc
+            return {n: off[first if n in share else n] for n in nets}, acc
+        dslot, dspan = slots(down_nets)
         uslot, _ = slots(up_nets)
-        down_bus = {n: y + BUS_W // 2 + (nd - 1 - dslot[n]) * self.bus_pitch for n in down_nets}
+        down_bus = {n: y + BUS_W // 2 + dspan - dslot[n] for n in down_nets}
         low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
-        dev_y = y + nd * self.bus_pitch + CLEAR - low
+        dev_y = y + (dspan + self.bus_pitch if down_nets else 0) + CLEAR - low
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
@@ -313,7 +320,7 @@ class RowPlan:
         high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
                    for pl, (tl, _) in zip(placed, terms))
         ub_y0 = high + CLEAR + BUS_W // 2
-        up_bus = {n: ub_y0 + uslot[n] * self.bus_pitch for n in up_nets}
+        up_bus = {n: ub_y0 + uslot[n] for n in up_nets}
         for d, (tl, paint), pl in zip(devs, terms, placed):
             for layer, r in paint:
                 c.paint_iu(layer, r[0] + pl.x, r[1] + pl.y, r[2] + pl.x, r[3] + pl.y)

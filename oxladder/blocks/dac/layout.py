@@ -169,7 +169,8 @@ CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
 CH_PITCH = 300
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
-BUS_PITCH = 100       # row buses 0.32 um wide, 0.18 um apart; via2 pads on a leg bus 0.15 um off
+BUS_PITCH = 92        # row buses 0.32 um wide, 0.14 um apart (met2.2)
+BUS_PAD = 12          # more beside the leg and reference buses: their via2 pads (0.38 metal2)
 COL_PITCH = 100       # metal1 join columns 0.32 um wide, 0.18 um apart (met1.2 0.14)
 
 
@@ -264,7 +265,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     y = 0
     for kind, r in rows:
         # each leg net is local to one device of a switch row: all share one bus height
-        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0, share=leg_nets)
+        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0, share=leg_nets,
+                     padded=tuple(leg_nets) + ("refp", "refn"), pad_extra=BUS_PAD)
     y_mos = plan.extent[3]
 
     # ---- geometry of the resistor row
