@@ -164,9 +164,9 @@ def centroid_slots(n_active: int = 25):
 # geometry of the resistor row (Magic internal units, 5 nm)
 R_GAP = 100          # unit to unit (bbox) gap
 TRACK_W = 200        # metal2 strap tracks, 1 um
-TRACK_PITCH = 300
+TRACK_PITCH = 260     # 0.3 um apart
 CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
-CH_PITCH = 300
+CH_PITCH = 250       # 0.45 um apart
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
 BUS_PITCH = 92        # row buses 0.32 um wide, 0.14 um apart (met2.2)
@@ -346,8 +346,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan.buses.update(rest)
 
     # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
-    ch_y = {net: y_mos + 300 + ch_k[net] * CH_PITCH for net in leg_nets}
-    ring_y1 = y_mos + 300 + n_ch * CH_PITCH + 200
+    ch_y = {net: y_mos + 200 + ch_k[net] * CH_PITCH for net in leg_nets}
+    ring_y1 = y_mos + 200 + (n_ch - 1) * CH_PITCH + 200     # 1 um: the landings' via1 boxes
     YR = ring_y1 + 160 + 100 + (nb - 1) * TRACK_PITCH + 450 - bp[1]
     yb = {net: YR + bp[1] - 450 - k * TRACK_PITCH for net, k in trk["b"].items()}
     yt = {net: YR + tp[3] + 350 + k * TRACK_PITCH for net, k in trk["t"].items()}
