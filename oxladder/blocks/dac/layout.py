@@ -340,9 +340,13 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     ports = list(generator.generate(inputs).ports)
     top_nets = [p for p in ports if p not in ("refp", "refn")]
     inner = [n for n in ("refp", "refn") if n in plan.buses] + [n for n in plan.buses if n not in ports]
-    rest = {n: b for n, b in plan.buses.items() if n not in inner}
-    plan.buses = {n: b for n, b in plan.buses.items() if n in inner}
-    inner_cols = plan.join(inner, extra_x=200, pitch=COL_PITCH)
+    # half of them on the left of the rows (refn, the lower bits), half on the right
+    left = [n for n in inner if n == "refn" or (n[-1:].isdigit() and int(n[-1]) < N // 2)]
+    right = [n for n in inner if n not in left]
+    inner_cols = _join_left(cell, plan, left)
+    rest = {n: b for n, b in plan.buses.items() if n not in right}
+    plan.buses = {n: b for n, b in plan.buses.items() if n in right}
+    inner_cols.update(plan.join(right, extra_x=200, pitch=COL_PITCH))
     plan.buses.update(rest)
 
     # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
@@ -503,6 +507,26 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                shield=shield, width_um=w_um, height_um=h_um, area_um2=w_um * h_um,
                ring_um=((rx2 - rx1) * GRID, (ry2 - ry1) * GRID), trunks=trunks, channels=ch_y)
     return res
+
+
+def _join_left(cell, plan, nets, extra_x=200, pitch=None) -> dict:
+    """RowPlan.join mirrored: each net's metal2 buses run left to a metal1 column of its
+    own left of the rows.  Returns {net: (column x, y low, y high)}."""
+    pitch = pitch or COL_PITCH
+    xl = plan.extent[0] - extra_x
+    cols = {}
+    for i, net in enumerate(nets):
+        cx = xl - i * pitch - 32
+        ys = sorted({y for y, _ in plan.buses[net]})
+        for by in ys:
+            xs = [x for y, x in plan.buses[net] if y == by]
+            cell.paint_iu("metal2", cx, by - BUS_W // 2, max(xs) + 32, by + BUS_W // 2)
+            cell.via1_iu(cx, by)
+        cols[net] = (cx, ys[0], ys[-1])
+        cell.paint_iu("metal1", cx - 32, ys[0] - 32, cx + 32, ys[-1] + 32)
+    if nets:
+        plan._grow(xl - len(nets) * pitch, plan.extent[1], plan.extent[2], plan.extent[3])
+    return cols
 
 
 M5_W = 320           # metal5 reference straps, 1.6 um (met5.1)
