@@ -204,6 +204,7 @@ class RowPlan:
     gap: int = 100                      # bbox-to-bbox gap between devices (0.5 um)
     row_space: int = 60
     bus_pitch: int = BUS_PITCH          # metal2 bus centre to centre (>= 0.46 um: 0.32 pads, met2.2)
+    clear: int = CLEAR                  # device metal to the nearest bus pad
     buses: dict = field(default_factory=dict)       # net -> [(y, x)]
     devices: dict = field(default_factory=dict)     # name -> Placed
     rows: list = field(default_factory=list)        # (x1, y1, x2, y2) of each row
@@ -304,7 +305,7 @@ class RowPlan:
         uslot, _ = slots(up_nets)
         down_bus = {n: y + BUS_W // 2 + dspan - dslot[n] for n in down_nets}
         low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
-        dev_y = y + (dspan + self.bus_pitch if down_nets else 0) + CLEAR - low
+        dev_y = y + (dspan + self.bus_pitch if down_nets else 0) + self.clear - low
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
@@ -319,7 +320,7 @@ class RowPlan:
             x += d.geom.size[0] + gap
         high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
                    for pl, (tl, _) in zip(placed, terms))
-        ub_y0 = high + CLEAR + BUS_W // 2
+        ub_y0 = high + self.clear + BUS_W // 2
         up_bus = {n: ub_y0 + uslot[n] for n in up_nets}
         for d, (tl, paint), pl in zip(devs, terms, placed):
             for layer, r in paint:

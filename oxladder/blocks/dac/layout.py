@@ -163,15 +163,17 @@ def centroid_slots(n_active: int = 25):
 
 # geometry of the resistor row (Magic internal units, 5 nm)
 R_GAP = 100          # unit to unit (bbox) gap
-TRACK_W = 200        # metal2 strap tracks, 1 um
-TRACK_PITCH = 260     # 0.3 um apart
+TRACK_W = 160        # metal2 strap tracks, 0.8 um
+TRACK_PITCH = 220     # 0.3 um apart
 CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
 CH_PITCH = 250       # 0.45 um apart
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
 BUS_PITCH = 92        # row buses 0.32 um wide, 0.14 um apart (met2.2)
+ROW_CLEAR = 40        # device metal to the nearest bus pad, 0.2 um
+ROW_SPACE = 30        # one row's top bus to the next row's bottom bus, 0.15 um
 BUS_PAD = 12          # more beside the leg and reference buses: their via2 pads (0.38 metal2)
-COL_PITCH = 100       # metal1 join columns 0.32 um wide, 0.18 um apart (met1.2 0.14)
+COL_PITCH = 92        # metal1 join columns 0.32 um wide, 0.14 um apart (met1.2)
 
 
 def _via1_box(c, x1, y1, x2, y2):
@@ -261,7 +263,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                          space_before=INV_NP_GAP if inv_p and n == inv_p[0] else 0)
 
     cell = M.Cell(name)
-    plan = RowPlan(cell, bus_pitch=BUS_PITCH)
+    plan = RowPlan(cell, bus_pitch=BUS_PITCH, clear=ROW_CLEAR, row_space=ROW_SPACE)
     y = 0
     for kind, r in rows:
         # each leg net is local to one device of a switch row: all share one bus height
@@ -472,7 +474,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     cols = plan.join([p for p in top_nets if p in plan.buses], extra_x=200, pitch=COL_PITCH)
     plan.buses = done
     cols.update({n: c for n, c in inner_cols.items() if n not in cols})
-    top_y = plan.extent[3] + 200
+    top_y = plan.extent[3] + 100
     ref_x = _ref_pins(cell, rails, straps, used, top_y)
     for net in ports:
         if net in ref_x:
