@@ -7,15 +7,22 @@ layout-only dummy unit (see below).
 
 Floorplan, bottom to top, every row centred on x = 0:
 
-  inverter nfets | inverter pfets, one row  (RowPlan: metal2 buses, metal1 columns)
-  switch nfets    swpt swnt swp0 swn0 ... swp7 swn7   (chain order, LSB end left)
-  switch pfets    P-ladder row, then N-ladder row     (chain order)
-  metal3 channels, one per leg net (switch output -> its leg)
+  inverter nfets | switch nfets swpt swnt swp0 swn0 ... swp7 swn7 | inverter pfets
+                  one row (RowPlan: metal2 buses, metal1 columns; the switch gates are
+                  the inverters' outputs, so one set of gate buses serves both)
+  switch pfets    P-ladder row, then N-ladder row     (chain order, LSB end left)
+  metal3 channels (switch output -> its leg): channels whose spans are apart share a height
   p-tap guard ring round
     bottom metal2 strap tracks
     resistor row   D D | 25 P and 25 N units interleaved around Dc | D D   (55 units)
     top metal2 strap tracks
   a grounded metal3 shield over the whole ring interior and over the outputs' way out
+
+Area (2026-12-16: 211.9 x 231.7 um -> 193.9 x 165.2 um, 0.0491 -> 0.0320 mm2): each leg net
+is local to one device of its switch row, so all leg buses of a row share one height; the
+channels are interval-coloured (5 heights for 18 nets); buses 0.46 um apart (0.06 more beside
+the via2-padded leg and reference buses); the inverter outputs and refp/refn join on columns
+left and right of the rows, under the ring's span, and only the ports' columns pass the ring.
 
 Chain order.  Each ladder's units run t1 t0 b0 a0 r0 b1 a1 r1 ... b7 a7 (chain()):
 every node's units are within two places of each other and joined by short 1 um
