@@ -181,6 +181,8 @@ ROW_CLEAR = 40        # device metal to the nearest bus pad, 0.2 um
 ROW_SPACE = 30        # one row's top bus to the next row's bottom bus, 0.15 um
 BUS_PAD = 12          # more beside the leg and reference buses: their via2 pads (0.38 metal2)
 COL_PITCH = 92        # metal1 join columns 0.32 um wide, 0.14 um apart (met1.2)
+PIN_PITCH = 150       # the ports' columns (pins): the top level's metal2 drops and via pads
+                      # on them need 0.75 um (at 0.46 they were 0.03 um apart: met2.2 in the top)
 
 
 def _via1_box(c, x1, y1, x2, y2):
@@ -478,7 +480,7 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         plan.buses.setdefault(net, []).append((yb[net], x2))
     done = plan.buses
     plan.buses = {n: b for n, b in done.items() if n not in inner}
-    cols = plan.join([p for p in top_nets if p in plan.buses], extra_x=200, pitch=COL_PITCH)
+    cols = plan.join([p for p in top_nets if p in plan.buses], extra_x=200, pitch=PIN_PITCH)
     plan.buses = done
     cols.update({n: c for n, c in inner_cols.items() if n not in cols})
     top_y = plan.extent[3] + 100
