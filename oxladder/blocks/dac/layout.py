@@ -18,11 +18,12 @@ Floorplan, bottom to top, every row centred on x = 0:
     top metal2 strap tracks
   a grounded metal3 shield over the whole ring interior and over the outputs' way out
 
-Area (2026-12-16: 211.9 x 231.7 um -> 193.9 x 165.2 um, 0.0491 -> 0.0320 mm2): each leg net
+Area (2026-12-16: 211.9 x 231.7 um -> 197.4 x 165.2 um, 0.0491 -> 0.0326 mm2): each leg net
 is local to one device of its switch row, so all leg buses of a row share one height; the
 channels are interval-coloured (5 heights for 18 nets); buses 0.46 um apart (0.06 more beside
 the via2-padded leg and reference buses); the inverter outputs and refp/refn join on columns
-left and right of the rows, under the ring's span, and only the ports' columns pass the ring.
+left and right of the rows, under the ring's span, and only the ports' columns pass the ring
+(0.75 um apart: the routed top's metal2 drops need that, PIN_PITCH).
 
 Chain order.  Each ladder's units run t1 t0 b0 a0 r0 b1 a1 r1 ... b7 a7 (chain()):
 every node's units are within two places of each other and joined by short 1 um
