@@ -203,6 +203,8 @@ class RowPlan:
     y0: int = 0
     gap: int = 100                      # bbox-to-bbox gap between devices (0.5 um)
     row_space: int = 60
+    bus_pitch: int = BUS_PITCH          # metal2 bus centre to centre (>= 0.46 um: 0.32 pads, met2.2)
+    clear: int = CLEAR                  # device metal to the nearest bus pad
     buses: dict = field(default_factory=dict)       # net -> [(y, x)]
     devices: dict = field(default_factory=dict)     # name -> Placed
     rows: list = field(default_factory=list)        # (x1, y1, x2, y2) of each row
@@ -263,12 +265,17 @@ class RowPlan:
         return ring[3] + 300
 
     def row(self, devs: list, y: int | None = None, gap: int | None = None, center: int | None = None,
-            mim_local: bool = False):
+            mim_local: bool = False, share: tuple = (), xs: dict | None = None, padded: tuple = (),
+            pad_extra: int = 0):
         """Place one row of RowDevice left to right (centred on x=center if given),
         with the 'down' terminals (gates, resistor bottoms, cap bottom plates) on
         metal2 buses below and the 'up' ones on buses above; returns the y above
         the row's top bus.  A row holding a MIM spaces every device MIM_GAP apart;
-        with ``mim_local`` only the gaps beside a MIM widen to MIM_GAP."""
+        with ``mim_local`` only the gaps beside a MIM widen to MIM_GAP.
+        share: nets each local to one device of the row (their metal2 pieces never
+        meet), which all take one bus height, the first one's.
+        xs: {device: x} explicit lower-left x per device (else packed left to right).
+        padded, pad_extra: buses of these nets get pad_extra more room on each side."""
         c = self.cell
         y = self.y0 if y is None else y
         gap = self.gap if gap is None else gap
@@ -289,24 +296,43 @@ class RowPlan:
             for t in tl:
                 if not t[3]:
                     raise ValueError(f"{d.name}: pin {t[4]} has no net")
-        db_y = [y + BUS_W // 2 + i * BUS_PITCH for i in range(len(down_nets))][::-1]
-        down_bus = dict(zip(down_nets, db_y))
+        for nets in (down_nets, up_nets):
+            for n in share:
+                owners = {d.name for d, (tl, _) in zip(devs, terms) for t in tl if t[3] == n}
+                if len(owners) > 1:
+                    raise ValueError(f"shared bus net {n} on more than one device: {sorted(owners)}")
+        def slots(nets):
+            """{net: offset of its bus from the first one} and the last offset: buses
+            `bus_pitch` apart, `pad_extra` more beside a net in `padded` (via2 pads)."""
+            first = next((n for n in nets if n in share), None)
+            keys = [n for n in nets if n not in share or n == first]
+            off, acc = {}, 0
+            for i, n in enumerate(keys):
+                if i:
+                    acc += self.bus_pitch + (pad_extra if n in padded or keys[i - 1] in padded else 0)
+                off[n] = acc
+            return {n: off[first if n in share else n] for n in nets}, acc
+        dslot, dspan = slots(down_nets)
+        uslot, _ = slots(up_nets)
+        down_bus = {n: y + BUS_W // 2 + dspan - dslot[n] for n in down_nets}
         low = min([t[1] - 32 for tl, _ in terms for t in tl if t[2] == "down"] + [0])
-        dev_y = y + len(down_nets) * BUS_PITCH + CLEAR - low
+        dev_y = y + (dspan + self.bus_pitch if down_nets else 0) + self.clear - low
         x = self.x0 if center is None else center - self.width(devs, gap) // 2
         x_start = x
         placed = []
         for k, d in enumerate(devs):
             if k:
                 x += d.space_before
+            if xs is not None:
+                x = xs[d.name]
             pl = c.device(d.name, d.geom, x * 0.005, dev_y * 0.005)
             placed.append(pl)
             self.devices[d.name] = pl
             x += d.geom.size[0] + gap
         high = max(pl.y + max([t[1] + 32 for t in tl if t[2] == "up"] + [pl.geom.size[1]])
                    for pl, (tl, _) in zip(placed, terms))
-        ub_y0 = high + CLEAR + BUS_W // 2
-        up_bus = {n: ub_y0 + i * BUS_PITCH for i, n in enumerate(up_nets)}
+        ub_y0 = high + self.clear + BUS_W // 2
+        up_bus = {n: ub_y0 + uslot[n] for n in up_nets}
         for d, (tl, paint), pl in zip(devs, terms, placed):
             for layer, r in paint:
                 c.paint_iu(layer, r[0] + pl.x, r[1] + pl.y, r[2] + pl.x, r[3] + pl.y)
@@ -319,6 +345,9 @@ class RowPlan:
                 c.via1_iu(cx, by)
                 self._bus(net, by, cx)
         top = (max(up_bus.values()) + BUS_W // 2) if up_bus else high
+        if xs is not None:
+            x_start = min(pl.x for pl in placed)
+            x = max(pl.x + pl.geom.size[0] for pl in placed) + gap
         self.rows.append((x_start, y, x - gap, top))
         self._grow(x_start, y, x - gap, top)
         return top + self.row_space
@@ -328,8 +357,8 @@ class RowPlan:
 
     def join(self, order: list | None = None, extra_x: int = 200, pitch: int = COL_PITCH):
         """Draw each net's metal2 buses and the metal1 column joining them at the
-        right; returns {net: (column x, y low, y high)}.  ``pitch``: column pitch
-        (at least COL_W + 28, met1 spacing 0.14 um)."""
+        right (columns ``pitch`` apart, at least COL_W + 28: met1 spacing 0.14 um);
+        returns {net: (column x, y low, y high)}."""
         c = self.cell
         if pitch < COL_W + 28:
             raise ValueError(f"join: column pitch {pitch} below metal1 width + spacing")

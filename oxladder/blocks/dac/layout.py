@@ -7,15 +7,23 @@ layout-only dummy unit (see below).
 
 Floorplan, bottom to top, every row centred on x = 0:
 
-  inverter nfets | inverter pfets, one row  (RowPlan: metal2 buses, metal1 columns)
-  switch nfets    swpt swnt swp0 swn0 ... swp7 swn7   (chain order, LSB end left)
-  switch pfets    P-ladder row, then N-ladder row     (chain order)
-  metal3 channels, one per leg net (switch output -> its leg)
+  inverter nfets | switch nfets swpt swnt swp0 swn0 ... swp7 swn7 | inverter pfets
+                  one row (RowPlan: metal2 buses, metal1 columns; the switch gates are
+                  the inverters' outputs, so one set of gate buses serves both)
+  switch pfets    P-ladder row, then N-ladder row     (chain order, LSB end left)
+  metal3 channels (switch output -> its leg): channels whose spans are apart share a height
   p-tap guard ring round
     bottom metal2 strap tracks
     resistor row   D D | 25 P and 25 N units interleaved around Dc | D D   (55 units)
     top metal2 strap tracks
   a grounded metal3 shield over the whole ring interior and over the outputs' way out
+
+Area (2026-12-16: 211.9 x 231.7 um -> 197.4 x 165.2 um, 0.0491 -> 0.0326 mm2): each leg net
+is local to one device of its switch row, so all leg buses of a row share one height; the
+channels are interval-coloured (5 heights for 18 nets); buses 0.46 um apart (0.06 more beside
+the via2-padded leg and reference buses); the inverter outputs and refp/refn join on columns
+left and right of the rows, under the ring's span, and only the ports' columns pass the ring
+(0.75 um apart: the routed top's metal2 drops need that, PIN_PITCH).
 
 Chain order.  Each ladder's units run t1 t0 b0 a0 r0 b1 a1 r1 ... b7 a7 (chain()):
 every node's units are within two places of each other and joined by short 1 um
@@ -163,12 +171,19 @@ def centroid_slots(n_active: int = 25):
 
 # geometry of the resistor row (Magic internal units, 5 nm)
 R_GAP = 100          # unit to unit (bbox) gap
-TRACK_W = 200        # metal2 strap tracks, 1 um
-TRACK_PITCH = 300
+TRACK_W = 160        # metal2 strap tracks, 0.8 um
+TRACK_PITCH = 220     # 0.3 um apart
 CH_W = 160           # metal3 channel (switch -> leg), 0.8 um
-CH_PITCH = 300
+CH_PITCH = 250       # 0.45 um apart
 TRUNK_W = 160        # metal4 trunk from a switch's drain bus to its channel
 TRUNK_SEP = 320      # trunk centre to centre (metal4 0.3 spacing, with the stacks' pads)
+BUS_PITCH = 92        # row buses 0.32 um wide, 0.14 um apart (met2.2)
+ROW_CLEAR = 40        # device metal to the nearest bus pad, 0.2 um
+ROW_SPACE = 30        # one row's top bus to the next row's bottom bus, 0.15 um
+BUS_PAD = 12          # more beside the leg and reference buses: their via2 pads (0.38 metal2)
+COL_PITCH = 92        # metal1 join columns 0.32 um wide, 0.14 um apart (met1.2)
+PIN_PITCH = 150       # the ports' columns (pins): the top level's metal2 drops and via pads
+                      # on them need 0.75 um (at 0.46 they were 0.03 um apart: met2.2 in the top)
 
 
 def _via1_box(c, x1, y1, x2, y2):
@@ -235,7 +250,9 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     sw_pn = [f"swn{i}_mp" for i in bits]
     # the inverters' nfets and pfets share one row (they share their gate and drain nets,
     # so one set of buses serves both); INV_NP_GAP keeps the pfet wells off the nfets
-    rows = [("inv", inv_n + inv_p), ("n", sw_n), ("p", sw_pp), ("p", sw_pn)]
+    # the inverters sit at the two ends of the switch nfet row (nfets left, pfets right):
+    # one set of gate buses serves both (the switch gates are the inverters' outputs)
+    rows = [("n", inv_n + sw_n + inv_p), ("p", sw_pp), ("p", sw_pn)]
     placed = {n for _, r in rows for n in r} | set(res_row)
     if placed != set(devs):
         raise ValueError(f"floorplan mismatch: missing {sorted(set(devs) - placed)} "
@@ -256,10 +273,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                          space_before=INV_NP_GAP if inv_p and n == inv_p[0] else 0)
 
     cell = M.Cell(name)
-    plan = RowPlan(cell)
+    plan = RowPlan(cell, bus_pitch=BUS_PITCH, clear=ROW_CLEAR, row_space=ROW_SPACE)
     y = 0
     for kind, r in rows:
-        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0)
+        # each leg net is local to one device of a switch row: all share one bus height
+        y = plan.row([rowdev(n) for n in r], y=y, center=0, gap=0, share=leg_nets,
+                     padded=tuple(leg_nets) + ("refp", "refn"), pad_extra=BUS_PAD)
     y_mos = plan.extent[3]
 
     # ---- geometry of the resistor row
@@ -297,9 +316,54 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     trk = {s: _tracks(spans[s], last=["vss"]) for s in "bt"}
     nb, nt = (max(trk[s].values()) + 1 for s in "bt")
 
+    # ---- switch drains (leg nets): a local metal2 bus over each device, a via stack to a
+    # metal4 trunk (positions chosen here, drawn below), the trunk up to the net's metal3
+    # channel, the channel to the leg's stub
+    leg_x = {t[0]: (t[2] + t[3]) // 2 for t in terms if t[5] == "leg"}
+    used = []
+    groups = []
+    for net in leg_nets:
+        pts = plan.buses.pop(net)
+        for by in sorted({yy for yy, _ in pts}):
+            bx = [xx for yy, xx in pts if yy == by]
+            groups.append((net, by, min(bx), max(bx)))
+    groups.sort(key=lambda g: g[3] - g[2])          # narrow devices choose first
+    trunks, trunk_at = {}, []
+    for net, by, x1, x2 in groups:
+        lo, hi = x1 + 60, x2 - 60
+        target = min(max(leg_x[net], lo), hi)
+        cands = sorted(range(lo, hi + 1, 10), key=lambda v: abs(v - target))
+        xt = next((v for v in cands if all(abs(v - u) >= TRUNK_SEP for u in used)), None)
+        if xt is None:
+            raise ValueError(f"no free trunk position for {net} over x {x1}..{x2}")
+        used.append(xt)
+        trunks.setdefault(net, []).append(xt)
+        trunk_at.append((net, by, x1, x2, xt))
+    # channels: a net's channel runs from its leftmost to its rightmost trunk or leg
+    # landing; channels whose spans are apart share a height (interval colouring)
+    ch_span = {net: (min(trunks[net] + [leg_x[net]]) - 80, max(trunks[net] + [leg_x[net]]) + 80)
+               for net in leg_nets}
+    ch_k = _tracks(ch_span)
+    n_ch = max(ch_k.values()) + 1
+
+    # nets that never leave the MOS rows (the inverters' outputs, and refp/refn whose
+    # pins are the metal5 straps) join on columns right beside the rows, under the ring's
+    # span; only the ports' columns go on past the ring to the top edge
+    ports = list(generator.generate(inputs).ports)
+    top_nets = [p for p in ports if p not in ("refp", "refn")]
+    inner = [n for n in ("refp", "refn") if n in plan.buses] + [n for n in plan.buses if n not in ports]
+    # half of them on the left of the rows (refn, the lower bits), half on the right
+    left = [n for n in inner if n == "refn" or (n[-1:].isdigit() and int(n[-1]) < N // 2)]
+    right = [n for n in inner if n not in left]
+    inner_cols = _join_left(cell, plan, left)
+    rest = {n: b for n, b in plan.buses.items() if n not in right}
+    plan.buses = {n: b for n, b in plan.buses.items() if n in right}
+    inner_cols.update(plan.join(right, extra_x=200, pitch=COL_PITCH))
+    plan.buses.update(rest)
+
     # vertical stack: MOS rows | channels | ring | bottom tracks | row | top tracks | ring
-    ch_y = {net: y_mos + 300 + k * CH_PITCH for k, net in enumerate(leg_nets)}
-    ring_y1 = y_mos + 300 + len(leg_nets) * CH_PITCH + 200
+    ch_y = {net: y_mos + 200 + ch_k[net] * CH_PITCH for net in leg_nets}
+    ring_y1 = y_mos + 200 + (n_ch - 1) * CH_PITCH + 200     # 1 um: the landings' via1 boxes
     YR = ring_y1 + 160 + 100 + (nb - 1) * TRACK_PITCH + 450 - bp[1]
     yb = {net: YR + bp[1] - 450 - k * TRACK_PITCH for net, k in trk["b"].items()}
     yt = {net: YR + tp[3] + 350 + k * TRACK_PITCH for net, k in trk["t"].items()}
@@ -347,27 +411,8 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
         cell.paint_iu("metal1", x1, ty - TRACK_W // 2, x2, top)
         _via1_box(cell, x1, ty - TRACK_W // 2, x2, ty + TRACK_W // 2)
 
-    # ---- switch drains (leg nets): a local metal2 bus over each device, a via stack to a
-    # metal4 trunk, the trunk up to the net's metal3 channel, the channel to the leg's stub
-    leg_x = {t[0]: (t[2] + t[3]) // 2 for t in terms if t[5] == "leg"}
-    used = []
-    groups = []
-    for net in leg_nets:
-        pts = plan.buses.pop(net)
-        for by in sorted({yy for yy, _ in pts}):
-            bx = [xx for yy, xx in pts if yy == by]
-            groups.append((net, by, min(bx), max(bx)))
-    groups.sort(key=lambda g: g[3] - g[2])          # narrow devices choose first
-    trunks = {}
-    for net, by, x1, x2 in groups:
-        lo, hi = x1 + 60, x2 - 60
-        target = min(max(leg_x[net], lo), hi)
-        cands = sorted(range(lo, hi + 1, 10), key=lambda v: abs(v - target))
-        xt = next((v for v in cands if all(abs(v - u) >= TRUNK_SEP for u in used)), None)
-        if xt is None:
-            raise ValueError(f"no free trunk position for {net} over x {x1}..{x2}")
-        used.append(xt)
-        trunks.setdefault(net, []).append(xt)
+    # ---- switch drains: draw the buses, stacks and trunks chosen above
+    for net, by, x1, x2, xt in trunk_at:
         cell.paint_iu("metal2", x1 - 32, by - BUS_W // 2, x2 + 32, by + BUS_W // 2)
         cy = ch_y[net]
         cell.paint_iu("metal2", xt - 38, by - 38, xt + 38, by + 38)
@@ -386,12 +431,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # by metal4 straps; each port label sits on its plate (no long bus or column in series)
     rails = {}
     for k, (ref, rowname) in enumerate((("refn", "sw_n"), ("refp", "sw_pp"), ("refp", "sw_pn"))):
-        rx1, ry1, rx2, rtop = plan.rows[1 + k]
+        rx1, ry1, rx2, rtop = plan.rows[k]
         members = {"sw_n": sw_n, "sw_pp": sw_pp, "sw_pn": sw_pn}[rowname]
         dy = min(plan.devices[m].y for m in members)
         by = min(yy for yy, _ in plan.buses[ref] if ry1 <= yy <= rtop)
         xs_b = sorted(xx for yy, xx in plan.buses[ref] if yy == by)
-        plate = (xs_b[0] - 32, dy + 100, xs_b[-1] + 32, by - 20)   # wide metal3: 0.4 um to the stacks
+        plate = (xs_b[0] - 32, dy + 100, xs_b[-1] + 32, by - 30)   # wide metal3: 0.4 um to the stacks (met3.3d)
         cell.paint_iu("metal3", *plate)
         last = None
         for xx in xs_b:
@@ -424,7 +469,6 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     plan._grow(ring[0] - 100, ring[1] - 100, ring[2] + 100, ring[3] + 100)
     plan.rows.append(ring)
 
-    ports = list(generator.generate(inputs).ports)
     outs = [p for p in ("outp", "outn") if p in ports]
     # the outputs leave the ring on their own bottom tracks, to the right (the MSB end, so
     # nothing else shares a track past them), to a metal1 column like every other port:
@@ -435,9 +479,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
             if other != net and k == trk["b"][net] and spans["b"].get(other, (0, 0))[1] > x2:
                 raise ValueError(f"dac layout: {other} shares {net}'s track to its right")
         plan.buses.setdefault(net, []).append((yb[net], x2))
-    col_order = [p for p in ports if p in plan.buses] + [n for n in plan.buses if n not in ports]
-    cols = plan.join(col_order, extra_x=400)
-    top_y = plan.extent[3] + 200
+    done = plan.buses
+    plan.buses = {n: b for n, b in done.items() if n not in inner}
+    cols = plan.join([p for p in top_nets if p in plan.buses], extra_x=200, pitch=PIN_PITCH)
+    plan.buses = done
+    cols.update({n: c for n, c in inner_cols.items() if n not in cols})
+    top_y = plan.extent[3] + 100
     ref_x = _ref_pins(cell, rails, straps, used, top_y)
     for net in ports:
         if net in ref_x:
@@ -472,6 +519,26 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
                shield=shield, width_um=w_um, height_um=h_um, area_um2=w_um * h_um,
                ring_um=((rx2 - rx1) * GRID, (ry2 - ry1) * GRID), trunks=trunks, channels=ch_y)
     return res
+
+
+def _join_left(cell, plan, nets, extra_x=200, pitch=None) -> dict:
+    """RowPlan.join mirrored: each net's metal2 buses run left to a metal1 column of its
+    own left of the rows.  Returns {net: (column x, y low, y high)}."""
+    pitch = pitch or COL_PITCH
+    xl = plan.extent[0] - extra_x
+    cols = {}
+    for i, net in enumerate(nets):
+        cx = xl - i * pitch - 32
+        ys = sorted({y for y, _ in plan.buses[net]})
+        for by in ys:
+            xs = [x for y, x in plan.buses[net] if y == by]
+            cell.paint_iu("metal2", cx, by - BUS_W // 2, max(xs) + 32, by + BUS_W // 2)
+            cell.via1_iu(cx, by)
+        cols[net] = (cx, ys[0], ys[-1])
+        cell.paint_iu("metal1", cx - 32, ys[0] - 32, cx + 32, ys[-1] + 32)
+    if nets:
+        plan._grow(xl - len(nets) * pitch, plan.extent[1], plan.extent[2], plan.extent[3])
+    return cols
 
 
 M5_W = 320           # metal5 reference straps, 1.6 um (met5.1)
