@@ -72,3 +72,48 @@ def test_pex_jobs_typical_only_and_bench_filter(tmp_path):
     typ = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"], benches=("two",), typical_only=True), PEX)
     assert [(b.name, [c.name for c in cs]) for b, cs in typ] == [("two", [Condition().name])]
     assert all(b.stage == "pex" for b, _ in typ)
+
+
+RC = """* extracted
+.subckt cell a b c
+R0 a a.n1 0.4
+R1 a.n1 a.n2 0.3
+R2 a.n2 x.t1 120.5
+R3 b c 0.2
+R4 x.t1 x.t2 5
+X0 a.n2 x.t2 b b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 a.n1 0 1.5f
+C1 a 0 0.5f
+C2 a.n2 a.n1 0.1f
+C3 x.t2 b 0.2p
+.ends cell
+"""
+
+
+def test_reduce_rc_shorts_small_resistors_only():
+    from oxladder.signoff import pex
+    r = pex.reduce_rc(RC, rmin=1.0)
+    t = r["text"]
+    # the two sub-ohm resistors of net a are gone, the device lands on the port a
+    assert "R0 " not in t and "R1 " not in t and "X0 a x.t2 b b sky130_fd_pr__nfet_01v8 w=1 l=0.15" in t
+    assert "R2 a x.t1 120.5" in t and "R4 x.t1 x.t2 5" in t
+    # a sub-ohm resistor between two ports stays (the ports keep their own names)
+    assert "R3 b c 0.2" in t
+    # the caps of the merged node are summed, a cap inside one node is dropped
+    caps = {tuple(l.split()[1:3]): float(l.split()[3]) for l in t.splitlines() if l.startswith("Cr")}
+    assert caps[("0", "a")] == pytest.approx(2e-15) and ("a", "a") not in caps
+    assert caps[("b", "x.t2")] == pytest.approx(0.2e-12)
+    assert r["resistors"] == 3 and r["shorted"] == 2
+    assert t.rstrip().endswith(".ends cell")
+    # rmin 0 changes no resistor
+    assert pex.reduce_rc(RC, rmin=0)["resistors"] == 5
+
+
+def test_pex_target_conditions():
+    from oxladder.runner import Bench
+    from oxladder.conditions import Condition
+    b = Bench("x", "step", __file__, {"n.spice": NET}, ["m"], {}, 10.0)
+    conds = [Condition(), Condition("ss", 125, 1.62)]
+    t = stage.PexTarget("amp", ["a", "b"], conditions=(conds[1].name,))
+    [(bb, cs)] = stage.pex_jobs([(b, conds)], t, PEX)
+    assert [c.name for c in cs] == [conds[1].name] and bb.stage == "pex"

@@ -107,3 +107,27 @@ def test_top_lvs_faults_caught(clean, tmp_path, fault):
     v = lvs.lvs_cell(r["dir"], r["name"], r["lvs_circuit"])
     assert not v.passed, fault
     assert any("final result" in x for x in v.reasons), v.reasons
+
+
+def test_top_rc_extraction_reduced(clean):
+    """The --form full extraction (R+C, resistors below R_MIN shorted) is built without
+    simulating it (seconds): every port kept, fewer resistors, resistance still in."""
+    import dataclasses
+    import re
+
+    from oxladder.blocks.top.generator import generate
+    from oxladder.config import Inputs
+    from oxladder.signoff import pex
+    circ = generate(Inputs())
+    t = stage.PexTarget(circ.name, list(circ.ports), benches=TS.PEX_BENCHES, rmin=TS.R_MIN,
+                        conditions=TS.PEX_CONDITIONS)
+    text = stage.extract(dataclasses.replace(clean, pex=t))
+    full = pex.extract_pex(clean.dir, clean.cell, list(circ.ports), name=circ.name)
+    head = re.search(rf"^\.subckt {circ.name} (.*)$", text, re.M).group(1).split()
+    assert head == list(circ.ports)
+    n_red = len(re.findall(r"^R\S*\s", text, re.M))
+    assert 0 < n_red < full["resistors"]
+    vals = [pex._value(l.split()[3]) for l in text.splitlines() if re.match(r"R\S*\s", l)]
+    assert min(vals) >= TS.R_MIN or all(l.split()[1] in circ.ports and l.split()[2] in circ.ports
+                                        for l in text.splitlines() if re.match(r"R\S*\s", l)
+                                        and pex._value(l.split()[3]) < TS.R_MIN)

@@ -114,3 +114,83 @@ def pex_jobs(jobs: list, files: dict, only: tuple | None = None) -> list:
         if set(files) <= set(bench.netlists):
             out.append((as_pex(bench, files), conds))
     return out
+
+
+def _value(tok: str) -> float:
+    """A SPICE number as Magic's ext2spice writes it (plain, or with f/p/n/u/m/k suffix)."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
+    if not m:
+        raise ValueError(f"not a SPICE number: {tok}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * scale[m.group(2).lower()]
+
+
+def reduce_rc(text: str, rmin: float, cmin: float = 0.0) -> dict:
+    """Reduce an extracted R+C sub-circuit (the text wrap_layout_subckt gives):
+
+    - every wiring resistor below ``rmin`` ohm is shorted (its two nodes become one; a
+      port keeps its name; a resistor that would join two ports stays);
+    - capacitors between the same two nodes are summed; a capacitor below ``cmin`` farad,
+      or with both ends on one node, is dropped.
+
+    Devices (X lines) keep their nodes, renamed.  Returns {"text", "resistors",
+    "capacitors", "shorted", "nodes_merged"}."""
+    text = re.sub(r"\n\+", " ", text)
+    lines = text.splitlines()
+    ports: set = {"0"}          # ground keeps its name too
+    for l in lines:
+        if l.lower().startswith(".subckt"):
+            ports |= set(l.split()[2:])
+    parent: dict = {}
+
+    def find(a):
+        root = a
+        while parent.get(root, root) != root:
+            root = parent[root]
+        while parent.get(a, a) != root:
+            parent[a], a = root, parent[a]
+        return root
+
+    shorted, n_merged = set(), 0
+    for i, l in enumerate(lines):
+        t = l.split()
+        if len(t) >= 4 and t[0][0] in "Rr" and _value(t[3]) < rmin:
+            a, b = find(t[1]), find(t[2])
+            if a == b:
+                shorted.add(i)
+                continue
+            if a in ports and b in ports:
+                continue
+            if b in ports:
+                a, b = b, a
+            parent[b] = a
+            shorted.add(i)
+            n_merged += 1
+    out, caps, order = [], {}, []
+    for i, l in enumerate(lines):
+        t = l.split()
+        if i in shorted:
+            continue
+        if not t or t[0].startswith("*") or t[0].startswith("."):
+            out.append(l)
+            continue
+        if t[0][0] in "Cc" and len(t) >= 4:
+            a, b = sorted((find(t[1]), find(t[2])))
+            c = _value(t[3])
+            if a == b:
+                continue
+            if (a, b) not in caps:
+                order.append((a, b))
+                caps[(a, b)] = 0.0
+            caps[(a, b)] += c
+            continue
+        # R and X lines: rename node tokens (a token with '=' is a parameter)
+        out.append(" ".join([t[0]] + [find(x) if "=" not in x else x for x in t[1:]]))
+    ends = [j for j, l in enumerate(out) if l.lower().startswith(".ends")]
+    at = ends[-1] if ends else len(out)
+    cl = [f"Cr{k} {a} {b} {caps[(a, b)]:.6g}" for k, (a, b) in enumerate(order) if caps[(a, b)] >= max(cmin, 1e-30)]
+    out[at:at] = cl
+    body = "\n".join(out) + "\n"
+    return {"text": body, "resistors": len(re.findall(r"^R\S*\s", body, re.M)),
+            "capacitors": len(cl), "shorted": len(shorted), "nodes_merged": n_merged}

@@ -37,6 +37,9 @@ class PexTarget:
     benches: tuple | None = None  # bench names to re-run (None: every bench whose netlist defines it)
     resistance: bool = True     # False: devices + wiring capacitance only (pex.extract_pex)
     typical_only: bool = False  # re-run at the typical condition only, whatever the form
+    rmin: float = 0.0           # > 0: short every wiring resistor below rmin ohm before simulating
+                                # (pex.reduce_rc; the top's R+C netlist: see blocks/top/signoff.py)
+    conditions: tuple | None = None  # condition names to re-run (None: the run's; typical_only wins)
 
 
 @dataclass
@@ -131,9 +134,17 @@ def _judge_floorplan(view: View, block: str, log=print) -> list[Measurement]:
 
 
 def extract(view: View) -> str:
-    """Flattened R+C extraction, wrapped as the schematic sub-circuit."""
+    """Flattened R+C extraction, wrapped as the schematic sub-circuit (reduced by
+    pex.reduce_rc when the target asks for it)."""
     t = view.pex
-    return pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt, resistance=t.resistance)["text"]
+    r = pex.extract_pex(view.dir, view.cell, t.ports, name=t.subckt, resistance=t.resistance)
+    if not (t.resistance and t.rmin > 0):
+        return r["text"]
+    red = pex.reduce_rc(r["text"], t.rmin)
+    print(f"[signoff] {view.cell}: R+C extraction {r['resistors']} R, {r['capacitors']} C; "
+          f"resistors below {t.rmin:g} ohm shorted: {red['resistors']} R, {red['capacitors']} C",
+          flush=True)
+    return red["text"]
 
 
 # The KLU solver: with thousands of parasitic resistors the default sparse solver needs
@@ -165,6 +176,8 @@ def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> 
         cs = [c for c in (conditions if conditions is not None else conds) if not c.is_mc]
         if target.typical_only:
             cs = [c for c in cs if c.name == Condition().name]
+        elif target.conditions is not None:
+            cs = [c for c in cs if c.name in target.conditions]
         if cs:
             out.append((pex.as_pex(bench, files), cs))
     return out
