@@ -9,17 +9,17 @@ sub-circuit its own sign-off LVS uses) and the outline area (spec row top.area).
 Extraction, only in the full form (``--form full``): PEX_BENCHES re-run on the flattened
 R+C extraction (devices, wiring resistance and capacitance) at PEX_CONDITIONS, with every
 wiring resistor below R_MIN ohm shorted first (pex.reduce_rc; a resistor between two ports
-stays).  Why reduced: the unreduced netlist (27.6 k R, 12.4 k C, about 8 s to extract) did
-not simulate: at tt the step bench's transient operating point failed ("timestep too
-small") under KLU and ran past the 30-minute bench timeout without it (2026-12-16).
-Shorting the sub-R_MIN resistors (7.8 k of them: vias, contacts and short metal pieces
-of the supplies and channel tracks) leaves 19.8 k R and 6.2 k C (parallel capacitors
-summed), the stiffest time constants gone; the step bench then simulates at tt.  What the
-shorting costs was measured against R_MIN = 1 ohm (see docs/signoff.md).  Why not in the
-short form: the step bench on it costs several CPU-minutes per condition, more than
-``make test`` can spend; the test module extracts and reduces it (seconds) without
-simulating.  The noise benches are not re-run (they ran past 30 minutes on the unreduced
-netlist; .noise has no KLU in ngspice 45).
+stays; parallel capacitors summed).  Why reduced: the unreduced netlist (27.6 k R, 12.4 k C,
+about 8 s to extract) did not simulate: at tt the step bench's transient operating point
+failed ("timestep too small") under KLU and ran past the 30-minute bench timeout without it
+(2026-12-16, earlier layout); on this layout it was still running after 11.8 CPU-minutes,
+against 7.4 for the 1-ohm netlist (stopped, 2026-12-16).  Shorting the sub-ohm pieces (2.8 k
+vias, contacts and short metal pieces) leaves 24.8 k R and 10.0 k C; the step figures at tt
+are within 0.2 ns, 0.6 % (glitch) and 0.12 mV (full-scale value) of the 0.1-ohm netlist, while
+10 ohm moved the full-scale value 4 mV (docs/signoff.md).  Why not in the short form: about
+7-10 CPU-minutes a condition, more than ``make test`` can spend; tests/test_signoff_top.py
+extracts and reduces it (seconds) without simulating.  The noise benches are not re-run
+(.noise has no KLU in ngspice 45; on the unreduced netlist they ran past 30 minutes).
 """
 from __future__ import annotations
 

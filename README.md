@@ -156,12 +156,14 @@ schematic level for every block except the top (below).
   supplies on the vdd/vss rings (docs/signoff.md). Magic and KLayout full DRC 0 errors, netgen
   LVS against the top generator's Circuit (the blocks as sub-circuits) matches uniquely with
   pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC) are caught.
-  Top extraction: the flattened R+C netlist (27.6 k resistors, 12.4 k capacitors) does **not**
-  simulate (the step bench's operating point failed, "timestep too small", and the noise bench
-  passed the 30-minute timeout). Only `--form full` re-runs the top's step bench, at typical,
-  on a **C-only** extraction: full-scale settling 144.0 ns (schematic 133.3), major carry
-  66.3 ns (45.6). No R+C figure of the whole chain exists; each block's figures hold on its
-  own R+C extraction.
+  Top extraction (`--form full` only, step bench at tt_27C_1v8 / ss_125C_1v62 / ff_m40C_1v98):
+  the flattened **R+C** netlist (27.6 k R, 12.4 k C) with every wiring resistor below 1 ohm
+  shorted (`pex.reduce_rc`: 24.8 k R, 10.0 k C). At tt: full-scale settling 133.7 ns
+  (schematic 134.2), major carry 62.2 ns (43.4), carry glitch 1147 pV.s (485), full-scale
+  value 0.975 V (0.989: the wiring resistance costs about 1.4 % of gain, judged by no row),
+  ss_125C_1v62 147.4 ns (148.9), ff_m40C_1v98 126.9 ns (126.4); 447-890 CPU-s a condition.
+  docs/signoff.md gives the corners and the 0.1 / 1 / 10 ohm
+  comparison. The top's noise benches are not re-run extracted.
 - **Area: fails, 0.2122 mm2** (`top.area`, branch h_area, `oxladder run --blocks top,bandgap
   --form short`, 2026-12-16) against the brief's 0.15 mm2; it was 0.2440. Outline 409.6 x
   517.9 um. Block cells: op-amp 0.0442 (179 x 247 um), bandgap 0.0539 (221 x 244; was 0.0612),
@@ -178,7 +180,6 @@ schematic level for every block except the top (below).
   - bandgap re-laid out (pnp array, R3/RS/RF and MP0/MS1 rows in one bottom band, rows 210 um);
     extracted drift 17.7 / 19.7 / 18.3 ppm/C, vref 1.188 / 1.183 / 1.193 V, noise 75.1 / 81.6 /
     70.0 uVrms, all rows pass.
-  The C-only extracted top step bench (`--form full` only) was not re-run after these changes.
   What 0.15 would take: the two shelves are each set by a block about 245 um tall (op-amp 247,
   glue/bandgap 244), the width by op-amp + bandgap (402 um). Block cells must fall by about
   0.055 mm2: the op-amp and ladder layouts have large empty areas (the ladder's resistor array

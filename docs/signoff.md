@@ -132,10 +132,44 @@ cell) into the top. Planted faults: `net_short` (outp and outn tracks joined by 
 0.1 um from the vss ring: both DRCs fail); tests/test_signoff_top.py holds each, and the fault gate
 lists them. Density and fill are not checked on the top either: it is not a finished tile.
 
-Extraction of the top: the flattened R+C netlist (27.6 k resistors, 12.4 k capacitors) did not
-simulate (the step bench's transient operating point failed under KLU and ran past 30 minutes
-without it; the noise bench ran past 30 minutes). `--form full` therefore re-runs the step bench,
-at typical only (`PexTarget.typical_only`), on a C-only extraction (`PexTarget.resistance=False`:
-devices and wiring capacitance, no wiring resistance), which checks the dynamics the routing
-loads; static INL/DNL would not change without resistance, so the code sweep is not re-run. The
-short form has no top extraction (about 11 CPU-minutes).
+Extraction of the top (`--form full` only): the step bench re-runs on the flattened R+C
+extraction (devices, wiring resistance and capacitance; 27.6 k R, 12.4 k C, about 8 s to
+extract) after `pex.reduce_rc` shorts every wiring resistor below `R_MIN` = 1 ohm (2.8 k of
+them: vias, contacts, short metal pieces; a resistor between two ports stays) and sums the
+parallel capacitors: 24.8 k R, 10.0 k C. Conditions: tt_27C_1v8, ss_125C_1v62 and
+ff_m40C_1v98 (`PexTarget.conditions`); rows at stage `pex`. The choice of `R_MIN`, measured
+at tt (step bench; 2026-12-16, branch h_toppex: the extraction `pex.extract_pex` writes,
+reduced by `pex.reduce_rc`, put in the bench by `stage.pex_jobs` and run by `runner.run_all`,
+the path `flow.signoff` takes; FS settling / carry settling / carry glitch / FS final value):
+
+| netlist | FS ns | carry ns | glitch pV.s | FS final V | CPU s |
+|---|---|---|---|---|---|
+| schematic | 134.24 | 43.42 | 485.2 | 0.98890 | 26 |
+| R+C, R < 0.1 ohm shorted (0.4 k) | 133.82 | 62.28 | 1153.8 | 0.97484 | 441 |
+| R+C, R < 1 ohm shorted (2.8 k), the flow's | 133.66 | 62.23 | 1147.4 | 0.97495 | 447 |
+| R+C, R < 10 ohm shorted (7.8 k) | 133.69 | 61.19 | 1102.8 | 0.97893 | 377 |
+
+The unreduced netlist (0 ohm) was still running after 11.8 CPU-minutes and was stopped (on
+an earlier layout it failed its transient operating point, "timestep too small", under KLU).
+Between 0.1 and 1 ohm the cost is the same; the 1-ohm netlist keeps a margin from the
+unreduced one's failure. At 10 ohm the full-scale value moves 4 mV (about half an LSB) and the glitch 4 %: too coarse.
+At 1 ohm every figure is within 0.2 ns, 0.6 % and 0.12 mV of the 0.1 ohm netlist. At the corners (R+C at 1 ohm, schematic in brackets; the same runs):
+
+| condition | FS ns | carry ns | glitch pV.s | FS final V | out CM err mV | CPU s |
+|---|---|---|---|---|---|---|
+| tt_27C_1v8 | 133.66 (134.24) | 62.23 (43.42) | 1147 (485) | 0.9750 (0.9889) | 4.8 (0.006) | 447 |
+| ss_125C_1v62 | 147.40 (148.86) | 63.78 (48.62) | 1150 (542) | 0.9690 (0.9825) | 10.6 (5.8) | 584 |
+| ff_m40C_1v98 | 126.93 (126.38) | 60.88 (41.25) | 1101 (463) | 0.9755 (0.9894) | 3.9 (0.7) | 890 |
+
+Every settling row passes its 200 ns limit. The wiring
+resistance itself costs about 14 mV of full scale (0.989 -> 0.975 V, a gain error of about 1.4 %;
+no spec row judges it) and slows the major carry (43 -> 62 ns) with more than twice the glitch;
+full-scale settling is unchanged. The noise benches are not re-run on it (.noise has no KLU in
+ngspice 45, and on the unreduced netlist they ran past 30 minutes, 2026-12-16); nor the code
+sweep (hours). A hierarchical alternative (the top's own wiring extracted with each block
+replaced by its own signed-off R+C netlist) simulates as many elements and misses the coupling
+between block edges and channel tracks, so it was not pursued. The short form has no top
+extraction at stage pex; `tests/test_signoff_top.py` extracts and reduces it (seconds) without
+simulating it. To repeat the figures at tt only: `flow.signoff(Inputs(form="full",
+corners=("tt",)).validate(), Path("build"), ["top"], Path("build/results.json"),
+pex_benches=("step",))` (layout, DRC, LVS, extraction, then the step bench at tt_27C_1v8).
