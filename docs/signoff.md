@@ -173,3 +173,5 @@ extraction at stage pex; `tests/test_signoff_top.py` extracts and reduces it (se
 simulating it. To repeat the figures at tt only: `flow.signoff(Inputs(form="full",
 corners=("tt",)).validate(), Path("build"), ["top"], Path("build/results.json"),
 pex_benches=("step",))` (layout, DRC, LVS, extraction, then the step bench at tt_27C_1v8).
+Run so on 2026-12-16 (27598 R, 12431 C -> 24793 R, 9973 C): settle_fs 133.64 ns, carry
+62.17 ns, glitch 1143 pV.s, FS final 0.9742 V, rows at stage pex, both settling rows pass.
