@@ -6,15 +6,20 @@ vdd/vss rings.  The stage judges it like any block: Magic and KLayout full DRC, 
 against layout.lvs_circuit() (the top generator's Circuit, hierarchical, each block the
 sub-circuit its own sign-off LVS uses) and the outline area (spec row top.area).
 
-Extraction, only in the full form (``--form full``), re-run at typical only: PEX_BENCHES
-on a C-ONLY extraction (devices and wiring capacitance, no wiring resistance).  Why not
-R+C: the top's flattened R+C netlist (27.6 k resistors, 12.4 k capacitors, 8.6 s to
-extract) did not simulate: at tt the step bench's transient operating point failed
-("timestep too small") under KLU and ran past the 30-minute bench timeout without it, and
-the noise bench ran past 30 minutes too (2026-12-16).  Each block's own sign-off holds its
-figures on its R+C extraction.  Why not in the short form: the C-only step bench alone
-costs about 8.6 CPU-minutes at tt (415 s wall; the schematic one about 1 CPU-minute),
-more than ``make test`` can spend on it.
+Extraction, only in the full form (``--form full``): PEX_BENCHES re-run on the flattened
+R+C extraction (devices, wiring resistance and capacitance) at PEX_CONDITIONS, with every
+wiring resistor below R_MIN ohm shorted first (pex.reduce_rc; a resistor between two ports
+stays; parallel capacitors summed).  Why reduced: the unreduced netlist (27.6 k R, 12.4 k C,
+about 8 s to extract) did not simulate: at tt the step bench's transient operating point
+failed ("timestep too small") under KLU and ran past the 30-minute bench timeout without it
+(2026-12-16, earlier layout); on this layout it was still running after 11.8 CPU-minutes,
+against 7.4 for the 1-ohm netlist (stopped, 2026-12-16).  Shorting the sub-ohm pieces (2.8 k
+vias, contacts and short metal pieces) leaves 24.8 k R and 10.0 k C; the step figures at tt
+are within 0.2 ns, 0.6 % (glitch) and 0.12 mV (full-scale value) of the 0.1-ohm netlist, while
+10 ohm moved the full-scale value 4 mV (docs/signoff.md).  Why not in the short form: about
+7-10 CPU-minutes a condition, more than ``make test`` can spend; tests/test_signoff_top.py
+extracts and reduces it (seconds) without simulating.  The noise benches are not re-run
+(.noise has no KLU in ngspice 45; on the unreduced netlist they ran past 30 minutes).
 """
 from __future__ import annotations
 
@@ -24,6 +29,9 @@ from . import layout as L
 from .generator import known_faults
 
 PEX_BENCHES = ("step",)
+R_MIN = 1.0             # ohm: wiring resistors below it are shorted (pex.reduce_rc)
+# typical and the two extreme corners of the short form
+PEX_CONDITIONS = ("tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98")
 
 
 def view(outdir, inputs, faults=(), blocks=None) -> View:
@@ -34,8 +42,8 @@ def view(outdir, inputs, faults=(), blocks=None) -> View:
     # a generator fault has no layout: the layout is clean, so its extraction would not
     # stand for the faulted circuit (as stage.whole_cell_view)
     gen_faults = [f for f in faults if f in known_faults()]
-    target = PexTarget(circ.name, list(circ.ports), benches=PEX_BENCHES, resistance=False,
-                       typical_only=True) if full and not gen_faults else None
+    target = PexTarget(circ.name, list(circ.ports), benches=PEX_BENCHES, rmin=R_MIN,
+                       conditions=PEX_CONDITIONS) if full and not gen_faults else None
     v = View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["lvs_circuit"], area_um2=r["area_um2"],
              pex=target, bench_faults=tuple(gen_faults))
     v.blocks = r["blocks"]      # the block layouts built for it (tests reuse them)
