@@ -75,10 +75,10 @@ def benches(inputs, faults=()):
     buf = _buffered_netlist(inputs, faults)
     if buf is not None:
         # each op-amp copy gets its own 20 uA ibias source: until 2026-12-16 the step bench's two
-        # copies (xfs, xmc) shared one, so each buffer ran at 10 uA.  With the op-amp's NMOS
-        # cascode source x1 set by the vbnc replica leg (x1 = I x R, opamp hand.py) that halved
-        # x1 (0.24 V at tt), the input pair sat at VDS 19 mV and full-scale settling read 232 ns
-        # at tt; with 20 uA each it reads 130.3 ns (main's op-amp 130.5 ns; measured)
+        # copies (xfs, xmc) shared one, so each buffer ran at 10 uA (full-scale settling read
+        # 136 ns at tt with this op-amp, 130.5 ns with 20 uA each).  The op-amp of branch
+        # h_opfix, whose NMOS cascode source x1 is a replica leg's I x R, showed it: x1 fell to
+        # 0.24 V, the input pair sat at VDS 19 mV and settling read 232 ns (measured)
         bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
                     BUFPORTS_MC="vcm ibias_mc",
                     BUFSRC=f"vvcm vcm 0 {hand.VOCM:g}\nibias vdd ibias {IBIAS_A:g}\n"
