@@ -381,6 +381,117 @@ class RowPlan:
         return cols
 
 
+NGEN = "sky130_fd_pr__nfet_01v8"
+PGEN = "sky130_fd_pr__pfet_01v8"
+
+
+def row_gencell(dev):
+    """The kit generator call of one device unit for a row layout (MOS with its own tap ring,
+    gate contacts at the bottom; resistor without guard; MIM), sizes on the 5 nm grid.
+    Bandgap and top glue draw with it, so a cell both draw has one name and one content."""
+    g = lambda x: round(round(x / 0.005) * 0.005, 4)   # noqa: E731
+    p = dev.params
+    if dev.kind == "mos":
+        gen = NGEN if "nfet" in dev.model else PGEN
+        return gen, {"w": g(p["w"] / p["nf"]), "l": p["l"], "nf": p["nf"], "guard": 1,
+                     "topc": 0, "botc": 1, "viagl": 100, "viagr": 100}
+    if dev.kind == "res":
+        return dev.model, {"l": g(p["l"]), "guard": 0}
+    if dev.kind == "mim":
+        return dev.model, {"w": g(p["w"]), "l": g(p["l"])}
+    raise ValueError(f"{dev.name}: no row layout for device kind {dev.kind}")
+
+
+RES_GAP = 160            # 0.8 um between resistor segments (res_block)
+
+
+def res_width(chains, G) -> int:
+    """Width (internal units) of a res_block of these chains."""
+    segs = [n for ch in chains for _, n in ch]
+    return sum(G[n].size[0] for n in segs) + RES_GAP * (len(segs) - 1)
+
+
+
+def res_block(cell, plan, chains, G, devs, y0, open_inst=None, x0=None, space_after=100):
+    """Resistor chains placed side by side from x = -width/2 at y0, each chain's
+    segments joined locally: top pad of segment i -> metal2 over the gap ->
+    bottom pad of segment i+1 (no bus per internal node).  Chain ends go to
+    metal2 bus levels of their own (one per net, below or above the row), which
+    RowPlan.join takes to the net columns.  ``x0``: the block's left edge (default:
+    centred on x = 0); ``open_inst``: a segment left off its nets (fault planting);
+    ``space_after``: room above the block (100: the next row's lowest metal is a metal2
+    bus, 0.5 um > met2.2).  Returns the y above the block.  (Bandgap and top glue.)"""
+    gap = RES_GAP
+    segs = [(inst, n) for ch in chains for inst, n in ch]
+    width = res_width(chains, G)
+    lo_nets, hi_nets = [], []
+    for ch in chains:
+        p0 = dict(devs[ch[0][1]].pins)["p"]
+        n1 = dict(devs[ch[-1][1]].pins)["n"]
+        if p0 not in lo_nets:
+            lo_nets.append(p0)
+        if n1 not in hi_nets:
+            hi_nets.append(n1)
+    pitch = 120
+    y_lo_bus = {n: y0 + 32 + k * pitch for k, n in enumerate(lo_nets)}
+    yB = y0 + 32 + len(lo_nets) * pitch
+    dev_y = yB + 32 + 160
+    h = max(G[n].size[1] for _, n in segs)
+    yT = dev_y + h + 160
+    y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
+    x = -width // 2 if x0 is None else x0
+    xl = x
+    pos = {}
+    for inst, n in segs:
+        geom = G[n]
+        pl = cell.device(inst, geom, x * 0.005, dev_y * 0.005)
+        pads = sorted(_clusters(geom.local("metal1") + geom.local("viali")), key=lambda c: c[1])
+        lo, hi = pads[0], pads[-1]
+        pos[inst] = (pl.x + (lo[0] + lo[2]) // 2, pl.y + lo[1], pl.y + lo[3],
+                     pl.x + (hi[0] + hi[2]) // 2, pl.y + hi[1], pl.y + hi[3], pl.x, pl.x + geom.size[0])
+        x += geom.size[0] + gap
+    for ch in chains:
+        for k, (inst, n) in enumerate(ch):
+            lx, ly1, ly2, hx, hy1, hy2, bx1, bx2 = pos[inst]
+            nets = dict(devs[n].pins)
+            if k == 0:          # chain start: bottom pad down to its bus level
+                by = y_lo_bus[nets["p"]]
+                cell.paint_iu("metal1", lx - 23, by, lx + 23, ly2)
+                cell.via1_iu(lx, by)
+                plan.buses.setdefault(nets["p"], []).append((by, lx))
+            if k == len(ch) - 1:    # chain end: top pad up to its bus level
+                if inst == open_inst:
+                    continue
+                by = y_hi_bus[nets["n"]]
+                cell.paint_iu("metal1", hx - 23, hy1, hx + 23, by)
+                cell.via1_iu(hx, by)
+                plan.buses.setdefault(nets["n"], []).append((by, hx))
+                continue
+            if inst == open_inst:
+                continue
+            nx_inst = ch[k + 1][0]
+            lx2 = pos[nx_inst][0]
+            ly2b = pos[nx_inst][2]
+            xm = (bx2 + pos[nx_inst][6]) // 2
+            cell.paint_iu("metal1", hx - 23, hy1, hx + 23, yT)
+            cell.via1_iu(hx, yT)
+            cell.paint_iu("metal2", hx - 32, yT - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, xm + 32, yT + 32)
+            cell.paint_iu("metal2", xm - 32, yB - 32, lx2 + 32, yB + 32)
+            cell.via1_iu(lx2, yB)
+            cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
+    top = max(y_hi_bus.values()) + 32
+    plan._grow(xl, y0, xl + width, top)
+    return top + space_after
+
+
+def via3_iu(cell, cx, cy):
+    """via3 0.32 with a 0.40 metal4 pad and a 0.50 metal3 pad (as place._stack)."""
+    cell.paint_iu("metal4", cx - 40, cy - 40, cx + 40, cy + 40)
+    cell.paint_iu("metal3", cx - 50, cy - 50, cx + 50, cy + 50)
+    cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
+
+
 def check_faults(block: str, faults, known) -> None:
     """A layout writer's guard: a named layout fault it does not know is an error."""
     bad = set(faults) - set(known)

@@ -11,7 +11,7 @@ against that same Circuit.  Floorplan, bottom to top:
                emitter and the Q2 grid leave on metal3 down over the array to
                metal2 lines below it (every array bus leaves below).
   bottom band  the pnp array at the left; every resistor chain in ONE block to its
-               right (_res_block): the tap dividers R2AA / R2AB / R2BA / R2BB
+               right (place.res_block): the tap dividers R2AA / R2AB / R2BA / R2BB
                interleaved about R1, then R3, RS, RF.  The array's buses leave below
                it, the block's on metal2 levels of their own below and above its
                segments: nothing crosses.  The band sets the cell's width.
@@ -49,15 +49,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import COL_PITCH, COL_W, RowDevice, RowPlan, check_faults, device_units
+from oxladder.signoff.place import (COL_PITCH, COL_W, RowDevice, RowPlan, check_faults, device_units,
+                                    res_block, res_width, row_gencell, via3_iu)
 
 from . import generator
 
 BENCH_NETS = ("vg", "ng", "va", "vb", "tail", "da", "vr", "sx")   # .ic/.nodeset in benches/*.spice
 
 FAULTS = ("spacing_cut", "r2_open", "startup_open")
-NGEN = "sky130_fd_pr__nfet_01v8"
-PGEN = "sky130_fd_pr__pfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 0.005
 SIDE_CHAINS = ("R3", "RS", "RF")   # resistor chains after the core's in the band's block
@@ -68,21 +67,7 @@ PNP_GAP = 100            # 0.5 um between pnp cells (tap rings not merged)
 ARRAY = 5                # 5 x 5 pnp cells: Q1 in the centre, 24 x Q2
 
 
-def _g(x):
-    return round(round(x / GRID) * GRID, 4)
-
-
-def gencell_of(dev):
-    p = dev.params
-    if dev.kind == "mos":
-        gen = NGEN if "nfet" in dev.model else PGEN
-        return gen, {"w": _g(p["w"] / p["nf"]), "l": p["l"], "nf": p["nf"], "guard": 1,
-                     "topc": 0, "botc": 1, "viagl": 100, "viagr": 100}
-    if dev.kind == "res":
-        return dev.model, {"l": _g(p["l"]), "guard": 0}
-    if dev.kind == "mim":
-        return dev.model, {"w": _g(p["w"]), "l": _g(p["l"])}
-    raise ValueError(f"{dev.name}: no row layout for device kind {dev.kind}")
+gencell_of = row_gencell      # one kit generator call per device unit (signoff.place)
 
 
 def _mix(*groups) -> list:
@@ -167,99 +152,11 @@ def _pnp_array(cell, geom, q1_net, q2_net, x0, y0, plan):
     return top + 300
 
 
-def _res_width(chains, G) -> int:
-    """Width (internal units) of a _res_block of these chains."""
-    segs = [n for ch in chains for _, n in ch]
-    return sum(G[n].size[0] for n in segs) + RES_GAP * (len(segs) - 1)
-
-
-RES_GAP = 160            # 0.8 um between resistor segments
-
-
-def _res_block(cell, plan, chains, G, devs, y0, open_inst=None, x0=None):
-    """Resistor chains placed side by side from x = -width/2 at y0, each chain's
-    segments joined locally: top pad of segment i -> metal2 over the gap ->
-    bottom pad of segment i+1 (no bus per internal node).  Chain ends go to
-    metal2 bus levels of their own (one per net, below or above the row), which
-    RowPlan.join takes to the net columns.  ``x0``: the block's left edge (default:
-    centred on x = 0).  Returns the y above the block."""
-    from oxladder.signoff.place import _clusters
-    gap = RES_GAP
-    segs = [(inst, n) for ch in chains for inst, n in ch]
-    width = _res_width(chains, G)
-    lo_nets, hi_nets = [], []
-    for ch in chains:
-        p0 = dict(devs[ch[0][1]].pins)["p"]
-        n1 = dict(devs[ch[-1][1]].pins)["n"]
-        if p0 not in lo_nets:
-            lo_nets.append(p0)
-        if n1 not in hi_nets:
-            hi_nets.append(n1)
-    pitch = 120
-    y_lo_bus = {n: y0 + 32 + k * pitch for k, n in enumerate(lo_nets)}
-    yB = y0 + 32 + len(lo_nets) * pitch
-    dev_y = yB + 32 + 160
-    h = max(G[n].size[1] for _, n in segs)
-    yT = dev_y + h + 160
-    y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
-    x = -width // 2 if x0 is None else x0
-    xl = x
-    pos = {}
-    for inst, n in segs:
-        geom = G[n]
-        pl = cell.device(inst, geom, x * 0.005, dev_y * 0.005)
-        pads = sorted(_clusters(geom.local("metal1") + geom.local("viali")), key=lambda c: c[1])
-        lo, hi = pads[0], pads[-1]
-        pos[inst] = (pl.x + (lo[0] + lo[2]) // 2, pl.y + lo[1], pl.y + lo[3],
-                     pl.x + (hi[0] + hi[2]) // 2, pl.y + hi[1], pl.y + hi[3], pl.x, pl.x + geom.size[0])
-        x += geom.size[0] + gap
-    for ch in chains:
-        for k, (inst, n) in enumerate(ch):
-            lx, ly1, ly2, hx, hy1, hy2, bx1, bx2 = pos[inst]
-            nets = dict(devs[n].pins)
-            if k == 0:          # chain start: bottom pad down to its bus level
-                by = y_lo_bus[nets["p"]]
-                cell.paint_iu("metal1", lx - 23, by, lx + 23, ly2)
-                cell.via1_iu(lx, by)
-                plan.buses.setdefault(nets["p"], []).append((by, lx))
-            if k == len(ch) - 1:    # chain end: top pad up to its bus level
-                if inst == open_inst:
-                    continue
-                by = y_hi_bus[nets["n"]]
-                cell.paint_iu("metal1", hx - 23, hy1, hx + 23, by)
-                cell.via1_iu(hx, by)
-                plan.buses.setdefault(nets["n"], []).append((by, hx))
-                continue
-            if inst == open_inst:
-                continue
-            nx_inst = ch[k + 1][0]
-            lx2 = pos[nx_inst][0]
-            ly2b = pos[nx_inst][2]
-            xm = (bx2 + pos[nx_inst][6]) // 2
-            cell.paint_iu("metal1", hx - 23, hy1, hx + 23, yT)
-            cell.via1_iu(hx, yT)
-            cell.paint_iu("metal2", hx - 32, yT - 32, xm + 32, yT + 32)
-            cell.paint_iu("metal2", xm - 32, yB - 32, xm + 32, yT + 32)
-            cell.paint_iu("metal2", xm - 32, yB - 32, lx2 + 32, yB + 32)
-            cell.via1_iu(lx2, yB)
-            cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
-    top = max(y_hi_bus.values()) + 32
-    plan._grow(xl, y0, xl + width, top)
-    return top + 100        # the next row's lowest metal is a metal2 bus (0.5 um > met2.2)
-
-
 CAP_ROWS = 4             # MIM array rows (over the MOS rows and resistors)
 CAP_GAP = 300            # 1.5 um between MIM cells (capm.11: unrelated metal3 1.34 um away)
 M3_BUS = 100             # metal3 bus width below the MIM array (0.5 um)
 JOIN_X = 200             # the rightmost device to the first join column (RowPlan.join extra_x)
 M3_PITCH = 160          # 0.5 um buses and via3/stack pads, 0.3 um apart (met3.2)
-
-
-def _via3_iu(cell, cx, cy):
-    """via3 0.32 with a 0.40 metal4 pad and a 0.50 metal3 pad (as place._stack)."""
-    cell.paint_iu("metal4", cx - 40, cy - 40, cx + 40, cy + 40)
-    cell.paint_iu("metal3", cx - 50, cy - 50, cx + 50, cy + 50)
-    cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
 
 
 def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
@@ -314,11 +211,11 @@ def _cap_array(cell, plan, caps, G, devs, rows: int = CAP_ROWS, x_left=None):
         cx = x + (plate[0] + plate[2]) // 2
         # top plates: one metal4 strap from the net's bus up to the top cell's plate
         cell.paint_iu("metal4", cx - 80, ybus[c0] - 40, cx + 80, ytop_cell + plate[3] - 200)
-        _via3_iu(cell, cx, ybus[c0])
+        via3_iu(cell, cx, ybus[c0])
         # bottom plates: the right-edge strip continued through the gaps down to the bus
         bx = x + (sx1 + sx2) // 2
         cell.paint_iu("metal4", x + sx1, ybus[c1] - 40, x + sx2, ytop_cell + v3[3])
-        _via3_iu(cell, bx, ybus[c1])
+        via3_iu(cell, bx, ybus[c1])
     plan._grow(x0, min(ybus.values()) - M3_BUS, x0 + width, y_top)
     return ybus, x0
 
@@ -410,11 +307,11 @@ def layout(outdir: Path, inputs=None, faults=(), name=None) -> dict:
     # shelves want blocks <= ~170 um tall: the band sets the width, the rows the rest)
     arr_w = ARRAY * (g_pnp.size[0] + PNP_GAP) - PNP_GAP
     res_chains = [ch for blk in chains for ch in blk]
-    band_w = arr_w + SIDE_GAP + _res_width(res_chains, G)
+    band_w = arr_w + SIDE_GAP + res_width(res_chains, G)
     row_max = max(band_w, max(G[n].size[0] for _, g in groups for _, n in g), ROW_MIN)
     xa = -row_max // 2
     y_arr = _pnp_array(cell, g_pnp, q1["e"], q2["e"], xa, 0, plan)
-    y_res = _res_block(cell, plan, res_chains, G, devs, 0, x0=xa + arr_w + SIDE_GAP,
+    y_res = res_block(cell, plan, res_chains, G, devs, 0, x0=xa + arr_w + SIDE_GAP,
                        open_inst="R2BB_0_0" if "r2_open" in faults else None)
     y = max(y_arr, y_res)
     def space(r, k):

@@ -38,7 +38,7 @@ from pathlib import Path
 
 from oxladder.netlist import Circuit
 from oxladder.signoff import magic as M
-from oxladder.signoff.place import RowDevice, RowPlan
+from oxladder.signoff.place import RowDevice, RowPlan, res_block, res_width, row_gencell, via3_iu
 
 from . import generator
 
@@ -89,7 +89,7 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
 #   everything: 143 x 244 um, 0.0351 mm2 (the MIM rows were ~115 um of the 244).
 # Now (h_gluearea):
 #   - the tap-free 0p35/2p85 chains (filter, Rin, Rf: _chains) in one block at the left,
-#     each chain joined locally (_res_block), only its ends on buses;
+#     each chain joined locally (place.res_block), only its ends on buses;
 #   - the vcm string's tap-free runs (1p41) in a small block of their own among the band
 #     rows (GLUE_STRING_BLOCK): as a row, each of its 14 units put both pins on buses and its
 #     10 inner nets took 10 join columns (7.5 um of width) and ~28 bus levels;
@@ -117,31 +117,13 @@ GLUE_STRING_BLOCK = True
 GLUE_COL_PITCH = 100     # 0.5 um join columns (0.32 metal1, met1.2 0.14; place.COL_PITCH is 0.75)
 KIND_GAP = 300           # 1.5 um where a row changes kind (nfet | pfet wells, as the ladder's inverters)
 RES_SIDE_GAP = 400       # 2 um: resistor block to the band rows
-RES_GAP = 160            # 0.8 um between resistor segments
 CAP_GAP = 300            # 1.5 um between MIM cells, and from the array to its buses (capm.11: 1.34)
 M3_BUS = 100             # metal3 bus width above the MIM array (0.5 um)
 M3_PITCH = 220
-NGEN = "sky130_fd_pr__nfet_01v8"
-PGEN = "sky130_fd_pr__pfet_01v8"
 
 
-def _g(x):
-    return round(round(x / GRID) * GRID, 4)
-
-
-def gencell_of(dev):
-    """The kit generator call of one device unit (as the bandgap's writer draws them, so
-    a cell both draw has one name and one content: _gather checks)."""
-    p = dev.params
-    if dev.kind == "mos":
-        gen = NGEN if "nfet" in dev.model else PGEN
-        return gen, {"w": _g(p["w"] / p["nf"]), "l": p["l"], "nf": p["nf"], "guard": 1,
-                     "topc": 0, "botc": 1, "viagl": 100, "viagr": 100}
-    if dev.kind == "res":
-        return dev.model, {"l": _g(p["l"]), "guard": 0}
-    if dev.kind == "mim":
-        return dev.model, {"w": _g(p["w"]), "l": _g(p["l"])}
-    raise ValueError(f"{dev.name}: no row layout for device kind {dev.kind}")
+gencell_of = row_gencell      # as the bandgap writer draws them: a cell both draw has one name
+                              # and one content (_gather checks)
 
 
 def _chains(circ, devs) -> list:
@@ -163,85 +145,6 @@ def _chains(circ, devs) -> list:
             ch.append(by_p[dict(devs[ch[-1]].pins)["n"]])
         out.append(ch)
     return out
-
-
-def _res_width(chains, G) -> int:
-    """Width (internal units) of a _res_block of these chains."""
-    segs = [n for ch in chains for _, n in ch]
-    return sum(G[n].size[0] for n in segs) + RES_GAP * (len(segs) - 1)
-
-
-def _res_block(cell, plan, chains, G, devs, y0, x0=0):
-    """Resistor chains side by side from x0 at y0, each chain's segments joined locally
-    (top pad of segment i -> metal2 over the gap -> bottom pad of segment i+1: no bus
-    per inner node).  Chain ends go to metal2 bus levels of their own (one per net, below
-    or above the row), which RowPlan.join takes to the net columns.  Returns the y above
-    the block.  (The bandgap writer's block, kept here so the two can change apart.)"""
-    from oxladder.signoff.place import _clusters
-    gap = RES_GAP
-    segs = [(inst, n) for ch in chains for inst, n in ch]
-    width = _res_width(chains, G)
-    lo_nets, hi_nets = [], []
-    for ch in chains:
-        p0 = dict(devs[ch[0][1]].pins)["p"]
-        n1 = dict(devs[ch[-1][1]].pins)["n"]
-        if p0 not in lo_nets:
-            lo_nets.append(p0)
-        if n1 not in hi_nets:
-            hi_nets.append(n1)
-    pitch = 120
-    y_lo_bus = {n: y0 + 32 + k * pitch for k, n in enumerate(lo_nets)}
-    yB = y0 + 32 + len(lo_nets) * pitch
-    dev_y = yB + 32 + 160
-    h = max(G[n].size[1] for _, n in segs)
-    yT = dev_y + h + 160
-    y_hi_bus = {n: yT + pitch + k * pitch for k, n in enumerate(hi_nets)}
-    x = x0
-    pos = {}
-    for inst, n in segs:
-        geom = G[n]
-        pl = cell.device(inst, geom, x * GRID, dev_y * GRID)
-        pads = sorted(_clusters(geom.local("metal1") + geom.local("viali")), key=lambda c: c[1])
-        lo, hi = pads[0], pads[-1]
-        pos[inst] = (pl.x + (lo[0] + lo[2]) // 2, pl.y + lo[1], pl.y + lo[3],
-                     pl.x + (hi[0] + hi[2]) // 2, pl.y + hi[1], pl.y + hi[3], pl.x, pl.x + geom.size[0])
-        x += geom.size[0] + gap
-    for ch in chains:
-        for k, (inst, n) in enumerate(ch):
-            lx, ly1, ly2, hx, hy1, hy2, bx1, bx2 = pos[inst]
-            nets = dict(devs[n].pins)
-            if k == 0:          # chain start: bottom pad down to its bus level
-                by = y_lo_bus[nets["p"]]
-                cell.paint_iu("metal1", lx - 23, by, lx + 23, ly2)
-                cell.via1_iu(lx, by)
-                plan.buses.setdefault(nets["p"], []).append((by, lx))
-            if k == len(ch) - 1:    # chain end: top pad up to its bus level
-                by = y_hi_bus[nets["n"]]
-                cell.paint_iu("metal1", hx - 23, hy1, hx + 23, by)
-                cell.via1_iu(hx, by)
-                plan.buses.setdefault(nets["n"], []).append((by, hx))
-                continue
-            nx_inst = ch[k + 1][0]
-            lx2 = pos[nx_inst][0]
-            ly2b = pos[nx_inst][2]
-            xm = (bx2 + pos[nx_inst][6]) // 2
-            cell.paint_iu("metal1", hx - 23, hy1, hx + 23, yT)
-            cell.via1_iu(hx, yT)
-            cell.paint_iu("metal2", hx - 32, yT - 32, xm + 32, yT + 32)
-            cell.paint_iu("metal2", xm - 32, yB - 32, xm + 32, yT + 32)
-            cell.paint_iu("metal2", xm - 32, yB - 32, lx2 + 32, yB + 32)
-            cell.via1_iu(lx2, yB)
-            cell.paint_iu("metal1", lx2 - 23, yB, lx2 + 23, ly2b)
-    top = max(y_hi_bus.values()) + 32
-    plan._grow(x0, y0, x0 + width, top)
-    return top + 300
-
-
-def _via3_iu(cell, cx, cy):
-    """via3 0.32 with a 0.40 metal4 pad and a 0.50 metal3 pad (as place._stack)."""
-    cell.paint_iu("metal4", cx - 40, cy - 40, cx + 40, cy + 40)
-    cell.paint_iu("metal3", cx - 50, cy - 50, cx + 50, cy + 50)
-    cell.paint_iu("via3", cx - 32, cy - 32, cx + 32, cy + 32)
 
 
 GAP_LINE = 80             # a metal4 line in a gap between MIM columns (0.4 um)
@@ -326,9 +229,9 @@ def _glue_caps(cell, plan, cols, G, devs, x_left, y_top):
             bx = x + (v3[0] + v3[2]) // 2
             if gi == 0:
                 cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ybus[c0] + 40)
-                _via3_iu(cell, cx, ybus[c0])
+                via3_iu(cell, cx, ybus[c0])
                 cell.paint_iu("metal4", x + v3[0], ybot + v3[1], x + v3[2], ybus[c1] + 40)
-                _via3_iu(cell, bx, ybus[c1])
+                via3_iu(cell, bx, ybus[c1])
                 reach[c0] = max(reach[c0], cx)
                 reach[c1] = max(reach[c1], bx)
             else:
@@ -339,11 +242,11 @@ def _glue_caps(cell, plan, cols, G, devs, x_left, y_top):
                 cell.paint_iu("metal4", cx - 80, ybot + plate[1] + 200, cx + 80, ym + 40)
                 cell.paint_iu("metal4", xl - GAP_LINE // 2, ym - 40, cx + 80, ym + 40)
                 cell.paint_iu("metal4", xl - GAP_LINE // 2, ym - 40, xl + GAP_LINE // 2, ybus[c0] + 40)
-                _via3_iu(cell, xl, ybus[c0])
+                via3_iu(cell, xl, ybus[c0])
                 cell.paint_iu("metal4", x + v3[0], ybot + v3[1], x + v3[2], ym + 40)
                 cell.paint_iu("metal4", x + v3[0], ym - 40, xr + GAP_LINE // 2, ym + 40)
                 cell.paint_iu("metal4", xr - GAP_LINE // 2, ym - 40, xr + GAP_LINE // 2, ybus[c1] + 40)
-                _via3_iu(cell, xr, ybus[c1])
+                via3_iu(cell, xr, ybus[c1])
                 reach[c0] = max(reach[c0], xl)
                 reach[c1] = max(reach[c1], xr)
             y = ybot - CAP_GAP
@@ -426,24 +329,24 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None,
         """Height of a band item (a row, or the string block) placed at y = 0."""
         t = M.Cell("_trial")
         if item == "string":
-            return _res_block(t, RowPlan(t), str_chains, G, devs, 0, x0=0)
+            return res_block(t, RowPlan(t), str_chains, G, devs, 0, x0=0, space_after=300)
         return RowPlan(t).row([rowdev(i, n, 0) for i, n in item], y=0, gap=0)
 
     def place(item, y, x_left):
         if item == "string":
-            return _res_block(cell, plan, str_chains, G, devs, y, x0=x_left)
+            return res_block(cell, plan, str_chains, G, devs, y, x0=x_left, space_after=300)
         return place_row(item, y, x_left)
 
-    res_w = _res_width(chains, G) if chains else 0
+    res_w = res_width(chains, G) if chains else 0
     x_band = res_w + RES_SIDE_GAP if chains else 0
-    y_res = _res_block(cell, plan, chains, G, devs, 0, x0=0) if chains else 0
+    y_res = res_block(cell, plan, chains, G, devs, 0, x0=0, space_after=300) if chains else 0
     # band: from above the block's lower bus levels to below its upper ones
     n_hi = len({dict(devs[ch[-1][1]].pins)["n"] for ch in chains})
     band_top = y_res - 300 - (n_hi + 1) * 120
     y = 120 * (len({dict(devs[ch[0][1]].pins)["p"] for ch in chains}) + 2)
     pending = rows_of(rest, band_w)
     if str_chains:
-        if _res_width(str_chains, G) > band_w:
+        if res_width(str_chains, G) > band_w:
             raise ValueError("glue: the string block is wider than the band")
         # after the rows at least as tall as the string's units
         k = sum(1 for r in pending if max(G[n].size[1] for _, n in r) >= max(G[n].size[1] for ch in str_chains for _, n in ch))
