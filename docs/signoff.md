@@ -28,6 +28,14 @@ metal3 plates over the switch rows; grounded metal3 shield over outp/outn; `docs
 long 0.32 um metal2 reference and leg buses, extracted to INL 2.87 / DNL 1.41 LSB: the shared
 reference feed carried a code-dependent current. Re-routed, the R+C extraction gives INL 0.08 /
 DNL 0.16 LSB at tt (0.10 / 0.20 at ss_125C_1v62, 0.07 / 0.13 at ff_m40C_1v98); area 0.0536 mm2.
+Re-packed (branch h_ladarea, 2026-12-16): 197.4 x 165.2 um, 0.0326 mm2 (was 211.9 x 231.7,
+0.0491): leg buses of a switch row share one height, interval-coloured leg channels (5 heights
+for 18 nets), inverters at the ends of the switch nfet row, inner join columns under the ring's
+span. Its R+C extraction at tt (`oxladder run --blocks dac --form short`): INL 0.227 / DNL 0.119
+LSB, monotonic, full-scale settling 134.5 ns, carry 74.8 ns. The ff_m40C_1v98 codesweep on the
+R+C extraction did not give a figure: on this layout the dc sweep stopped at code 29 (source
+stepping failed, singular matrix); the old layout's extraction ran past ngspice's 1800 s limit
+on the loaded machine.
 Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
 
 ### The op-amp after extraction (2026-12-16)
