@@ -54,6 +54,8 @@ FAULT_GATE = [
      "tests/test_opamp.py::test_fault_miller_r_short"),
     ("input_w_double", "op-amp generator", "offset and CMRR rows",
      "tests/test_opamp.py::test_fault_input_w_double"),
+    ("cm_sense_cap_open", "op-amp generator", "port-only CMFB phase margin row",
+     "tests/test_opamp.py::test_fault_cm_sense_cap_open"),
     ("startup_removed", "bandgap generator", "start-up row",
      "tests/test_bandgap.py::test_startup_removed_fails_startup_row"),
     ("mirror_2x", "bias generator", "delivered-current row",

@@ -35,15 +35,19 @@ def test_short_form_rows(tmp_path):
     assert not bad, "\n" + results.format_table(bad)
 
 
-def _run_fault(tmp_path, fault, bench_names):
+def _run_fault(tmp_path, fault, bench_names, corners=("tt_27C_1v8",)):
+    """rows of the planted fault; with one corner a dict by spec id, else by (spec id, corner)"""
     from oxladder.blocks import opamp
     inputs = Inputs(form="short").validate()
     jobs = []
     for b, conds in opamp.benches(inputs, faults=(fault,)):
         if b.name in bench_names:
-            jobs += [(b, c) for c in conds if c.name == "tt_27C_1v8"]
+            jobs += [(b, c) for c in conds if c.name in corners]
     ms = run_all(jobs, tmp_path)
-    return {(r["spec_id"]): r for r in results.rows_from_measurements(ms) if r["spec_id"]}
+    rows = [r for r in results.rows_from_measurements(ms) if r["spec_id"]]
+    if len(corners) == 1:
+        return {r["spec_id"]: r for r in rows}
+    return {(r["spec_id"], r["corner"]): r for r in rows}
 
 
 def test_fault_miller_r_short(tmp_path):
@@ -53,12 +57,44 @@ def test_fault_miller_r_short(tmp_path):
     assert pm["pass"] is False and pm["value"] < 60, pm
 
 
+SHORT = ("tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98")
+
+
 def test_fault_input_w_double(tmp_path):
-    rows = _run_fault(tmp_path, "input_w_double", {"offset", "cmrr"})
+    """Caught when each row fails at a short-form corner (rows are judged at every corner).
+    Offset fails at all three; CMRR with the doubled device measured 77.9 dB at tt,
+    46.6 dB at ss_125C_1v62, 73.1 dB at ff_m40C_1v98 (limit 70; 2026-12-16 sizing)."""
+    rows = _run_fault(tmp_path, "input_w_double", {"offset", "cmrr"}, SHORT)
     for rid in ("opamp.offset", "opamp.cmrr_dc"):
-        r = rows[rid]
-        assert not r["error"], r["error"]
-        assert r["pass"] is False, (rid, r["value"])
+        rs = [rows[(rid, c)] for c in SHORT]
+        assert not any(r["error"] for r in rs), [r["error"] for r in rs]
+        assert any(r["pass"] is False for r in rs), (rid, [r["value"] for r in rs])
+    assert all(rows[("opamp.offset", c)]["pass"] is False for c in SHORT)
+
+
+def test_fault_cm_sense_cap_open(tmp_path):
+    """The port-only CMFB stability row (bench cmstep, which also runs on the extraction)
+    must catch a CM loop near instability: the sense feed-forward MIMs left out."""
+    rows = _run_fault(tmp_path, "cm_sense_cap_open", {"cmstep", "cmloop"})
+    r = rows["opamp.cmfb_pm_port"]
+    assert not r["error"], r["error"]
+    assert r["pass"] is False and r["value"] < 47, r
+    assert rows["opamp.cmfb_pm"]["pass"] is False          # the probe agrees it is a real fault
+
+
+def test_cm_port_pm_reads_the_probe_loop(tmp_path):
+    """cmstep's port figure against cmloop's probe PM in the schematic: it reads 12.8-14.2 deg
+    lower over the full form (the CMFB pair's tail pole, see spec.yaml cmfb_pm_port); a bench
+    that drifted from the probe's loop would leave that band."""
+    from oxladder.blocks import opamp
+    inputs = Inputs(form="short").validate()
+    jobs = [(b, c) for b, conds in opamp.benches(inputs) if b.name in ("cmloop", "cmstep")
+            for c in conds if c.name in ("tt_27C_1v8", "ss_125C_1v62")]
+    ms = run_all(jobs, tmp_path)
+    v = {(m.condition.name, m.name): m.value for m in ms}
+    for c in ("tt_27C_1v8", "ss_125C_1v62"):
+        d = v[(c, "cm_pm_deg")] - v[(c, "cm_port_pm_deg")]
+        assert 12.0 < d < 15.0, (c, v[(c, "cm_pm_deg")], v[(c, "cm_port_pm_deg")])
 
 
 def test_netlist_has_no_ideal_element():

@@ -32,6 +32,15 @@ rows:
      brief: null, limit: {min: 10}, where: corners}
   - {id: opamp.cmfb_pm, block: opamp, bench: cmloop, measure: cm_pm_deg, unit: deg,
      brief: null, limit: {min: 60}, where: corners}
+  # cmfb_pm_port: the CMFB loop's phase margin seen only at the ports (bench cmstep: the loop
+  # gain recovered from the vcm -> output-CM transfer, T = H / (1 - H)), so that it also runs
+  # on the extraction, where cmloop (which breaks the loop inside) cannot.  It reads the loop
+  # through the tail node of the CMFB pair, one more pole than the probe sees: over the 45
+  # full-form corners it read 12.8-14.2 deg below cmloop's cm_pm_deg (measured 2026-12-16).
+  # 47 = the cmfb_pm limit 60 minus the smallest of those offsets, rounded down: a loop
+  # at the probe's limit reads at least 47.2 here.
+  - {id: opamp.cmfb_pm_port, block: opamp, bench: cmstep, measure: cm_port_pm_deg, unit: deg,
+     brief: null, limit: {min: 47}, where: corners}
   - {id: opamp.vocm_error, block: opamp, bench: dc, measure: vocm_err_mv, unit: mV,
      brief: null, limit: {abs_max: 20}, where: corners}
   - {id: opamp.cmrr_dc, block: opamp, bench: cmrr, measure: cmrr_dc_db, unit: dB,

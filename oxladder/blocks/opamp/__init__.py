@@ -21,6 +21,7 @@ MEASURES = {
     "swing": ["swing_vpp"],
     "noise": ["noise_1mhz_nv", "noise_10khz_nv", "noise_100khz_nv", "noise_10mhz_nv"],
     "cmloop": ["cm_pm_deg", "cm_ugb_mhz", "cm_gain_db", "cm_gm_db"],
+    "cmstep": ["cm_port_pm_deg", "cm_port_ugb_mhz", "cm_peak_db"],
     "cmrr": ["cmrr_dc_db", "cmrr_1mhz_db"],
     "psrr": ["psrr_vdd_dc_db", "psrr_vss_dc_db", "psrr_vdd_1mhz_db", "psrr_vss_1mhz_db"],
     "slew": ["slew_min_vus", "slew_se_min_vus"],

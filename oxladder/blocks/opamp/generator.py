@@ -9,6 +9,9 @@ outp follows inp (non-inverting), outn follows inn.
 Faults (named variants, never hand edits):
   miller_r_short   Rz left out, Cc tied straight to the first-stage output (Rz shorted)
   input_w_double   the inp-side input device drawn at twice its width
+  cm_sense_cap_open  the CM sense feed-forward MIMs (csa, csb) left out: the sense pole
+                   (100 kohm into the CMFB gate) enters the CM loop; the port-only CMFB
+                   stability bench (cmstep) must catch it
 Bench variant (not a fault):
   cm_probe         the CMFB sense node (cms) and the CMFB amplifier input (cmi) are split and
                    brought out as two extra ports so the cmloop bench can break the CM loop.
@@ -19,7 +22,7 @@ from oxladder.netlist import Circuit
 
 from . import hand
 
-FAULTS = ("miller_r_short", "input_w_double")
+FAULTS = ("miller_r_short", "input_w_double", "cm_sense_cap_open")
 VARIANTS = FAULTS + ("cm_probe",)
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
 
@@ -59,7 +62,10 @@ def generate(inputs=None, faults=()) -> Circuit:
     n("mbn3", "nb3", "ibias", "vss", "mbn3")
     p("mbpc", "vbpc", "vbpc", "vdd", "mbpc")
     p("mbp3", "vbnc", "vbp2", "vdd", "mbp3")           # 10 uA into the vbnc diode
-    n("mbnc", "vbnc", "vbnc", "vss", "mbnc")
+    # vbnc = VGS(m2 replica) + 10 uA * rx1: the NMOS cascode source x1 sits at the
+    # resistor's drop at every corner (see hand.py, vd1)
+    n("mbnc", "vbnc", "vbnc", "nx1", "mbnc")
+    c.res("rx1", "nx1", "vss", "vss", D.rx1_l, width="0p35")
     # ---- stage 1 -----------------------------------------------------------
     n("mt", "tail", "ibias", "vss", "mt")
     w1 = d["m1"].w
@@ -87,8 +93,9 @@ def generate(inputs=None, faults=()) -> Circuit:
     # ---- CMFB: resistive sense, NMOS pair against vcm, diode loads ----------
     c.res("rsa", "outp", cms, "vss", D.rs_l, width="0p35")
     c.res("rsb", "outn", cms, "vss", D.rs_l, width="0p35")
-    c.mim("csa", "outp", cms, D.cs_wl, D.cs_wl)
-    c.mim("csb", "outn", cms, D.cs_wl, D.cs_wl)
+    if "cm_sense_cap_open" not in faults:
+        c.mim("csa", "outp", cms, D.cs_wl, D.cs_wl)
+        c.mim("csb", "outn", cms, D.cs_wl, D.cs_wl)
     n("mct", "ctail", "ibias", "vss", "mct")
     n("mc1", "vcmfb", cmi, "ctail", "mc1")
     n("mc2", "cd2", "vcm", "ctail", "mc1")

@@ -40,8 +40,9 @@ Topology (why, in one paragraph each)
   off and M6 lifts the outputs.  Without it ngspice found that state (measured).
 * One reference current `ibias` (20 uA flowing into the pin, into a diode-connected NMOS)
   is multiplied by NMOS (L = 2, gm/ID 16) and PMOS (vbp2, gm/ID 10) mirrors to every branch.
-  Cascode gates come from two strong-inversion diodes (vbnc, vbpc) sized from the tables
-  for the VGS they must give, with a body-effect estimate.  The vbpc diode is fed by a
+  The PMOS cascode gate comes from a strong-inversion diode (vbpc) sized from the tables
+  for the VGS it must give, with a body-effect estimate; the NMOS cascode gate vbnc is an
+  m2 replica diode on a resistor, which pins m2's source x1 at 10 uA x R (see vd1).  The vbpc diode is fed by a
   composite sink (two series units, mbn3 + mbn3s) so that vbpc, and with it the m4 loads'
   VSD, follows vdd (PSRR(vdd)).
 
@@ -92,11 +93,22 @@ I_CMFB = 120e-6        # CMFB tail: 60 uA per diode (m4 = 1 x mc3): the vcmfb po
                        # once mc1 runs at gm/ID 20 (below), 64.9 deg at 120 uA (measured)
 GMID_N_MIRROR = 16.0   # NMOS mirror family: Vdsat ~0.1 V so the sinks work near ground
 L_N_MIRROR = 2.0      # long NMOS mirrors: the tail output resistance sets the CM rejection
-GMID_P_LOAD = 11.0     # stage-1 PMOS loads (and mc3/msp, same density): |VGS| lower than at 9, so
-                       # vcmfb stays high enough for mc1 at sf_m40C_1v62 (mc1 0.06 V from triode at 9);
-                       # 12 cost CMFB PM (59.97 deg at ss_125C_1v62, measured), 11 gives 62
+GMID_P_LOAD = 15.5     # stage-1 PMOS loads m4, CMFB diodes mc3 and msp (same density and L)
+L_P_LOAD = 0.5         # um.  Until 2026-12-16 these were L = 1 at gm/ID 11: at 1.62 V and -40 C the
+                       # diode's |VGS| (1.29 V at sf) left vcmfb 0.33 V, 0.10 V above the CMFB tail, so
+                       # the CMFB pair mc1 sat 8 mV inside the saturation check with gm/gds 20; its gds
+                       # then turned each vdd step into a CMFB input error (PSRR(vdd) 41.0 dB at
+                       # sf_m40C_1v62, 56.7 at ss_m40C_1v62; limit 60).  A higher gm/ID lowers |VGS| and
+                       # lifts vcmfb; L = 0.5 keeps the gate area (the vcmfb pole, i.e. the CMFB phase
+                       # margin) small at that density.  Swept at L = 0.5 (measured, full-form worst
+                       # corners): gm/ID 13: PSRR(vdd) sf_m40C_1v62 52.6 dB; 15: 59.3 dB; 15.5: 61.5 dB,
+                       # CMFB PM ss_125C_1v62 64.3 deg; 16: 62.7 dB, 62.4 deg; 17: 67.2 dB, 52.7 deg.
 GMID_P_MIRROR = 10.0   # vbp2 family (M6, vbnc source): Vdsat ~0.18 V for output swing and headroom
 CS_SIDE = 14.0         # um, CM sense feed-forward MIM (0.4 pF)
+X1_TT = 0.447          # V, NMOS cascode source x1 at tt_27C_1v8 (derivation at vd1 in design())
+RX1_MODEL_ERR = 1.12   # x1 measured at tt_27C_1v8 / 10 uA x the (RES_SHEET, HEAD_0P35) model of R_X1:
+                       # the 0p35 resistor near 45 kohm measures above the model, and the leg
+                       # carries 10.24 uA (measured: 0.4646 V for 0.415 V drawn)
 M1_MARGIN = 0.05       # V above 4 UT for the input pair: the rest of the headroom goes to M2
 SAT_MARGIN = 0.1       # V above Vdsat aimed at by the cascode bias voltages
 M4_MARGIN = 0.15       # V above Vdsat for the stage-1 loads m4: gds(m4) times the part of a vdd step
@@ -269,6 +281,8 @@ class Design:
     rz_l: float = 0.0
     rz_m: int = 1               # one resistor: the kit res_high_po subckt ignores m
     rs_l: float = 0.0           # CM sense resistor length (0p35)
+    rx1: float = 0.0            # vbnc leg resistor: sets the NMOS cascode source x1
+    rx1_l: float = 0.0
     rs: float = 0.0
     cs_wl: float = 0.0
     figures: dict = field(default_factory=dict)
@@ -297,7 +311,10 @@ def design(inputs=None, corner="tt") -> Design:
     D = Design(load_pf=load_pf, swing_vpp=swing)
     CL = load_pf * 1e-12
     I1, I2 = 60e-6, 240e-6            # per side
-    ugb_target = 1.45 * 50e6          # 45 % margin: ss_125C_1v62 measured 0.78 x tt, and the bias-fed op-amp loses another 5 % there (bias hand.py)
+    ugb_target = 1.5 * 50e6           # 50 % margin: ss_125C_1v62 measured 0.76 x tt, and the bias-fed op-amp loses another 5 % there (bias hand.py).
+                                      # 1.45 gave 54.26 MHz there until 2026-12-16; with x1 moved down (see vd1) the
+                                      # input pair runs at a lower VDS when hot and ss_125C_1v62 measured 52.75 MHz,
+                                      # 1.5 gives 54.19 MHz (CMFB PM there 63.7 deg, was 64.5 at 1.45: measured)
 
     dv = {}
     # input pair: near weak inversion for noise (gm/ID 22), L = 1 for flicker area
@@ -307,10 +324,10 @@ def design(inputs=None, corner="tt") -> Design:
     # PMOS cascode
     # gm/ID 16 (was 12): a lower |VGS| lifts vbpc, the headroom of the vbpc sink at ss/1.62 V
     dv["m3"] = Dev("m3", "pfet", 0.5, 16.0, I1, "PMOS cascode")
-    # stage-1 loads: fixed half, long and low gm/ID (noise); CMFB half, short (speed)
+    # stage-1 loads (see GMID_P_LOAD / L_P_LOAD for their density and length)
     # (all of it steered by the CMFB: a fixed part would let the unity-gain loop latch with
     #  the outputs at 0 V, see the topology notes)
-    dv["m4"] = Dev("m4", "pfet", 1.0, GMID_P_LOAD, I1 + 2e-6, "stage-1 load (CMFB-steered)")
+    dv["m4"] = Dev("m4", "pfet", L_P_LOAD, GMID_P_LOAD, I1 + 2e-6, "stage-1 load (CMFB-steered)")
     # tail
     dv["mt"] = Dev("mt", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2 * I1, "tail")
     # stage 2: the output pole sets gm2 (>= 2.5 x UGB into CL + ~0.3 pF of own parasitics)
@@ -329,10 +346,10 @@ def design(inputs=None, corner="tt") -> Design:
     # and the injection cancels (at gm/ID 14 mct sat at 0.17 V, gds/ID 2.5 x the tail's).
     # Measured: PSRR(vss) 30.4 -> 64 dB at tt with this change alone.
     dv["mc1"] = Dev("mc1", "nfet", 1.0, 20.0, I_CMFB / 2, "CMFB pair")
-    dv["mc3"] = Dev("mc3", "pfet", 1.0, GMID_P_LOAD, I_CMFB / 2, "CMFB diode", sat_check=False)
+    dv["mc3"] = Dev("mc3", "pfet", L_P_LOAD, GMID_P_LOAD, I_CMFB / 2, "CMFB diode", sat_check=False)
     # anti-latch pull-down on the first-stage outputs, steered by the other CMFB half
     # (2 uA nominal, 4 uA when the outputs sit low; see topology notes)
-    dv["msp"] = Dev("msp", "pfet", 1.0, GMID_P_LOAD, 2e-6, "anti-latch source", id_margin=0.5)
+    dv["msp"] = Dev("msp", "pfet", L_P_LOAD, GMID_P_LOAD, 2e-6, "anti-latch source", id_margin=0.5)
     dv["msd"] = Dev("msd", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch diode", sat_check=False, id_margin=0.5)
     dv["msn"] = Dev("msn", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch pull-down", id_margin=0.5)
     dv["mct"] = Dev("mct", "nfet", L_N_MIRROR, GMID_N_MIRROR, I_CMFB, "CMFB tail")
@@ -371,14 +388,32 @@ def design(inputs=None, corner="tt") -> Design:
     m1, m2, m3, m4 = dv["m1"], dv["m2"], dv["m3"], dv["m4"]
     vs1 = VCM - m1.vgs - body(0.3)              # pair source (VSB ~0.3 V)
     m1.vgs = VCM - vs1
-    vd1 = vs1 + max(m1.vdsat, 0.1) + M1_MARGIN   # weak inversion: saturated above ~4 UT
+    # x1, the NMOS cascode source, must stay inside the window between the pair's saturation
+    # edge (tail + Vdsat1 + 50 mV) and the cascode's (v1 - Vdsat2 - 50 mV; v1 = VGS(m5) is the
+    # first-stage output CM).  Until 2026-12-16 vbnc came from one L = 2 strong-inversion
+    # diode: its VGS rises ~1.5 mV/K while VGS(m2) falls, so x1 swept 0.34 V (sf_m40C_1v62: m1
+    # 0.1 mV from the saturation check) to 0.59 V (ss_125C_1v8: m2 9 mV out of it).  Now vbnc
+    # is VGS of an m2 replica (same L and density, its source at x1 as m2's is, so the
+    # threshold, its drift and the body effect cancel) on a resistor carrying the leg's
+    # 10 uA: x1 = 10 uA * R_X1.  What is left moves x1 by a ratio: the resistor rises ~8 %
+    # from 27 to 125 C and the mbp3 leg current ~7 % from 1.62 to 1.98 V (measured: x1 is
+    # 0.895 x its tt_27C_1v8 value at sf_m40C_1v62, 1.066 x at ff_125C_1v62, 1.147 x at
+    # ff_125C_1v98), and the window is narrowest hot, [0.447, 0.546] V at ff_125C (measured).
+    # Both hot corners fit for x1(tt) in [0.419, 0.476] V; aim at its middle, 0.447 V, which
+    # at sf_m40C_1v62 gives 0.40 V against a 0.34 V floor.  RX1_MODEL_ERR is the divisor
+    # that makes the drawn resistor give that x1 at tt (measured).
+    x1_lo = vs1 + max(m1.vdsat, 0.1) + M1_MARGIN   # hand window at tt (printed, for reference)
+    x1_hi = dv["m5"].vgs - m2.vdsat - SAT_MARGIN
+    vd1 = X1_TT
     m2.vgs += body(vd1)
     vbnc = vd1 + m2.vgs
     vsd4 = m4.vdsat + M4_MARGIN
     m3.vgs += body(vsd4)
     vbpc = VDD - vsd4 - m3.vgs
-    gmn = gm_id_for_vgs("nfet", 2.0, vbnc, corner)
-    dv["mbnc"] = _size(Dev("mbnc", "nfet", 2.0, gmn, 10e-6, "vbnc diode", sat_check=False), corner)
+    dv["mbnc"] = _size(Dev("mbnc", "nfet", m2.L, m2.gm_id, 10e-6, "vbnc diode (m2 replica)",
+                           sat_check=False), corner)
+    D.rx1 = vd1 / 10e-6 / RX1_MODEL_ERR         # x1 replica resistor (res_high_po_0p35)
+    D.rx1_l = round((D.rx1 - HEAD_0P35) * 0.35 / RES_SHEET, 2)
     gmp = gm_id_for_vgs("pfet", 2.0, VDD - vbpc, corner)
     dv["mbpc"] = _size(Dev("mbpc", "pfet", 2.0, gmp, 10e-6, "vbpc diode", sat_check=False), corner)
     for d in dv.values():
@@ -456,7 +491,7 @@ def design(inputs=None, corner="tt") -> Design:
         dc_gain_db=20 * math.log10(a1 * a2), ugb_mhz=fu / 1e6, p2_mhz=p2 / 1e6,
         pm_deg_rz=pm, pm_deg_rz_shorted=pm_noz, cc_pf=D.cc_pf, rz_ohm=D.rz,
         power_mw=i_tot * VDD * 1e3, slew_vus=min(2 * I1 / Cc, I2 / (CL + Cc)) * 1e-6,
-        noise_thermal_nv=en_th * 1e9, v1_cm=v1, vbnc=vbnc, vbpc=vbpc,
+        noise_thermal_nv=en_th * 1e9, v1_cm=v1, x1=vd1, x1_window_lo=x1_lo, x1_window_hi=x1_hi, rx1_kohm=D.rx1 / 1e3, vbnc=vbnc, vbpc=vbpc,
         swing_top=VDD - dv["m6"].vdsat, swing_bottom=m5.vdsat,
         swing_vpp_max=2 * ((VDD - dv["m6"].vdsat) - m5.vdsat),
         headroom_v1_low=v1 - (vd1 + m2.vdsat), headroom_v1_high=(VDD - vsd4 - m3.vdsat) - v1,

@@ -5,7 +5,8 @@ schematic sub-circuit in every bench except:
   op      its OPCHECK lines address schematic instance names, which the flattened
           extraction renames (power and output common mode are in dc, which runs),
   cmloop  it runs the cm_probe variant (the CM loop broken at a port the layout
-          does not have),
+          does not have); cmstep, which reads the same loop from the ports only (the
+          vcm -> output-CM transfer), runs on the extraction in its place,
   mc      mismatch sampling is a schematic figure.
 Generator faults (miller_r_short, input_w_double) have no layout: with one planted
 the block is laid out clean and not extracted, so no extracted row claims the fault.
@@ -17,7 +18,7 @@ from oxladder.signoff.stage import PexTarget, View
 from . import generator, layout as L
 
 GRID_UM = 0.005
-PEX_BENCHES = ("dc", "loopgain", "swing", "noise", "cmrr", "psrr", "slew", "offset")
+PEX_BENCHES = ("dc", "loopgain", "swing", "noise", "cmrr", "psrr", "slew", "offset", "cmstep")
 
 
 def view(outdir, inputs, faults=()) -> View:

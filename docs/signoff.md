@@ -85,7 +85,9 @@ extracted gives error rows, never a silent pass (`tests/test_signoff_stage.py`).
 
 Benches not re-run after extraction, and why:
 - op-amp `op`: its device checks address schematic instance names that the flattened extraction renames.
-- op-amp `cmloop`: it needs the CM loop broken at a port the layout does not have.
+- op-amp `cmloop`: it needs the CM loop broken at a port the layout does not have. Its
+  port-only stand-in `cmstep` (loop gain from the vcm -> output-CM transfer, row
+  `opamp.cmfb_pm_port`) does run on the extraction.
 - every block's Monte Carlo.
 
 ## The top level (`oxladder/blocks/top/layout.py`, `signoff.py`)
