@@ -74,16 +74,22 @@ def benches(inputs, faults=()):
         mc_lines.append(f"vc{i} c{i} 0 {rise if i == N - 1 else fall}")
     buf = _buffered_netlist(inputs, faults)
     if buf is not None:
+        # each op-amp copy gets its own 20 uA ibias source: until 2026-12-16 the step bench's two
+        # copies (xfs, xmc) shared one, so each buffer ran at 10 uA.  With the op-amp's NMOS
+        # cascode source x1 set by the vbnc replica leg (x1 = I x R, opamp hand.py) that halved
+        # x1 (0.24 V at tt), the input pair sat at VDS 19 mV and full-scale settling read 232 ns
+        # at tt; with 20 uA each it reads 130.3 ns (main's op-amp 130.5 ns; measured)
         bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
+                    BUFPORTS_MC="vcm ibias_mc",
                     BUFSRC=f"vvcm vcm 0 {hand.VOCM:g}\nibias vdd ibias {IBIAS_A:g}\n"
-)
+                           f"ibias_mc vdd ibias_mc {IBIAS_A:g}\n")
         # the op-amp in this loop needs gmin stepping from a cold start (which the runner
         # counts as an error); a transient operating point (no op iterations, no gmin or
         # source stepping) finds it, and the deck checks the output common mode after it.
         bufp["OPTRAN"] = "optran 0 0 0 100n 10u 0"
         bnets = {"dac_buf.spice": buf[1]}
     else:
-        bufp = dict(DUTKIND="unbuffered", BUFFERED=0, BUFPORTS="", BUFSRC="* no buffer",
+        bufp = dict(DUTKIND="unbuffered", BUFFERED=0, BUFPORTS="", BUFPORTS_MC="", BUFSRC="* no buffer",
                     OPTRAN="* plain operating point")
         bnets = nets
     st = bench("step", ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "buffered",

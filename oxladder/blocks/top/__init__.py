@@ -95,7 +95,7 @@ def benches(inputs, faults=()):
         fall = f"pwl(0 {{vddp}} {T0} {{vddp}} {T1} 0)"
         fs_lines.append(f"vd{i} d{i} 0 {rise}")
         mc_lines.append(f"vc{i} c{i} 0 {rise if i == N - 1 else fall}")
-    bp = dict(common, TOP=wname, DUTKIND="top (whole chain)", BUFFERED=1, BUFPORTS="",
+    bp = dict(common, TOP=wname, DUTKIND="top (whole chain)", BUFFERED=1, BUFPORTS="", BUFPORTS_MC="",
               BUFSRC="* no port sources: reference, vcm and bias come from the chain",
               REFP=round(d.refp, 6), REFN=round(d.refn, 6),
               BITSRC_FS="\n".join(fs_lines), BITSRC_MC="\n".join(mc_lines), T0=T0, TSTOP="400n",

@@ -6,7 +6,8 @@
 *                output into ${CLOAD};
 *   unbuffered = the op-amp generator was missing or broken, so each ladder output drives
 *                ${CLOAD} directly (R_out = R sees the whole load).  RESULT buffered says which.
-* Bench-only ideal elements: supply, refp/refn, vcm (0.9 V) and ibias (20 uA) at the ports,
+* Bench-only ideal elements: supply, refp/refn, vcm (0.9 V) and ibias (20 uA, one source per
+* op-amp copy) at the ports,
 * bit sources, load capacitors.
 ${LIB}
 .temp ${TEMP}
@@ -21,7 +22,7 @@ xfs vdd 0 refp refn ${BITNETS} ${BUFPORTS} outpf outnf ${TOP}
 clpf outpf 0 ${CLOAD}
 clnf outnf 0 ${CLOAD}
 ${BITSRC_MC}
-xmc vdd 0 refp refn ${BITNETS_MC} ${BUFPORTS} outpc outnc ${TOP}
+xmc vdd 0 refp refn ${BITNETS_MC} ${BUFPORTS_MC} outpc outnc ${TOP}
 clpc outpc 0 ${CLOAD}
 clnc outnc 0 ${CLOAD}
 .control
