@@ -94,8 +94,10 @@ def generate(inputs=None, faults=()) -> Circuit:
     c.res("rsa", "outp", cms, "vss", D.rs_l, width="0p35")
     c.res("rsb", "outn", cms, "vss", D.rs_l, width="0p35")
     if "cm_sense_cap_open" not in faults:
-        c.mim("csa", "outp", cms, D.cs_wl, D.cs_wl)
-        c.mim("csb", "outn", cms, D.cs_wl, D.cs_wl)
+        # top plate (c0) on the high-impedance sense node, the metal3 bottom plate (c1) and
+        # its substrate capacitance on the driven output (see hand.py, CS_SIDE)
+        c.mim("csa", cms, "outp", D.cs_wl, D.cs_wl)
+        c.mim("csb", cms, "outn", D.cs_wl, D.cs_wl)
     n("mct", "ctail", "ibias", "vss", "mct")
     n("mc1", "vcmfb", cmi, "ctail", "mc1")
     n("mc2", "cd2", "vcm", "ctail", "mc1")

@@ -104,7 +104,17 @@ L_P_LOAD = 0.5         # um.  Until 2026-12-16 these were L = 1 at gm/ID 11: at 
                        # corners): gm/ID 13: PSRR(vdd) sf_m40C_1v62 52.6 dB; 15: 59.3 dB; 15.5: 61.5 dB,
                        # CMFB PM ss_125C_1v62 64.3 deg; 16: 62.7 dB, 62.4 deg; 17: 67.2 dB, 52.7 deg.
 GMID_P_MIRROR = 10.0   # vbp2 family (M6, vbnc source): Vdsat ~0.18 V for output swing and headroom
-CS_SIDE = 14.0         # um, CM sense feed-forward MIM (0.4 pF)
+CS_SIDE = 14.0         # um, CM sense feed-forward MIM (0.4 pF).  Its top plate (c0) sits on the sense node
+                       # cms, its metal3 bottom plate on the output (generator.py): until 2026-12-16 the
+                       # bottom plates were on cms and the extraction put 107 fF there (61.7 fF of it the
+                       # two bottom plates); now 92 fF.  At HF cms is a capacitive divider, 2 Cs against
+                       # mc1's gate and that wiring, and the port-only CMFB bench (cmstep, injecting at mc2,
+                       # past the divider) reads its loss as phase: extracted cm_port_pm_deg at
+                       # ss_125C_1v62 42.73 -> 43.44 deg with the plates swapped (limit 47), 46.0 with
+                       # every cms parasitic C removed.  Larger Cs raises it (extracted ss_125C_1v62:
+                       # 17 um 46.3, 20 um 48.0 deg) but loads each output in DM (20 um: extracted UGB
+                       # 51.4 MHz, PM 60.9 deg at ss_125C_1v62; the bias-fed op-amp loses 5 % more UGB):
+                       # not taken.  All measured 2026-12-16.
 X1_TT = 0.447          # V, NMOS cascode source x1 at tt_27C_1v8 (derivation at vd1 in design())
 RX1_MODEL_ERR = 1.12   # x1 measured at tt_27C_1v8 / 10 uA x the (RES_SHEET, HEAD_0P35) model of R_X1:
                        # the 0p35 resistor near 45 kohm measures above the model, and the leg
