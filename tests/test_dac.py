@@ -104,6 +104,31 @@ def test_dac_step_is_buffered(nominal):
     assert len(flags) == 6 and all(v == expect for v in flags)
 
 
+def test_step_bench_biases_each_buffer_copy():
+    """The step deck holds two DUT copies (full scale, major carry); each op-amp buffer gets its
+    own 20 uA ibias source.  Sharing one ran each buffer at 10 uA: with the op-amp's replica
+    vbnc (x1 = I x R) that put the input pair at VDS 19 mV and FS settling at 232 ns (tt)."""
+    import re
+    from oxladder import runner
+    from oxladder.blocks import dac
+    from oxladder.blocks.dac.generator import opamp_circuit
+    inputs = Inputs().validate()
+    if opamp_circuit(inputs) is None:
+        pytest.skip("op-amp generator unavailable: the step bench is unbuffered")
+    step = next(b for b, _ in dac.benches(inputs) if b.name == "step")
+    subs = {k: (f"{v:g}" if isinstance(v, float) else str(v)) for k, v in step.params.items()}
+    subs.update(LIB="", TEMP="27", VDD="1.8", DUT="", SEEDS="0", COND="tt", WORK=".")
+    deck = runner.fill_deck(step.deck.read_text(), subs)
+    copies = [l.split() for l in deck.splitlines() if re.match(r"x(fs|mc) ", l)]
+    assert len(copies) == 2
+    ib_nets = {c[-4] for c in copies}                       # ... vcm ibias outp outn TOP
+    assert len(ib_nets) == 2, ib_nets
+    for net in ib_nets:
+        src = [l.split() for l in deck.splitlines() if l.split()[:3] and l.split()[2:3] == [net]
+               and l.lower().startswith("i")]
+        assert len(src) == 1 and float(src[0][3]) == pytest.approx(dac.IBIAS_A), (net, src)
+
+
 @need_ngspice
 def test_mc_has_every_seed(nominal):
     rows = [r for r in nominal["rows"] if r["bench"] == "codesweep_mc" and r["spec_id"]]
