@@ -130,3 +130,16 @@ def test_rz_one_resistor_per_side_and_res_m_rejected():
     assert abs(hand.HEAD_1P41 + hand.RES_SHEET * D.rz_l / 1.41 - D.rz) < 2.0
     with pytest.raises(NetlistError):
         Circuit("t", ["a", "b"]).res("r", "a", "b", "b", l=3.0, width="1p41", m=2)
+
+
+def test_mim_bottom_plates_on_the_outputs():
+    """Every MIM's metal3 bottom plate (c1) and its substrate capacitance sits on an output, the
+    driven node: on the CM sense node cms the bottom plates were 62 fF of the 107 fF the
+    extraction put there, which the port-only CMFB bench reads as lost phase."""
+    from oxladder.blocks.opamp import generate
+    c = generate(Inputs().validate())
+    mims = [d for d in c.devices if d.kind == "mim"]
+    assert {d.name for d in mims} >= {"csa", "csb", "cca", "ccb"}
+    for d in mims:
+        pins = dict(d.pins)
+        assert pins["c1"] in ("outp", "outn"), (d.name, pins)
