@@ -112,22 +112,31 @@ block with sign-off made at the end of session 4 (its inputs table says so). `ma
 sweep with sign-off at every corner) has **not** been run end to end; the full form was run at
 schematic level for every block except the top (below).
 
-- **Op-amp, schematic:** every row passes at the short-form corners and the 8-seed MC (Cc now
-  from a 1.45 x 50 MHz UGB target, for the bias-fed UGB at ss_125C_1v62). The full form (45
-  corners + 40-seed MC, schematic) was run this session and **10 rows fail**: PSRR(vdd) at six
-  1.62 V corners (worst sf_m40C_1v62 41.0 dB, ss_m40C_1v62 56.7, tt_m40C_1v62 57.2,
-  ff_m40C_1v62 57.6, sf_27C_1v62 53.4), PSRR(vss) at sf_m40C_1v62 (52.8 dB), and saturation at
-  ss_125C_1v8/1v98 (m2) and sf_m40C_1v62 (CMFB pair). A fix exists on branch `h_opamp` (commit 085beda, kept in this repository, not on main) (vbnc
+- **Op-amp, schematic:** the full-form fix of branch `h_opamp` is back (branch `h_opfix`: vbnc
   from a replica of the NMOS cascode on a resistor, stage-1 PMOS loads and CMFB diodes at L 0.5
-  / gm/ID 15.5, Cc from 1.5 x 50 MHz): with it every schematic row passes at all 45 corners,
-  but it was **not merged**: it slowed the DAC's full-scale settling to 232 ns at tt and more
-  than 350 ns at ss_125C_1v62 (limit 200; 140 ns before), and its new port-only CMFB stability
-  row (`cmstep`, >= 47 deg) fails after extraction (44.3 deg tt, 42.7 ss_125C_1v62).
-- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.0442 mm2 (datasheet). Every
-  re-run row passes at the three corners (numbers in the datasheet; gain margin at
-  ff_m40C_1v98 is the thinnest, +0.7 dB). The op and cmloop benches cannot run on the
-  extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
-  shown on main; the `h_opamp` branch's `cmstep` bench says it loses ~8 deg there.
+  / gm/ID 15.5, Cc from 1.5 x 50 MHz; see `hand.py`). Full form (45 corners + 40-seed MC,
+  schematic, `oxladder run --blocks opamp --form full --no-signoff`, 2026-12-16): **every one of
+  the 813 measured rows passes** (the 4 layout rows are not run without sign-off). The 10 rows
+  that failed without the fix: PSRR(vdd) sf_m40C_1v62 41.0 -> 61.5 dB (the thinnest; the other
+  five 1.62 V corners 69.6-78.2), PSRR(vss) sf_m40C_1v62 52.8 -> 66.1 dB, saturation at
+  ss_125C_1v8/1v98 and sf_m40C_1v62 now pass. Thinnest elsewhere: PSRR(vss) 60.77 dB
+  fs_125C_1v98, UGB 53.63 MHz sf_125C_1v62, CMFB PM 63.7 deg and cmfb_pm_port 50.9 deg at
+  ss_125C_1v62, power 1.58 mW ff_125C_1v98.
+  Why it was reverted, and what was found: (1) the DAC's slow settling was a **bench fault**,
+  not the op-amp: the DAC step deck's two DUT copies shared one 20 uA ibias source, so each
+  buffer ran at 10 uA; with x1 = 10 uA x R from the replica that put x1 at 0.24 V and the input
+  pair at VDS 19 mV (tt), a linear tail of tau ~27 ns (vs 6.7). With one source per copy the
+  fixed op-amp settles in 130.3 ns at tt, main's op-amp in 130.5 (measured); short form
+  130.3 / 138.1 / 126.3 ns (tt / ss_125C_1v62 / ff_m40C_1v98, every DAC row passes).
+  (2) cmfb_pm_port after extraction still **fails** at tt and ss: see below.
+- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed. Short form with
+  sign-off on h_opfix: every re-run row passes except `opamp.cmfb_pm_port` at tt 45.09 and
+  ss_125C_1v62 43.44 deg (limit 47; ff_m40C_1v98 48.30); UGB 71.55 / 52.98 / 93.13 MHz, PM 66.8
+  / 62.9 / 69.1 deg, gain margin 12.6 / 14.3 / 10.8 dB. The sense MIMs now have their bottom
+  plates on the outputs (+0.7 deg). An extraction split by hand at mc1's gates gives a probe CM
+  PM of 59.6 deg at ss_125C_1v62 (schematic 63.7): the real loop loses ~4 deg, the port bench's
+  offset grows the rest (docs/signoff.md, "The CMFB loop after extraction", with the levers
+  measured and why none was taken).
 - **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC
   (drift, start-up at both ramps, line regulation, PSRR, noise, power). Layout 0.0539 mm2
   (221 x 244 um; 0.0612 before the area work: pnp array, R3/RS/RF and MP0/MS1 rows now share
