@@ -65,7 +65,11 @@ def generate(inputs=None, faults=()) -> Circuit:
     # vbnc = VGS(m2 replica) + 10 uA * rx1: the NMOS cascode source x1 sits at the
     # resistor's drop at every corner (see hand.py, vd1)
     n("mbnc", "vbnc", "vbnc", "nx1", "mbnc")
-    c.res("rx1", "nx1", "vss", "vss", D.rx1_l, width="0p35")
+    # drawn as D.rx1_n series segments rx1_0 .. (nets nx1, rx1n1 .., vss): a short chain
+    # the layout lays beside the Miller row instead of a ~45 um resistor of its own row
+    rnets = ["nx1"] + [f"rx1n{k}" for k in range(1, D.rx1_n)] + ["vss"]
+    for k in range(D.rx1_n):
+        c.res(f"rx1_{k}", rnets[k], rnets[k + 1], "vss", D.rx1_l, width="0p35")
     # ---- stage 1 -----------------------------------------------------------
     n("mt", "tail", "ibias", "vss", "mt")
     w1 = d["m1"].w

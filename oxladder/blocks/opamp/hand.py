@@ -293,7 +293,8 @@ class Design:
     rs_l: float = 0.0           # CM sense resistor segment length (0p35)
     rs_n: int = 1               # series segments per CM sense resistor
     rx1: float = 0.0            # vbnc leg resistor: sets the NMOS cascode source x1
-    rx1_l: float = 0.0
+    rx1_l: float = 0.0          # segment length
+    rx1_n: int = 1              # series segments
     rs: float = 0.0
     cs_wl: float = 0.0
     figures: dict = field(default_factory=dict)
@@ -304,6 +305,7 @@ class Design:
 RES_SHEET = 325.0       # ohm/sq, res_high_po body (kit-notes)
 HEAD_1P41 = 278.0       # ohm, 1p41 head: 999.9 ohm at l=3.135 (kit-notes) minus 325*3.135/1.41
 HEAD_0P35 = 963.0
+RX1_SEG = 4             # x1 replica resistor segments: ~10 um each, within the Miller row's height
 RS_SEG = 8              # CM sense resistor segments: ~12 um each, about the sense MIM's height
 
 
@@ -425,7 +427,10 @@ def design(inputs=None, corner="tt") -> Design:
     dv["mbnc"] = _size(Dev("mbnc", "nfet", m2.L, m2.gm_id, 10e-6, "vbnc diode (m2 replica)",
                            sat_check=False), corner)
     D.rx1 = vd1 / 10e-6 / RX1_MODEL_ERR         # x1 replica resistor (res_high_po_0p35)
-    D.rx1_l = round((D.rx1 - HEAD_0P35) * 0.35 / RES_SHEET, 2)
+    # RX1_SEG equal series segments (each with its own head), so the layout can lay it as a
+    # short chain: RX1_SEG * (HEAD_0P35 + 325 l / 0.35) = rx1
+    D.rx1_n = RX1_SEG
+    D.rx1_l = round((D.rx1 / RX1_SEG - HEAD_0P35) * 0.35 / RES_SHEET, 2)
     gmp = gm_id_for_vgs("pfet", 2.0, VDD - vbpc, corner)
     dv["mbpc"] = _size(Dev("mbpc", "pfet", 2.0, gmp, 10e-6, "vbpc diode", sat_check=False), corner)
     for d in dv.values():

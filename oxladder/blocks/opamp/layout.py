@@ -85,7 +85,7 @@ ROWS = [
     ("n", ["mt*L", "m5a", "m2a", "mc1"], ["mt*R", "m5b", "m2b", "mc2"]),
     ("p", ["mc3", "m3a", "mbp2", "mbpc", "~m4a/m4b"], ["mc4", "m3b", "msp", "mbp3", "~m4b/m4a"]),
     ("c", ["=rsa", "csa", "~m6a/m6b"], ["=rsb", "csb", "~m6b/m6a"]),
-    ("r", ["rza*", "cca*"], ["rzb*", "ccb*"]),
+    ("r", ["=rx1", "rza*", "cca*"], ["rzb*", "ccb*"]),
 ]
 RES_GAP = 160       # 0.8 um between resistor segments (as the bandgap's chains)
 FLANK_SPACE = 460   # pair bbox to a flank device: the ring's centre line 0.8 um out, 1.5 um clear beyond
