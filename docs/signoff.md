@@ -93,6 +93,37 @@ vocm error 3.3 / 3.0 / 3.7 mV (2.1 / 1.8 / 2.4); UGB, PM, gain margin, noise and
 4 % of the old layout. mt now shares the m5 row's vss return (PSRR(vss) at ss is 3.4 dB inside
 its limit).
 
+### The CMFB loop after extraction (2026-12-16, branch h_opfix: not on main)
+
+This measures the op-amp of branch h_opfix (recorded in main's history by the merge "record
+h_merge (not applied)"), whose bench `cmstep` is not on main. On this session's compact layout
+(h_merge) the extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98.
+
+Row `opamp.cmfb_pm_port` (bench `cmstep`, >= 47 deg) is the only CMFB stability figure that runs
+on the extraction. Short form with sign-off (`oxladder run --blocks opamp --form short`), tt /
+ss_125C_1v62 / ff_m40C_1v98: schematic 52.87 / 50.93 / 56.44 deg, extracted 44.30 / 42.73 /
+47.47 before, **45.09 / 43.44 / 48.30** now (still failing at tt and ss). Where the ~8 deg go:
+
+- **About half is the real loop.** The extraction split by hand at mc1's 16 gate fingers (the
+  cm_probe cut of `cmloop`) gives a probe CM phase margin of 59.6 deg at ss_125C_1v62 against
+  63.7 in the schematic. Lumped copies of the extracted node capacitances in the schematic
+  (tt, 100 fF each unless given) cost: cms 3.1 deg, y1a+y1b 1.3, o1a+o1b 0.7, 300 fF on each
+  output 1.0, 50 fF on vcmfb 0.4, za/zb, ctail and cd2 < 0.1. All of them together read 46.0
+  deg (extraction 44.3): no single node.
+- **The rest is the bench's own offset.** cmstep injects at mc2 (vcm), past the sense node;
+  cms is a capacitive divider at HF (2 Cs = 0.8 pF against mc1's gate and the wiring), and
+  the loss of that ratio widens cmstep's offset from the probe figure: 12.8-14.2 deg in the
+  schematic, 16.1 deg extracted at ss_125C_1v62. The extraction put 107 fF on cms, 62 fF of it
+  the two sense MIMs' bottom plates; those now sit on the outputs (92 fF left on cms, +0.7
+  deg). With every cms parasitic capacitor deleted from the extraction the row still reads
+  46.0 deg at ss_125C_1v62, so the cms wiring alone cannot close it.
+- Measured and not taken (each fixes the row and breaks another): Cs 17 / 20 um (extracted
+  ss 46.3 / 48.0 deg, but 20 um gives DM UGB 51.4 MHz and PM 60.9 deg there);
+  mc1/mc2 at L 0.5 with the gm/ID that keeps VGS = VGS(m1) (schematic cmstep ss 55.6 deg, but
+  PSRR(vdd) 59.5 dB at sf_m40C_1v62); L 0.7 (53.6 deg; PSRR(vss) ss 62.2 dB from 67.1);
+  stage-1 loads and CMFB diodes at L 0.35 (53.2 deg; PSRR(vss) 60.5 dB at sf_m40C_1v62);
+  I_CMFB 180 uA (probe 66.1 deg, but cmstep 49.6: the wider mc1 loads cms more).
+
 ## The sign-off stage of the flow (`oxladder/signoff/stage.py`, `flow.signoff`)
 
 `oxladder run` (and so `make`) ends with the sign-off stage; `--no-signoff` skips it. A block takes
