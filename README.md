@@ -14,16 +14,16 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here: on a clean clone of 8775eb5 (2026-12-16, session 4), `make test` pinned
-to two cores (`taskset -c 0,1 make test`, so JOBS=2) took **55.2 minutes** wall (53.5 min of
-pytest, 105 CPU-minutes), within the 60-minute budget. Every planted fault was caught. 151 tests
-passed and one failed: docs/limits.md lacked the top's new DRC/LVS rows. That is fixed in the next
-commit (a docs line, checked by `tests/test_hand.py` alone). For the first 28 minutes the other
-six cores were running a short-form `oxladder run`.
-A short-form `oxladder run` of every block with sign-off took 28.7 minutes wall (123
-CPU-minutes) on six cores. `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds
-for every block, sign-off at every corner) has not been timed end to end. At schematic level the
-full form of bandgap + bias + DAC took 37 minutes on 3 jobs.
+How long they take here (2026-12-16, session 5): on a clean clone of 415d2bb, `make test`
+with JOBS=4 on this 8-core machine took **12.9 minutes** wall (54 CPU-minutes; 157 tests passed,
+every planted fault caught) while a short-form `oxladder run` used the other cores. Pinned to two
+cores (`taskset -c 0,1 make test`, so JOBS=2) on a clean clone of be96d9f it took
+(measurement started at 18:53 and still running when the session ended: @TWOCORE2@), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
+code before the bench trims and this session's smaller layouts).
+A short-form `oxladder run` of every block with sign-off took 53 minutes wall (4 jobs, machine shared with three helpers; its last 30 minutes were one extracted code sweep that timed out, below) on four jobs. `make`
+(the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off at
+every corner) has not been timed end to end. At schematic level the full form of bandgap + bias
++ DAC took 37 minutes on 3 jobs (session 4), the op-amp's about as long on 2 jobs (session 5).
 
 ## What it produces
 
@@ -32,10 +32,11 @@ full form of bandgap + bias + DAC took 37 minutes on 3 jobs.
 - `build/gmid/` — gm/ID tables; `docs/gmid.png` their curves.
 - `docs/limits.md` — the first milestone: every brief row, its hand-analysis figure, the decision
   and the reason (no brief limit was revised).
-- `docs/datasheet.md` — written by `make` (`oxladder report`; the committed copy is from session 1's short run and predates this
-  session's designs and the sign-off rows: regenerate it with `make`): per block one table with the
-  brief's figure, the limit, schematic typical / worst corner / Monte Carlo mean and 3 sigma,
-  extracted typical / worst, margin and status; failing or unmeasured rows are shown in red words.
+- `docs/datasheet.md` — written by `make` (`oxladder report`; the committed copy is the
+  short-form run of every block with sign-off made at the end of session 5: its inputs table
+  says so): per block one table with the brief's figure, the limit, schematic typical / worst
+  corner / Monte Carlo mean and 3 sigma, extracted typical / worst, margin and status; failing
+  or unmeasured rows are shown in red words.
 - `build/layout/<block>/` — each block's Magic layout (op-amp, bandgap, bias, ladder) with its
   DRC (Magic full style and the kit's KLayout deck), netgen LVS and R+C extraction; the
   verdicts and areas are rows of stage `layout` in `results.json`, and the extracted re-runs are
@@ -104,90 +105,83 @@ Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE.
 
-## Status (what meets its spec today, measured by the benches, 2026-12-16, session 4)
+## Status (what meets its spec today, measured by the benches, 2026-12-16, session 5)
 
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
 netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
-block with sign-off made at the end of session 4 (its inputs table says so). `make` (the full
-sweep with sign-off at every corner) has **not** been run end to end; the full form was run at
-schematic level for every block except the top (below).
+block with sign-off made at the end of session 5 on d89fab8 (the same layouts as the final code: later commits move shared layout helpers into `signoff/place.py` and add docs) (its inputs table says so). `make`
+(the full sweep with sign-off at every corner) has **not** been run end to end; the full form
+was run at schematic level for every block except the top (sessions 4 and 5, below).
 
-- **Op-amp, schematic:** every row passes at the short-form corners and the 8-seed MC (Cc now
-  from a 1.45 x 50 MHz UGB target, for the bias-fed UGB at ss_125C_1v62). The full form (45
-  corners + 40-seed MC, schematic) was run this session and **10 rows fail**: PSRR(vdd) at six
-  1.62 V corners (worst sf_m40C_1v62 41.0 dB, ss_m40C_1v62 56.7, tt_m40C_1v62 57.2,
-  ff_m40C_1v62 57.6, sf_27C_1v62 53.4), PSRR(vss) at sf_m40C_1v62 (52.8 dB), and saturation at
-  ss_125C_1v8/1v98 (m2) and sf_m40C_1v62 (CMFB pair). A fix exists on branch `h_opamp` (commit 085beda, kept in this repository, not on main) (vbnc
-  from a replica of the NMOS cascode on a resistor, stage-1 PMOS loads and CMFB diodes at L 0.5
-  / gm/ID 15.5, Cc from 1.5 x 50 MHz): with it every schematic row passes at all 45 corners,
-  but it was **not merged**: it slowed the DAC's full-scale settling to 232 ns at tt and more
-  than 350 ns at ss_125C_1v62 (limit 200; 140 ns before), and its new port-only CMFB stability
-  row (`cmstep`, >= 47 deg) fails after extraction (44.3 deg tt, 42.7 ss_125C_1v62).
-- **Op-amp, extracted:** DRC (Magic, KLayout) and LVS clean, ring closed, 0.0442 mm2 (datasheet). Every
-  re-run row passes at the three corners (numbers in the datasheet; gain margin at
-  ff_m40C_1v98 is the thinnest, +0.7 dB). The op and cmloop benches cannot run on the
-  extraction (`blocks/opamp/signoff.py`), so the CMFB loop's stability after layout is not
-  shown on main; the `h_opamp` branch's `cmstep` bench says it loses ~8 deg there.
-- **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC
-  (drift, start-up at both ramps, line regulation, PSRR, noise, power) with the old output
-  filter (RF 2 Mohm, CF 7 units); the present RF 1 Mohm / CF 13 units (same (RF + R3) CF,
-  `bandgap/hand.py`) was run at the short form only (branch h_bgarea: 52 of 52 bandgap rows
-  pass at sch and pex, `oxladder run --blocks bandgap --form short`). Layout 0.0487 mm2
-  (288 x 169 um; 0.0539 at 221 x 244 before, 0.0612 before that: pnp array and one block of
-  every resistor chain in the bottom band, MOS rows at the band's width, MIM buses below the
-  array), DRC/LVS clean; its benches re-run on the extraction at the short form and pass
-  (h_bgarea pex, tt / ss_125C_1v62 / ff_m40C_1v98: vref 1.184 / 1.179 / 1.189 V, drift 19.9 /
-  21.9 / 20.4 ppm/C, noise 74.7 / 81.2 / 69.8 uVrms, PSRR(1 kHz) 51.3 / 36.1 / 60.1 dB).
-- **Bias:** at the full form (schematic) every current row passes; the op-amp run from the bias passed at 43 corners and did not start
-  at sf_27C_1v62 and fs_m40C_1v98. Its bench now starts with a 100 us supply ramp: those two
-  give 67.0 / 88.0 MHz and the other corners keep their UGB to 0.01 % (spot-checked, not a full
-  re-run). The MAY_FAIL allowance in `tests/test_bias.py` is gone: the bias-fed UGB at
-  ss_125C_1v62 is above 50 MHz at the short form (datasheet).
+- **Area: passes, 0.1425 mm2** (`top.area`, limit 0.15 mm2, the brief's figure; it was 0.2122
+  at the start of this session, 0.2440 before). Outline 398.1 x 357.9 um. Block cells (Magic bbox):
+  op-amp 140.4 x 145.8 um (0.0205 mm2, was 0.0441), bandgap 287.9 x 169.3 (0.0487, was
+  0.0539), ladder 197.4 x 165.2 (0.0326, was 0.0491), glue 102.2 x 162.1 (0.0166, was 0.0351),
+  bias 40 x 118 (0.0048). What moved (docs/signoff.md has each floorplan):
+  - op-amp: the two 100 kohm CM sense resistors (one 107 um res_high_po_0p35 each, which set a
+    119 um row) are 8 series segments each (`opamp/hand.py` RS_SEG, same 100 kohm counting each
+    segment's head), laid as snakes; bias nfets flank the input pair outside its ring; rows merged.
+  - bandgap: every resistor chain in one block beside the pnp array, MOS rows at that band's
+    width, MIM array over the rows; output filter RF 2 -> 1 Mohm with CF 7 -> 13 units (the same
+    (RF + R3) CF = 27.4 us, `bandgap/hand.py`; measured at the short form only).
+  - ladder: shared bus heights for the switch legs and leg channels, inverters at the ends of
+    the switch row, tighter (rule-minimum) bus and track pitches; resistor row unchanged.
+  - glue: its MIMs as an array over its rows; top rings 0.5 um apart, channel tracks with
+    disjoint spans share a row, floorplan chosen on the whole outline.
+- **Op-amp, schematic (the design on main):** every row passes at the short-form corners and
+  the 8-seed MC. The full form (45 corners + 40-seed MC, schematic, session 4) has **10 failing
+  rows**: PSRR(vdd) at six 1.62 V corners (worst sf_m40C_1v62 41.0 dB, limit 60), PSRR(vss) at
+  sf_m40C_1v62 (52.8 dB), and saturation at ss_125C_1v8/1v98 (m2) and sf_m40C_1v62 (CMFB pair).
+  The fix (vbnc from a replica of the NMOS cascode on a resistor, stage-1 PMOS loads and CMFB
+  diodes at L 0.5, Cc from 1.5 x 50 MHz, and a port-only CMFB stability bench `cmstep`, row
+  `opamp.cmfb_pm_port` >= 47 deg, that runs on the extraction) is in the history but **not on
+  main**: branches h_opfix and h_merge, recorded by the merge commit "record h_merge (not
+  applied)". With it all 813 measured op-amp schematic rows pass at the 45 full-form corners
+  (thinnest PSRR(vss) 60.77 dB at fs_125C_1v98, PSRR(vdd) 61.52 dB at sf_m40C_1v62, UGB 53.63
+  MHz at sf_125C_1v62). It stays off main because its `cmfb_pm_port` row **fails after
+  extraction**: 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98 on this session's
+  compact layout (45.09 / 43.44 / 48.30 on the old one), against 47. Where the ~8 deg go and
+  what each measured lever breaks is in docs/signoff.md ("The CMFB loop after extraction").
+  The DAC settling regression that session 4 blamed on this fix was a **bench bug**, now fixed
+  on main: the DAC step deck's two op-amp copies shared one 20 uA ibias source, so each buffer
+  ran at 10 uA (main's op-amp: 136 ns -> 130.5 ns at tt with one source each; the fixed op-amp:
+  232 ns -> 130.3 ns). `tests/test_dac.py` fails on a shared source.
+- **Op-amp, extracted (compact layout):** DRC (Magic, KLayout) and LVS clean, ring closed.
+  Every re-run row passes at the three corners (datasheet): UGB 68.9 / 53.0 / 85.5 MHz, PM 70.1 / 67.1 / 71.2 deg,
+  gain margin 13.5 / 15.9 / 11.2 dB, PSRR(vss) 66.5 / 63.4 / 66.7 dB (the thinnest: the pair tail's vss return shares
+  the m5 row's bus). The op and cmloop benches cannot run on the extraction
+  (`blocks/opamp/signoff.py`), so on main the CMFB loop's stability after layout is not shown;
+  the h_opfix bench above says it is below its limit there.
+- **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC with
+  the old output filter (RF 2 Mohm, CF 7 units, session 4); the present RF 1 Mohm / CF 13
+  units was run at the short form only (every row passes at sch and pex: datasheet).
+- **Bias:** at the full form (schematic, session 4) every current row passes; the op-amp run
+  from the bias starts at every corner since its bench ramps the supply over 100 us.
 - **DAC (ladder + buffer, ideal references):** passes every row at the full form (schematic,
-  45 corners, 40 seeds) and at the short form after extraction; ladder layout DRC/LVS clean,
-  ring and shield pass. The code sweep is one dc sweep of a decoded code voltage (every code
-  solved from the last: 4 min instead of 28 for the extracted ladder, same INL/DNL).
+  45 corners, 40 seeds, session 4) and at the short form; extracted (re-packed ladder):
+  tt / ss_125C_1v62 / ff_m40C_1v98 INL 0.226 / **none** / 0.223 LSB, DNL 0.124 / **none** / 0.099
+  LSB, full-scale settling 131 / 142 / 125 ns, major carry 61 / 64 / 59 ns, noise 112 / 133 / 98 uVrms.
+  **The extracted code sweep at ss_125C_1v62 timed out** (1800 s) in the datasheet run, so
+  dac.inl, dac.dnl and dac.monotonic at ss pex are ERROR rows in docs/datasheet.md (tt and ff
+  took 864 s each on the loaded machine; the old ladder's took about 4 minutes). Ladder layout
+  DRC/LVS clean, ring and shield pass, `tests/test_signoff_dac.py` (tt extracted INL/DNL, the
+  leg_2r_open fault re-simulated) passes. Whether the ss sweep is slow or fails to converge on
+  the re-packed ladder is not known yet (@SSRERUN@).
 - **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
-  row at the three short-form corners (INL, DNL, settling, noise; numbers in the datasheet).
-  The full sweep and MC of the chain have not been run. The code sweep is a staircase (each
-  code held 1 us, `static_drift_lsb` proves the samples settled), not the DC sweep the brief
-  asks for: ngspice's Newton does not converge on the chain (the op-amp alone needs gmin
-  stepping even for 1 mV steps of vdd), and a dc sweep of transient operating points was no
-  faster (293-381 against 209-294 CPU s a corner) and unsettled at ff_m40C_1v98 (header of
+  row at the three short-form corners (INL, DNL, settling, noise; datasheet). The full sweep and
+  MC of the chain have not been run. The code sweep is a staircase (each code held 1 us,
+  `static_drift_lsb` proves the samples settled), not the DC sweep the brief asks for:
+  ngspice's Newton does not converge on the chain (header of
   `blocks/top/benches/codesweep.spice`). The deck errors unless the bandgap sits within
   1.0-1.4 V at every code (test: start-up leg removed).
-- **Top layout:** placed and routed from the tool's Magic Tcl: the four blocks and a glue cell
-  of the top's own devices in two shelves, every net between them in one metal3 channel, block
-  supplies on the vdd/vss rings (docs/signoff.md). Magic and KLayout full DRC 0 errors, netgen
-  LVS against the top generator's Circuit (the blocks as sub-circuits) matches uniquely with
-  pins and properties; planted net_short, route_open (LVS) and spacing_cut (DRC) are caught.
-  Top extraction (`--form full` only, step bench at tt_27C_1v8 / ss_125C_1v62 / ff_m40C_1v98):
-  the flattened **R+C** netlist (27.6 k R, 12.4 k C) with every wiring resistor below 1 ohm
-  shorted (`pex.reduce_rc`: 24.8 k R, 10.0 k C). At tt: full-scale settling 133.7 ns
-  (schematic 134.2), major carry 62.2 ns (43.4), carry glitch 1147 pV.s (485), full-scale
-  value 0.975 V (0.989: the wiring resistance costs about 1.4 % of gain, judged by no row),
-  ss_125C_1v62 147.4 ns (148.9), ff_m40C_1v98 126.9 ns (126.4); 447-890 CPU-s a condition.
-  docs/signoff.md gives the corners and the 0.1 / 1 / 10 ohm
-  comparison. The top's noise benches are not re-run extracted.
-- **Area: fails, 0.2122 mm2** (`top.area`, branch h_area, `oxladder run --blocks top,bandgap
-  --form short`, 2026-12-16) against the brief's 0.15 mm2; it was 0.2440. Outline 409.6 x
-  517.9 um. Block cells: op-amp 0.0442 (179 x 247 um), bandgap 0.0539 (221 x 244; was 0.0612),
-  bias 0.0048 (40 x 118), ladder 0.0491 (211 x 232), glue 0.0351 (143 x 244; was 0.0510):
-  sum 0.1871, so rings, channel and shelf mismatch cost 0.025. What moved:
-  - refp/refn decoupling removed (C_DEC 10 pF per rail -> 0) and the bandgap filter cap from
-    a kT/C budget (10 -> 5.4 pF): `blocks/top/hand.py` gives the measurements. Top rows at
-    schematic, tt / ss_125C_1v62 / ff_m40C_1v98: FS settling 134.2 / 148.9 / 126.4 ns (was
-    133.3 / 142.7 / 124.8), noise_fs 150.6 / 178.8 / 130.7 uVrms (was 151.9 / 181.8 / 130.4),
-    INL 0.22 / 0.36 / 0.16, DNL 0.14 / 0.21 / 0.11 LSB (was 0.22 / 0.35 / 0.16 and 0.14 / 0.20 /
-    0.11); mid-scale noise unchanged (112.1 / 133.6 / 97.5). "Was": the same benches with the old
-    caps, re-run on this branch.
-  - glue re-laid out (resistor chains in one block, devices in rows beside it, MIMs above);
-  - bandgap re-laid out (pnp array, R3/RS/RF and MP0/MS1 rows in one bottom band, rows 210 um);
-    extracted drift 17.7 / 19.7 / 18.3 ppm/C, vref 1.188 / 1.183 / 1.193 V, noise 75.1 / 81.6 /
-    70.0 uVrms, all rows pass.
-  What 0.15 would take: the two shelves are each set by a block about 245 um tall (op-amp 247,
-  glue/bandgap 244), the width by op-amp + bandgap (402 um). Block cells must fall by about
-  0.055 mm2: the op-amp and ladder layouts have large empty areas (the ladder's resistor array
-  is ~0.019 of its 0.049 mm2), the bandgap is MIM-limited (19 units of 30 x 30 um over its rows)
-  and resistor-limited (the 2p85 tap dividers are set by the drift MC), and the glue holds 9
-  MIM units of 5 nets that cannot share a column.
+- **Top layout:** placed and routed from the tool's Magic Tcl (docs/signoff.md): Magic and
+  KLayout full DRC 0, netgen LVS against the top generator's Circuit (blocks as sub-circuits)
+  matches uniquely with pins and properties; planted net_short, route_open (LVS) and
+  spacing_cut (DRC) are caught. Top extraction (`--form full` only, step bench at the three
+  short-form conditions): the flattened **R+C** netlist with every wiring resistor below 1 ohm
+  shorted (`pex.reduce_rc`; 27.6 k R -> 24.8 k R). Measured on the glue-area layout (before the
+  op-amp, bandgap and ladder cells shrank; not re-run after): full-scale settling 133.7 / 147.4
+  / 126.9 ns (schematic 134.2 / 148.9 / 126.4), major carry 62.2 / 63.8 / 60.9 ns, carry glitch
+  1147 pV.s at tt (485), full-scale value 0.975 V at tt (0.989: the wiring resistance costs
+  about 1.4 % of gain, judged by no row); 447-890 CPU-s a condition. The top's noise bench is
+  not re-run extracted.

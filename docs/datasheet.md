@@ -23,13 +23,13 @@ DRC: Magic `drc(full)` counted with `drc listall why`, and the kit's KLayout dec
 
 | block | area mm2 | Magic DRC errors | KLayout DRC errors | LVS errors | guard ring | shield |
 |---|---|---|---|---|---|---|
-| opamp | 0.04424 | 0 | 0 | 0 | yes | - |
-| bandgap | 0.06122 | 0 | 0 | 0 | - | - |
+| opamp | 0.02058 | 0 | 0 | 0 | yes | - |
+| bandgap | 0.04875 | 0 | 0 | 0 | - | - |
 | bias | 0.004824 | 0 | 0 | 0 | - | - |
-| dac | 0.04909 | 0 | 0 | 0 | yes | yes |
-| top | <span style="color:red">**0.244**</span> | 0 | 0 | 0 | - | - |
+| dac | 0.0326 | 0 | 0 | 0 | yes | yes |
+| top | 0.1425 | 0 | 0 | 0 | - | - |
 
-Sum of the signed-off block cells: 0.1594 mm2 (blocks only; the top-level assembly is judged by the `top.area` row).
+Sum of the signed-off block cells: 0.1068 mm2 (blocks only; the top-level assembly is judged by the `top.area` row).
 
 ![bandgap layout](datasheet/bandgap_layout.png)
 *bandgap layout (KLayout, from the signed-off GDS)*
@@ -50,9 +50,9 @@ Sum of the signed-off block cells: 0.1594 mm2 (blocks only; the top-level assemb
 
 | row | unit | sch typ | sch max (corner) | pex typ | pex max (corner) |
 |---|---|---|---|---|---|
-| bandgap.power | uW | 144.7 | 162.2 (ff_m40C_1v98) | 142.8 | 160.2 (ff_m40C_1v98) |
-| bias.opamp_power | mW | 1.386 | 1.567 (ff_m40C_1v98) | 1.383 | 1.566 (ff_m40C_1v98) |
-| opamp.power | mW | 1.381 | 1.529 (ff_m40C_1v98) | 1.373 | 1.519 (ff_m40C_1v98) |
+| bandgap.power | uW | 144.7 | 162.2 (ff_m40C_1v98) | 142.9 | 160.3 (ff_m40C_1v98) |
+| bias.opamp_power | mW | 1.383 | 1.567 (ff_m40C_1v98) | 1.383 | 1.566 (ff_m40C_1v98) |
+| opamp.power | mW | 1.381 | 1.529 (ff_m40C_1v98) | 1.374 | 1.52 (ff_m40C_1v98) |
 
 The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is the same op-amp run from the bias block.
 
@@ -60,24 +60,24 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 
 | row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| opamp.dc_gain | >= 80 dB (paper: 107 dB) | >= 80 dB | 102.1 | 95.83 (ss_125C_1v62) | - | 102.1 | 95.44 (ss_125C_1v62) | 15.44 | PASS |
-| opamp.ugb | >= 50 MHz into 2 pF (paper: 57.48 MHz) | >= 50 MHz | 69.25 | 54.26 (ss_125C_1v62) | - | 70.7 | 53.73 (ss_125C_1v62) | 3.734 | PASS |
-| opamp.phase_margin | >= 60 deg (paper: 64.83 deg) | >= 60 deg | 75.41 | 71.27 (ss_125C_1v62) | - | 69.32 | 66.86 (ss_125C_1v62) | 6.859 | PASS |
-| opamp.swing | >= 2 Vpp differential at 1.8 V (paper: about 3 V) | >= 2 Vpp | 3.16 | 2.659 (ss_125C_1v62) | - | 3.14 | 2.599 (ss_125C_1v62) | 0.599 | PASS |
-| opamp.power | <= 1.8 mW incl. CMFB (paper: < 1.8 mW (target)) | <= 1.8 mW | 1.381 | 1.529 (ff_m40C_1v98) | - | 1.373 | 1.519 (ff_m40C_1v98) | 0.2708 | PASS |
-| opamp.noise_1mhz | <= 15 nV/rtHz at 1 MHz | <= 15 nV/rtHz | 9.792 | 12.16 (ss_125C_1v62) | - | 10.05 | 12.43 (ss_125C_1v62) | 2.565 | PASS |
-| opamp.gain_margin | - | >= 10 dB | 16.17 | 13.42 (ff_m40C_1v98) | - | 12.92 | 10.67 (ff_m40C_1v98) | 0.6721 | PASS |
-| opamp.cmfb_pm | - | >= 60 deg | 63.85 | 61.45 (ss_125C_1v62) | - | - | - | 1.446 | PASS |
-| opamp.vocm_error | - | within ±20 mV | 2.352 | 2.755 (ff_m40C_1v98) | - | 2.091 | 2.449 (ff_m40C_1v98) | 17.25 | PASS |
-| opamp.cmrr_dc | - | >= 70 dB | 289.8 | 272.3 (ff_m40C_1v98) | - | 87.6 | 74.81 (ff_m40C_1v98) | 4.807 | PASS |
-| opamp.cmrr_1mhz | - | >= 40 dB | 289.2 | 272.3 (ff_m40C_1v98) | - | 87.4 | 74.77 (ff_m40C_1v98) | 34.77 | PASS |
-| opamp.psrr_vdd_dc | - | >= 60 dB | 73.64 | 68.76 (ss_125C_1v62) | - | 69.98 | 65.48 (ss_125C_1v62) | 5.484 | PASS |
-| opamp.psrr_vss_dc | - | >= 60 dB | 79.52 | 73.06 (ss_125C_1v62) | - | 70.79 | 65.79 (ss_125C_1v62) | 5.795 | PASS |
-| opamp.slew | - | >= 20 V/us | 42.99 | 42.4 (ff_m40C_1v98) | - | 42.41 | 41.78 (ff_m40C_1v98) | 21.78 | PASS |
-| opamp.offset | - | within ±1 mV | 1.421e-11 | 6.395e-11 (ff_m40C_1v98) | - | 0.002867 | 0.007478 (ss_125C_1v62) | 0.9925 | PASS |
-| opamp.offset_mc | - | within ±5 mV | - | - | -0.134 / 1.771 (n=8) | - | - | 3.095 | PASS |
-| opamp.cmrr_mc | - | >= 60 dB | - | - | 82.02 / 19.3 (n=8) | - | - | 13.75 | PASS |
-| opamp.vocm_mc | - | within ±30 mV | - | - | 3.152 / 2.819 (n=8) | - | - | 24.03 | PASS |
+| opamp.dc_gain | >= 80 dB (paper: 107 dB) | >= 80 dB | 102.1 | 95.82 (ss_125C_1v62) | - | 101.9 | 95.61 (ss_125C_1v62) | 15.61 | PASS |
+| opamp.ugb | >= 50 MHz into 2 pF (paper: 57.48 MHz) | >= 50 MHz | 69.25 | 54.26 (ss_125C_1v62) | - | 68.9 | 52.99 (ss_125C_1v62) | 2.99 | PASS |
+| opamp.phase_margin | >= 60 deg (paper: 64.83 deg) | >= 60 deg | 75.41 | 71.28 (ss_125C_1v62) | - | 70.11 | 67.06 (ss_125C_1v62) | 7.065 | PASS |
+| opamp.swing | >= 2 Vpp differential at 1.8 V (paper: about 3 V) | >= 2 Vpp | 3.16 | 2.659 (ss_125C_1v62) | - | 3.14 | 2.619 (ss_125C_1v62) | 0.619 | PASS |
+| opamp.power | <= 1.8 mW incl. CMFB (paper: < 1.8 mW (target)) | <= 1.8 mW | 1.381 | 1.529 (ff_m40C_1v98) | - | 1.374 | 1.52 (ff_m40C_1v98) | 0.2708 | PASS |
+| opamp.noise_1mhz | <= 15 nV/rtHz at 1 MHz | <= 15 nV/rtHz | 9.792 | 12.16 (ss_125C_1v62) | - | 10.03 | 12.41 (ss_125C_1v62) | 2.591 | PASS |
+| opamp.gain_margin | - | >= 10 dB | 16.17 | 13.42 (ff_m40C_1v98) | - | 13.54 | 11.15 (ff_m40C_1v98) | 1.152 | PASS |
+| opamp.cmfb_pm | - | >= 60 deg | 63.83 | 61.41 (ss_125C_1v62) | - | - | - | 1.413 | PASS |
+| opamp.vocm_error | - | within ±20 mV | 2.352 | 2.755 (ff_m40C_1v98) | - | 3.31 | 3.65 (ff_m40C_1v98) | 16.35 | PASS |
+| opamp.cmrr_dc | - | >= 70 dB | 291.1 | 279.2 (ff_m40C_1v98) | - | 84.79 | 72.87 (ff_m40C_1v98) | 2.867 | PASS |
+| opamp.cmrr_1mhz | - | >= 40 dB | 291.6 | 279.7 (ff_m40C_1v98) | - | 84.68 | 72.84 (ff_m40C_1v98) | 32.84 | PASS |
+| opamp.psrr_vdd_dc | - | >= 60 dB | 73.64 | 68.76 (ss_125C_1v62) | - | 74.81 | 69.61 (ss_125C_1v62) | 8.763 | PASS |
+| opamp.psrr_vss_dc | - | >= 60 dB | 79.52 | 73.06 (ss_125C_1v62) | - | 66.53 | 63.41 (ss_125C_1v62) | 3.413 | PASS |
+| opamp.slew | - | >= 20 V/us | 42.99 | 42.4 (ff_m40C_1v98) | - | 41.86 | 41.14 (ff_m40C_1v98) | 21.14 | PASS |
+| opamp.offset | - | within ±1 mV | 2.842e-11 | 2.842e-11 (tt_27C_1v8) | - | 0.04221 | 0.04614 (ss_125C_1v62) | 0.9539 | PASS |
+| opamp.offset_mc | - | within ±5 mV | - | - | -0.1255 / 1.895 (n=8) | - | - | 2.98 | PASS |
+| opamp.cmrr_mc | - | >= 60 dB | - | - | 82.02 / 19.79 (n=8) | - | - | 13.07 | PASS |
+| opamp.vocm_mc | - | within ±30 mV | - | - | 2.962 / 2.352 (n=8) | - | - | 24.69 | PASS |
 | opamp.op_match | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
 | opamp.saturated | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
 | opamp.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -98,14 +98,14 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 
 | row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| dac.inl | within 0.5 LSB | within ±0.5 LSB | 0.07071 | 0.09177 (ss_125C_1v62) | - | 0.2565 | 0.2577 (ss_125C_1v62) | 0.2423 | PASS |
-| dac.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1414 | 0.1835 (ss_125C_1v62) | - | 0.1509 | 0.1932 (ss_125C_1v62) | 0.3068 | PASS |
+| dac.inl | within 0.5 LSB | within ±0.5 LSB | 0.07071 | 0.09177 (ss_125C_1v62) | - | 0.2258 | 0.2258 (tt_27C_1v8) | 0.2742 | <span style="color:red">**ERROR**</span> |
+| dac.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1414 | 0.1835 (ss_125C_1v62) | - | 0.1242 | 0.1242 (tt_27C_1v8) | 0.3165 | <span style="color:red">**ERROR**</span> |
 | dac.inl_mc | within 0.5 LSB over 40 fixed-seed MC runs | within ±0.5 LSB | - | - | 0.09035 / 0.07671 (n=8) | - | - | 0.375 | PASS |
 | dac.dnl_mc | within 0.5 LSB over 40 fixed-seed MC runs | within ±0.5 LSB | - | - | 0.1436 / 0.12 (n=8) | - | - | 0.3216 | PASS |
-| dac.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 135.9 | 154.6 (ff_m40C_1v98) | - | 134.7 | 153.1 (ff_m40C_1v98) | 45.36 | PASS |
-| dac.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133 (ss_125C_1v62) | - | 112.1 | 133 (ss_125C_1v62) | 67.01 | PASS |
-| dac.settling_carry | - | <= 200 ns | 57.53 | 62.6 (ff_m40C_1v98) | - | 75.35 | 84.23 (ff_m40C_1v98) | 115.8 | PASS |
-| dac.monotonic | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | 1 | 1 (tt_27C_1v8) | 0 | PASS |
+| dac.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 130.5 | 140.9 (ss_125C_1v62) | - | 131.2 | 141.8 (ss_125C_1v62) | 58.18 | PASS |
+| dac.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133 (ss_125C_1v62) | - | 112.1 | 133 (ss_125C_1v62) | 67.03 | PASS |
+| dac.settling_carry | - | <= 200 ns | 45.47 | 46.86 (ss_125C_1v62) | - | 61.35 | 64.44 (ss_125C_1v62) | 135.6 | PASS |
+| dac.monotonic | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | 1 | 1 (tt_27C_1v8) | 0 | <span style="color:red">**ERROR**</span> |
 | dac.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | dac.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | dac.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -125,15 +125,15 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 
 | row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| bandgap.vref | near 1.2 V | 1.1..1.3 V | 1.197 | 1.191 (ss_125C_1v62) | - | 1.185 | 1.18 (ss_125C_1v62) | 0.07978 | PASS |
-| bandgap.drift | <= 50 ppm/C, -40 to 125 C | <= 50 ppm/C | 18.93 | 20.85 (ss_125C_1v62) | - | 21.57 | 23.55 (ss_125C_1v62) | 26.45 | PASS |
+| bandgap.vref | near 1.2 V | 1.1..1.3 V | 1.197 | 1.191 (ss_125C_1v62) | - | 1.184 | 1.179 (ss_125C_1v62) | 0.07911 | PASS |
+| bandgap.drift | <= 50 ppm/C, -40 to 125 C | <= 50 ppm/C | 18.93 | 20.85 (ss_125C_1v62) | - | 20.15 | 22.19 (ss_125C_1v62) | 27.81 | PASS |
 | bandgap.startup | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | 1 | 1 (tt_27C_1v8) | 0 | PASS |
-| bandgap.drift_mc | - | <= 50 ppm/C | - | - | 24.31 / 14.64 (n=8) | - | - | 20.39 | PASS |
-| bandgap.power | - | <= 180 uW | 144.7 | 162.2 (ff_m40C_1v98) | - | 142.8 | 160.2 (ff_m40C_1v98) | 17.83 | PASS |
-| bandgap.line_reg | - | within ±20 mV/V | 4.299 | 6 (ss_125C_1v62) | - | 3.956 | 5.662 (ss_125C_1v62) | 14 | PASS |
-| bandgap.psrr_1k | - | >= 30 dB | 50.7 | 35.07 (ss_125C_1v62) | - | 51.21 | 36.02 (ss_125C_1v62) | 5.071 | PASS |
-| bandgap.psrr_1m | - | >= 20 dB | 78.83 | 76.65 (ff_m40C_1v98) | - | 59.65 | 59.47 (ss_125C_1v62) | 39.47 | PASS |
-| bandgap.noise | - | <= 100 uVrms | 77.47 | 84.27 (ss_125C_1v62) | - | 76.75 | 83.87 (ss_125C_1v62) | 15.73 | PASS |
+| bandgap.drift_mc | - | <= 50 ppm/C | - | - | 22.67 / 11.04 (n=8) | - | - | 22.39 | PASS |
+| bandgap.power | - | <= 180 uW | 144.7 | 162.2 (ff_m40C_1v98) | - | 142.9 | 160.3 (ff_m40C_1v98) | 17.83 | PASS |
+| bandgap.line_reg | - | within ±20 mV/V | 4.299 | 6.001 (ss_125C_1v62) | - | 3.91 | 5.489 (ss_125C_1v62) | 14 | PASS |
+| bandgap.psrr_1k | - | >= 30 dB | 50.7 | 35.07 (ss_125C_1v62) | - | 51.33 | 36.15 (ss_125C_1v62) | 5.07 | PASS |
+| bandgap.psrr_1m | - | >= 20 dB | 78.14 | 75.96 (ff_m40C_1v98) | - | 62.59 | 62.18 (ss_125C_1v62) | 42.18 | PASS |
+| bandgap.noise | - | <= 100 uVrms | 76.81 | 83.42 (ss_125C_1v62) | - | 74.73 | 81.23 (ss_125C_1v62) | 16.58 | PASS |
 | bandgap.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | bandgap.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | bandgap.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -152,11 +152,11 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 | row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
 | bias.iref_error | - | within ±20 % | 0.2267 | -5.469 (ss_125C_1v62) | - | 0.2392 | -5.479 (ss_125C_1v62) | 14.52 | PASS |
-| bias.iref_error_mc | - | within ±20 % | - | - | 0.3911 / 3.731 (n=8) | - | - | 18.13 | PASS |
-| bias.opamp_dc_gain | - | >= 80 dB | 102.1 | 96.44 (ss_125C_1v62) | - | 102.1 | 96.44 (ss_125C_1v62) | 16.44 | PASS |
-| bias.opamp_ugb | - | >= 50 MHz | 69.47 | 51.33 (ss_125C_1v62) | - | 69.48 | 51.32 (ss_125C_1v62) | 1.322 | PASS |
-| bias.opamp_pm | - | >= 60 deg | 75.45 | 70.33 (ss_125C_1v62) | - | 75.46 | 70.33 (ss_125C_1v62) | 10.33 | PASS |
-| bias.opamp_power | - | <= 1.8 mW | 1.386 | 1.567 (ff_m40C_1v98) | - | 1.383 | 1.566 (ff_m40C_1v98) | 0.2329 | PASS |
+| bias.iref_error_mc | - | within ±20 % | - | - | -0.3856 / 3.638 (n=8) | - | - | 17.17 | PASS |
+| bias.opamp_dc_gain | - | >= 80 dB | 102.1 | 96.43 (ss_125C_1v62) | - | 102.1 | 96.43 (ss_125C_1v62) | 16.43 | PASS |
+| bias.opamp_ugb | - | >= 50 MHz | 69.47 | 51.33 (ss_125C_1v62) | - | 69.48 | 51.32 (ss_125C_1v62) | 1.323 | PASS |
+| bias.opamp_pm | - | >= 60 deg | 75.46 | 70.33 (ss_125C_1v62) | - | 75.46 | 70.33 (ss_125C_1v62) | 10.33 | PASS |
+| bias.opamp_power | - | <= 1.8 mW | 1.383 | 1.567 (ff_m40C_1v98) | - | 1.383 | 1.566 (ff_m40C_1v98) | 0.2328 | PASS |
 | bias.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | bias.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | bias.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -168,12 +168,12 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 | top.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | top.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | top.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
-| top.area | <= 0.15 mm2, whole subsystem | <= 0.15 mm2 | - | - | - | - | - | - | <span style="color:red">**FAIL (1 of 1)**</span> |
-| top.inl | within 0.5 LSB | within ±0.5 LSB | 0.2156 | 0.353 (ss_125C_1v62) | - | - | - | 0.147 | PASS |
-| top.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1423 | 0.1956 (ss_125C_1v62) | - | - | - | 0.3044 | PASS |
+| top.area | <= 0.15 mm2, whole subsystem | <= 0.15 mm2 | - | - | - | - | - | - | PASS |
+| top.inl | within 0.5 LSB | within ±0.5 LSB | 0.2171 | 0.3563 (ss_125C_1v62) | - | - | - | 0.1437 | PASS |
+| top.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1421 | 0.2056 (ss_125C_1v62) | - | - | - | 0.2944 | PASS |
 | top.monotonic | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
-| top.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 133.3 | 142.7 (ss_125C_1v62) | - | - | - | 57.33 | PASS |
-| top.settling_carry | - | <= 200 ns | 45.67 | 48.5 (ss_125C_1v62) | - | - | - | 151.5 | PASS |
-| top.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133.6 (ss_125C_1v62) | - | - | - | 66.37 | PASS |
-| top.noise_fs | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 151.9 | 181.8 (ss_125C_1v62) | - | - | - | 18.24 | PASS |
+| top.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 134.2 | 148.9 (ss_125C_1v62) | - | - | - | 51.14 | PASS |
+| top.settling_carry | - | <= 200 ns | 43.42 | 48.62 (ss_125C_1v62) | - | - | - | 151.4 | PASS |
+| top.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133.6 (ss_125C_1v62) | - | - | - | 66.38 | PASS |
+| top.noise_fs | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 152 | 179.8 (ss_125C_1v62) | - | - | - | 20.19 | PASS |
 
