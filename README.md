@@ -18,7 +18,7 @@ How long they take here (2026-12-16, session 5): on a clean clone of 415d2bb, `m
 with JOBS=4 on this 8-core machine took **12.9 minutes** wall (54 CPU-minutes; 157 tests passed,
 every planted fault caught) while a short-form `oxladder run` used the other cores. Pinned to two
 cores (`taskset -c 0,1 make test`, so JOBS=2) on a clean clone of be96d9f it took
-(measurement started at 18:53 and still running when the session ended: @TWOCORE2@), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
+(not measured to the end: started at 18:53, it had finished 48 of 157 tests after 31 minutes when the session had to stop, so the budget is not shown for this code), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
 code before the bench trims and this session's smaller layouts).
 A short-form `oxladder run` of every block with sign-off took 53 minutes wall (4 jobs, machine shared with three helpers; its last 30 minutes were one extracted code sweep that timed out, below) on four jobs. `make`
 (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off at
@@ -166,7 +166,10 @@ was run at schematic level for every block except the top (sessions 4 and 5, bel
   took 864 s each on the loaded machine; the old ladder's took about 4 minutes). Ladder layout
   DRC/LVS clean, ring and shield pass, `tests/test_signoff_dac.py` (tt extracted INL/DNL, the
   leg_2r_open fault re-simulated) passes. Whether the ss sweep is slow or fails to converge on
-  the re-packed ladder is not known yet (@SSRERUN@).
+  the re-packed ladder: re-run alone on an idle core, every code needed dynamic gmin stepping, and at
+  code 176 dynamic gmin, true gmin and source stepping all failed and ngspice fell back to a
+  transient operating point (after 9 CPU-minutes; no figure yet). A convergence problem of
+  this extraction at 125 C, not only machine load.
 - **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
   row at the three short-form corners (INL, DNL, settling, noise; datasheet). The full sweep and
   MC of the chain have not been run. The code sweep is a staircase (each code held 1 us,
