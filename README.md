@@ -18,7 +18,7 @@ How long they take here (2026-12-16, session 5): on a clean clone of 415d2bb, `m
 with JOBS=4 on this 8-core machine took **12.9 minutes** wall (54 CPU-minutes; 157 tests passed,
 every planted fault caught) while a short-form `oxladder run` used the other cores. Pinned to two
 cores (`taskset -c 0,1 make test`, so JOBS=2) on a clean clone of be96d9f it took
-(not measured to the end: started at 18:53, it had finished 48 of 157 tests after 31 minutes when the session had to stop, so the budget is not shown for this code), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
+(not measured to the end: started at 18:53, it had finished 54 of 157 tests after 41 minutes when the session had to stop: the budget is not shown for this code, and may be exceeded), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
 code before the bench trims and this session's smaller layouts).
 A short-form `oxladder run` of every block with sign-off took 53 minutes wall (4 jobs, machine shared with three helpers; its last 30 minutes were one extracted code sweep that timed out, below) on four jobs. `make`
 (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off at
