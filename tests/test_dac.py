@@ -106,8 +106,9 @@ def test_dac_step_is_buffered(nominal):
 
 def test_step_bench_biases_each_buffer_copy():
     """The step deck holds two DUT copies (full scale, major carry); each op-amp buffer gets its
-    own 20 uA ibias source.  Sharing one ran each buffer at 10 uA: with the op-amp's replica
-    vbnc (x1 = I x R) that put the input pair at VDS 19 mV and FS settling at 232 ns (tt)."""
+    own 20 uA ibias source.  Sharing one ran each buffer at 10 uA (main's op-amp: FS settling
+    136 ns at tt against 130.5 with a source each; branch h_opfix's op-amp, whose x1 = I x R,
+    232 ns).  Shown to fail with the shared source planted back (BUFPORTS_MC = "vcm ibias")."""
     import re
     from oxladder import runner
     from oxladder.blocks import dac
