@@ -1,8 +1,10 @@
 # oxladder: `make` sets up .venv and runs the full flow; `make test` runs the tests (CI gate).
 PYTHON ?= python3.11
+SHELL  := /bin/bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
-JOBS   ?= $(shell nproc)
+# nproc counts the cores this process may use (taskset); OMP_NUM_THREADS would cap it, so drop it
+JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: all venv run test clean
 
@@ -30,11 +32,26 @@ run: venv
 	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --form full; rc=$$?; \
 	  $(PY) -m oxladder report --out docs/datasheet.md; exit $$rc
 
-# The short form: typical + two extreme corners + short fixed-seed Monte Carlo, and every test.
-# --dist loadgroup: a module's tests marked xdist_group run on one worker, so a module-scoped
-# layout build (tests/test_signoff_top.py) is made once, not once per worker.
+# The CI gate.  First one run of what the tests judge (tests/cases/ci_short.yaml: the short
+# form of every block, its layouts, DRC, LVS and extracted re-runs) into build/ci, then the
+# tests, which read that run and plant their faults; then where the time went.
+# Parallelism: the run uses JOBS workers; pytest runs JOBS workers, and each worker's own
+# simulations take its share of the cores (runner.default_workers), never more.
+# --dist loadgroup: a module's tests marked xdist_group run on one worker.
+CI_BUILD  := build/ci
+CI_CONFIG := tests/cases/ci_short.yaml
 test: venv
-	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup -p no:cacheprovider tests
+	@rm -rf $(CI_BUILD); mkdir -p $(CI_BUILD); t0=$$(date +%s); \
+	export OXLADDER_RUNLOG=$(CURDIR)/$(CI_BUILD)/runs.jsonl OXLADDER_CI_BUILD=$(CURDIR)/$(CI_BUILD); \
+	echo "== oxladder run --config $(CI_CONFIG) ($(JOBS) jobs)"; \
+	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --config $(CI_CONFIG) --build $(CI_BUILD) 2>&1 \
+	  | tee $(CI_BUILD)/run.txt; run=$${PIPESTATUS[0]}; \
+	echo "== pytest ($(JOBS) workers)"; \
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup -p no:cacheprovider tests; tests=$$?; \
+	echo "== where the time went"; \
+	$(PY) -m oxladder timing --log $(CI_BUILD)/runs.jsonl --since $$t0; \
+	echo "make test: oxladder run exit $$run (table: $(CI_BUILD)/run.txt), pytest exit $$tests"; \
+	test $$run -eq 0 -a $$tests -eq 0
 
 clean:
 	rm -rf build

@@ -50,9 +50,15 @@ def cmd_run(a) -> int:
     build = Path(a.build)
     faults = tuple(f for f in (a.fault or "").split(",") if f)
     path = Path(a.results) if a.results else build / "results.json"
-    flow.simulate(inputs, build, blocks, path, faults)
-    if not a.no_signoff:
-        flow.signoff(inputs, build, blocks, path, faults)
+    # schematic benches and the sign-off stage side by side: the runner's slots keep one tool
+    # process per core, layout tools first, then the longest runs
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        stages = [ex.submit(flow.simulate, inputs, build, blocks, path, faults)]
+        if not a.no_signoff:
+            stages.append(ex.submit(flow.signoff, inputs, build, blocks, path, faults))
+        for f in stages:
+            f.result()
     lines, ok = results.check(flow.load_results(path), blocks=blocks)
     print(results.format_table(lines))
     print(f"\n{'ALL PASS' if ok else 'FAILURES'}: {sum(l['verdict'] == 'PASS' for l in lines)} of {len(lines)} rows pass")
@@ -107,6 +113,11 @@ def cmd_netlist(a) -> int:
     return 0
 
 
+def cmd_timing(a) -> int:
+    from .timing import main as timing_main
+    return timing_main(a)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="oxladder", description="SKY130 differential R-2R stimulus source: generate, simulate, sign off")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -139,6 +150,10 @@ def main(argv=None) -> int:
     p.add_argument("--backend", choices=["hdl21", "spice"])
     _inputs_args(p)
     p.set_defaults(fn=cmd_netlist)
+    p = sub.add_parser("timing", help="where a run's time went (tool runs logged to OXLADDER_RUNLOG)")
+    p.add_argument("--log", default=str(BUILD / "ci" / "runs.jsonl"))
+    p.add_argument("--since", type=float, help="start time (seconds since the epoch) for the wall time")
+    p.set_defaults(fn=cmd_timing)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

@@ -12,6 +12,10 @@ import yaml
 
 from .conditions import CORNERS, Condition, ConditionError, full_form, short_form
 
+# blocks a run plan may name (the flow's build order; oxladder/flow.py lists the same)
+PLAN_BLOCKS = ("opamp", "bandgap", "bias", "dac", "top")
+PLAN_KEYS = ("conditions", "pex", "pex_conditions")
+
 NOMINAL_VDD = 1.8
 VOCM = 0.9
 # Each single-ended output must keep one saturated CS device (Vdsat ~0.2 V)
@@ -32,6 +36,11 @@ class Inputs:
     corners: list = field(default_factory=list)   # [] = the form's default
     form: str = "short"             # short | full
     mc_seeds: int = 0               # 0 = the form's default (8 short, 40 full)
+    # per block, what this run narrows (`make test` runs tests/cases/ci_short.yaml):
+    #   conditions:     the corner conditions its schematic benches run at (default: the form's)
+    #   pex:            "all" (default), "none", or the bench names re-run on its extraction
+    #   pex_conditions: the conditions of those re-runs (default: the bench's)
+    plan: dict = field(default_factory=dict)
 
     def validate(self) -> "Inputs":
         if not isinstance(self.resolution, int) or isinstance(self.resolution, bool):
@@ -52,7 +61,41 @@ class Inputs:
                 raise InputError(f"unknown corner '{c}' (known: {' '.join(CORNERS)})")
         if not isinstance(self.mc_seeds, int) or self.mc_seeds < 0:
             raise InputError(f"mc_seeds must be a non-negative integer, got {self.mc_seeds!r}")
+        self._validate_plan()
         return self
+
+    def _validate_plan(self):
+        if not isinstance(self.plan, dict):
+            raise InputError(f"plan must be a mapping of block to settings, got {self.plan!r}")
+        names = {c.name for c in self.conditions()}
+        for block, p in self.plan.items():
+            if block not in PLAN_BLOCKS:
+                raise InputError(f"plan: unknown block '{block}' (known: {' '.join(PLAN_BLOCKS)})")
+            if not isinstance(p, dict) or set(p) - set(PLAN_KEYS):
+                raise InputError(f"plan: {block} takes only {', '.join(PLAN_KEYS)}, got {p!r}")
+            for key in ("conditions", "pex_conditions"):
+                if key in p:
+                    bad = [c for c in (p[key] or []) if c not in names] if isinstance(p[key], list) else [p[key]]
+                    if bad:
+                        raise InputError(f"plan: {block} {key} {bad} not among this run's conditions "
+                                         f"({' '.join(sorted(names))})")
+            pex = p.get("pex", "all")
+            if not (pex in ("all", "none") or isinstance(pex, list) and all(isinstance(b, str) for b in pex)):
+                raise InputError(f"plan: {block} pex must be all, none or a list of bench names, got {pex!r}")
+
+    def block_conditions(self, block: str, conds: list) -> list:
+        """``conds`` narrowed to the plan's conditions for ``block`` (Monte Carlo sets stay)."""
+        keep = self.plan.get(block, {}).get("conditions")
+        return conds if keep is None else [c for c in conds if c.is_mc or c.name in keep]
+
+    def pex_plan(self, block: str) -> tuple:
+        """(benches or None for all, condition names or None for the bench's); benches ()
+        when the plan re-runs nothing on this block's extraction."""
+        p = self.plan.get(block, {})
+        pex = p.get("pex", "all")
+        benches = None if pex == "all" else (() if pex == "none" else tuple(pex))
+        conds = p.get("pex_conditions")
+        return benches, (tuple(conds) if conds is not None else None)
 
     @property
     def seeds(self) -> int:

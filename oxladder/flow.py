@@ -39,7 +39,8 @@ def collect(inputs: Inputs, blocks: list[str], faults: tuple = ()) -> list:
     for b in blocks:
         mod = importlib.import_module(f"oxladder.blocks.{b}")
         for bench, conds in mod.benches(inputs, faults=faults):
-            for c in conds:
+            bench.variant = "+".join(sorted(faults))     # its own run folders (runner.run_bench)
+            for c in inputs.block_conditions(b, conds):
                 jobs.append((bench, c))
     return jobs
 
@@ -48,7 +49,7 @@ def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
              faults: tuple = (), workers: int | None = None) -> list[dict]:
     jobs = collect(inputs, blocks, faults)
     t0 = time.monotonic()
-    ms = run_all(jobs, build / "sim", workers)
+    ms = run_all(jobs, build / "sim", workers, threads=None if workers else len(jobs))
     rows = res.rows_from_measurements(ms)
     planned = {}
     for bench, c in jobs:
@@ -71,28 +72,43 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
     """Lay out each block, judge DRC/LVS/rings/shields/area (stage ``layout``), extract
     it and re-run its benches on the extracted netlist (stage ``pex``) at this run's
     corners.  A layout that cannot be built gives error rows, never a silent pass.
-    ``pex_benches`` narrows the re-simulated benches (tests use it; the flow runs all)."""
+    ``pex_benches`` narrows the re-simulated benches (tests use it); the inputs' plan
+    narrows them per block (Inputs.pex_plan).
+
+    A block whose sign-off module names others in ``USES`` (the top: its blocks as
+    sub-cells) is laid out after them and given their views, so no layout is built twice.
+    Each view is kept as ``layout/<block>/view.pickle`` for the tests of the same run."""
+    import pickle
     from concurrent.futures import ThreadPoolExecutor
 
     from .conditions import Condition
-    from .runner import Measurement, usable_cores
+    from .runner import Measurement
     from .signoff import render, stage
     from . import spec as specmod
 
     blocks = signoff_blocks(blocks)
     spec_rows = specmod.load()
     t0 = time.monotonic()
+    mods = {b: importlib.import_module(f"oxladder.blocks.{b}.signoff") for b in blocks}
+    built: dict = {}
 
     def one(b):
-        mod = importlib.import_module(f"oxladder.blocks.{b}.signoff")
+        mod = mods[b]
+        benches_b, conds_b = inputs.pex_plan(b)
         try:
-            view = mod.view(build / "layout" / b, inputs, faults)
+            uses = {u: built[u] for u in getattr(mod, "USES", ()) if built.get(u) is not None}
+            view = mod.view(build / "layout" / b, inputs, faults, **({"built": uses} if uses else {}))
             ms = stage.judge(view, b)
             try:  # the datasheet's picture of the layout; a picture is not a figure, so no row
                 render.png(view.gds, view.dir / f"{b}_layout.png")
             except Exception as e:  # noqa: BLE001
                 print(f"[signoff] {b}: no layout picture: {str(e)[:200]}", flush=True)
-            extracted = stage.extract(view) if (pex and view.pex) else None
+            try:
+                (view.dir / "view.pickle").write_bytes(pickle.dumps(view))
+            except Exception as e:  # noqa: BLE001 -- the view is for tests; a row never depends on it
+                print(f"[signoff] {b}: view not kept: {str(e)[:200]}", flush=True)
+            want = pex and view.pex and benches_b != ()
+            extracted = stage.extract(view) if want else None
             return ms, view, extracted
         except Exception as e:  # noqa: BLE001 -- any tool failure is an error row
             msg = f"layout sign-off failed: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}"
@@ -101,24 +117,56 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
             return [Measurement(b, stage.LAYOUT_BENCH, n, Condition(), stage.LAYOUT_STAGE, [], msg)
                     for n in names], None, None
 
-    n = max(1, min(len(blocks), (workers or usable_cores())))
-    with ThreadPoolExecutor(max_workers=n) as ex:
-        outs = list(ex.map(one, blocks))
-    ms = [m for o in outs for m in o[0]]
-    plan = [{"block": b, "bench": stage.LAYOUT_BENCH, "stage": stage.LAYOUT_STAGE,
-             "conditions": [Condition().name]} for b in blocks]
-    jobs = []
-    for b, (_, view, extracted) in zip(blocks, outs):
-        if extracted is None:
-            continue
+    def pex_jobs_of(b, view, extracted):
+        jobs = []
+        benches_b, conds_b = inputs.pex_plan(b)
         mod = importlib.import_module(f"oxladder.blocks.{b}")
         for bench, conds in stage.pex_jobs(mod.benches(inputs, faults=view.bench_faults), view.pex, extracted):
             if pex_benches is not None and bench.name not in pex_benches:
                 continue
+            if benches_b is not None and bench.name not in benches_b:
+                continue
+            bench.variant = "+".join(sorted(faults))     # a fault's extraction: its own folders
             for c in conds:
-                jobs.append((bench, c))
-    if jobs:
-        ms += run_all(jobs, build / "sim", workers)
+                if conds_b is None or c.name in conds_b:
+                    jobs.append((bench, c))
+        return jobs
+
+    # a block's extracted re-runs start as soon as its extraction is written (the other
+    # layouts go on); tool processes share the runner's slots, layout tools first
+    pex_pool = ThreadPoolExecutor(max_workers=8)
+    pex_futs = {}
+
+    def one_then_pex(b):
+        o = one(b)
+        if o[2] is not None:
+            jobs_b = pex_jobs_of(b, o[1], o[2])
+            if jobs_b:
+                pex_futs[b] = (jobs_b, pex_pool.submit(
+                    run_all, jobs_b, build / "sim", workers, None if workers else len(jobs_b)))
+        return o
+
+    outs = {}
+    first = [b for b in blocks if not set(getattr(mods[b], "USES", ())) & set(blocks)]
+    later = [b for b in blocks if b not in first]
+    try:
+        for wave in (first, later):
+            with ThreadPoolExecutor(max_workers=max(1, len(wave))) as ex:
+                for b, o in zip(wave, ex.map(one_then_pex, wave)):
+                    outs[b] = o
+                    built[b] = o[1]
+        jobs, pex_ms = [], []
+        for b in blocks:
+            if b in pex_futs:
+                jobs_b, f = pex_futs[b]
+                jobs += jobs_b
+                pex_ms += f.result()
+    finally:
+        pex_pool.shutdown(wait=True)
+    outs = [outs[b] for b in blocks]
+    ms = [m for o in outs for m in o[0]] + pex_ms
+    plan = [{"block": b, "bench": stage.LAYOUT_BENCH, "stage": stage.LAYOUT_STAGE,
+             "conditions": [Condition().name]} for b in blocks]
     planned = {}
     for bench, c in jobs:
         planned.setdefault((bench.block, bench.name, bench.stage), []).append(c.name)

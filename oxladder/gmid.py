@@ -23,14 +23,13 @@ import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .runner import fill_deck, kit_lib, kit_spinit, scan_log
+from .runner import ToolFault, fill_deck, lib_line, run_ngspice, scan_log
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = Path(__file__).with_name("devices") / "gmid_sweep.spice"
@@ -92,7 +91,7 @@ def make_deck(corner: str, lengths=LENGTHS, out: str = "sweep.txt") -> str:
                 lets.append(f"let {_short(dev, i, p)} = {_vec(dev, i, p)}")
                 vecs.append(_short(dev, i, p))
     return fill_deck(DECK.read_text(), {
-        "LIB": f".lib {kit_lib()} {corner}", "TEMP": f"{TEMP:g}", "VDD": f"{VDD:g}",
+        "LIB": lib_line(corner), "TEMP": f"{TEMP:g}", "VDD": f"{VDD:g}",
         "VDS": f"{VDS:g}", "VDP": f"{VDD - VDS:g}", "STEP": f"{STEP:g}",
         "DEVICES": "\n".join(devices), "SAVES": "\n".join(saves), "OUT": out,
         "VECS": " ".join(vecs),
@@ -125,10 +124,11 @@ def build_corner(corner: str, lengths=LENGTHS, out_dir: Path | None = None) -> P
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    shutil.copy(kit_spinit(), work / ".spiceinit")
     (work / "deck.spice").write_text(make_deck(corner, lengths))
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True,
-                       timeout=300)
+    try:
+        p = run_ngspice("deck.spice", work, dict(block="gmid", bench="sweep", stage="tables", cond=corner))
+    except ToolFault as e:
+        raise TableError(f"gm/ID sweep at {corner}: {e}")
     log = p.stdout + "\n" + p.stderr
     (work / "ngspice.log").write_text(log)
     err = scan_log(log) or (f"ngspice exit code {p.returncode}" if p.returncode else "")
@@ -389,5 +389,5 @@ if __name__ == "__main__":
 
 
 def _cores() -> int:
-    from .runner import usable_cores
-    return usable_cores()
+    from .runner import default_workers
+    return default_workers()

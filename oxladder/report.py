@@ -13,11 +13,13 @@ import importlib
 import json
 import math
 import re
-import subprocess
+import tempfile
 from pathlib import Path
 
 from . import spec as specmod
+from . import guards
 from .results import check
+from .runner import ToolFault, run_tool
 
 TYPICAL = "tt_27C_1v8"
 PAPER = {  # the seed paper's reported op-amp figures (shared/refs, 0.18 um)
@@ -41,11 +43,12 @@ def tool_versions() -> dict:
     for name, cmd in (("ngspice", ["ngspice", "--version"]), ("magic", ["magic", "--version"]),
                       ("netgen", ["netgen", "-batch", "quit"]), ("klayout", ["klayout", "-v"])):
         try:
-            p = subprocess.run(cmd, capture_output=True, text=True, timeout=30, stdin=subprocess.DEVNULL)
+            with tempfile.TemporaryDirectory() as td:
+                p = run_tool(cmd, Path(td), guards.VERSION_S)
             txt = (p.stdout + p.stderr)
             m = re.search(r"(ngspice-\d+|\d+\.\d+[.\d]*)", txt)
             out[name] = m.group(1) if m else txt.strip().splitlines()[0][:40]
-        except (OSError, subprocess.TimeoutExpired, IndexError):
+        except (OSError, ToolFault, IndexError):
             out[name] = "not found"
     return out
 

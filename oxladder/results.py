@@ -9,6 +9,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import threading
 from pathlib import Path
 
 from . import spec as specmod
@@ -57,18 +58,34 @@ def rows_from_measurements(ms: list[Measurement], spec_rows=None) -> list[dict]:
     return out
 
 
+def _row_key(r: dict):
+    return (r["block"], r["stage"], r["bench"], r["corner"])
+
+
 def write(path: Path, rows: list[dict], planned: list[dict], meta: dict):
-    """Write atomically so a failed run never leaves half a file."""
+    """Write atomically so a failed run never leaves half a file.  Rows and plans are kept in
+    one order (block, stage, bench, condition; a run's own order within), whichever stage of
+    the flow finished first, so the same inputs give the same file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    rows = sorted(rows, key=_row_key)
+    planned = sorted(planned, key=lambda p: (p["block"], p["stage"], p["bench"]))
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps({"meta": meta, "planned": planned, "rows": rows}, indent=1, sort_keys=True))
     os.replace(tmp, path)
 
 
+_MERGE_LOCK = threading.Lock()
+
+
 def merge(path: Path, rows: list[dict], planned: list[dict], meta: dict):
     """Add this run's rows to an existing results file, replacing rows of the
-    same (block, bench, corner, stage)."""
+    same (block, bench, corner, stage).  The flow's stages merge from their own threads."""
+    with _MERGE_LOCK:
+        _merge(path, rows, planned, meta)
+
+
+def _merge(path: Path, rows: list[dict], planned: list[dict], meta: dict):
     path = Path(path)
     old = json.loads(path.read_text()) if path.exists() else {"rows": [], "planned": [], "meta": {}}
     keys = {(p["block"], p["bench"], c, p["stage"]) for p in planned for c in p["conditions"]}

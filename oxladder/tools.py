@@ -4,7 +4,6 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 
@@ -31,9 +30,13 @@ def need(*tools: str) -> dict:
             raise ToolError(f"missing tool: {t} is not on PATH")
         found[t] = exe
         if t == "ngspice":
+            import tempfile
+            from . import guards
+            from .runner import ToolFault, run_tool
             try:
-                out = subprocess.run([exe, "--version"], capture_output=True, text=True, timeout=30).stdout
-            except (OSError, subprocess.TimeoutExpired):
+                with tempfile.TemporaryDirectory() as td:
+                    out = run_tool([exe, "--version"], Path(td), guards.VERSION_S).stdout
+            except (OSError, ToolFault):
                 out = ""
             m = re.search(r"ngspice-(\d+)", out)
             if not m or int(m.group(1)) < 45:

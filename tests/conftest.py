@@ -14,6 +14,48 @@ def cases():
     return CASES
 
 
+# ---------------------------------------------------------------------------
+# The run `make test` makes once before pytest: `oxladder run --config tests/cases/ci_short.yaml
+# --build build/ci` (every block's short form, layouts, DRC, LVS and the extracted re-runs the
+# tests judge).  Tests read its results and views; without them they fail, never skip.
+CI_BUILD = Path(os.environ.get("OXLADDER_CI_BUILD", ROOT / "build" / "ci"))
+CI_CONFIG = CASES / "ci_short.yaml"
+
+
+class CiRun:
+    """The results file and layout views of the pre-pytest run."""
+
+    def __init__(self, build: Path):
+        import json
+        self.build = Path(build)
+        self.path = self.build / "results.json"
+        self.data = json.loads(self.path.read_text())
+
+    def rows(self, **kw) -> list:
+        return [r for r in self.data["rows"] if all(r.get(k) == v for k, v in kw.items())]
+
+    def lines(self, blocks, stages=None) -> list:
+        from oxladder import results
+        return results.check(self.data, blocks=blocks, stages=stages)[0]
+
+    def view(self, block: str):
+        """The sign-off view the run laid out for ``block`` (flow.signoff keeps it)."""
+        import pickle
+        f = self.build / "layout" / block / "view.pickle"
+        if not f.exists():
+            pytest.fail(f"{f} missing: the pre-pytest run laid out no {block}")
+        return pickle.loads(f.read_bytes())
+
+
+@pytest.fixture(scope="session")
+def ci():
+    path = CI_BUILD / "results.json"
+    if not path.exists():
+        pytest.fail(f"{path} missing: `make test` writes it before pytest "
+                    f"(oxladder run --config {CI_CONFIG.relative_to(ROOT)} --build {CI_BUILD})")
+    return CiRun(CI_BUILD)
+
+
 def layout_builds(tmp_path_factory, name, layout):
     """A module's layout builds, one per planted-fault set, each built once and shared by
     the module's tests: get(*faults) -> layout(dir, faults=...) result."""

@@ -1,34 +1,33 @@
-"""Bandgap: short-form simulation through the shared flow, every row judged,
-and the planted start-up fault caught (tt + ss_125C_1v62 + ff_m40C_1v98,
-8-seed Monte Carlo)."""
-import json
+"""Bandgap: the short-form simulation of `make test`'s run (tt + ss_125C_1v62 + ff_m40C_1v98,
+8-seed Monte Carlo), every row judged, and the planted start-up fault caught by the start-up
+bench (the only bench it touches)."""
 
 import pytest
 
 from oxladder import flow, results
 from oxladder.config import Inputs
 from oxladder.netlist import emit, parse_devices
+from oxladder.runner import run_all
 
 BLOCK = "bandgap"
 
 
-def _run(tmp_path_factory, faults=()):
-    d = tmp_path_factory.mktemp("bg_" + ("_".join(faults) or "clean"))
-    res = d / "results.json"
-    flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res, faults=faults)
-    data = json.loads(res.read_text())
-    lines, _ = results.check(data, blocks=[BLOCK], stages=["sch"])
-    return data, lines
-
-
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    return _run(tmp_path_factory)
+def clean(ci):
+    return ci.data, ci.lines([BLOCK], ["sch"])
 
 
 @pytest.fixture(scope="module")
 def no_startup(tmp_path_factory):
-    return _run(tmp_path_factory, ("startup_removed",))
+    """Only the bench the fault touches (startup), at the three short-form conditions."""
+    d = tmp_path_factory.mktemp("bg_startup_removed")
+    inputs = Inputs(form="short", mc_seeds=8).validate()
+    jobs = [(b, c) for b, c in flow.collect(inputs, [BLOCK], ("startup_removed",)) if b.name == "startup"]
+    assert len(jobs) == 3
+    rows = results.rows_from_measurements(run_all(jobs, d))
+    return [dict(row=r["spec_id"], corner=r["corner"], value=r["value"], error=r["error"],
+                 verdict="PASS" if r["pass"] else ("ERROR" if r["error"] else "FAIL"))
+            for r in rows if r["spec_id"]]
 
 
 def test_hand_report_and_netlist():
@@ -82,6 +81,5 @@ def test_output_filter_in_netlist():
 
 
 def test_startup_removed_fails_startup_row(no_startup):
-    _, lines = no_startup
-    st = [l for l in lines if l["row"] == "bandgap.startup"]
-    assert st and any(l["verdict"] != "PASS" for l in st), results.format_table(st)
+    st = [l for l in no_startup if l["row"] == "bandgap.startup"]
+    assert len(st) == 3 and any(l["verdict"] != "PASS" for l in st), st

@@ -1,34 +1,36 @@
 """Bias distribution: delivered op-amp reference current with the real
 bandgap as source, the op-amp run from that current (no ideal source at its
-ibias pin), short form + 8-seed Monte Carlo, and the 2x mirror fault."""
-import json
+ibias pin), short form + 8-seed Monte Carlo from `make test`'s run, and the 2x mirror fault
+(its currents bench, the only one it touches)."""
 
 import pytest
 
 from oxladder import flow, results
 from oxladder.config import Inputs
+from oxladder.runner import run_all
 
 BLOCK = "bias"
 OPAMP_ROWS = {"bias.opamp_dc_gain", "bias.opamp_ugb", "bias.opamp_pm", "bias.opamp_power"}
 
 
-def _run(tmp_path_factory, faults=()):
-    d = tmp_path_factory.mktemp("bias_" + ("_".join(faults) or "clean"))
-    res = d / "results.json"
-    flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res, faults=faults)
-    data = json.loads(res.read_text())
-    lines, ok = results.check(data, blocks=[BLOCK], stages=["sch"])
-    return data, lines, ok
-
-
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    return _run(tmp_path_factory)
+def clean(ci):
+    lines = ci.lines([BLOCK], ["sch"])
+    return ci.data, lines, all(l["verdict"] == "PASS" for l in lines)
 
 
 @pytest.fixture(scope="module")
 def mirror_2x(tmp_path_factory):
-    return _run(tmp_path_factory, ("bias_mirror_2x",))
+    """Only the bench the fault touches (currents), at the three short-form conditions."""
+    d = tmp_path_factory.mktemp("bias_mirror_2x")
+    inputs = Inputs(form="short", mc_seeds=8).validate()
+    jobs = [(b, c) for b, c in flow.collect(inputs, [BLOCK], ("bias_mirror_2x",)) if b.name == "currents"]
+    assert len(jobs) == 3
+    rows = results.rows_from_measurements(run_all(jobs, d))
+    lines = [dict(row=r["spec_id"], corner=r["corner"], value=r["value"], error=r["error"],
+                  verdict="PASS" if r["pass"] else ("ERROR" if r["error"] else "FAIL"))
+             for r in rows if r["spec_id"]]
+    return rows, lines, all(l["verdict"] == "PASS" for l in lines)
 
 
 def test_every_row_passes(clean):
@@ -52,5 +54,5 @@ def test_opamp_runs_from_real_bias(clean):
 def test_mirror_2x_fails_current_row(mirror_2x):
     _, lines, ok = mirror_2x
     rows = [l for l in lines if l["row"] == "bias.iref_error"]
-    assert rows and all(l["verdict"] == "FAIL" for l in rows), results.format_table(rows)
+    assert len(rows) == 3 and all(l["verdict"] == "FAIL" for l in rows), rows
     assert not ok

@@ -1,8 +1,8 @@
 """DAC block: generator, hand constants, short-form benches, planted faults.
 
-Short form (tt + ss_125C_1v62 + ff_m40C_1v98 + 8-seed MC) through oxladder.flow.simulate into a
-tmp dir; every dac spec row must pass, and each planted fault must fail its row.
-About 2 minutes on 2 cores.
+Short form (tt + ss_125C_1v62 + ff_m40C_1v98 + 8-seed MC) from `make test`'s run (build/ci);
+every dac spec row must pass, and each planted fault must fail its row in the code sweep (the
+only bench it touches), at the three short-form conditions.
 """
 from __future__ import annotations
 
@@ -73,11 +73,10 @@ def test_hand_constants_match_ngspice():
 
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    out = tmp_path_factory.mktemp("dac_nominal")
-    inp = Inputs(form="short", mc_seeds=8).validate()
-    flow.simulate(inp, out, ["dac"], out / "results.json", workers=2)
-    return flow.load_results(out / "results.json")
+def nominal(ci):
+    """`make test`'s run, its dac schematic rows (the short form and the 8-seed MC)."""
+    return {"planned": [p for p in ci.data["planned"] if p["block"] == "dac" and p["stage"] == "sch"],
+            "rows": ci.rows(block="dac", stage="sch")}
 
 
 def _lines(data):
@@ -143,7 +142,7 @@ def _fault_rows(fault, tmp_path):
     inp = Inputs(form="short").validate()
     jobs = [(b, c) for b, c in flow.collect(inp, ["dac"], (fault,)) if b.name == "codesweep"]
     assert len(jobs) == 3
-    ms = run_all(jobs, tmp_path, 2)
+    ms = run_all(jobs, tmp_path)
     return {(r["spec_id"], r["corner"]): r for r in res.rows_from_measurements(ms) if r["spec_id"]}
 
 

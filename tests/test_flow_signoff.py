@@ -1,8 +1,8 @@
 """The flow's sign-off stage on the central block (the op-amp laid out whole), short form:
 layout rows (DRC in both tools, LVS, guard ring, area) and every extracted bench re-run
 at typical and the two extreme corners, all in results.json and judged by the checker.
-The CMFB-floating layout fault fails LVS and, re-simulated, the output common mode.
-About 15 minutes of one core's time."""
+The clean sign-off is `make test`'s run (build/ci); the CMFB-floating layout fault, laid out
+here, fails LVS and, re-simulated in the dc bench only, the output common mode."""
 from __future__ import annotations
 
 import shutil
@@ -27,8 +27,10 @@ def _signoff(root, faults=(), pex_benches=None):
 
 
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    return _signoff(tmp_path_factory.mktemp("flow_signoff"))
+def clean(ci):
+    """`make test`'s run: the op-amp laid out, checked, extracted and re-simulated."""
+    return {"planned": [p for p in ci.data["planned"] if p["block"] == "opamp"],
+            "rows": ci.rows(block="opamp")}
 
 
 def _rows(data, stage, **kw):

@@ -93,3 +93,37 @@ def test_each_layout_tool_is_checked(old_build, tmp_path, tool):
     r = cli([], old_build, env)
     assert r.returncode == 3 and f"missing tool: {tool}" in r.stderr
     assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
+
+
+def test_run_plan_narrows_blocks():
+    """The plan of `make test`'s run (tests/cases/ci_short.yaml): the top at typical only, the
+    ladder's extraction in the code sweep at typical, no re-run on the reference extractions."""
+    i = make_inputs(str(CASES / "ci_short.yaml"))
+    conds = i.conditions()
+    from oxladder.conditions import mc_set
+    assert [c.name for c in i.block_conditions("top", conds)] == ["tt_27C_1v8"]
+    assert i.block_conditions("opamp", conds) == conds
+    mc = mc_set(8)
+    assert i.block_conditions("top", conds + [mc])[-1] == mc       # Monte Carlo sets stay
+    assert i.pex_plan("dac") == (("codesweep",), ("tt_27C_1v8",))
+    assert i.pex_plan("bandgap") == ((), None) and i.pex_plan("opamp") == (None, None)
+    assert i.seeds == 8 and i.form == "short"
+
+
+@pytest.mark.parametrize("plan,words", [
+    ({"nokit": {}}, "unknown block 'nokit'"),
+    ({"top": {"corners": ["tt"]}}, "takes only"),
+    ({"top": {"conditions": ["ss_27C_1v8"]}}, "not among this run's conditions"),
+    ({"dac": {"pex": "some"}}, "pex must be all, none or a list"),
+])
+def test_bad_run_plan(plan, words):
+    with pytest.raises(InputError, match=words):
+        make_inputs(plan=plan)
+
+
+def test_bad_run_plan_in_yaml_is_one_line(old_build):
+    r = cli(["--config", str(CASES / "bad_plan.yaml")], old_build)
+    assert r.returncode == 2
+    err = r.stderr.strip().splitlines()
+    assert len(err) == 1 and "not among this run's conditions" in err[0], r.stderr
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'

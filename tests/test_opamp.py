@@ -1,5 +1,6 @@
-"""Op-amp: short-form benches (tt + two extremes + 8-seed MC) against every opamp spec row,
-and the two planted faults caught by the rows they must fail.
+"""Op-amp: short-form benches (tt + two extremes + 8-seed MC, run once by `make test` before
+pytest) against every opamp spec row, and the two planted faults caught by the rows they must
+fail (each runs only the benches its fault touches, at typical).
 
 Every row must pass (the single-ended PSRR rows, once a known failure, pass since the tail
 and the CMFB tail were matched and the vbpc sink made a composite: see hand.py).
@@ -11,25 +12,21 @@ from pathlib import Path
 
 import pytest
 
-from oxladder import flow, results, spec
+from oxladder import results, spec
 from oxladder.config import Inputs
 from oxladder.runner import run_all
 
 ngspice = shutil.which("ngspice")
 pytestmark = pytest.mark.skipif(not ngspice, reason="ngspice not on PATH")
 
-def test_short_form_rows(tmp_path):
-    """One short-form simulation (tt + 2 extremes + 8-seed MC), every opamp row judged.
-    A single test so that pytest-xdist never runs the simulation twice."""
-    build = tmp_path / "build"
-    inputs = Inputs(form="short").validate()
-    path = build / "results.json"
-    flow.simulate(inputs, build, ["opamp"], path)
-    lines, _ = results.check(flow.load_results(path), blocks=["opamp"], stages=["sch"])
+def test_short_form_rows(ci):
+    """The short form (tt + 2 extremes + 8-seed MC) of `make test`'s run, every opamp row judged."""
+    lines = ci.lines(["opamp"], ["sch"])
     # the layout rows (bench "layout") belong to the sign-off stage (tests/test_flow_signoff.py,
     # tests/test_signoff_opamp.py); a check of stage sch does not ask for them
     ids = {r.id for r in spec.load() if r.block == "opamp" and r.bench != "layout"}
     assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
+    assert {l["corner"] for l in lines} >= {"tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98", "mc_tt_27C_1v8"}
     bad = [l for l in lines if l["verdict"] != "PASS"]
     print("\n" + results.format_table(lines))
     assert not bad, "\n" + results.format_table(bad)

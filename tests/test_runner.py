@@ -54,3 +54,135 @@ def test_mc_sample_count_enforced(tmp_path):
 def test_scan_log_patterns():
     assert scan_log("doAnalyses: TRAN:  Timestep too small") != ""
     assert scan_log("RESULT x 1\nNote: fine") == ""
+
+
+# ---------------------------------------------------------------------------
+# The kit library, one thread, counts not clocks, one folder per run.
+NFET_OP = """* one nfet at one bias
+${LIB}
+.temp 27
+xm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5
+vd d 0 0.9
+vg g 0 0.8
+.control
+op
+let id = @m.xm1.msky130_fd_pr__nfet_01v8[id]
+echo RESULT id $&id
+.endc
+.end
+"""
+
+
+def test_kit_section_is_the_kit_library(tmp_path):
+    """The one-section library the runner loads (runner.kit_section) is the kit's own section,
+    include for include, and gives the same device current as `.lib sky130.lib.spice tt`
+    (kit-notes' nfet 5/0.5 at Vgs 0.8 V) to every printed digit."""
+    from oxladder import runner
+    text = runner.kit_section("tt")
+    kit = runner.kit_lib().read_text().splitlines()
+    a, b = kit.index(".lib tt"), kit.index(".endl tt")
+    incs = [l.split()[1] for l in kit[a:b] if l.startswith(".include")]
+    got = [l.split()[1] for l in text.splitlines() if l.startswith(".include")]
+    assert got == [str((runner.kit_lib().parent / i).resolve()) for i in incs] and len(got) >= 10
+    with pytest.raises(DeckError):
+        runner.kit_section("nokit")
+    deck = tmp_path / "op.spice"
+    deck.write_text(NFET_OP)
+    b = Bench("runnertest", "nfet_op", deck, {}, ["id"])
+    ms = run_bench(b, Condition(), tmp_path / "section")
+    assert not ms[0].error, ms[0].error
+    # the same deck on the whole library file
+    d = tmp_path / "whole"
+    d.mkdir()
+    (d / "deck.spice").write_text(NFET_OP.replace("${LIB}", f".lib {runner.kit_lib()} tt"))
+    p = runner.run_ngspice("deck.spice", d)
+    whole = res_float(p.stdout, "id")
+    assert f"{ms[0].values[0]:.6e}" == f"{whole:.6e}", (ms[0].values[0], whole)
+    assert abs(whole - 4.469147e-05) < 1e-10
+
+
+def res_float(stdout, name):
+    from oxladder.runner import parse_results
+    return parse_results(stdout)[name][0]
+
+
+def test_one_thread_per_ngspice_run(tmp_path, monkeypatch):
+    """ngspice gets `set num_threads=1` (it ignores OMP_NUM_THREADS and starts 2 OpenMP threads
+    unless told), and every tool run gets OMP_NUM_THREADS=1 whatever the caller exported."""
+    from oxladder import runner
+    ms = run_bench(bench(), Condition(), tmp_path)
+    init = (Path(ms[0].workdir) / ".spiceinit").read_text()
+    assert "set num_threads=1" in init and "set ngbehavior=hsa" in init
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    out = runner.run_tool(["sh", "-c", "echo threads=$OMP_NUM_THREADS"], tmp_path, 30).stdout
+    assert out.strip() == "threads=1"
+
+
+def test_non_converging_deck_ends_on_counts(tmp_path):
+    """A deck with no DC solution ends on ngspice's iteration and stepping counts (gmin and
+    source stepping, then the transient operating point's smallest step), as an error row,
+    long before any hang guard."""
+    from oxladder import guards
+    b = Bench("runnertest", "no_convergence", Path(__file__).parent / "cases" / "no_convergence.spice",
+              {}, ["vn"])
+    ms = run_bench(b, Condition(), tmp_path)
+    err = ms[0].error
+    assert err and "hang guard" not in err, err
+    assert any(w in err.lower() for w in ("source stepping failed", "timestep too small", "no convergence")), err
+    log = (Path(ms[0].workdir) / "ngspice.log").read_text()
+    assert "gmin stepping failed" in log and "source stepping failed" in log
+    deck = (Path(ms[0].workdir) / "deck.spice").read_text().splitlines()
+    assert deck[1].startswith(".options itl1=") and "srcsteps=" in deck[1]
+    rows = res.rows_from_measurements(ms, spec_rows=[])
+    assert rows[0]["value"] is None and rows[0]["error"]
+    assert guards.NGSPICE_S >= 60
+
+
+def test_hang_guard_is_a_tool_fault(tmp_path):
+    from oxladder.runner import ToolFault, run_tool
+    with pytest.raises(ToolFault, match=r"hang guard of 1 s hit by `sleep 30`"):
+        run_tool(["sleep", "30"], tmp_path, 1.0)
+
+
+def test_concurrent_runs_keep_their_own_folders(tmp_path, monkeypatch):
+    """Two runs of one bench at one condition at the same time (two test workers, two threads)
+    get two folders; neither deletes the other's.  A fault run has a folder of its own name."""
+    import threading
+    from concurrent.futures import ThreadPoolExecutor
+    from oxladder import runner
+    from oxladder.runner import claim_dir, release_dir
+    both_claimed = threading.Barrier(2, timeout=60)
+    real = runner.run_ngspice
+
+    def after_both_claimed(*a, **k):          # each run holds its folder before either simulates
+        both_claimed.wait()
+        return real(*a, **k)
+    monkeypatch.setattr(runner, "run_ngspice", after_both_claimed)
+    b = bench()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        a, c = ex.map(lambda _: run_bench(b, Condition(), tmp_path), range(2))
+    monkeypatch.setattr(runner, "run_ngspice", real)
+    dirs = {a[0].workdir, c[0].workdir}
+    assert len(dirs) == 2 and all(Path(d).is_dir() and (Path(d) / "ngspice.log").exists() for d in dirs)
+    assert not a[0].error and not c[0].error and a[0].values == c[0].values
+    # a folder held by another live process is not taken; one left by a dead process is
+    base = tmp_path / "held" / "tt_27C_1v8"
+    base.parent.mkdir()
+    import subprocess
+    other = subprocess.Popen(["sleep", "30"])
+    try:
+        base.with_name(base.name + ".lock").write_text(f"{other.pid}\n")
+        d = claim_dir(base)
+        assert d.name == "tt_27C_1v8.2"
+        release_dir(d)
+    finally:
+        other.kill()
+        other.wait()
+    d = claim_dir(base)                       # the holder is gone: its folder is free again
+    assert d == base
+    release_dir(d)
+    # a fault run (Bench.variant, set by flow.collect) never lands in the clean run's folder
+    bf = bench()
+    bf.variant = "some_fault"
+    f = run_bench(bf, Condition(), tmp_path)
+    assert Path(f[0].workdir).name == "tt_27C_1v8+some_fault" and Path(a[0].workdir).is_dir()

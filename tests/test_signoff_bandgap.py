@@ -2,7 +2,7 @@
 5 x 5 common-centroid pnp array, resistor chains, MIMs, MOS rows) and the bias mirrors
 (oxladder/blocks/bias/layout.py), each DRC clean in Magic (drc(full)) and KLayout
 (sky130A_mr.drc, feol+beol) and LVS clean against the generator's Circuit; planted
-layout faults fail their checks.  The bandgap's two faults share one build to keep
+layout faults fail their checks (the clean layouts: `make test`'s run).  The bandgap's two faults share one build to keep
 the test time down (a metal2 spacing cut for DRC, an open tap-divider segment for LVS:
 the clean build shows each check passing without them)."""
 import pytest
@@ -13,19 +13,21 @@ from oxladder.blocks.bias import layout as BL
 from oxladder.signoff import drc, lvs
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def bg_built(tmp_path_factory):
     return layout_builds(tmp_path_factory, "bandgap_layout", GL.layout)
 
 
-def test_clean_bandgap_signs_off(bg_built):
-    r = bg_built()
-    m = drc.magic_drc(r["dir"], r["name"])
-    k = drc.klayout_drc(r["gds"], r["name"])
-    v = lvs.lvs_cell(r["dir"], r["name"], r["circuit"])
-    assert m.passed, m.summary()
-    assert k.passed, k.summary()
-    assert v.passed, v.summary()
+def _clean_rows(ci, block):
+    got = {r["measure"]: r for r in ci.rows(block=block, stage="layout")}
+    for name in ("drc_magic_errors", "drc_klayout_errors", "lvs_errors"):
+        assert not got[name]["error"] and got[name]["value"] == 0, got[name]
+    return ci.view(block).layout
+
+
+def test_clean_bandgap_signs_off(ci):
+    """The clean bandgap is `make test`'s run (flow.signoff): its layout rows and placement."""
+    r = _clean_rows(ci, "bandgap")
     assert not r["extra"], r["extra"]
     # every kit device of the generator is in the layout: 25 pnp cells, the 1:24 array
     assert sum(1 for n in r["plan"].cell.placed if n.startswith(("Q1_", "Q2_"))) == 25
@@ -38,19 +40,13 @@ def test_bandgap_faults_caught(bg_built):
     assert not v.passed, v.summary()
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def bias_built(tmp_path_factory):
     return layout_builds(tmp_path_factory, "bias_layout", BL.layout)
 
 
-def test_clean_bias_signs_off(bias_built):
-    r = bias_built()
-    m = drc.magic_drc(r["dir"], r["name"])
-    k = drc.klayout_drc(r["gds"], r["name"])
-    v = lvs.lvs_cell(r["dir"], r["name"], r["circuit"])
-    assert m.passed, m.summary()
-    assert k.passed, k.summary()
-    assert v.passed, v.summary()
+def test_clean_bias_signs_off(ci):
+    r = _clean_rows(ci, "bias")
     assert not r["extra"], r["extra"]       # every device placed by the floorplan
 
 

@@ -4,16 +4,15 @@ Clean layout: zero DRC errors in Magic (drc(full)) and KLayout (sky130A_mr.drc,
 feol+beol), LVS match against the generator's flattened netlist (plus the one
 layout dummy), the resistor row inside a closed p-tap ring, outp/outn metal all
 under the grounded metal3 shield, P and N unit resistors on one centroid, and a
-flattened R+C extraction written.  The dac codesweep bench (tt) on that R+C
-extraction holds INL and DNL to the spec limits (issue 6: routing and
-reference resistance once cost 2.9 LSB of INL here).  Each planted layout fault
-fails its check; leg_2r_open also fails DNL when the codesweep runs on the
-layout's device-level extraction.  About 3 minutes on 2 cores.
+flattened R+C extraction written (the clean ladder: `make test`'s run).  The dac
+codesweep bench (tt) on that R+C extraction holds INL and DNL to the spec limits
+(routing and reference resistance once cost 2.9 LSB of INL here).  Each planted
+layout fault, laid out here, fails its check; leg_2r_open also fails DNL when the
+codesweep runs on the layout's device-level extraction.
 """
 from __future__ import annotations
 
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -32,8 +31,9 @@ pytestmark = need_tools
 RES_GROUP = "66/13"          # res_high_po marker layer: the devices the ring must hold
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def built(tmp_path_factory):
+    """Fault layouts, each built by the one test that plants it (tests run side by side)."""
     return layout_builds(tmp_path_factory, "dac_layout", L.layout)
 
 
@@ -53,18 +53,15 @@ def test_common_centroid():
     assert 0 not in slots
 
 
-def test_clean_ladder_signs_off(built):
-    r = built()
-    m = drc.magic_drc(r["dir"], r["name"])
-    k = drc.klayout_drc(r["gds"], r["name"])
-    v = lvs.lvs_cell(r["dir"], r["name"], r["circuit"])
-    g = _ring(r)
-    s = _shield(r)
-    assert m.passed, m.summary()
-    assert k.passed, k.summary()
-    assert v.passed, v.summary()
-    assert g.passed and g.detail["gates"] == 55, g.summary()
-    assert s.passed, s.summary()
+def test_clean_ladder_signs_off(ci):
+    """The clean ladder is `make test`'s run (flow.signoff): its layout rows, its placement and
+    the R+C extraction its code sweep re-ran on."""
+    got = {x["measure"]: x for x in ci.rows(block="dac", stage="layout")}
+    for name in ("drc_magic_errors", "drc_klayout_errors", "lvs_errors"):
+        assert not got[name]["error"] and got[name]["value"] == 0, got[name]
+    assert got["ring_closed"]["value"] == 1 and got["ring_gates"]["value"] == 55, got["ring_gates"]
+    assert got["shield_ok"]["value"] == 1
+    r = ci.view("dac").layout
     # chain order: every unit of a ladder within reach of its nodes
     assert [u[0] for u in L.chain("p", 8)][:4] == ["rpt1", "rpt0", "rpleg0b", "rpleg0a"]
     # the placed row: P and N units share one centroid (x of the placed cells)
@@ -73,9 +70,11 @@ def test_clean_ladder_signs_off(built):
     nx = [xs[n] for n in r["res_row"] if n.startswith("rn") and "dum" not in n]
     assert len(px) == len(nx) == 25
     assert abs(sum(px) / 25 - sum(nx) / 25) < 1          # internal units (5 nm)
-    x = pex.extract_pex(r["dir"], r["name"], r["ports"])
-    assert x["path"].exists() and x["resistors"] > 100 and x["capacitors"] > 100
-    assert f".subckt {r['name']} {' '.join(r['ports'])}" in x["text"]
+    x = Path(r["dir"]) / f"{r['name']}_pex.spice"
+    text = x.read_text()
+    import re
+    assert len(re.findall(r"^R\S*\s", text, re.M)) > 100 and len(re.findall(r"^C\S*\s", text, re.M)) > 100
+    assert f".subckt {r['name']} {' '.join(r['ports'])}" in text
 
 
 def test_spacing_cut_fails_drc(built):
@@ -98,32 +97,25 @@ def test_ring_gap_fails_ring_check(built):
     assert not _ring(r).passed
 
 
-def test_leg_2r_open_fails_lvs_and_dnl(built, tmp_path):
+def test_leg_2r_open_fails_lvs_and_dnl(built, ci, tmp_path):
     bad = built("leg_2r_open")
     v = lvs.lvs_cell(bad["dir"], bad["name"], bad["circuit"])
     assert not v.passed and any("final result" in x for x in v.reasons), v.summary()
-    # re-simulate (dac codesweep bench, tt): the clean layout's R+C extraction must hold
-    # INL and DNL; the opened leg's device-level extraction must fail DNL
-    inp = Inputs().validate()
-    jobs = dac.benches(inp)
+    # re-simulated (dac codesweep bench, tt): the clean layout's R+C extraction holds INL and
+    # DNL (`make test`'s run, stage pex); the opened leg's device-level extraction fails DNL
     spec = yaml.safe_load((Path(dac.__file__).parents[2] / "spec" / "spec.yaml").read_text())
     rows = spec["rows"]
     lim = {k: next(x for x in rows if x.get("id") == f"dac.{k}")["limit"]["abs_max"] for k in ("inl", "dnl")}
-    clean = built()
-    px = pex.extract_pex(clean["dir"], clean["name"], clean["ports"])
-    runs = []
-    for text in (px["text"], L.extracted_netlist(bad)):
-        b, conds = pex.pex_jobs(jobs, {"dac.spice": text}, only=("codesweep",))[0]
-        tt = [c for c in conds if c.name.startswith("tt")][0]
-        runs.append((b, tt))
-    # one build root each: both runs have the same bench/stage/condition work dir
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        out = list(ex.map(lambda k: run_bench(*runs[k], tmp_path / f"runs{k}"), range(2)))
-    got = [{m.name: m for m in ms} for ms in out]
-    for g in got:
-        assert not any(m.error for m in g.values()), [m.error for m in g.values()]
-    inl, dnl = got[0]["inl_lsb"].value, got[0]["dnl_lsb"].value
+    clean = {x["measure"]: x for x in ci.rows(block="dac", bench="codesweep", stage="pex", corner="tt_27C_1v8")
+             if x["spec_id"] in ("dac.inl", "dac.dnl")}
+    assert set(clean) == {"inl_lsb", "dnl_lsb"} and not any(x["error"] for x in clean.values()), clean
+    inl, dnl = clean["inl_lsb"]["value"], clean["dnl_lsb"]["value"]
     assert abs(inl) <= lim["inl"], f"clean R+C extracted ladder INL {inl} LSB > {lim['inl']}"
     assert abs(dnl) <= lim["dnl"], f"clean R+C extracted ladder DNL {dnl} LSB > {lim['dnl']}"
-    opened = got[1]["dnl_lsb"].value
+    b, conds = pex.pex_jobs(dac.benches(Inputs().validate()), {"dac.spice": L.extracted_netlist(bad)},
+                            only=("codesweep",))[0]
+    tt = [c for c in conds if c.name.startswith("tt")][0]
+    got = {m.name: m for m in run_bench(b, tt, tmp_path)}
+    assert not any(m.error for m in got.values()), [m.error for m in got.values()]
+    opened = got["dnl_lsb"].value
     assert abs(opened) > lim["dnl"], f"opened 2R leg: DNL {opened} LSB within {lim['dnl']}"

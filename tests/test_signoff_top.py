@@ -7,10 +7,11 @@ and the sign-off stage gives drc/lvs/area rows.  Planted faults, each caught:
 spacing_cut (metal4 0.1 um from the vss ring: both DRCs), net_short (outp and outn
 tracks joined: LVS), route_open (the bias block's ibg pin off its track: LVS).
 
-One clean build per module (blocks + top); the fault builds reuse its block layouts.
-The module took 165-190 s wall, about 175 CPU-s, on the shared machine (2026-12-16).  The module's tests run on one xdist worker (xdist_group; make test
-uses --dist loadgroup)."""
+The clean top is `make test`'s run (build/ci, laid out with the blocks' own sign-off layouts);
+each fault build here reuses its block layouts (read only), so the fault tests run side by
+side."""
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -18,9 +19,8 @@ from oxladder.blocks.top import layout as TL
 from oxladder.blocks.top import signoff as TS
 from oxladder.signoff import drc, lvs, stage
 
-pytestmark = [pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen")),
-                                 reason="layout tools missing"),
-              pytest.mark.xdist_group("top_layout")]
+pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen")),
+                                reason="layout tools missing")
 
 
 def test_floorplan_two_shelves_without_overlap():
@@ -68,21 +68,25 @@ def test_track_rows_shared_only_when_apart():
     assert tracks["b"][0] < tracks["a"][0]
 
 
-@pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    return TS.view(tmp_path_factory.mktemp("top_layout") / "clean", None)
+@pytest.fixture
+def clean(ci):
+    """The routed top of `make test`'s run (flow.signoff lays its blocks out first)."""
+    return ci.view("top")
 
 
-def test_clean_top_signed_off(clean):
+def test_clean_top_signed_off(clean, ci):
     v = clean
-    rows = {r.name: r for r in stage.judge(v, "top", log=lambda *_: None)}
+    rows = {r["measure"]: r for r in ci.rows(block="top", stage="layout")}
     assert set(rows) == {"drc_magic_errors", "drc_klayout_errors", "lvs_errors", "area_mm2"}
     for name, r in rows.items():
-        assert not r.error, (name, r.error)
-    assert rows["drc_magic_errors"].values == [0]
-    assert rows["drc_klayout_errors"].values == [0]
-    assert rows["lvs_errors"].values == [0]
-    assert rows["area_mm2"].values == [pytest.approx(v.area_um2 * 1e-6)]
+        assert not r["error"], (name, r["error"])
+    assert rows["drc_magic_errors"]["value"] == 0
+    assert rows["drc_klayout_errors"]["value"] == 0
+    assert rows["lvs_errors"]["value"] == 0
+    assert rows["area_mm2"]["value"] == pytest.approx(v.area_um2 * 1e-6)
+    # the top reused the blocks' own sign-off layouts (each laid out once in the run)
+    for blk in ("bandgap", "bias", "opamp", "dac"):
+        assert Path(v.blocks[blk]["dir"]).resolve() == (ci.build / "layout" / blk).resolve(), blk
     # the LVS compared the blocks as sub-circuits, with the top's pins
     report = (v.dir / f"lvs_{v.cell}.out").read_text()
     for blk in ("oxl_bandgap", "oxl_bias", "oxl_opamp", "dac8"):

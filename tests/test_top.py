@@ -1,8 +1,8 @@
 """Top-level chain: bandgap, bias, reference drivers, ladder and output buffer together.
 
-In `make test` the chain runs at typical only (tt_27C_1v8: the code sweep alone is about
-3 CPU-minutes a condition); `make` runs it at every corner. The code sweep, the step and the
-noise run on the whole chain through oxladder.flow.simulate; every top row is judged against the
+In `make test` the chain runs at typical only (tt_27C_1v8: tests/cases/ci_short.yaml, run once
+before pytest); `make` runs it at every corner. The code sweep, the step and the noise run on
+the whole chain through oxladder.flow.simulate; every top row is judged against the
 spec table (the verdicts are asserted in test_top_rows_pass), a planted DAC fault
 (leg_2r_open, passed through the top generator) must fail DNL on the whole chain, and a chain
 left in its zero state (bandgap start-up leg removed) must make the code sweep an ERROR.
@@ -67,11 +67,10 @@ def test_faults_pass_through():
 
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    out = tmp_path_factory.mktemp("top_nominal")
-    inp = Inputs(form="short", corners=["tt"]).validate()
-    flow.simulate(inp, out, ["top"], out / "results.json", workers=2)
-    return flow.load_results(out / "results.json")
+def nominal(ci):
+    """`make test`'s run (its plan runs the chain at tt_27C_1v8 only), the top's schematic rows."""
+    return {"planned": [p for p in ci.data["planned"] if p["block"] == "top" and p["stage"] == "sch"],
+            "rows": ci.rows(block="top", stage="sch")}
 
 
 def _lines(data):

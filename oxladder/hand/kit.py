@@ -17,12 +17,11 @@ import json
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from ..runner import fill_deck, kit_lib, kit_spinit, scan_log, parse_results
+from ..runner import ToolFault, fill_deck, lib_line, run_ngspice, scan_log, parse_results
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).with_name("decks")
@@ -55,10 +54,11 @@ def _run(name: str, deck_text: str) -> tuple[str, Path]:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    shutil.copy(kit_spinit(), work / ".spiceinit")
     (work / "deck.spice").write_text(deck_text)
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True,
-                       timeout=600)
+    try:
+        p = run_ngspice("deck.spice", work, dict(block="hand", bench=name, stage="kit", cond="tt"))
+    except ToolFault as e:
+        raise KitError(f"{name}: {e}")
     log = p.stdout + "\n" + p.stderr
     (work / "ngspice.log").write_text(log)
     err = scan_log(log) or (f"ngspice exit code {p.returncode}" if p.returncode else "")
@@ -97,7 +97,7 @@ def mismatch_deck(seeds: int = MC_SEEDS) -> str:
         meas += [f"  let dr{k}[run] = i(vmb{k}) / i(vma{k}) - 1", f"  let ra{k}[run] = 1 / i(vma{k})"]
         prints += ["let k = 0", "while k < n", f"  let a = dr{k}[k]", f"  let b = ra{k}[k]",
                    f"  echo RESULT dr{k} $&a", f"  echo RESULT r{k} $&b", "  let k = k + 1", "end"]
-    subs = {"LIB": f".lib {kit_lib()} tt_mm", "TEMP": "27", "VDD": "1.8", "SEEDS": str(seeds),
+    subs = {"LIB": lib_line("tt_mm"), "TEMP": "27", "VDD": "1.8", "SEEDS": str(seeds),
             "RES": "\n".join(res), "VECTORS": "\n".join(vecs), "MEASURES": "\n".join(meas),
             "PRINTS": "\n".join(prints)}
     subs.update({k: f"{v:g}" for k, v in MOS_PAIR.items()})
@@ -150,7 +150,7 @@ def noise_deck() -> str:
         noises += [f"noise v(o{k}) vg{k} dec 10 1k 1g", f"setplot noise{2 * k + 1}",
                    f"wrdata noise{k}.txt inoise_spectrum"]
     return fill_deck((DECKS / "noise.spice").read_text(), {
-        "LIB": f".lib {kit_lib()} tt", "TEMP": "27", "VDD": "1.8", "DEVICES": "\n".join(devs),
+        "LIB": lib_line("tt"), "TEMP": "27", "VDD": "1.8", "DEVICES": "\n".join(devs),
         "OPS": "\n".join(ops), "NOISES": "\n".join(noises)})
 
 
@@ -192,7 +192,7 @@ def pnp_vbe(n: int = 8, ie: float = 1e-6) -> dict:
     """Vbe of one and of n parallel pnp_05v5_W3p40 over -40..125 C (1 C steps), at a fixed
     and at a PTAT emitter current (ie at 27 C), tt."""
     deck = fill_deck((DECKS / "pnp_vbe.spice").read_text(), {
-        "LIB": f".lib {kit_lib()} tt", "N": str(n), "IE": f"{ie:g}"})
+        "LIB": lib_line("tt"), "N": str(n), "IE": f"{ie:g}"})
 
     def go():
         out, work = _run(f"pnp_vbe_{n}", deck)

@@ -10,12 +10,13 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import guards
+from ..runner import ToolFault, run_tool
 from .magic import pdk_root, run_magic
 
 
@@ -105,15 +106,17 @@ def klayout_drc(gds: Path, cell: str, threads: int | None = None, workdir: Path 
     report = workdir / f"{cell}_klayout.lyrdb"
     if report.exists():
         report.unlink()
-    thr = threads or max(1, min(2, os.cpu_count() or 1))
+    thr = threads or 1          # one thread per job: the callers run jobs side by side
     cmd = ["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
            "-rd", f"thr={thr}"]
     t0 = time.monotonic()
     try:
-        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        return DrcResult("klayout", cell, -1, problem="timed out", seconds=time.monotonic() - t0)
+        p = run_tool(cmd, workdir, guards.KLAYOUT_S, dict(block="layout", bench=f"klayout_drc_{cell}",
+                                                         stage="klayout", cond=workdir.name),
+                     priority=guards.LAYOUT_PRIORITY)
+    except ToolFault as e:
+        return DrcResult("klayout", cell, -1, problem=str(e), seconds=time.monotonic() - t0)
     (workdir / f"{cell}_klayout.log").write_text(p.stdout + "\n" + p.stderr)
     dt = time.monotonic() - t0
     if not report.exists():

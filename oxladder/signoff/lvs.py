@@ -11,11 +11,12 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import guards
+from ..runner import ToolFault, run_tool
 from .magic import pdk_root, run_magic
 
 
@@ -112,10 +113,14 @@ def netgen_lvs(lay_spice: Path, lay_top: str, sch_spice: Path, sch_top: str, wor
     if not reasons:
         cmd = ["netgen", "-batch", "lvs", f"{Path(lay_spice).resolve()} {lay_top}",
                f"{Path(sch_spice).resolve()} {sch_top}", str(netgen_setup()), str(out_txt), "-json"]
-        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=1200,
-                           stdin=subprocess.DEVNULL)
-        (workdir / f"{name}.log").write_text(p.stdout + "\n" + p.stderr)
-        reasons = judge(out_txt, out_json)
+        try:
+            p = run_tool(cmd, workdir, guards.NETGEN_S, dict(block="layout", bench=name, stage="netgen",
+                                                            cond=workdir.name),
+                     priority=guards.LAYOUT_PRIORITY)
+            (workdir / f"{name}.log").write_text(p.stdout + "\n" + p.stderr)
+            reasons = judge(out_txt, out_json)
+        except ToolFault as e:
+            reasons = [str(e)]
     return LvsResult(lay_top, not reasons, reasons, str(out_txt), time.monotonic() - t0)
 
 

@@ -20,7 +20,8 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
+from .. import guards
+from ..runner import run_tool
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,7 +46,7 @@ class MagicError(RuntimeError):
     pass
 
 
-def run_magic(tcl: str, workdir: Path, name: str = "run", timeout: float = 600) -> str:
+def run_magic(tcl: str, workdir: Path, name: str = "run") -> str:
     """Run one Tcl script in Magic batch mode in ``workdir``; return stdout+stderr.
 
     The script is wrapped so that a Tcl error anywhere prints MAGIC_TCL_ERROR
@@ -60,9 +61,9 @@ def run_magic(tcl: str, workdir: Path, name: str = "run", timeout: float = 600) 
                "puts MAGIC_SCRIPT_DONE\nquit -noprompt\n")
     script = workdir / f"{name}.tcl"
     script.write_text(wrapped)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), script.name],
-                       cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                       timeout=timeout)
+    p = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), script.name], workdir,
+                 guards.MAGIC_S, dict(block="layout", bench=name, stage="magic", cond=workdir.name),
+                 priority=guards.LAYOUT_PRIORITY)
     log = p.stdout + "\n" + p.stderr
     (workdir / f"{name}.log").write_text(log)
     if "MAGIC_TCL_ERROR" in log:

@@ -1,8 +1,10 @@
 """A PNG of a layout, drawn by KLayout in batch mode."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
+
+from .. import guards
+from ..runner import run_tool
 
 
 def png(gds: Path, out_png: Path, size: int = 500) -> Path:
@@ -19,7 +21,8 @@ def png(gds: Path, out_png: Path, size: int = 500) -> Path:
         "lv.zoom_fit()\n"
         f"lv.save_image({str(out_png)!r}, {size}, {size})\n")
     try:
-        p = subprocess.run(["klayout", "-b", "-r", str(script)], capture_output=True, text=True, timeout=300)
+        p = run_tool(["klayout", "-b", "-r", str(script)], out_png.parent, guards.KLAYOUT_S,
+                     dict(block="layout", bench="render", stage="klayout", cond=out_png.stem))
     finally:
         script.unlink(missing_ok=True)
     if p.returncode != 0 or not out_png.exists():

@@ -14,9 +14,11 @@ writer that drew it:
 from __future__ import annotations
 
 import json
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .. import guards
+from ..runner import run_tool
 
 _RING = r'''
 import pya, json
@@ -109,7 +111,9 @@ def _run(script: str, tag: str, workdir: Path, **rd) -> dict:
     cmd = ["klayout", "-b", "-r", str(f)]
     for k, v in rd.items():
         cmd += ["-rd", f"{k}={v}"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    p = run_tool(cmd, workdir, guards.KLAYOUT_S, dict(block="layout", bench=f"{tag}_check", stage="klayout",
+                                                     cond=workdir.name),
+                     priority=guards.LAYOUT_PRIORITY)
     key = {"ring": "RINGJSON ", "shield": "SHIELDJSON "}[tag]
     for line in p.stdout.splitlines():
         if line.startswith(key):

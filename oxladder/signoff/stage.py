@@ -55,6 +55,7 @@ class View:
     bench_faults: tuple = ()    # the planted faults the block's benches (generator) know
     floorplan_only: str = ""    # non-empty: a floorplan, not signed off (the reason); judge()
                                 # then gives only the area, and only if both DRCs are clean
+    layout: dict | None = None  # the layout writer's own result (other blocks' views reuse it)
 
 
 def whole_cell_view(layout_mod, generator_mod, outdir, inputs, faults=()) -> View:
@@ -66,7 +67,7 @@ def whole_cell_view(layout_mod, generator_mod, outdir, inputs, faults=()) -> Vie
     gen_faults = [f for f in faults if f in generator_mod.FAULTS]
     target = None if gen_faults else PexTarget(circ.name, list(circ.ports))
     return View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"], area_um2=r["area_um2"],
-                pex=target, bench_faults=tuple(gen_faults))
+                pex=target, bench_faults=tuple(gen_faults), layout=r)
 
 
 def substitute_subckt(netlist: str, subckt: str, replacement: str) -> str:
@@ -110,6 +111,8 @@ def judge(view: View, block: str, log=print) -> list[Measurement]:
         g = rings.check_ring(view.gds, view.cell, ring["region_um"], group=ring.get("group", ""))
         log(f"[signoff] {block}: {g.summary()}")
         m("ring_closed" if i == 0 else f"ring{i}_closed", 1 if g.passed else 0)
+        # what the ring holds (gates, or devices of its group): no spec row, the tests read it
+        m("ring_gates" if i == 0 else f"ring{i}_gates", g.detail.get("gates", 0))
     for i, s in enumerate(view.shields):
         g = rings.check_shield(view.gds, view.cell, s["nets"], shield_net=s.get("net", "vss"))
         log(f"[signoff] {block}: {g.summary()}")
@@ -149,7 +152,7 @@ def extract(view: View) -> str:
 
 # The KLU solver: with thousands of parasitic resistors the default sparse solver needs
 # gmin stepping at every operating point (the extracted ladder's code sweep at
-# ff_m40C_1v98 ran past the 30-minute bench timeout); KLU gives the same figures at tt
+# ff_m40C_1v98 ran 30 minutes without an answer); KLU gives the same figures at tt
 # to 6 digits (0.0819677 / 0.162442 LSB).  ngspice 45 has no .noise under KLU, so a
 # deck with a noise analysis keeps the default solver.
 KLU = "* extracted netlist: solve with KLU\n.options klu\n"

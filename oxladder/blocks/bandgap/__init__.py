@@ -51,10 +51,10 @@ def benches(inputs, faults=()):
     out = []
     for name in ("tempsweep", "startup", "supply"):
         b = Bench(BLOCK, name, BENCH_DIR / f"{name}.spice", netlist, MEASURES[name],
-                  params={"VIBG": VIBG, **PARAMS[name]}, timeout=1800)
+                  params={"VIBG": VIBG, **PARAMS[name]})
         out.append((b, sweep_conds if name == "tempsweep" else conds))
     # Monte Carlo: global process + mismatch ("mc" section, MC_MM_SWITCH=1)
     b = Bench(BLOCK, "tempsweep_mc", BENCH_DIR / "tempsweep_mc.spice", netlist, MEASURES["tempsweep_mc"],
-              params={"VIBG": VIBG, **PARAMS["tempsweep_mc"]}, timeout=1800)
+              params={"VIBG": VIBG, **PARAMS["tempsweep_mc"]})
     out.append((b, [mc_set(inputs.seeds, kind="mcp")]))
     return out

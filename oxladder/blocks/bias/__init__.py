@@ -36,7 +36,7 @@ def benches(inputs, faults=()):
                 "bias.spice": emit(generate(inputs, my_faults))[1]}
     params = {"VIOP": VIOP, "IOP_UA": hand.K_OP * hand.I_IN * 1e6}
     out = [(Bench(BLOCK, "currents", BENCH_DIR / "currents.spice", netlists, MEASURES["currents"],
-                  params=params, timeout=1800), inputs.conditions())]
+                  params=params), inputs.conditions())]
     from oxladder.blocks.opamp import generate as opamp, subckt_name
     from oxladder.blocks.opamp import hand as opamp_hand
     op_faults = tuple(f for f in faults if f in __import__(
@@ -45,8 +45,8 @@ def benches(inputs, faults=()):
     out.append((Bench(BLOCK, "opamp_biased", BENCH_DIR / "opamp_biased.spice", nets_op,
                       MEASURES["opamp_biased"],
                       params={"VCM": opamp_hand.VCM, "CL": f"{inputs.load_pf:g}p",
-                              "SUBCKT": subckt_name(op_faults)}, timeout=1800),
+                              "SUBCKT": subckt_name(op_faults)}),
                 inputs.conditions()))
     out.append((Bench(BLOCK, "currents_mc", BENCH_DIR / "currents_mc.spice", netlists, MEASURES["currents_mc"],
-                      params=params, timeout=900), [mc_set(inputs.seeds, kind="mcp")]))
+                      params=params), [mc_set(inputs.seeds, kind="mcp")]))
     return out

@@ -57,9 +57,9 @@ def benches(inputs, faults=()):
     out = []
     sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "monotonic", "fs_vpp", "cm_dev_mv"]
 
-    def bench(name, measures, timeout=1800.0):
+    def bench(name, measures):
         p = dict(common)
-        return Bench("dac", name, BENCH_DIR / f"{name}.spice", nets, measures, p, timeout)
+        return Bench("dac", name, BENCH_DIR / f"{name}.spice", nets, measures, p)
 
     out.append((bench("codesweep", sweep), conds))
     out.append((bench("codesweep_mc", ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb"]),

@@ -26,7 +26,6 @@ the table to the measurement.
 from __future__ import annotations
 
 import math
-import subprocess
 import tempfile
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -328,7 +327,7 @@ def report(inputs=None) -> str:
 
 # ---------------------------------------------------------------------------
 PAIR_DECK = """* res_high_po pair mismatch, single library load
-.lib {lib} tt_mm
+{lib}
 .temp 27
 i1 0 a 100u
 i2 0 b 100u
@@ -357,7 +356,7 @@ echo RESULT sigma $&s12
 """
 
 RON_DECK = """* switch on-resistance per um of width, tt, L=0.15, |Vgs| = 1.4 V, 10 uA
-.lib {lib} tt
+{lib}
 .temp 27
 vrn rn 0 0.4
 vrp rp 0 1.4
@@ -377,21 +376,19 @@ echo RESULT ronp $&ronp
 """
 
 
-def _ngspice(text):
-    from oxladder.runner import kit_spinit, parse_results
-    import shutil
+def _ngspice(text, name):
+    from oxladder.runner import parse_results, run_ngspice
     with tempfile.TemporaryDirectory() as td:
-        shutil.copy(kit_spinit(), Path(td) / ".spiceinit")
         (Path(td) / "d.spice").write_text(text)
-        p = subprocess.run(["ngspice", "-b", "d.spice"], cwd=td, capture_output=True, text=True, timeout=300)
+        p = run_ngspice("d.spice", Path(td), dict(block="dac", bench=name, stage="hand", cond="tt"))
     return parse_results(p.stdout)
 
 
 def measure(width="1p41", l=10.0, n=200):
     """Re-measure the pair sigma (tt_mm, n seeds, one load) and the switch Ron (tt) in ngspice."""
-    from oxladder.runner import kit_lib
-    r = _ngspice(PAIR_DECK.format(lib=kit_lib(), w=width, l=l, n=n))
-    q = _ngspice(RON_DECK.format(lib=kit_lib()))
+    from oxladder.runner import lib_line
+    r = _ngspice(PAIR_DECK.format(lib=lib_line("tt_mm"), w=width, l=l, n=n), "pair_mismatch")
+    q = _ngspice(RON_DECK.format(lib=lib_line("tt")), "switch_ron")
     return {"sigma_pair": r["sigma"][0], "ron_n_w": q["ronn"][0], "ron_p_w": q["ronp"][0]}
 
 

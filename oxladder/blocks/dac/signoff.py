@@ -25,4 +25,4 @@ def view(outdir, inputs, faults=()) -> View:
     return View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"], area_um2=r["area_um2"],
                 rings=[{"region_um": [c * GRID_UM for c in r["ring"]], "group": RES_GROUP}],
                 shields=[{"nets": ["outp", "outn"], "net": "vss"}], pex=target,
-                bench_faults=tuple(f for f in faults if f in generator.FAULTS))
+                bench_faults=tuple(f for f in faults if f in generator.FAULTS), layout=r)

@@ -74,8 +74,6 @@ from __future__ import annotations
 import json
 import math
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
@@ -130,14 +128,13 @@ _FB: dict = {}
 def _fallback_tables(corner="tt"):
     if corner in _FB:
         return _FB[corner]
-    from oxladder.runner import fill_deck, kit_lib, kit_spinit
+    from oxladder.runner import fill_deck, lib_line, run_ngspice
     d = ROOT / "build" / "opamp" / "gmid_fallback" / corner
     path = d / "tables.json"
     if path.exists():
         _FB[corner] = json.loads(path.read_text())
         return _FB[corner]
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_spinit(), d / ".spiceinit")
     devs, saves, vecs = [], [], []
     for i, L in enumerate(_FB_L):
         devs.append(f"xn{i} dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l={L}")
@@ -148,10 +145,10 @@ def _fallback_tables(corner="tt"):
                 saves.append("save " + v)
                 vecs.append(v)
     deck = fill_deck((HERE / "_gmid_fallback.spice").read_text(), {
-        "LIB": f".lib {kit_lib()} {corner}", "DEVICES": "\n".join(devs),
+        "LIB": lib_line(corner), "DEVICES": "\n".join(devs),
         "SAVES": "\n".join(saves), "VECS": " ".join(vecs)})
     (d / "deck.spice").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, capture_output=True, timeout=300)
+    run_ngspice("deck.spice", d, dict(block="opamp", bench="gmid_fallback", stage="hand", cond=corner))
     lines = (d / "sweep.txt").read_text().splitlines()
     names = lines[0].split()
     data = np.loadtxt(lines[1:])

@@ -26,4 +26,4 @@ def view(outdir, inputs, faults=()) -> View:
     target = None if gen_faults else PexTarget(generator.subckt_name(()), list(generator.PORTS), PEX_BENCHES)
     return View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["circuit"], area_um2=r["area_um2"],
                 rings=[{"region_um": [c * GRID_UM for c in r["ring"]]}], pex=target,
-                bench_faults=tuple(gen_faults))
+                bench_faults=tuple(gen_faults), layout=r)

@@ -85,7 +85,7 @@ def benches(inputs, faults=()):
     sweep = ["inl_lsb", "dnl_lsb", "inl_bestfit_lsb", "dnl_bestfit_lsb", "monotonic", "static_drift_lsb",
              "fs_vpp", "cm_dev_mv", "out_cm_v", "refp_v", "refn_v", "refp_var_mv", "refn_var_mv", "vbg_v",
              "vbg_min_v", "vbg_max_v", "vref_ok"]
-    out.append((Bench(BLOCK, "codesweep", BENCH_DIR / "codesweep.spice", nets, sweep, p, 1800.0), conds))
+    out.append((Bench(BLOCK, "codesweep", BENCH_DIR / "codesweep.spice", nets, sweep, p), conds))
 
     # ---- step: the DAC deck, full scale and major carry ------------------------------------
     T0, T1 = "20n", "20.1n"
@@ -103,7 +103,7 @@ def benches(inputs, faults=()):
               LSB=2 * dh.design(inputs).vref / 2 ** N)
     out.append((Bench(BLOCK, "step", DAC_BENCH / "step.spice", nets,
                       ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "out_cm_err_mv",
-                       "fs_final_v"], bp, 1800.0), conds))
+                       "fs_final_v"], bp), conds))
 
     # ---- noise: at mid code and at full scale (the reference's noise reaches the output only
     # away from mid scale); this block's noise.spice on the top cell -------------------------
@@ -114,5 +114,5 @@ def benches(inputs, faults=()):
             for i in range(N))
         out.append((Bench(BLOCK, name, BENCH_DIR / "noise.spice", nets,
                           ["noise_uvrms", "out_cm_err_mv", "vbg_v", "refp_v", "refn_v", "vod_v"],
-                          q, 1800.0), conds))
+                          q), conds))
     return out

@@ -383,17 +383,18 @@ def glue_layout(outdir: Path, inputs=None, band_w: int = None,
     return res
 
 
-def _block_layouts(root: Path, inputs) -> dict:
-    """{key: layout result} of every block, each built by its own writer."""
+BLOCK_KEYS = ("bandgap", "bias", "opamp", "dac", "glue")
+
+
+def _block_layouts(root: Path, inputs, skip=()) -> dict:
+    """{key: layout result} of every block (but those in ``skip``), each built by its own writer."""
     from oxladder.blocks.bandgap import layout as BG
     from oxladder.blocks.bias import layout as BI
     from oxladder.blocks.dac import layout as DL
     from oxladder.blocks.opamp import layout as OL
-    return {"bandgap": BG.layout(root / "bandgap", inputs),
-            "bias": BI.layout(root / "bias", inputs),
-            "opamp": OL.layout(root / "opamp", inputs),
-            "dac": DL.layout(root / "dac", inputs),
-            "glue": glue_layout(root / "glue", inputs)}
+    writers = {"bandgap": BG.layout, "bias": BI.layout, "opamp": OL.layout, "dac": DL.layout,
+               "glue": glue_layout}
+    return {k: writers[k](root / k, inputs) for k in BLOCK_KEYS if k not in skip}
 
 
 def instances(circ, blocks: dict, inputs=None) -> dict:
@@ -630,8 +631,12 @@ def layout(outdir: Path, inputs=None, faults=(), name=None, blocks: dict | None 
             f.unlink()
     circ = generator.generate(inputs)
     name = name or circ.name
-    built_here = not blocks
-    blocks = blocks or _block_layouts(outdir / "blocks", inputs)
+    # the glue is the top's own: chosen here (band width on the whole outline) unless a
+    # previous top result's blocks, glue included, are handed in
+    built_here = not blocks or "glue" not in blocks
+    blocks = dict(blocks or {})
+    if set(BLOCK_KEYS) - set(blocks):
+        blocks = {**_block_layouts(outdir / "blocks", inputs, skip=set(blocks)), **blocks}
     _gather(outdir, blocks)
     inst_cell = instances(circ, blocks, inputs)
     bb = _bboxes(outdir, sorted(set(inst_cell.values())))

@@ -11,7 +11,7 @@ R+C extraction (devices, wiring resistance and capacitance) at PEX_CONDITIONS, w
 wiring resistor below R_MIN ohm shorted first (pex.reduce_rc; a resistor between two ports
 stays; parallel capacitors summed).  Why reduced: the unreduced netlist (27.6 k R, 12.4 k C,
 about 8 s to extract) did not simulate: at tt the step bench's transient operating point
-failed ("timestep too small") under KLU and ran past the 30-minute bench timeout without it
+failed ("timestep too small") under KLU and ran 30 minutes without an answer without it
 (2026-12-16, earlier layout); on this layout it was still running after 11.8 CPU-minutes,
 against 7.4 for the 1-ohm netlist (stopped, 2026-12-16).  Shorting the sub-ohm pieces (2.8 k
 vias, contacts and short metal pieces) leaves 24.8 k R and 10.0 k C; the step figures at tt
@@ -34,9 +34,16 @@ R_MIN = 1.0             # ohm: wiring resistors below it are shorted (pex.reduce
 PEX_CONDITIONS = ("tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98")
 
 
-def view(outdir, inputs, faults=(), blocks=None) -> View:
-    """``blocks``: block layouts already built for the same inputs (tests reuse them)."""
-    r = L.layout(outdir, inputs, tuple(f for f in faults if f in L.FAULTS), blocks=blocks)
+# the blocks laid out as sub-cells: the flow lays them out first and hands their views in
+USES = ("bandgap", "bias", "opamp", "dac")
+
+
+def view(outdir, inputs, faults=(), blocks=None, built=None) -> View:
+    """``blocks``: block layouts already built for the same inputs (tests reuse them);
+    ``built``: the flow's views of the blocks in USES (their layouts are reused)."""
+    if blocks is None and built:
+        blocks = {k: v.layout for k, v in built.items() if v is not None and v.layout is not None}
+    r = L.layout(outdir, inputs, tuple(f for f in faults if f in L.FAULTS), blocks=blocks or None)
     circ = r["circuit"]
     full = getattr(inputs, "form", "short") == "full"
     # a generator fault has no layout: the layout is clean, so its extraction would not
@@ -45,6 +52,6 @@ def view(outdir, inputs, faults=(), blocks=None) -> View:
     target = PexTarget(circ.name, list(circ.ports), benches=PEX_BENCHES, rmin=R_MIN,
                        conditions=PEX_CONDITIONS) if full and not gen_faults else None
     v = View(dir=r["dir"], cell=r["name"], gds=r["gds"], circuit=r["lvs_circuit"], area_um2=r["area_um2"],
-             pex=target, bench_faults=tuple(gen_faults))
+             pex=target, bench_faults=tuple(gen_faults), layout=r)
     v.blocks = r["blocks"]      # the block layouts built for it (tests reuse them)
     return v
