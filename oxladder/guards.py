@@ -2,28 +2,31 @@
 
 Every run ends on counts (ngspice iteration and stepping limits, tstep/tmax, numbers of
 codes, samples and corners; Magic, netgen and KLayout end when their script does).  A
-hang guard only stops a tool that has stopped making progress: each is the smaller of
-ten times the longest run of that tool measured on two cores and that stage's share of
-the 45-minute `make test` budget.  Hitting one is a tool fault, reported with its
-command (runner.ToolFault), never a figure and never a pass.
+hang guard only stops a tool that has stopped making progress: each is the smaller of ten
+times the longest run of that tool measured in `make test` on two cores and that stage's
+share of the 45-minute budget, and never below a minute (a process start on a loaded
+machine).  Hitting one is a tool fault, reported with its command (runner.ToolFault), never
+a figure and never a pass.
 
-Longest runs measured on 2 cores (taskset -c 0,1, `make test`, 2026-12-16): see the
-figures beside each guard; the budget shares are of the 2700 s that CI may use.
+Longest runs in `taskset -c 0,1 make test` on a clean clone (2026-12-16): ngspice 210 s (the
+extracted ladder's code sweep, sparse solver; 661 s with KLU), Magic 16 s (the top's LVS
+extraction), KLayout 27 s (the top's full DRC deck), netgen 0.2 s.
 """
 from __future__ import annotations
 
 BUDGET_S = 2700.0
+FLOOR_S = 60.0
 
-# ngspice: the longest bench run is the extracted ladder's code sweep (R+C, 256 codes).
-NGSPICE_S = min(10 * 180.0, 0.5 * BUDGET_S)
-# Magic: a layout build, extraction or DRC of the routed top.
-MAGIC_S = min(10 * 60.0, 0.25 * BUDGET_S)
-# KLayout: the kit's full DRC deck on the routed top; ring/shield checks and pictures.
-KLAYOUT_S = min(10 * 60.0, 0.25 * BUDGET_S)
-# netgen: LVS of the routed top.
-NETGEN_S = min(10 * 30.0, 0.25 * BUDGET_S)
-# a tool's --version at start-up
-VERSION_S = 30.0
+
+def _guard(longest_2core_s: float, share: float) -> float:
+    return max(FLOOR_S, min(10 * longest_2core_s, share * BUDGET_S))
+
+
+NGSPICE_S = _guard(210.0, 0.5)      # 2100 s vs 1350 s: 1350 s
+MAGIC_S = _guard(16.0, 0.25)        # 160 s
+KLAYOUT_S = _guard(27.0, 0.25)      # 270 s
+NETGEN_S = _guard(0.2, 0.25)        # 60 s (floor)
+VERSION_S = FLOOR_S                 # a tool's --version at start-up
 
 # Layout tools (Magic, KLayout, netgen) go before simulations: a block's extracted re-runs
 # and the top's layout wait on them.
@@ -33,7 +36,7 @@ LAYOUT_PRIORITY = 1e9
 # CPU-seconds of the longest run of each bench in `make test`'s run (8-core machine,
 # 2026-12-16); a scheduling hint, never a figure.  Unknown benches count 5.
 EXPECTED_CPU_S = {
-    ("dac", "codesweep", "pex"): 956,
+    ("dac", "codesweep", "pex"): 210,
     ("opamp", "loopgain", "pex"): 61,
     ("opamp", "slew", "pex"): 48,
     ("top", "codesweep", "sch"): 45,

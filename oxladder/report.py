@@ -44,7 +44,7 @@ def tool_versions() -> dict:
                       ("netgen", ["netgen", "-batch", "quit"]), ("klayout", ["klayout", "-v"])):
         try:
             with tempfile.TemporaryDirectory() as td:
-                p = run_tool(cmd, Path(td), guards.VERSION_S)
+                p = run_tool(cmd, Path(td), guards.VERSION_S, dict(block="tools", bench="version", stage="report", cond=name))
             txt = (p.stdout + p.stderr)
             m = re.search(r"(ngspice-\d+|\d+\.\d+[.\d]*)", txt)
             out[name] = m.group(1) if m else txt.strip().splitlines()[0][:40]

@@ -280,6 +280,7 @@ class Measurement:
     values: list                    # one per sample (MC) or a single value
     error: str = ""
     workdir: str = ""
+    seconds: float = 0.0            # the ngspice run's own wall time (not its wait for a slot)
 
     @property
     def value(self):
@@ -447,7 +448,10 @@ def _run_bench_in(bench: Bench, cond: Condition, work: Path) -> list[Measurement
     err = scan_log(log)
     if not err and p.returncode != 0:
         err = f"ngspice exit code {p.returncode}"
-    return rows(parse_results(p.stdout), err)
+    out = rows(parse_results(p.stdout), err)
+    for m in out:
+        m.seconds = p.wall_s
+    return out
 
 
 def usable_cores() -> int:
@@ -467,6 +471,7 @@ class Progress:
         self.t0 = time.monotonic()
 
     def report(self, bench: Bench, cond: Condition, ms: list, dt: float):
+        dt = ms[0].seconds if ms and ms[0].seconds else dt
         with self.lock:
             self.done += 1
             bad = sum(1 for m in ms if m.error)

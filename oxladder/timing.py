@@ -28,8 +28,10 @@ def summary(runs: list[dict], wall_s: float | None = None, slowest: int = 10) ->
     lines.append(f"tool runs: {len(runs)}, {cpu_all / 60:.1f} CPU-minutes in all")
     groups: dict = {}
     for r in runs:
-        if r.get("tool") != "ngspice":
+        if r.get("tool") in ("magic", "klayout", "netgen"):
             key = ("layout tools", r.get("tool", "?"))
+        elif r.get("tool") != "ngspice":
+            key = ("other tools", r.get("tool", "?"))
         else:
             key = (r.get("block", "?"), r.get("stage", "?"))
         g = groups.setdefault(key, [0, 0.0])

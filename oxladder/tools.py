@@ -35,7 +35,8 @@ def need(*tools: str) -> dict:
             from .runner import ToolFault, run_tool
             try:
                 with tempfile.TemporaryDirectory() as td:
-                    out = run_tool([exe, "--version"], Path(td), guards.VERSION_S).stdout
+                    out = run_tool([exe, "--version"], Path(td), guards.VERSION_S,
+                                   dict(block="tools", bench="version", stage="start", cond=t)).stdout
             except (OSError, ToolFault):
                 out = ""
             m = re.search(r"ngspice-(\d+)", out)

@@ -138,10 +138,16 @@ def test_non_converging_deck_ends_on_counts(tmp_path):
     assert guards.NGSPICE_S >= 60
 
 
-def test_hang_guard_is_a_tool_fault(tmp_path):
+def test_hang_guard_is_a_tool_fault(tmp_path, monkeypatch):
+    """A run that hits its hang guard is killed and raised as a tool fault naming the command
+    (kept out of make test's run log: it is planted)."""
+    import time
     from oxladder.runner import ToolFault, run_tool
+    monkeypatch.delenv("OXLADDER_RUNLOG", raising=False)
+    t0 = time.monotonic()
     with pytest.raises(ToolFault, match=r"hang guard of 1 s hit by `sleep 30`"):
         run_tool(["sleep", "30"], tmp_path, 1.0)
+    assert time.monotonic() - t0 < 10
 
 
 def test_concurrent_runs_keep_their_own_folders(tmp_path, monkeypatch):
@@ -186,3 +192,24 @@ def test_concurrent_runs_keep_their_own_folders(tmp_path, monkeypatch):
     bf.variant = "some_fault"
     f = run_bench(bf, Condition(), tmp_path)
     assert Path(f[0].workdir).name == "tt_27C_1v8+some_fault" and Path(a[0].workdir).is_dir()
+
+
+def test_no_clock_limit_but_the_named_hang_guards():
+    """The only wall-clock limits in the tool are guards.py's named hang guards: no subprocess
+    timeout, no bench timeout; every tool run goes through runner.run_tool with a guard."""
+    import re
+    root = Path(__file__).resolve().parents[1] / "oxladder"
+    hits = []
+    for f in root.rglob("*.py"):
+        text = f.read_text()
+        for m in re.finditer(r"timeout|subprocess\.(run|Popen|call|check_output)", text):
+            if f.name == "runner.py" and m.group(0) == "subprocess.Popen":
+                continue                      # run_tool itself
+            hits.append(f"{f.relative_to(root)}: {m.group(0)}")
+    assert hits == [], hits
+    calls = [(f.name, l) for f in root.rglob("*.py") for l in f.read_text().splitlines()
+             if "run_tool(" in l and "def " not in l]
+    assert calls
+    from oxladder import guards
+    for name in ("NGSPICE_S", "MAGIC_S", "KLAYOUT_S", "NETGEN_S", "VERSION_S"):
+        assert 0 < getattr(guards, name) <= guards.BUDGET_S, name

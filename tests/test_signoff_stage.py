@@ -1,5 +1,7 @@
 """The shared sign-off stage: the extracted netlist stands in for exactly one schematic
 sub-circuit, and a layout that cannot be built gives error rows that fail the check."""
+from pathlib import Path
+
 import pytest
 
 from oxladder import flow, results
@@ -117,3 +119,25 @@ def test_pex_target_conditions():
     t = stage.PexTarget("amp", ["a", "b"], conditions=(conds[1].name,))
     [(bb, cs)] = stage.pex_jobs([(b, conds)], t, PEX)
     assert [c.name for c in cs] == [conds[1].name] and bb.stage == "pex"
+
+
+def test_pex_solver_choice(tmp_path):
+    """Extracted benches are solved with KLU unless the block's target says not (the ladder:
+    blocks/dac/signoff.py, measured); a deck with .noise never gets KLU (ngspice 45 has none)."""
+    from oxladder.blocks.dac import signoff as dac_signoff
+    from oxladder.runner import Bench
+    deck = tmp_path / "d.spice"
+    deck.write_text("* deck\n")
+    jobs = [(Bench("b", "one", deck, {"n.spice": NET}, ["x"]), [stage.Condition()])]
+    klu = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"]), PEX)[0][0]
+    plain = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"], klu=False), PEX)[0][0]
+    assert ".options klu" in klu.netlists["n.spice"] and ".options klu" not in plain.netlists["n.spice"]
+    assert dac_signoff.PEX_KLU is False
+
+
+def test_ci_ladder_extraction_ran_without_klu(ci):
+    """`make test`'s run re-ran the ladder's code sweep on its extraction with the sparse solver."""
+    rows = ci.rows(block="dac", bench="codesweep", stage="pex")
+    assert rows and not any(r["error"] for r in rows)
+    runs = sorted((ci.build / "sim" / "dac" / "pex" / "codesweep").glob("tt_27C_1v8*/dac.spice"))
+    assert runs and all(".options klu" not in f.read_text() for f in runs)

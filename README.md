@@ -14,21 +14,26 @@ make test   # the short form and every test: the CI gate (.ci/run calls exactly 
 Both work on a fresh clone. They need, on PATH: ngspice 45, magic, netgen, klayout, and
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). A missing tool ends the run with one line naming it.
 
-How long they take here (2026-12-16, session 5): on a clean clone of 415d2bb, `make test`
-with JOBS=4 on this 8-core machine took **12.9 minutes** wall (54 CPU-minutes; 157 tests passed,
-every planted fault caught) while a short-form `oxladder run` used the other cores. Pinned to two
-cores (`taskset -c 0,1 make test`, so JOBS=2) on a clean clone of be96d9f it took
-(not measured to the end: started at 18:53, it had finished 54 of 157 tests after 41 minutes when the session had to stop: the budget is not shown for this code, and may be exceeded), against the 60-minute budget (session 4: 55.2 minutes, 105 CPU-minutes, on the
-code before the bench trims and this session's smaller layouts).
-A short-form `oxladder run` of every block with sign-off took 53 minutes wall (4 jobs, machine shared with three helpers; its last 30 minutes were one extracted code sweep that timed out, below) on four jobs. `make`
-(the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off at
-every corner) has not been timed end to end. At schematic level the full form of bandgap + bias
-+ DAC took 37 minutes on 3 jobs (session 4), the op-amp's about as long on 2 jobs (session 5).
+`make test` first runs the short form once (`oxladder run --config tests/cases/ci_short.yaml
+--build build/ci`: every block's schematic benches at tt, ss 125 C 1.62 V and ff -40 C 1.98 V
+with an 8-seed Monte Carlo, the top chain at tt; every block laid out, DRC- and LVS-checked; the
+op-amp's extracted benches at the three conditions and the ladder's extracted code sweep at tt),
+then pytest, whose tests read that run (`build/ci/results.json` and the layouts) and plant their
+faults; it ends with the fault gate and where the time went (wall time, ngspice CPU-seconds per
+block and stage, the ten slowest runs). `JOBS=N make test` sets the parallel runs (default: the
+cores the process may use).
+
+How long they take here (2026-12-16): TIMING_PLACEHOLDER
+`make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off
+at every corner) has not been timed end to end.
 
 ## What it produces
 
 - `build/results.json` — every measurement, one row each (see below); `oxladder check` judges it.
-- `build/sim/<block>/<stage>/<bench>/<condition>/` — each filled deck, its netlists and ngspice log.
+- `build/sim/<block>/<stage>/<bench>/<condition>/` — each filled deck, its netlists, the kit
+  library section it loaded and the ngspice log (a run with planted faults: `<condition>+<faults>`).
+- `build/ci/` — `make test`'s run: `results.json`, `run.txt` (its progress and check table),
+  `runs.jsonl` (one line per tool run: CPU and wall seconds), `sim/` and `layout/`.
 - `build/gmid/` — gm/ID tables; `docs/gmid.png` their curves.
 - `docs/limits.md` — the first milestone: every brief row, its hand-analysis figure, the decision
   and the reason (no brief limit was revised).
@@ -55,8 +60,16 @@ every corner) has not been timed end to end. At schematic level the full form of
 | form | `--form short` (tt, ss 125 C 1.62 V, ff -40 C 1.98 V, 8 MC seeds) or `full` (5 corners x 3 temperatures x 3 supplies, 40 seeds) | short |
 
 All of them can also come from a YAML file (`--config inputs.yaml`, keys `resolution`,
-`swing_vpp`, `load_pf`, `corners`, `form`, `mc_seeds`). Bad input gets a one-line error, exit
-code 2 (3 for a missing tool), and leaves `build/` as it was.
+`swing_vpp`, `load_pf`, `corners`, `form`, `mc_seeds`, and `plan`: per block, the `conditions`
+its schematic benches run at, `pex` (`all`, `none` or a list of benches re-run on its
+extraction) and `pex_conditions`; `tests/cases/ci_short.yaml` is the plan `make test` runs).
+Bad input gets a one-line error, exit code 2 (3 for a missing tool), and leaves `build/` as it
+was.
+
+Runs end on counts, not on the clock: ngspice's iteration and stepping limits are written into
+every deck, transients have a fixed maximum step, and the code, sample and corner counts come
+from the inputs. Each tool has only a hang guard (`oxladder/guards.py`) far above its measured
+time; a run that hits one is reported as a tool fault with its command, never as a figure.
 
 ## Commands
 
@@ -69,6 +82,8 @@ code 2 (3 for a missing tool), and leaves `build/` as it was.
 - `oxladder hand` — the hand analysis and device tables (the first milestone, `docs/limits.md`).
 - `oxladder tables` — gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps.
 - `oxladder netlist BLOCK [--backend hdl21|spice]` — a block's netlist.
+- `oxladder timing [--log build/ci/runs.jsonl]` — where a run's time went (the runs logged to
+  `$OXLADDER_RUNLOG`).
 
 ## Reading the results
 
@@ -87,7 +102,10 @@ figure a deck did not print, or a planned row with no measurement is never a pas
 - `oxladder/netlist.py` — one circuit description, two back-ends: Hdl21 + sky130-hdl21 when they
   import, plain SPICE otherwise (or with `OXLADDER_BACKEND=spice`).
 - `oxladder/runner.py`, `oxladder/flow.py`, `oxladder/results.py` — the shared flow: fill a deck,
-  run ngspice in parallel with progress, parse `RESULT` lines, judge against the table.
+  run ngspice in parallel with progress, parse `RESULT` lines, judge against the table. The
+  runner loads one section of the kit's combined library (`runner.kit_section`: the kit's own
+  includes, made absolute; 0.3 s against 5.3 s for `.lib sky130.lib.spice tt`, same figures),
+  gives each ngspice one thread (`set num_threads=1`) and each run a folder of its own.
 - `oxladder/blocks/opamp/` — two-stage fully differential op-amp (telescopic cascode, CS second
   stage, RC Miller on cap_mim_m3_1, CMFB at 0.9 V), its layout writer `layout.py`.
 - `oxladder/blocks/bandgap/`, `oxladder/blocks/bias/` — Banba bandgap on pnp_05v5 with start-up;
