@@ -8,9 +8,9 @@ share of the 45-minute budget, and never below a minute (a process start on a lo
 machine).  Hitting one is a tool fault, reported with its command (runner.ToolFault), never
 a figure and never a pass.
 
-Longest runs in `taskset -c 0,1 make test` on a clean clone (2026-12-16): ngspice 210 s (the
-extracted ladder's code sweep, sparse solver; 661 s with KLU), Magic 16 s (the top's LVS
-extraction), KLayout 27 s (the top's full DRC deck), netgen 0.2 s.
+Longest runs in `taskset -c 0,1 make test` on a clean clone (2026-12-16): ngspice 151 s (the
+extracted ladder's code sweep, sparse solver; 661 s with KLU), Magic 12.6 s (the top's LVS
+extraction), KLayout 17.8 s (the top's full DRC deck), netgen 0.2 s.
 """
 from __future__ import annotations
 
@@ -22,10 +22,10 @@ def _guard(longest_2core_s: float, share: float) -> float:
     return max(FLOOR_S, min(10 * longest_2core_s, share * BUDGET_S))
 
 
-NGSPICE_S = _guard(210.0, 0.5)      # 2100 s vs 1350 s: 1350 s
-MAGIC_S = _guard(16.0, 0.25)        # 160 s
-KLAYOUT_S = _guard(27.0, 0.25)      # 270 s
-NETGEN_S = _guard(0.2, 0.25)        # 60 s (floor)
+NGSPICE_S = _guard(151.0, 0.5)      # 1510 s against 1350 s: 1350 s
+MAGIC_S = _guard(12.6, 0.25)        # 126 s
+KLAYOUT_S = _guard(17.8, 0.25)      # 178 s
+NETGEN_S = _guard(0.2, 0.25)        # 60 s (the floor)
 VERSION_S = FLOOR_S                 # a tool's --version at start-up
 
 # Layout tools (Magic, KLayout, netgen) go before simulations: a block's extracted re-runs
@@ -36,7 +36,7 @@ LAYOUT_PRIORITY = 1e9
 # CPU-seconds of the longest run of each bench in `make test`'s run (8-core machine,
 # 2026-12-16); a scheduling hint, never a figure.  Unknown benches count 5.
 EXPECTED_CPU_S = {
-    ("dac", "codesweep", "pex"): 210,
+    ("dac", "codesweep", "pex"): 151,
     ("opamp", "loopgain", "pex"): 61,
     ("opamp", "slew", "pex"): 48,
     ("top", "codesweep", "sch"): 45,

@@ -95,7 +95,7 @@ def test_kit_section_is_the_kit_library(tmp_path):
     d = tmp_path / "whole"
     d.mkdir()
     (d / "deck.spice").write_text(NFET_OP.replace("${LIB}", f".lib {runner.kit_lib()} tt"))
-    p = runner.run_ngspice("deck.spice", d)
+    p = runner.run_ngspice("deck.spice", d, dict(block="runnertest", bench="whole_library", stage="sch", cond="tt"))
     whole = res_float(p.stdout, "id")
     assert f"{ms[0].values[0]:.6e}" == f"{whole:.6e}", (ms[0].values[0], whole)
     assert abs(whole - 4.469147e-05) < 1e-10

@@ -36,6 +36,14 @@ LSB, monotonic, full-scale settling 134.5 ns, carry 74.8 ns. The ff_m40C_1v98 co
 R+C extraction did not give a figure: on this layout the dc sweep stopped at code 29 (source
 stepping failed, singular matrix); the old layout's extraction ran past ngspice's 1800 s limit
 on the loaded machine.
+Solver (measured 2026-12-16, one thread, the code sweep on this R+C extraction, 9.2 k R and
+6.9 k C): with KLU every code needs dynamic gmin stepping (249 of 256 at tt, 256 at ff) and the
+sweep takes 676 s at tt and 658 s at ff_m40C_1v98 (INL 0.224 / DNL 0.099 LSB), and had not
+finished after 20 minutes at ss_125C_1v62; with ngspice's default sparse solver it needs none at
+tt (206 s, the same INL / DNL to six digits, 0.226997 / 0.119828 LSB) and converges at
+ss_125C_1v62 in 191 s (INL 0.230 / DNL 0.164 LSB), but had not finished after 20 minutes at
+ff_m40C_1v98. The ladder's extracted benches now run on the sparse solver
+(`blocks/dac/signoff.py`, PEX_KLU); neither solver converges at every condition yet.
 Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
 
 ### The op-amp after extraction (2026-12-16)
