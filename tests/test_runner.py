@@ -213,3 +213,79 @@ def test_no_clock_limit_but_the_named_hang_guards():
     from oxladder import guards
     for name in ("NGSPICE_S", "MAGIC_S", "KLAYOUT_S", "NETGEN_S", "VERSION_S"):
         assert 0 < getattr(guards, name) <= guards.BUDGET_S, name
+
+
+def test_workers_share_the_cores(monkeypatch):
+    """pytest workers times runner workers never exceed the cores the process may use."""
+    import os
+    from oxladder import runner
+    monkeypatch.delenv("OXLADDER_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setenv("PYTEST_XDIST_WORKER_COUNT", "2")
+    assert runner.default_workers() == 4
+    monkeypatch.setenv("PYTEST_XDIST_WORKER_COUNT", "8")
+    assert runner.default_workers() == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setenv("PYTEST_XDIST_WORKER_COUNT", "1")
+    assert runner.default_workers() == 2
+    monkeypatch.setenv("OXLADDER_JOBS", "3")
+    assert runner.default_workers() == 3
+
+
+def test_slots_cap_tool_processes(tmp_path, monkeypatch):
+    """However many threads start tools (the flow runs schematic benches, layouts and extracted
+    re-runs side by side), at most default_workers() tool processes run at once, and a free
+    slot goes to the highest priority waiting."""
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from oxladder import runner
+    monkeypatch.setenv("OXLADDER_JOBS", "2")
+    monkeypatch.delenv("OXLADDER_RUNLOG", raising=False)
+    running, most, lock = [0], [0], threading.Lock()
+    real = runner._run_tool
+
+    def counted(*a, **k):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        try:
+            return real(*a, **k)
+        finally:
+            with lock:
+                running[0] -= 1
+    monkeypatch.setattr(runner, "_run_tool", counted)
+    with ThreadPoolExecutor(max_workers=6) as ex:
+        list(ex.map(lambda k: runner.run_tool(["sleep", "0.3"], tmp_path / str(k), 30, priority=k), range(6)))
+    assert 1 <= most[0] <= 2 and runner.SLOTS.busy == 0
+    order = []
+    runner.SLOTS.acquire(0)
+    runner.SLOTS.acquire(0)                   # both slots taken: the next three must wait
+
+    def waiter(p):
+        runner.SLOTS.acquire(p)
+        order.append(p)
+        runner.SLOTS.release()
+    ts = [threading.Thread(target=waiter, args=(p,)) for p in (1, 5, 3)]
+    for t in ts:
+        t.start()
+    time.sleep(0.3)
+    runner.SLOTS.release()
+    runner.SLOTS.release()
+    for t in ts:
+        t.join(10)
+    assert order == [5, 3, 1], order
+
+
+def test_klayout_drc_one_thread(tmp_path, monkeypatch):
+    """The kit's KLayout deck runs with one thread per job (the callers run jobs side by side)."""
+    from oxladder.signoff import drc
+    seen = {}
+
+    def fake(cmd, cwd, guard, tag=None, env=None, priority=0.0):
+        seen["cmd"] = cmd
+        raise drc.ToolFault("planted")
+    monkeypatch.setattr(drc, "run_tool", fake)
+    r = drc.klayout_drc(tmp_path / "x.gds", "x")
+    assert "thr=1" in seen["cmd"] and "feol=1" in seen["cmd"] and "beol=1" in seen["cmd"]
+    assert not r.passed and "planted" in r.problem

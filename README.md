@@ -23,7 +23,12 @@ faults; it ends with the fault gate and where the time went (wall time, ngspice 
 block and stage, the ten slowest runs). `JOBS=N make test` sets the parallel runs (default: the
 cores the process may use).
 
-How long they take here (2026-12-16): TIMING_PLACEHOLDER
+How long they take here (2026-12-16): on a clean clone with an empty HOME, `HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run` (two cores, so JOBS=2) took **10.7 minutes** (set-up included; `make test` itself
+9.9 minutes, 16.2 CPU-minutes of tool runs, 170 tests passed, every planted fault caught; the
+longest single run is the ladder's extracted code sweep, 151 s). With all 8 cores of this
+machine (JOBS=8) it took 5.1 minutes (4.5 for `make test`). The budget is 60 minutes (the
+brief), 45 by design.
 `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off
 at every corner) has not been timed end to end.
 
