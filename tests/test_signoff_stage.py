@@ -122,17 +122,18 @@ def test_pex_target_conditions():
 
 
 def test_pex_solver_choice(tmp_path):
-    """Extracted benches are solved with KLU unless the block's target says not (the ladder:
-    blocks/dac/signoff.py, measured); a deck with .noise never gets KLU (ngspice 45 has none)."""
+    """Extracted benches are solved with KLU unless the block's target names them for the sparse
+    solver (the ladder's code sweep: blocks/dac/signoff.py, measured); a deck with .noise never
+    gets KLU (ngspice 45 has none)."""
     from oxladder.blocks.dac import signoff as dac_signoff
     from oxladder.runner import Bench
     deck = tmp_path / "d.spice"
     deck.write_text("* deck\n")
-    jobs = [(Bench("b", "one", deck, {"n.spice": NET}, ["x"]), [stage.Condition()])]
-    klu = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"]), PEX)[0][0]
-    plain = stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"], klu=False), PEX)[0][0]
-    assert ".options klu" in klu.netlists["n.spice"] and ".options klu" not in plain.netlists["n.spice"]
-    assert dac_signoff.PEX_KLU is False
+    jobs = [(Bench("b", "one", deck, {"n.spice": NET}, ["x"]), [stage.Condition()]),
+            (Bench("b", "two", deck, {"n.spice": NET}, ["x"]), [stage.Condition()])]
+    one, two = [b for b, _ in stage.pex_jobs(jobs, stage.PexTarget("amp", ["a", "b"], sparse=("two",)), PEX)]
+    assert ".options klu" in one.netlists["n.spice"] and ".options klu" not in two.netlists["n.spice"]
+    assert dac_signoff.PEX_SPARSE == ("codesweep",)
 
 
 def test_ci_ladder_extraction_ran_without_klu(ci):

@@ -40,8 +40,8 @@ class PexTarget:
     rmin: float = 0.0           # > 0: short every wiring resistor below rmin ohm before simulating
                                 # (pex.reduce_rc; the top's R+C netlist: see blocks/top/signoff.py)
     conditions: tuple | None = None  # condition names to re-run (None: the run's; typical_only wins)
-    klu: bool = True            # solve the extracted benches with KLU (see KLU below); False:
-                                # ngspice's default sparse solver (the block says why)
+    sparse: tuple = ()          # benches solved with ngspice's default sparse solver instead of
+                                # KLU (see KLU below; the block says why)
 
 
 @dataclass
@@ -173,7 +173,7 @@ def pex_jobs(jobs: list, target: PexTarget, extracted: str, conditions=None) -> 
     for bench, conds in jobs:
         if target.benches is not None and bench.name not in target.benches:
             continue
-        ext = extracted if (_uses_noise(bench.deck) or not target.klu) else KLU + extracted
+        ext = extracted if (_uses_noise(bench.deck) or bench.name in target.sparse) else KLU + extracted
         files = {k: substitute_subckt(t, target.subckt, ext)
                  for k, t in bench.netlists.items() if defines(t, target.subckt)}
         if not files:

@@ -42,8 +42,10 @@ sweep takes 676 s at tt and 658 s at ff_m40C_1v98 (INL 0.224 / DNL 0.099 LSB), a
 finished after 20 minutes at ss_125C_1v62; with ngspice's default sparse solver it needs none at
 tt (206 s, the same INL / DNL to six digits, 0.226997 / 0.119828 LSB) and converges at
 ss_125C_1v62 in 191 s (INL 0.230 / DNL 0.164 LSB), but had not finished after 20 minutes at
-ff_m40C_1v98. The ladder's extracted benches now run on the sparse solver
-(`blocks/dac/signoff.py`, PEX_KLU); neither solver converges at every condition yet.
+ff_m40C_1v98. The transient step is the other way round: 168 s at tt with KLU (full-scale
+settling 131.2 ns), not finished after 10 minutes with the sparse solver. So the ladder's
+extracted code sweep runs on the sparse solver and its step and noise benches as before
+(`blocks/dac/signoff.py`, PEX_SPARSE); no solver gives the code sweep at every condition yet.
 Tests: `tests/test_signoff.py`, `tests/test_signoff_opamp.py`, `tests/test_signoff_dac.py`.
 
 ### The op-amp after extraction (2026-12-16)
