@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import importlib
 import json
+import threading
 import time
 from pathlib import Path
 
@@ -76,7 +77,8 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
     narrows them per block (Inputs.pex_plan).
 
     A block whose sign-off module names others in ``USES`` (the top: its blocks as
-    sub-cells) is laid out after them and given their views, so no layout is built twice.
+    sub-cells) is laid out once they are (their checks and extraction go on beside it) and
+    given their views, so no layout is built twice.
     Each view is kept as ``layout/<block>/view.pickle`` for the tests of the same run."""
     import pickle
     from concurrent.futures import ThreadPoolExecutor
@@ -92,12 +94,21 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
     mods = {b: importlib.import_module(f"oxladder.blocks.{b}.signoff") for b in blocks}
     built: dict = {}
 
+    laid_out = {b: threading.Event() for b in blocks}
+
     def one(b):
         mod = mods[b]
         benches_b, conds_b = inputs.pex_plan(b)
         try:
+            for u in getattr(mod, "USES", ()):
+                if u in laid_out:
+                    laid_out[u].wait()
             uses = {u: built[u] for u in getattr(mod, "USES", ()) if built.get(u) is not None}
-            view = mod.view(build / "layout" / b, inputs, faults, **({"built": uses} if uses else {}))
+            try:
+                view = mod.view(build / "layout" / b, inputs, faults, **({"built": uses} if uses else {}))
+                built[b] = view
+            finally:
+                laid_out[b].set()       # the blocks that use this one go on (its checks follow)
             ms = stage.judge(view, b)
             try:  # the datasheet's picture of the layout; a picture is not a figure, so no row
                 render.png(view.gds, view.dir / f"{b}_layout.png")
@@ -146,15 +157,13 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
                     run_all, jobs_b, build / "sim", workers, None if workers else len(jobs_b)))
         return o
 
+    # every block in its own thread; one that USES others waits until they are laid out
+    # (not checked or extracted: those go on beside it)
     outs = {}
-    first = [b for b in blocks if not set(getattr(mods[b], "USES", ())) & set(blocks)]
-    later = [b for b in blocks if b not in first]
     try:
-        for wave in (first, later):
-            with ThreadPoolExecutor(max_workers=max(1, len(wave))) as ex:
-                for b, o in zip(wave, ex.map(one_then_pex, wave)):
-                    outs[b] = o
-                    built[b] = o[1]
+        with ThreadPoolExecutor(max_workers=max(1, len(blocks))) as ex:
+            for b, o in zip(blocks, ex.map(one_then_pex, blocks)):
+                outs[b] = o
         jobs, pex_ms = [], []
         for b in blocks:
             if b in pex_futs:
