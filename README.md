@@ -43,7 +43,7 @@ at every corner) has not been timed end to end.
 - `docs/limits.md` — the first milestone: every brief row, its hand-analysis figure, the decision
   and the reason (no brief limit was revised).
 - `docs/datasheet.md` — written by `make` (`oxladder report`; the committed copy is the
-  short-form run of every block with sign-off made at the end of session 5: its inputs table
+  short-form run of every block with sign-off made on ef7d043, 2026-12-16: its inputs table
   says so): per block one table with the brief's figure, the limit, schematic typical / worst
   corner / Monte Carlo mean and 3 sigma, extracted typical / worst, margin and status; failing
   or unmeasured rows are shown in red words.
@@ -132,7 +132,8 @@ says so and the generators emit plain SPICE.
 
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
 netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
-block with sign-off made at the end of session 5 on d89fab8 (the same layouts as the final code: later commits move shared layout helpers into `signoff/place.py` and add docs) (its inputs table says so). `make`
+block with sign-off made on ef7d043 (2026-12-16; 251 of 254 rows pass, every schematic and
+layout figure the same as the session-5 run on d89fab8 to the digits it prints). `make`
 (the full sweep with sign-off at every corner) has **not** been run end to end; the full form
 was run at schematic level for every block except the top (sessions 4 and 5, below).
 
@@ -181,18 +182,17 @@ was run at schematic level for every block except the top (sessions 4 and 5, bel
 - **Bias:** at the full form (schematic, session 4) every current row passes; the op-amp run
   from the bias starts at every corner since its bench ramps the supply over 100 us.
 - **DAC (ladder + buffer, ideal references):** passes every row at the full form (schematic,
-  45 corners, 40 seeds, session 4) and at the short form; extracted (re-packed ladder):
-  tt / ss_125C_1v62 / ff_m40C_1v98 INL 0.226 / **none** / 0.223 LSB, DNL 0.124 / **none** / 0.099
-  LSB, full-scale settling 131 / 142 / 125 ns, major carry 61 / 64 / 59 ns, noise 112 / 133 / 98 uVrms.
-  **The extracted code sweep at ss_125C_1v62 timed out** (1800 s) in the datasheet run, so
-  dac.inl, dac.dnl and dac.monotonic at ss pex are ERROR rows in docs/datasheet.md (tt and ff
-  took 864 s each on the loaded machine; the old ladder's took about 4 minutes). Ladder layout
-  DRC/LVS clean, ring and shield pass, `tests/test_signoff_dac.py` (tt extracted INL/DNL, the
-  leg_2r_open fault re-simulated) passes. Whether the ss sweep is slow or fails to converge on
-  the re-packed ladder: re-run alone on an idle core, every code needed dynamic gmin stepping, and at
-  code 176 dynamic gmin, true gmin and source stepping all failed and ngspice fell back to a
-  transient operating point (after 9 CPU-minutes; no figure yet). A convergence problem of
-  this extraction at 125 C, not only machine load.
+  45 corners, 40 seeds, session 4) and at the short form; extracted (re-packed ladder, datasheet
+  run on ef7d043): tt / ss_125C_1v62 / ff_m40C_1v98 INL 0.231 / 0.233 / **none** LSB, DNL 0.123
+  / 0.167 / **none** LSB. The ladder's extracted code sweep now runs on ngspice's sparse solver
+  (KLU needed gmin stepping at nearly every code: 676 s against 206 s at tt, and gave no figure
+  at ss); at ff_m40C_1v98 it hit the 1350 s ngspice hang guard, so dac.inl, dac.dnl and
+  dac.monotonic at ff pex are ERROR rows (tool fault) in docs/datasheet.md. KLU gives ff in 658 s
+  (INL 0.224 / DNL 0.099 LSB), but not ss: no solver converges everywhere yet (docs/signoff.md).
+  Magic's R+C extraction of the same ladder layout differs a little from run to run (device
+  order, total R within 10 ohm of 3.7 Mohm): the tt INL read 0.2258, 0.2270 and 0.2310 LSB on
+  three extractions. Ladder layout DRC/LVS clean, ring and shield pass,
+  `tests/test_signoff_dac.py` (tt extracted INL/DNL, the leg_2r_open fault re-simulated) passes.
 - **Top (bandgap, bias, per-rail reference drivers, ladder, output buffer):** passes every top
   row at the three short-form corners (INL, DNL, settling, noise; datasheet). The full sweep and
   MC of the chain have not been run. The code sweep is a staircase (each code held 1 us,

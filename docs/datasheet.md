@@ -23,10 +23,10 @@ DRC: Magic `drc(full)` counted with `drc listall why`, and the kit's KLayout dec
 
 | block | area mm2 | Magic DRC errors | KLayout DRC errors | LVS errors | guard ring | shield |
 |---|---|---|---|---|---|---|
-| opamp | 0.02058 | 0 | 0 | 0 | yes | - |
 | bandgap | 0.04875 | 0 | 0 | 0 | - | - |
 | bias | 0.004824 | 0 | 0 | 0 | - | - |
 | dac | 0.0326 | 0 | 0 | 0 | yes | yes |
+| opamp | 0.02058 | 0 | 0 | 0 | yes | - |
 | top | 0.1425 | 0 | 0 | 0 | - | - |
 
 Sum of the signed-off block cells: 0.1068 mm2 (blocks only; the top-level assembly is judged by the `top.area` row).
@@ -78,8 +78,8 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 | opamp.offset_mc | - | within ±5 mV | - | - | -0.1255 / 1.895 (n=8) | - | - | 2.98 | PASS |
 | opamp.cmrr_mc | - | >= 60 dB | - | - | 82.02 / 19.79 (n=8) | - | - | 13.07 | PASS |
 | opamp.vocm_mc | - | within ±30 mV | - | - | 2.962 / 2.352 (n=8) | - | - | 24.69 | PASS |
-| opamp.op_match | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
-| opamp.saturated | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
+| opamp.op_match | - | >= 1 bool | 1 | 1 (ff_m40C_1v98) | - | - | - | 0 | PASS |
+| opamp.saturated | - | >= 1 bool | 1 | 1 (ff_m40C_1v98) | - | - | - | 0 | PASS |
 | opamp.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | opamp.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | opamp.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -98,14 +98,14 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 
 | row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
-| dac.inl | within 0.5 LSB | within ±0.5 LSB | 0.07071 | 0.09177 (ss_125C_1v62) | - | 0.2258 | 0.2258 (tt_27C_1v8) | 0.2742 | <span style="color:red">**ERROR**</span> |
-| dac.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1414 | 0.1835 (ss_125C_1v62) | - | 0.1242 | 0.1242 (tt_27C_1v8) | 0.3165 | <span style="color:red">**ERROR**</span> |
+| dac.inl | within 0.5 LSB | within ±0.5 LSB | 0.07071 | 0.09177 (ss_125C_1v62) | - | 0.231 | 0.2335 (ss_125C_1v62) | 0.2665 | <span style="color:red">**ERROR**</span> |
+| dac.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1414 | 0.1835 (ss_125C_1v62) | - | 0.1234 | 0.1672 (ss_125C_1v62) | 0.3165 | <span style="color:red">**ERROR**</span> |
 | dac.inl_mc | within 0.5 LSB over 40 fixed-seed MC runs | within ±0.5 LSB | - | - | 0.09035 / 0.07671 (n=8) | - | - | 0.375 | PASS |
 | dac.dnl_mc | within 0.5 LSB over 40 fixed-seed MC runs | within ±0.5 LSB | - | - | 0.1436 / 0.12 (n=8) | - | - | 0.3216 | PASS |
 | dac.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 130.5 | 140.9 (ss_125C_1v62) | - | 131.2 | 141.8 (ss_125C_1v62) | 58.18 | PASS |
 | dac.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133 (ss_125C_1v62) | - | 112.1 | 133 (ss_125C_1v62) | 67.03 | PASS |
 | dac.settling_carry | - | <= 200 ns | 45.47 | 46.86 (ss_125C_1v62) | - | 61.35 | 64.44 (ss_125C_1v62) | 135.6 | PASS |
-| dac.monotonic | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | 1 | 1 (tt_27C_1v8) | 0 | <span style="color:red">**ERROR**</span> |
+| dac.monotonic | - | >= 1 bool | 1 | 1 (ff_m40C_1v98) | - | 1 | 1 (ss_125C_1v62) | 0 | <span style="color:red">**ERROR**</span> |
 | dac.drc_magic | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | dac.drc_klayout | zero errors, full DRC deck | <= 0 errors | - | - | - | - | - | - | PASS |
 | dac.lvs | LVS match incl. pins and sizes | <= 0 errors | - | - | - | - | - | - | PASS |
@@ -127,7 +127,7 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 |---|---|---|---|---|---|---|---|---|---|
 | bandgap.vref | near 1.2 V | 1.1..1.3 V | 1.197 | 1.191 (ss_125C_1v62) | - | 1.184 | 1.179 (ss_125C_1v62) | 0.07911 | PASS |
 | bandgap.drift | <= 50 ppm/C, -40 to 125 C | <= 50 ppm/C | 18.93 | 20.85 (ss_125C_1v62) | - | 20.15 | 22.19 (ss_125C_1v62) | 27.81 | PASS |
-| bandgap.startup | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | 1 | 1 (tt_27C_1v8) | 0 | PASS |
+| bandgap.startup | - | >= 1 bool | 1 | 1 (ff_m40C_1v98) | - | 1 | 1 (ff_m40C_1v98) | 0 | PASS |
 | bandgap.drift_mc | - | <= 50 ppm/C | - | - | 22.67 / 11.04 (n=8) | - | - | 22.39 | PASS |
 | bandgap.power | - | <= 180 uW | 144.7 | 162.2 (ff_m40C_1v98) | - | 142.9 | 160.3 (ff_m40C_1v98) | 17.83 | PASS |
 | bandgap.line_reg | - | within ±20 mV/V | 4.299 | 6.001 (ss_125C_1v62) | - | 3.91 | 5.489 (ss_125C_1v62) | 14 | PASS |
@@ -171,7 +171,7 @@ The op-amp row includes its CMFB; the bias-fed op-amp row (bias.opamp_power) is 
 | top.area | <= 0.15 mm2, whole subsystem | <= 0.15 mm2 | - | - | - | - | - | - | PASS |
 | top.inl | within 0.5 LSB | within ±0.5 LSB | 0.2171 | 0.3563 (ss_125C_1v62) | - | - | - | 0.1437 | PASS |
 | top.dnl | within 0.5 LSB | within ±0.5 LSB | 0.1421 | 0.2056 (ss_125C_1v62) | - | - | - | 0.2944 | PASS |
-| top.monotonic | - | >= 1 bool | 1 | 1 (tt_27C_1v8) | - | - | - | 0 | PASS |
+| top.monotonic | - | >= 1 bool | 1 | 1 (ff_m40C_1v98) | - | - | - | 0 | PASS |
 | top.settling | full-scale step settles to 0.5 LSB within 200 ns | <= 200 ns | 134.2 | 148.9 (ss_125C_1v62) | - | - | - | 51.14 | PASS |
 | top.settling_carry | - | <= 200 ns | 43.42 | 48.62 (ss_125C_1v62) | - | - | - | 151.4 | PASS |
 | top.noise | <= 200 uVrms, 1 kHz-10 MHz | <= 200 uVrms | 112.1 | 133.6 (ss_125C_1v62) | - | - | - | 66.38 | PASS |
