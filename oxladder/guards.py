@@ -8,9 +8,10 @@ share of the 45-minute budget, and never below a minute (a process start on a lo
 machine).  Hitting one is a tool fault, reported with its command (runner.ToolFault), never
 a figure and never a pass.
 
-Longest runs in `taskset -c 0,1 make test` on a clean clone (2026-12-16): ngspice 151 s (the
-extracted ladder's code sweep, sparse solver; 661 s with KLU), Magic 12.6 s (the top's LVS
-extraction), KLayout 17.8 s (the top's full DRC deck), netgen 0.2 s.
+Longest runs in three `taskset -c 0,1 make test` runs on clean clones (2026-12-16; the
+machine's speed varied by 40 % between them): ngspice 151-239 s (the extracted ladder's code
+sweep, sparse solver; 661 s with KLU), Magic 12.6-16.0 s (the top's LVS extraction), KLayout
+17.8-27.7 s (the top's full DRC deck), netgen 0.2-0.25 s.
 """
 from __future__ import annotations
 
@@ -22,10 +23,10 @@ def _guard(longest_2core_s: float, share: float) -> float:
     return max(FLOOR_S, min(10 * longest_2core_s, share * BUDGET_S))
 
 
-NGSPICE_S = _guard(151.0, 0.5)      # 1510 s against 1350 s: 1350 s
-MAGIC_S = _guard(12.6, 0.25)        # 126 s
-KLAYOUT_S = _guard(17.8, 0.25)      # 178 s
-NETGEN_S = _guard(0.2, 0.25)        # 60 s (the floor)
+NGSPICE_S = _guard(239.0, 0.5)      # 2390 s against 1350 s: 1350 s
+MAGIC_S = _guard(16.0, 0.25)        # 160 s
+KLAYOUT_S = _guard(27.7, 0.25)      # 277 s
+NETGEN_S = _guard(0.25, 0.25)       # 60 s (the floor)
 VERSION_S = FLOOR_S                 # a tool's --version at start-up
 
 # Layout tools (Magic, KLayout, netgen) go before simulations: a block's extracted re-runs

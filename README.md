@@ -23,12 +23,13 @@ faults; it ends with the fault gate and where the time went (wall time, ngspice 
 block and stage, the ten slowest runs). `JOBS=N make test` sets the parallel runs (default: the
 cores the process may use).
 
-How long they take here (2026-12-16): on a clean clone with an empty HOME, `HOME=$(mktemp -d) taskset -c 0,1
-bash .ci/run` (two cores, so JOBS=2) took **10.7 minutes** (set-up included; `make test` itself
-9.9 minutes, 16.2 CPU-minutes of tool runs, 170 tests passed, every planted fault caught; the
-longest single run is the ladder's extracted code sweep, 151 s). With all 8 cores of this
-machine (JOBS=8) it took 5.1 minutes (4.5 for `make test`). The budget is 60 minutes (the
-brief), 45 by design.
+How long they take here (2026-12-16, this 8-core Xeon virtual machine, Debian 13): a clean
+clone with an empty HOME on two cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+(JOBS=2), took **10.7 to 15.4 minutes** over three runs, set-up included (`make test` itself
+9.9 to 14.3 minutes, 16.2 to 22.2 CPU-minutes of tool runs: the same runs, the machine's speed
+varied; 173 tests passed and every planted fault was caught in the last). The longest single run
+is the ladder's extracted code sweep at tt, 151 to 239 s. With all 8 cores (JOBS=8) it took 5.1
+minutes (4.5 for `make test`). The budget is 60 minutes (the brief), 45 by design.
 `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off
 at every corner) has not been timed end to end.
 
