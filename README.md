@@ -28,8 +28,8 @@ clone with an empty HOME on two cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .c
 (JOBS=2), took **10.7 to 15.4 minutes** over three runs, set-up included (`make test` itself
 9.9 to 14.3 minutes, 16.2 to 22.2 CPU-minutes of tool runs: the same runs, the machine's speed
 varied; 173 tests passed and every planted fault was caught in the last). The longest single run
-is the ladder's extracted code sweep at tt, 151 to 239 s. With all 8 cores (JOBS=8) it took 5.1
-minutes (4.5 for `make test`). The budget is 60 minutes (the brief), 45 by design.
+is the ladder's extracted code sweep at tt, 151 to 239 s. With all 8 cores (JOBS=8) it took 5.1 and
+7.4 minutes in two runs (4.5 and 6.5 for `make test`). The budget is 60 minutes (the brief), 45 by design.
 `make` (the full sweep: 45 corner conditions and 40 Monte Carlo seeds for every block, sign-off
 at every corner) has not been timed end to end.
 
