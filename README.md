@@ -134,7 +134,7 @@ says so and the generators emit plain SPICE.
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
 netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
 block with sign-off made on ef7d043 (2026-12-16; 251 of 254 rows pass, every schematic and
-layout figure the same as the session-5 run on d89fab8 to the digits it prints). `make`
+layout figure the same as the earlier run on d89fab8 to the digits it prints). `make`
 (the full sweep with sign-off at every corner) has **not** been run end to end; the full form
 was run at schematic level for every block except the top (sessions 4 and 5, below).
 
@@ -185,7 +185,8 @@ was run at schematic level for every block except the top (sessions 4 and 5, bel
 - **DAC (ladder + buffer, ideal references):** passes every row at the full form (schematic,
   45 corners, 40 seeds, session 4) and at the short form; extracted (re-packed ladder, datasheet
   run on ef7d043): tt / ss_125C_1v62 / ff_m40C_1v98 INL 0.231 / 0.233 / **none** LSB, DNL 0.123
-  / 0.167 / **none** LSB. The ladder's extracted code sweep now runs on ngspice's sparse solver
+  / 0.167 / **none** LSB, full-scale settling 131 / 142 / 125 ns, major carry 61 / 64 / 59 ns,
+  noise 112 / 133 / 98 uVrms. The ladder's extracted code sweep now runs on ngspice's sparse solver
   (KLU needed gmin stepping at nearly every code: 676 s against 206 s at tt, and gave no figure
   at ss); at ff_m40C_1v98 it hit the 1350 s ngspice hang guard, so dac.inl, dac.dnl and
   dac.monotonic at ff pex are ERROR rows (tool fault) in docs/datasheet.md. KLU gives ff in 658 s
