@@ -106,7 +106,7 @@ def test_dac_step_is_buffered(nominal):
 def test_step_bench_biases_each_buffer_copy():
     """The step deck holds two DUT copies (full scale, major carry); each op-amp buffer gets its
     own 20 uA ibias source.  Sharing one ran each buffer at 10 uA (main's op-amp: FS settling
-    136 ns at tt against 130.5 with a source each; branch h_opfix's op-amp, whose x1 = I x R,
+    136 ns at tt against 130.5 with a source each; the op-amp revision of commit 817d545, whose x1 = I x R,
     232 ns).  Shown to fail with the shared source planted back (BUFPORTS_MC = "vcm ibias")."""
     import re
     from oxladder import runner

@@ -6,7 +6,7 @@ resistors and pnps); each block's footprint is its active area times a layout fa
 
 This is the first-milestone budget (0.081 mm2) and stays as it was written; the measured
 outlines are in the datasheet's area table (oxladder report, from the sign-off stage).
-Where the budget missed (measured in session 3, 0.248 mm2 for the top floorplan): the
+Where the budget missed (measured on the first top floorplan, 0.248 mm2): the
 per-rail reference drivers and their 10 pF decoupling each, the vcm string and the RC
 filters (the top's "glue" cell, 0.067 mm2) were not in the first cut at all; the bandgap's
 res_high_po chains and MIMs came out ~2x the F factors; the op-amp 0.045 mm2 against ~0.02.

@@ -207,7 +207,7 @@ class Cell:
         self.placed[name] = p
         return p
 
-    # paint, in internal units (ints) or um (floats via *_um helpers)
+    # paint, in internal units (ints) or um (floats via the *_um methods)
     def paint_iu(self, layer: str, x1: int, y1: int, x2: int, y2: int):
         x1, x2 = sorted((int(x1), int(x2)))
         y1, y2 = sorted((int(y1), int(y2)))

@@ -30,7 +30,7 @@ against that same Circuit.  Floorplan, bottom to top:
                block), each bus running right to its net's join column and
                dropping onto it (_cap_array, _cap_drops): the array adds no height.
                The bottom plates are vss: a grounded metal3 plane over the devices.
-  History: session 2 had three cap rows of their own (0.0895 mm2); every resistor in
+  History: the first floorplan had three cap rows of their own (0.0895 mm2); every resistor in
   one 270 um row above the pnp array, 0.0612; the pnp array, R3/RS/RF and MP0/MS1 rows
   in a bottom band under 210 um rows, 221 x 244 um, 0.0539; this floorplan (rows at the
   band width, the top's shelves want cells <= ~170 um tall) 308 x 169 um, 0.0520 mm2

@@ -76,8 +76,8 @@ def benches(inputs, faults=()):
     if buf is not None:
         # each op-amp copy gets its own 20 uA ibias source: until 2026-12-16 the step bench's two
         # copies (xfs, xmc) shared one, so each buffer ran at 10 uA (full-scale settling read
-        # 136 ns at tt with this op-amp, 130.5 ns with 20 uA each).  The op-amp of branch
-        # h_opfix, whose NMOS cascode source x1 is a replica leg's I x R, showed it: x1 fell to
+        # 136 ns at tt with this op-amp, 130.5 ns with 20 uA each).  The op-amp revision of
+        # commit 817d545, whose NMOS cascode source x1 is a replica leg's I x R, showed it: x1 fell to
         # 0.24 V, the input pair sat at VDS 19 mV and settling read 232 ns (measured)
         bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
                     BUFPORTS_MC="vcm ibias_mc",

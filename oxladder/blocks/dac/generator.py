@@ -98,7 +98,7 @@ def opamp_circuit(inputs):
     try:
         from oxladder.blocks.opamp import generator as og
         return og.generate(inputs)
-    except Exception:       # noqa: BLE001 - another helper's block, still in progress
+    except Exception:       # noqa: BLE001 - the op-amp block, when it cannot be generated
         return None
 
 

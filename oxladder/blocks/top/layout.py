@@ -87,7 +87,7 @@ def glue_circuit(inputs=None, faults=()) -> Circuit:
 #   first (2026-12-16, area work): rows by kind, 207.5 x 245.5 um, 0.0510 mm2; then the
 #   tap-free chains in a block at the left, rows beside it and the MIMs in rows ABOVE
 #   everything: 143 x 244 um, 0.0351 mm2 (the MIM rows were ~115 um of the 244).
-# Now (h_gluearea):
+# Now:
 #   - the tap-free 0p35/2p85 chains (filter, Rin, Rf: _chains) in one block at the left,
 #     each chain joined locally (place.res_block), only its ends on buses;
 #   - the vcm string's tap-free runs (1p41) in a small block of their own among the band

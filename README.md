@@ -129,17 +129,17 @@ Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE.
 
-## Status (what meets its spec today, measured by the benches, 2026-12-16, session 5)
+## Status (what meets its spec today, measured by the benches, 2026-12-16)
 
 Short form = tt_27C_1v8, ss_125C_1v62, ff_m40C_1v98; "extracted" = the layout's flattened R+C
 netlist in the same benches (stage `pex`). `docs/datasheet.md` is the short-form run of every
 block with sign-off made on ef7d043 (2026-12-16; 251 of 254 rows pass, every schematic and
 layout figure the same as the earlier run on d89fab8 to the digits it prints). `make`
 (the full sweep with sign-off at every corner) has **not** been run end to end; the full form
-was run at schematic level for every block except the top (sessions 4 and 5, below).
+was run at schematic level for every block except the top (below).
 
 - **Area: passes, 0.1425 mm2** (`top.area`, limit 0.15 mm2, the brief's figure; it was 0.2122
-  at the start of this session, 0.2440 before). Outline 398.1 x 357.9 um. Block cells (Magic bbox):
+  before the area work, 0.2440 earlier). Outline 398.1 x 357.9 um. Block cells (Magic bbox):
   op-amp 140.4 x 145.8 um (0.0205 mm2, was 0.0441), bandgap 287.9 x 169.3 (0.0487, was
   0.0539), ladder 197.4 x 165.2 (0.0326, was 0.0491), glue 102.2 x 162.1 (0.0166, was 0.0351),
   bias 40 x 118 (0.0048). What moved (docs/signoff.md has each floorplan):
@@ -154,20 +154,20 @@ was run at schematic level for every block except the top (sessions 4 and 5, bel
   - glue: its MIMs as an array over its rows; top rings 0.5 um apart, channel tracks with
     disjoint spans share a row, floorplan chosen on the whole outline.
 - **Op-amp, schematic (the design on main):** every row passes at the short-form corners and
-  the 8-seed MC. The full form (45 corners + 40-seed MC, schematic, session 4) has **10 failing
+  the 8-seed MC. The full form (45 corners + 40-seed MC, schematic) has **10 failing
   rows**: PSRR(vdd) at six 1.62 V corners (worst sf_m40C_1v62 41.0 dB, limit 60), PSRR(vss) at
   sf_m40C_1v62 (52.8 dB), and saturation at ss_125C_1v8/1v98 (m2) and sf_m40C_1v62 (CMFB pair).
   The fix (vbnc from a replica of the NMOS cascode on a resistor, stage-1 PMOS loads and CMFB
   diodes at L 0.5, Cc from 1.5 x 50 MHz, and a port-only CMFB stability bench `cmstep`, row
   `opamp.cmfb_pm_port` >= 47 deg, that runs on the extraction) is in the history but **not on
-  main**: branches h_opfix and h_merge, recorded by the merge commit "record h_merge (not
-  applied)". With it all 813 measured op-amp schematic rows pass at the 45 full-form corners
+  main**: commit 817d545 (the fix merged onto the compact layout), recorded by commit 18b72e4 with
+  the tree unchanged. With it all 813 measured op-amp schematic rows pass at the 45 full-form corners
   (thinnest PSRR(vss) 60.77 dB at fs_125C_1v98, PSRR(vdd) 61.52 dB at sf_m40C_1v62, UGB 53.63
   MHz at sf_125C_1v62). It stays off main because its `cmfb_pm_port` row **fails after
-  extraction**: 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98 on this session's
+  extraction**: 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98 on the present
   compact layout (45.09 / 43.44 / 48.30 on the old one), against 47. Where the ~8 deg go and
   what each measured lever breaks is in docs/signoff.md ("The CMFB loop after extraction").
-  The DAC settling regression that session 4 blamed on this fix was a **bench bug**, now fixed
+  The DAC settling regression once blamed on this fix was a **bench bug**, now fixed
   on main: the DAC step deck's two op-amp copies shared one 20 uA ibias source, so each buffer
   ran at 10 uA (main's op-amp: 136 ns -> 130.5 ns at tt with one source each; the fixed op-amp:
   232 ns -> 130.3 ns). `tests/test_dac.py` fails on a shared source.
@@ -176,14 +176,14 @@ was run at schematic level for every block except the top (sessions 4 and 5, bel
   gain margin 13.5 / 15.9 / 11.2 dB, PSRR(vss) 66.5 / 63.4 / 66.7 dB (the thinnest: the pair tail's vss return shares
   the m5 row's bus). The op and cmloop benches cannot run on the extraction
   (`blocks/opamp/signoff.py`), so on main the CMFB loop's stability after layout is not shown;
-  the h_opfix bench above says it is below its limit there.
+  the `cmstep` bench of the fix above says it is below its limit there.
 - **Bandgap:** every schematic row passes at all 45 full-form corners and the 40-seed MC with
-  the old output filter (RF 2 Mohm, CF 7 units, session 4); the present RF 1 Mohm / CF 13
+  the old output filter (RF 2 Mohm, CF 7 units); the present RF 1 Mohm / CF 13
   units was run at the short form only (every row passes at sch and pex: datasheet).
-- **Bias:** at the full form (schematic, session 4) every current row passes; the op-amp run
+- **Bias:** at the full form (schematic) every current row passes; the op-amp run
   from the bias starts at every corner since its bench ramps the supply over 100 us.
 - **DAC (ladder + buffer, ideal references):** passes every row at the full form (schematic,
-  45 corners, 40 seeds, session 4) and at the short form; extracted (re-packed ladder, datasheet
+  45 corners, 40 seeds) and at the short form; extracted (re-packed ladder, datasheet
   run on ef7d043): tt / ss_125C_1v62 / ff_m40C_1v98 INL 0.231 / 0.233 / **none** LSB, DNL 0.123
   / 0.167 / **none** LSB, full-scale settling 131 / 142 / 125 ns, major carry 61 / 64 / 59 ns,
   noise 112 / 133 / 98 uVrms. The ladder's extracted code sweep now runs on ngspice's sparse solver

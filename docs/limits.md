@@ -18,7 +18,7 @@ Where the numbers come from. Run `oxladder hand` (or `make`) to print them:
   - gate-referred noise of single devices at 60 uA (.noise, 1 kHz to 1 GHz);
   - pnp_05v5 Vbe(T) from -40 to 125 C.
 - `oxladder/hand/opamp_first_cut.py`, `bandgap.py`, `ladder.py`, `area.py`: the first cuts.
-  The block helpers' own `oxladder/blocks/*/hand.py` are printed first, and they own the
+  The blocks' own `oxladder/blocks/*/hand.py` are printed first, and they own the
   final sizes.
 
 Measured kit figures used below (tt, 27 C):
@@ -145,9 +145,9 @@ assume that the first letter names the nfet.
 | `bandgap.psrr_1k`, `bandgap.psrr_1m` | >= 30 dB, >= 20 dB | 10 mV of supply ripple must stay below 0.04 LSB (1 kHz) and 0.13 LSB (1 MHz) of a 2 Vpp 8-bit ladder (LSB 7.8 mV) | **set, 30 / 20 dB.** |
 | `bandgap.noise` | <= 100 uVrms, 1 kHz-10 MHz, at Vref | the reference reaches the ladder outputs about 1:1 at full scale | **set, 100 uVrms**: it leaves sqrt(200² - 100²) = 173 uVrms of the DAC's 200 uVrms for ladder and buffer (their first cut: 146 uVrms). |
 | `bias.iref_error_mc` | abs <= 20 %, worst of MC | mirror mismatch sigma ~2.5 % | **set, ±20 %**, the same tolerance the op-amp absorbs at the corners. |
-| `bias.opamp_dc_gain`, `bias.opamp_ugb`, `bias.opamp_pm`, `bias.opamp_power` | >= 80 dB, >= 50 MHz, >= 60 deg, <= 1.8 mW | the op-amp's own figures, with the real reference chain (bandgap ibg -> bias mirrors -> ibias pin) in place of an ideal 20 uA | **set (session 2), the op-amp brief's limits**: the bias spread (-5.5 % at 125 C, +2.5 % at -40 C) is held against them, not absorbed by a looser limit. |
-| `top.inl`, `top.dnl`, `top.monotonic`, `top.settling`, `top.settling_carry`, `top.noise`, `top.noise_fs` | 0.5 LSB, 0.5 LSB, monotonic, 200 ns, 200 ns, 200 uVrms, 200 uVrms | the whole chain (bandgap, bias, reference buffer, ladder, output buffer) in the top-level bench the brief asks for | **set (session 2), the brief's DAC figures unchanged**; the major-carry step and the full-scale noise are held to the same figures as the full-scale step and the mid-code noise. |
-| `opamp.drc_magic`, `opamp.drc_klayout`, `opamp.lvs`, `dac.drc_magic`, `dac.drc_klayout`, `dac.lvs`, `bandgap.drc_magic`, `bandgap.drc_klayout`, `bandgap.lvs`, `bias.drc_magic`, `bias.drc_klayout`, `bias.lvs`, `top.drc_magic`, `top.drc_klayout`, `top.lvs` (top rows added in session 4, when the top was routed); `opamp.ring`, `dac.ring`, `dac.shield` | 0 errors, 0 errors, 0 errors, closed, closed, covered | the brief's sign-off: zero errors on the kit's full DRC deck (both tools), LVS match with pins and sizes, rings and shield confirmed by a layout check | **set (session 2), the brief's own words as rows** (stage `layout` in results.json, `oxladder/signoff/stage.py`). |
+| `bias.opamp_dc_gain`, `bias.opamp_ugb`, `bias.opamp_pm`, `bias.opamp_power` | >= 80 dB, >= 50 MHz, >= 60 deg, <= 1.8 mW | the op-amp's own figures, with the real reference chain (bandgap ibg -> bias mirrors -> ibias pin) in place of an ideal 20 uA | **set, the op-amp brief's limits**: the bias spread (-5.5 % at 125 C, +2.5 % at -40 C) is held against them, not absorbed by a looser limit. |
+| `top.inl`, `top.dnl`, `top.monotonic`, `top.settling`, `top.settling_carry`, `top.noise`, `top.noise_fs` | 0.5 LSB, 0.5 LSB, monotonic, 200 ns, 200 ns, 200 uVrms, 200 uVrms | the whole chain (bandgap, bias, reference buffer, ladder, output buffer) in the top-level bench the brief asks for | **set, the brief's DAC figures unchanged**; the major-carry step and the full-scale noise are held to the same figures as the full-scale step and the mid-code noise. |
+| `opamp.drc_magic`, `opamp.drc_klayout`, `opamp.lvs`, `dac.drc_magic`, `dac.drc_klayout`, `dac.lvs`, `bandgap.drc_magic`, `bandgap.drc_klayout`, `bandgap.lvs`, `bias.drc_magic`, `bias.drc_klayout`, `bias.lvs`, `top.drc_magic`, `top.drc_klayout`, `top.lvs` (top rows added when the top was routed); `opamp.ring`, `dac.ring`, `dac.shield` | 0 errors, 0 errors, 0 errors, closed, closed, covered | the brief's sign-off: zero errors on the kit's full DRC deck (both tools), LVS match with pins and sizes, rings and shield confirmed by a layout check | **set, the brief's own words as rows** (stage `layout` in results.json, `oxladder/signoff/stage.py`). |
 
 ## Tolerances the hand analysis states for the operating-point bench
 

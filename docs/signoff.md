@@ -28,7 +28,7 @@ metal3 plates over the switch rows; grounded metal3 shield over outp/outn; `docs
 long 0.32 um metal2 reference and leg buses, extracted to INL 2.87 / DNL 1.41 LSB: the shared
 reference feed carried a code-dependent current. Re-routed, the R+C extraction gives INL 0.08 /
 DNL 0.16 LSB at tt (0.10 / 0.20 at ss_125C_1v62, 0.07 / 0.13 at ff_m40C_1v98); area 0.0536 mm2.
-Re-packed (branch h_ladarea, 2026-12-16): 197.4 x 165.2 um, 0.0326 mm2 (was 211.9 x 231.7,
+Re-packed (2026-12-16): 197.4 x 165.2 um, 0.0326 mm2 (was 211.9 x 231.7,
 0.0491): leg buses of a switch row share one height, interval-coloured leg channels (5 heights
 for 18 nets), inverters at the ends of the switch nfet row, inner join columns under the ring's
 span. Its R+C extraction at tt (`oxladder run --blocks dac --form short`): INL 0.227 / DNL 0.119
@@ -85,7 +85,7 @@ alternating top/bottom gate contacts whatever `topc`/`botc` say. `place.py` then
 fingers with a poly bar at the bottom contact row, straps the top pads in metal1, and lifts each
 source/drain strip over the top pads on a metal2 hop (via1 on the strip, via1 above the pads).
 
-### The op-amp floor plan after the area work (2026-12-16, branch h_oparea)
+### The op-amp floor plan after the area work (2026-12-16)
 
 140.4 x 145.8 um, 0.0205 mm2 (cell bbox; it was 178.9 x 246.5, 0.0441). The 100 kohm CM sense
 resistors were one 107 um res_high_po_0p35 each and set a 119 um row; they are now 8 series
@@ -103,11 +103,11 @@ vocm error 3.3 / 3.0 / 3.7 mV (2.1 / 1.8 / 2.4); UGB, PM, gain margin, noise and
 4 % of the old layout. mt now shares the m5 row's vss return (PSRR(vss) at ss is 3.4 dB inside
 its limit).
 
-### The CMFB loop after extraction (2026-12-16, branch h_opfix: not on main)
+### The CMFB loop after extraction (2026-12-16, an op-amp revision not on main)
 
-This measures the op-amp of branch h_opfix (recorded in main's history by the merge "record
-h_merge (not applied)"), whose bench `cmstep` is not on main. On this session's compact layout
-(h_merge) the extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98.
+This measures the op-amp revision of commit 817d545 (recorded in main's history by commit
+18b72e4, tree unchanged), whose bench `cmstep` is not on main. On the present compact layout
+the extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98.
 
 Row `opamp.cmfb_pm_port` (bench `cmstep`, >= 47 deg) is the only CMFB stability figure that runs
 on the extraction. Short form with sign-off (`oxladder run --blocks opamp --form short`), tt /
@@ -205,7 +205,7 @@ extract) after `pex.reduce_rc` shorts every wiring resistor below `R_MIN` = 1 oh
 them: vias, contacts, short metal pieces; a resistor between two ports stays) and sums the
 parallel capacitors: 24.8 k R, 10.0 k C. Conditions: tt_27C_1v8, ss_125C_1v62 and
 ff_m40C_1v98 (`PexTarget.conditions`); rows at stage `pex`. The choice of `R_MIN`, measured
-at tt (step bench; 2026-12-16, branch h_toppex: the extraction `pex.extract_pex` writes,
+at tt (step bench; 2026-12-16: the extraction `pex.extract_pex` writes,
 reduced by `pex.reduce_rc`, put in the bench by `stage.pex_jobs` and run by `runner.run_all`,
 the path `flow.signoff` takes; FS settling / carry settling / carry glitch / FS final value):
 

@@ -2,7 +2,7 @@
 
 Each block is a package `oxladder/blocks/<name>/` holding, side by side:
 
-- `generator.py` — `generate(inputs, faults=()) -> oxladder.netlist.Circuit` (and helpers).
+- `generator.py` — `generate(inputs, faults=()) -> oxladder.netlist.Circuit` (and the functions it uses).
   Kit devices only (`Circuit.nfet/pfet/res/mim/pnp`, sub-circuit `inst`); no ideal element.
   Sizes come from the block's hand analysis (`hand.py`), not from bare constants.
 - `hand.py` — the block's hand analysis as code; `report() -> str` prints its table.
