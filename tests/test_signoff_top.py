@@ -10,7 +10,6 @@ tracks joined: LVS), route_open (the bias block's ibg pin off its track: LVS).
 The clean top is `make test`'s run (build/ci, laid out with the blocks' own sign-off layouts);
 each fault build here reuses its block layouts (read only), so the fault tests run side by
 side."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -19,8 +18,6 @@ from oxladder.blocks.top import layout as TL
 from oxladder.blocks.top import signoff as TS
 from oxladder.signoff import drc, lvs, stage
 
-pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen")),
-                                reason="layout tools missing")
 
 
 def test_floorplan_two_shelves_without_overlap():
