@@ -35,11 +35,14 @@ def available_blocks() -> list[str]:
     return [b for b in BLOCKS if _has_module(f"oxladder.blocks.{b}")]
 
 
-def collect(inputs: Inputs, blocks: list[str], faults: tuple = ()) -> list:
+def collect(inputs: Inputs, blocks: list[str], faults: tuple = (), benches: tuple | None = None) -> list:
+    """[(Bench, Condition)] of the blocks' benches (only those named in ``benches``, if given)."""
     jobs = []
     for b in blocks:
         mod = importlib.import_module(f"oxladder.blocks.{b}")
         for bench, conds in mod.benches(inputs, faults=faults):
+            if benches is not None and bench.name not in benches:
+                continue
             bench.variant = "+".join(sorted(faults))     # its own run folders (runner.run_bench)
             for c in inputs.block_conditions(b, conds):
                 jobs.append((bench, c))
@@ -47,8 +50,10 @@ def collect(inputs: Inputs, blocks: list[str], faults: tuple = ()) -> list:
 
 
 def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
-             faults: tuple = (), workers: int | None = None) -> list[dict]:
-    jobs = collect(inputs, blocks, faults)
+             faults: tuple = (), workers: int | None = None, benches: tuple | None = None) -> list[dict]:
+    """Run the blocks' benches (only those named in ``benches``, if given: a planted fault's
+    test runs the benches its fault touches) and merge their rows into ``results_path``."""
+    jobs = collect(inputs, blocks, faults, benches)
     t0 = time.monotonic()
     ms = run_all(jobs, build / "sim", workers, threads=None if workers else len(jobs))
     rows = res.rows_from_measurements(ms)

@@ -7,7 +7,6 @@ import pytest
 from oxladder import flow, results
 from oxladder.config import Inputs
 from oxladder.netlist import emit, parse_devices
-from oxladder.runner import run_all
 
 BLOCK = "bandgap"
 
@@ -21,13 +20,11 @@ def clean(ci):
 def no_startup(tmp_path_factory):
     """Only the bench the fault touches (startup), at the three short-form conditions."""
     d = tmp_path_factory.mktemp("bg_startup_removed")
-    inputs = Inputs(form="short", mc_seeds=8).validate()
-    jobs = [(b, c) for b, c in flow.collect(inputs, [BLOCK], ("startup_removed",)) if b.name == "startup"]
-    assert len(jobs) == 3
-    rows = results.rows_from_measurements(run_all(jobs, d))
-    return [dict(row=r["spec_id"], corner=r["corner"], value=r["value"], error=r["error"],
-                 verdict="PASS" if r["pass"] else ("ERROR" if r["error"] else "FAIL"))
-            for r in rows if r["spec_id"]]
+    res = d / "results.json"
+    flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res,
+                  faults=("startup_removed",), benches=("startup",))
+    lines, _ = results.check(flow.load_results(res), blocks=[BLOCK], stages=["sch"])
+    return [l for l in lines if not l["verdict"].startswith("MISSING: bench not run")]
 
 
 def test_hand_report_and_netlist():

@@ -7,7 +7,6 @@ import pytest
 
 from oxladder import flow, results
 from oxladder.config import Inputs
-from oxladder.runner import run_all
 
 BLOCK = "bias"
 OPAMP_ROWS = {"bias.opamp_dc_gain", "bias.opamp_ugb", "bias.opamp_pm", "bias.opamp_power"}
@@ -23,14 +22,13 @@ def clean(ci):
 def mirror_2x(tmp_path_factory):
     """Only the bench the fault touches (currents), at the three short-form conditions."""
     d = tmp_path_factory.mktemp("bias_mirror_2x")
-    inputs = Inputs(form="short", mc_seeds=8).validate()
-    jobs = [(b, c) for b, c in flow.collect(inputs, [BLOCK], ("bias_mirror_2x",)) if b.name == "currents"]
-    assert len(jobs) == 3
-    rows = results.rows_from_measurements(run_all(jobs, d))
-    lines = [dict(row=r["spec_id"], corner=r["corner"], value=r["value"], error=r["error"],
-                  verdict="PASS" if r["pass"] else ("ERROR" if r["error"] else "FAIL"))
-             for r in rows if r["spec_id"]]
-    return rows, lines, all(l["verdict"] == "PASS" for l in lines)
+    res = d / "results.json"
+    flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res,
+                  faults=("bias_mirror_2x",), benches=("currents",))
+    data = flow.load_results(res)
+    lines, _ = results.check(data, blocks=[BLOCK], stages=["sch"])
+    lines = [l for l in lines if not l["verdict"].startswith("MISSING: bench not run")]
+    return data, lines, all(l["verdict"] == "PASS" for l in lines)
 
 
 def test_every_row_passes(clean):
