@@ -6,7 +6,7 @@ PY     := $(VENV)/bin/python
 # nproc counts the cores this process may use (taskset); OMP_NUM_THREADS would cap it, so drop it
 JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all venv run test clean
+.PHONY: all venv run test release clean
 
 all: run
 
@@ -24,17 +24,25 @@ $(VENV)/.stamp: requirements.txt requirements-hdl21.txt pyproject.toml
 
 venv: $(VENV)/.stamp
 
-# The full sweep: all corners x temperatures x supplies, 40 Monte Carlo seeds.
+# The full sweep: all corners x temperatures x supplies, 40 Monte Carlo seeds, sign-off and the
+# extracted re-runs.  The datasheet is written even when rows fail (they show in red); the run is
+# held to the unmet list (a failure not on it, or an entry this run met, fails make), and the
+# list is printed last.
 run: venv
 	$(PY) -m oxladder tables
 	$(PY) -m oxladder hand
-	# The datasheet is written even when rows fail (they show in red); make still fails then.
 	OXLADDER_JOBS=$(JOBS) $(PY) -m oxladder run --form full; rc=$$?; \
-	  $(PY) -m oxladder report --out docs/datasheet.md; exit $$rc
+	  $(PY) -m oxladder report --out docs/datasheet.md || rc=1; \
+	  echo "== unmet list"; $(PY) -m oxladder unmet --results build/results.json || rc=1; exit $$rc
+
+# A release tag: refused while the unmet list holds a row, and unless `make`'s full run passes.
+release: venv
+	$(PY) -m oxladder release --tag $(or $(TAG),v0)
 
 # The CI gate.  First one run of what the tests judge (tests/cases/ci_short.yaml: the short
 # form of every block, its layouts, DRC, LVS and extracted re-runs) into build/ci, then the
-# tests, which read that run and plant their faults; then where the time went.
+# tests, which read that run and plant their faults; then where the time went; last, the unmet
+# list held against that run (a failure not on it, or an entry the run met, fails the gate).
 # Parallelism: the run uses JOBS workers; pytest runs JOBS workers, and each worker's own
 # simulations take its share of the cores (runner.default_workers), never more.
 # --dist loadgroup: a module's tests marked xdist_group run on one worker.
@@ -51,7 +59,9 @@ test: venv
 	echo "== where the time went"; \
 	$(PY) -m oxladder timing --log $(CI_BUILD)/runs.jsonl --since $$t0; \
 	echo "make test: oxladder run exit $$run (table: $(CI_BUILD)/run.txt), pytest exit $$tests"; \
-	test $$run -eq 0 -a $$tests -eq 0
+	echo "== unmet list (oxladder/spec/unmet.yaml), held against this run"; \
+	$(PY) -m oxladder unmet --results $(CI_BUILD)/results.json; unmet=$$?; \
+	test $$run -eq 0 -a $$tests -eq 0 -a $$unmet -eq 0
 
 clean:
 	rm -rf build

@@ -6,6 +6,8 @@
   oxladder hand   print the hand analysis and device table
   oxladder tables build the gm/ID tables from ngspice sweeps
   oxladder netlist BLOCK   print a block's netlist
+  oxladder unmet  [--results F]   the unmet list (held against a run's results with --results)
+  oxladder release [--tag T]      tag a release; refused while the unmet list holds a row
 
 Bad input and missing tools end with one line on stderr and a non-zero exit
 (2 input, 3 tool) before anything under build/ is written.
@@ -39,7 +41,7 @@ def _inputs(a):
 
 
 def cmd_run(a) -> int:
-    from . import flow, results
+    from . import flow, results, unmet
     inputs = _inputs(a)
     # the whole flow simulates, lays out and signs off: every tool is checked up front
     need("pdk", "ngspice", "magic", "netgen", "klayout")
@@ -47,22 +49,85 @@ def cmd_run(a) -> int:
     unknown = set(blocks) - set(flow.available_blocks())
     if unknown:
         raise InputError(f"unknown or unbuilt block(s): {', '.join(sorted(unknown))}")
-    build = Path(a.build)
     faults = tuple(f for f in (a.fault or "").split(",") if f)
+    entries = _unmet_entries(a.unmet) if not faults else []
+    build = Path(a.build)
     path = Path(a.results) if a.results else build / "results.json"
-    # schematic benches and the sign-off stage side by side: the runner's slots keep one tool
-    # process per core, layout tools first, then the longest runs
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        stages = [ex.submit(flow.simulate, inputs, build, blocks, path, faults)]
-        if not a.no_signoff:
-            stages.append(ex.submit(flow.signoff, inputs, build, blocks, path, faults))
-        for f in stages:
-            f.result()
-    lines, ok = results.check(flow.load_results(path), blocks=blocks)
+    flow.run(inputs, build, blocks, path, faults, signoff_stage=not a.no_signoff)
+    data = flow.load_results(path)
+    lines, ok = results.check(data, blocks=blocks)
     print(results.format_table(lines))
     print(f"\n{'ALL PASS' if ok else 'FAILURES'}: {sum(l['verdict'] == 'PASS' for l in lines)} of {len(lines)} rows pass")
-    return 0 if ok else 1
+    if faults:
+        # a run with planted faults is judged row by row (its failures are the point), not by the list
+        return 0 if ok else 1
+    j = unmet.judge(data, entries, blocks=blocks)
+    print("\n" + unmet.format_list(entries, j))
+    return 0 if j.ok else 1
+
+
+def _unmet_entries(path):
+    from . import unmet
+    try:
+        return unmet.load(Path(path) if path else None)
+    except unmet.UnmetError as e:
+        raise InputError(str(e))
+
+
+def cmd_unmet(a) -> int:
+    """The unmet list as a table; with --results, held against that run (exit 1 on an unlisted
+    failure or a stale entry)."""
+    from . import flow, unmet
+    entries = _unmet_entries(a.unmet)
+    if not a.results:
+        print(unmet.format_list(entries))
+        return 0
+    p = Path(a.results)
+    if not p.exists():
+        raise InputError(f"no results file at {p}")
+    try:
+        data = flow.load_results(p)
+    except ValueError as e:
+        raise InputError(f"results file {p} is not valid JSON: {e}")
+    blocks = data.get("meta", {}).get("blocks") or None
+    j = unmet.judge(data, entries, blocks=blocks)
+    print(unmet.format_list(entries, j))
+    return 0 if j.ok else 1
+
+
+def cmd_release(a) -> int:
+    """Tag a release: refused while the unmet list holds a row, and unless a full-form run with
+    sign-off passes every row."""
+    from . import flow, results
+    entries = _unmet_entries(a.unmet)
+    if entries:
+        print(f"oxladder: release refused: the unmet list holds {len(entries)} row(s) "
+              f"(oxladder unmet prints them)", file=sys.stderr)
+        return 1
+    p = Path(a.results)
+    if not p.exists():
+        print(f"oxladder: release refused: no results file at {p} (run `make` first)", file=sys.stderr)
+        return 1
+    data = flow.load_results(p)
+    meta = data.get("meta", {})
+    if meta.get("inputs", {}).get("form") != "full" or not meta.get("signoff") or meta.get("faults"):
+        print(f"oxladder: release refused: {p} is not a full-form run with sign-off (run `make`)", file=sys.stderr)
+        return 1
+    lines, ok = results.check(data)
+    if not ok:
+        print(f"oxladder: release refused: {sum(l['verdict'] != 'PASS' for l in lines)} row(s) of {p} "
+              f"do not pass", file=sys.stderr)
+        return 1
+    cmd = ["git", "tag", "-a", a.tag, "-m", f"oxladder {a.tag}: run {meta.get('run_id')}"]
+    if a.dry_run:
+        print("would run: " + " ".join(cmd))
+        return 0
+    from . import guards
+    from .runner import run_tool
+    r = run_tool(cmd, Path.cwd(), guards.VERSION_S, dict(block="release", bench="tag", stage="release", cond=a.tag))
+    sys.stderr.write(r.stderr)
+    print(f"tagged {a.tag}" if r.returncode == 0 else f"oxladder: git tag failed (exit {r.returncode})")
+    return r.returncode
 
 
 def cmd_check(a) -> int:
@@ -88,7 +153,11 @@ def cmd_report(a) -> int:
     p = Path(a.results)
     if not p.exists():
         raise InputError(f"no results file at {p}")
-    out = report.write(p, Path(a.out), Path(a.build))
+    from .results import MixedRunsError
+    try:
+        out = report.write(p, Path(a.out), Path(a.build))
+    except MixedRunsError as e:
+        raise InputError(f"no datasheet written: {e}")
     print(f"datasheet written: {out}")
     return 0
 
@@ -126,9 +195,20 @@ def main(argv=None) -> int:
     p.add_argument("--blocks")
     p.add_argument("--fault", help="plant a named fault (testing the checks)")
     p.add_argument("--results")
+    p.add_argument("--unmet", help="the unmet list the run is held to (default oxladder/spec/unmet.yaml)")
     p.add_argument("--no-signoff", action="store_true",
                    help="schematic benches only: no layout, DRC, LVS or extracted re-simulation")
     p.set_defaults(fn=cmd_run)
+    p = sub.add_parser("unmet", help="print the unmet list; with --results, hold a run to it")
+    p.add_argument("--results", help="a results file to hold against the list")
+    p.add_argument("--unmet", help="the list (default oxladder/spec/unmet.yaml)")
+    p.set_defaults(fn=cmd_unmet)
+    p = sub.add_parser("release", help="tag a release (refused while the unmet list holds a row)")
+    p.add_argument("--tag", default="v0")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.add_argument("--unmet", help="the list (default oxladder/spec/unmet.yaml)")
+    p.add_argument("--dry-run", action="store_true")
+    p.set_defaults(fn=cmd_release)
     p = sub.add_parser("check", help="judge a results file against the spec table")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.add_argument("--blocks")

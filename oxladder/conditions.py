@@ -90,9 +90,14 @@ def typical() -> Condition:
     return Condition()
 
 
+# The short form's (temperature, supply) points: typical, and the two extremes that bound
+# speed and headroom (hot and low supply, cold and high supply)
+SHORT_POINTS = ((NOMINAL_TEMP, NOMINAL_VDD), (125.0, 1.62), (-40.0, 1.98))
+
+
 def short_form() -> list[Condition]:
-    """Typical and the two extremes that bound speed and headroom."""
-    return [Condition("tt"), Condition("ss", 125.0, 1.62), Condition("ff", -40.0, 1.98)]
+    """Typical, slow at the hot low-supply extreme and fast at the cold high-supply one."""
+    return [Condition(c, t, v) for c, (t, v) in zip(("tt", "ss", "ff"), SHORT_POINTS)]
 
 
 def full_form(corners=PROCESS_CORNERS) -> list[Condition]:

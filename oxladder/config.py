@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from .conditions import CORNERS, Condition, ConditionError, full_form, short_form
+from .conditions import CORNERS, PROCESS_CORNERS, SHORT_POINTS, Condition, ConditionError, full_form, short_form
 
 # blocks a run plan may name (the flow's build order; oxladder/flow.py lists the same)
 PLAN_BLOCKS = ("opamp", "bandgap", "bias", "dac", "top")
@@ -56,9 +56,13 @@ class Inputs:
             raise InputError(f"load must be above 0 pF, got {self.load_pf!r}")
         if self.form not in ("short", "full"):
             raise InputError(f"form must be 'short' or 'full', got {self.form!r}")
+        if not isinstance(self.corners, list):
+            raise InputError(f"corners must be a list of corner names, got {self.corners!r}")
         for c in self.corners:
             if c not in CORNERS:
                 raise InputError(f"unknown corner '{c}' (known: {' '.join(CORNERS)})")
+        if len(set(self.corners)) != len(self.corners):
+            raise InputError(f"corners named twice: {' '.join(self.corners)}")
         if not isinstance(self.mc_seeds, int) or self.mc_seeds < 0:
             raise InputError(f"mc_seeds must be a non-negative integer, got {self.mc_seeds!r}")
         self._validate_plan()
@@ -102,16 +106,16 @@ class Inputs:
         return self.mc_seeds or (40 if self.form == "full" else 8)
 
     def conditions(self) -> list[Condition]:
-        """Corner conditions of this run (no Monte Carlo)."""
+        """Corner conditions of this run (no Monte Carlo).  Without asked corners: the form's
+        own (short: tt at 27 C 1.8 V, ss at 125 C 1.62 V, ff at -40 C 1.98 V; full: the five MOS
+        corners at every temperature and supply).  With asked corners, exactly those: the short
+        form runs each at 27 C 1.8 V and at its two extremes (125 C 1.62 V, -40 C 1.98 V), the
+        full form at every temperature and supply."""
         if self.form == "full":
-            conds = full_form(tuple(self.corners) if self.corners else
-                              ("tt", "ss", "ff", "sf", "fs"))
-        else:
-            conds = short_form()
-            if self.corners:
-                conds = [c for c in conds if c.corner in self.corners] or \
-                        [Condition(c) for c in self.corners]
-        return conds
+            return full_form(tuple(self.corners) if self.corners else PROCESS_CORNERS)
+        if not self.corners:
+            return short_form()
+        return [Condition(c, t, v) for c in self.corners for t, v in SHORT_POINTS]
 
     def as_dict(self) -> dict:
         """The inputs as given, plus what they resolve to (the datasheet prints both)."""

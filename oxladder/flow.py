@@ -49,22 +49,58 @@ def collect(inputs: Inputs, blocks: list[str], faults: tuple = (), benches: tupl
     return jobs
 
 
-def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
-             faults: tuple = (), workers: int | None = None, benches: tuple | None = None) -> list[dict]:
+def _plan(jobs) -> list[dict]:
+    planned = {}
+    for bench, c in jobs:
+        planned.setdefault((bench.block, bench.name, bench.stage), []).append(c.name)
+    return [{"block": b, "bench": n, "stage": s, "conditions": cs} for (b, n, s), cs in planned.items()]
+
+
+def simulate(inputs: Inputs, build: Path, blocks: list[str], results_path: Path | None = None,
+             faults: tuple = (), workers: int | None = None, benches: tuple | None = None,
+             record: res.RunRecord | None = None) -> list[dict]:
     """Run the blocks' benches (only those named in ``benches``, if given: a planted fault's
-    test runs the benches its fault touches) and merge their rows into ``results_path``."""
+    test runs the benches its fault touches).  Their rows go into ``record`` (the run's, when
+    ``run`` calls it), or, called alone, into a results file of their own at ``results_path``."""
     jobs = collect(inputs, blocks, faults, benches)
     t0 = time.monotonic()
     ms = run_all(jobs, build / "sim", workers, threads=None if workers else len(jobs))
     rows = res.rows_from_measurements(ms)
-    planned = {}
-    for bench, c in jobs:
-        planned.setdefault((bench.block, bench.name, bench.stage), []).append(c.name)
-    plan = [{"block": b, "bench": n, "stage": s, "conditions": cs} for (b, n, s), cs in planned.items()]
-    meta = {"inputs": inputs.as_dict(), "faults": list(faults),
-            "sim_seconds": round(time.monotonic() - t0, 1)}
-    res.merge(results_path, rows, plan, meta)
+    own = record is None
+    record = record or res.RunRecord(inputs.as_dict(), faults)
+    record.add(rows, _plan(jobs), {"sim_seconds": round(time.monotonic() - t0, 1)}, jobs)
+    if own and results_path is not None:
+        record.write(results_path)
     return rows
+
+
+RUN_STAMP = "run_id"        # build/<run_id>: which run the build folder's sim/ and layout/ hold
+
+
+def run(inputs: Inputs, build: Path, blocks: list[str], results_path: Path, faults: tuple = (),
+        signoff_stage: bool = True) -> res.RunRecord:
+    """One run: schematic benches and (unless ``signoff_stage`` is False) the sign-off stage side
+    by side, written as one results file holding this run's rows alone.  The build folder's
+    simulations and layouts of an earlier run are removed first, so nothing of another run is
+    read back (the datasheet's plots come from the same folder)."""
+    import shutil
+    from concurrent.futures import ThreadPoolExecutor
+    build = Path(build)
+    for sub in ("sim", "layout"):
+        shutil.rmtree(build / sub, ignore_errors=True)
+    record = res.RunRecord(inputs.as_dict(), faults)
+    record.meta.update(blocks=list(blocks), signoff=bool(signoff_stage))
+    build.mkdir(parents=True, exist_ok=True)
+    (build / RUN_STAMP).write_text(record.run_id + "\n")
+    # the runner's slots keep one tool process per core, layout tools first, then the longest runs
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        stages = [ex.submit(simulate, inputs, build, blocks, None, faults, record=record)]
+        if signoff_stage:
+            stages.append(ex.submit(signoff, inputs, build, blocks, None, faults, record=record))
+        for f in stages:
+            f.result()
+    record.write(results_path)
+    return record
 
 
 def signoff_blocks(blocks: list[str]) -> list[str]:
@@ -72,9 +108,9 @@ def signoff_blocks(blocks: list[str]) -> list[str]:
     return [b for b in blocks if _has_module(f"oxladder.blocks.{b}.signoff")]
 
 
-def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
+def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path | None = None,
             faults: tuple = (), workers: int | None = None, pex: bool = True,
-            pex_benches: tuple | None = None) -> list[dict]:
+            pex_benches: tuple | None = None, record: res.RunRecord | None = None) -> list[dict]:
     """Lay out each block, judge DRC/LVS/rings/shields/area (stage ``layout``), extract
     it and re-run its benches on the extracted netlist (stage ``pex``) at this run's
     corners.  A layout that cannot be built gives error rows, never a silent pass.
@@ -148,18 +184,57 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
                     jobs.append((bench, c))
         return jobs
 
+    def pex_not_run(b, view, jobs_b) -> list[dict]:
+        """Plan entries (stage pex) of what this run should have re-run on the block's extraction
+        but did not, each condition with its reason: every bench of the block at its conditions,
+        narrowed only by the inputs' plan.  The checker reports them MISSING, so a bench the
+        extraction cannot run is never silent.  Fault runs judge their own rows only."""
+        benches_b, conds_b = inputs.pex_plan(b)
+        if faults or not pex or benches_b == () or pex_benches is not None:
+            return []
+        target = view.pex if view is not None else None
+        ran = {(bench.name, c.name) for bench, c in jobs_b}
+        mod = importlib.import_module(f"oxladder.blocks.{b}")
+        out = []
+        for bench, conds in mod.benches(inputs):
+            if benches_b is not None and bench.name not in benches_b:
+                continue
+            miss = {}
+            for c in inputs.block_conditions(b, conds):
+                if (conds_b is not None and c.name not in conds_b) or (bench.name, c.name) in ran:
+                    continue
+                if view is None:
+                    why = "layout sign-off failed: nothing to extract"
+                elif target is None:
+                    why = "the block is not extracted in this form"
+                elif c.is_mc:
+                    why = "Monte Carlo is not re-run on the extraction"
+                elif target.benches is not None and bench.name not in target.benches:
+                    why = f"bench {bench.name} is not re-run on the extraction (blocks/{b}/signoff.py)"
+                elif not any(stage.defines(x, target.subckt) for x in bench.netlists.values()):
+                    why = f"bench {bench.name} does not hold the extracted cell {target.subckt}"
+                else:
+                    why = f"the extraction is re-run at {', '.join(target.conditions or ('typical',))} only"
+                miss[c.name] = why
+            if miss:
+                out.append({"block": b, "bench": bench.name, "stage": "pex",
+                            "conditions": list(miss), "not_run": miss})
+        return out
+
     # a block's extracted re-runs start as soon as its extraction is written (the other
     # layouts go on); tool processes share the runner's slots, layout tools first
     pex_pool = ThreadPoolExecutor(max_workers=8)
     pex_futs = {}
 
+    not_run: list = []
+
     def one_then_pex(b):
         o = one(b)
-        if o[2] is not None:
-            jobs_b = pex_jobs_of(b, o[1], o[2])
-            if jobs_b:
-                pex_futs[b] = (jobs_b, pex_pool.submit(
-                    run_all, jobs_b, build / "sim", workers, None if workers else len(jobs_b)))
+        jobs_b = pex_jobs_of(b, o[1], o[2]) if o[2] is not None else []
+        if jobs_b:
+            pex_futs[b] = (jobs_b, pex_pool.submit(
+                run_all, jobs_b, build / "sim", workers, None if workers else len(jobs_b)))
+        not_run.extend(pex_not_run(b, o[1], jobs_b))
         return o
 
     # every block in its own thread; one that USES others waits until they are laid out
@@ -181,12 +256,21 @@ def signoff(inputs: Inputs, build: Path, blocks: list[str], results_path: Path,
     ms = [m for o in outs for m in o[0]] + pex_ms
     plan = [{"block": b, "bench": stage.LAYOUT_BENCH, "stage": stage.LAYOUT_STAGE,
              "conditions": [Condition().name]} for b in blocks]
-    planned = {}
-    for bench, c in jobs:
-        planned.setdefault((bench.block, bench.name, bench.stage), []).append(c.name)
-    plan += [{"block": b, "bench": nm, "stage": s, "conditions": cs} for (b, nm, s), cs in planned.items()]
+    plan += _plan(jobs)
+    # a bench that ran at some conditions and not at others: one plan entry per bench
+    for nr in not_run:
+        same = [p for p in plan if (p["block"], p["bench"], p["stage"]) == (nr["block"], nr["bench"], "pex")]
+        if same:
+            same[0]["conditions"] += nr["conditions"]
+            same[0]["not_run"] = nr["not_run"]
+        else:
+            plan.append(nr)
     rows = res.rows_from_measurements(ms)
-    res.merge(results_path, rows, plan, {"signoff_seconds": round(time.monotonic() - t0, 1)})
+    own = record is None
+    record = record or res.RunRecord(inputs.as_dict(), faults)
+    record.add(rows, plan, {"signoff_seconds": round(time.monotonic() - t0, 1)}, jobs)
+    if own and results_path is not None:
+        record.write(results_path)
     return rows
 
 

@@ -17,7 +17,7 @@ import tempfile
 from pathlib import Path
 
 from . import spec as specmod
-from . import guards
+from . import guards, pdk
 from .results import check
 from .runner import ToolFault, run_tool
 
@@ -55,13 +55,12 @@ def tool_versions() -> dict:
 
 def kit_version() -> str:
     """open_pdks version of the kit, from the Magic tech file's version section."""
-    import os
-    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    tech = pdk.magic_tech()
     try:
         m = re.search(r"^version\s*\n\s*version\s+(\S+)", tech.read_text(errors="replace"), re.M)
     except OSError:
         return "unknown"
-    return f"sky130A (open_pdks {m.group(1)})" if m else "sky130A (version not found)"
+    return f"{pdk.name()} (open_pdks {m.group(1)})" if m else f"{pdk.name()} (version not found)"
 
 
 LAYOUT_COLS = [("area_mm2", "area mm2"), ("drc_magic_errors", "Magic DRC errors"),
@@ -139,9 +138,25 @@ def layout_pictures(rows: list, build: Path | None, out_dir: Path) -> list[str]:
     return md
 
 
+def worst_scope(rows_by_id: dict, spec_rows: list, block: str) -> list[str]:
+    """What each stage's worst column covers: the corner conditions this run measured the
+    block at (the worst is taken over these and no others)."""
+    out = []
+    for stage in ("sch", "pex"):
+        conds = sorted({x["corner"] for r in spec_rows if r.block == block for x in rows_by_id.get(r.id, [])
+                        if x["stage"] == stage and not x.get("mc")})
+        if conds:
+            out.append(f"{stage} worst is over {len(conds)} condition{'s' if len(conds) > 1 else ''} of this "
+                       f"run: {', '.join(conds)}.")
+        else:
+            out.append(f"{stage}: no corner condition measured in this run.")
+    return [" ".join(out), ""]
+
+
 def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -> list[str]:
-    out = ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst | margin | status |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+    out = worst_scope(rows_by_id, spec_rows, block)
+    out += ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst (corner) | margin | status |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in spec_rows:
         if r.block != block:
             continue
@@ -193,8 +208,56 @@ def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -
     return out
 
 
+def run_header(data: dict) -> list[str]:
+    """Which run the datasheet shows: its id, times, blocks and a digest of every netlist it
+    simulated (the sha256 of the per-bench hashes results.json holds)."""
+    import hashlib
+    meta = data.get("meta", {})
+    nets = meta.get("netlists", {})
+    digest = hashlib.sha256(json.dumps(nets, sort_keys=True).encode()).hexdigest()[:16]
+    return [f"Run `{meta.get('run_id')}`: started {meta.get('started', '-')}, finished {meta.get('finished', '-')}; "
+            f"blocks {', '.join(meta.get('blocks') or ['-'])}; sign-off {'yes' if meta.get('signoff') else 'no'}; "
+            f"{len(nets)} bench netlists simulated (digest {digest}).", ""]
+
+
+def unmet_section(data: dict, blocks) -> list[str]:
+    """The unmet list held against this run (oxladder/spec/unmet.yaml)."""
+    from . import unmet
+    entries = unmet.load()
+    j = unmet.judge(data, entries, blocks=blocks)
+    out = ["## Unmet list", "",
+           "Every (row, stage, condition) the design does not meet yet, from `oxladder/spec/unmet.yaml`, "
+           "with this run's value where this run measured it. `last measured` is the list's record of an "
+           "earlier run, not a figure of this run.", ""]
+    if not entries:
+        return out + ["unmet: none", ""]
+    out += ["| # | row | stage | conditions | limit | brief | last measured | this run | why | fix |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    unit = {r.id: r.unit for r in specmod.load()}
+    for i, (e, l) in enumerate(zip(entries, j.lines), 1):
+        out.append(f"| {i} | {e.row} | {e.stage} | {e.where} | {e.limit} | {e.brief} | "
+                   f"{e.last_text(unit.get(e.row, ''))} | {red(l['this_run']) if l['this_run'] != 'not run here' else l['this_run']} | "
+                   f"{e.why} | {e.fix} |")
+    for l in j.unlisted:
+        out.append(red(f"not on the list: {l['row']} {l['stage']} @ {l['corner']}: {l['verdict']}"))
+    for e, l in j.stale:
+        out.append(red(f"stale entry: {e.row} {e.stage} @ {l['corner']} passed in this run"))
+    return out + [""]
+
+
 def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path:
+    """Raises results.MixedRunsError when the file holds rows of more than one run, or when
+    ``build`` (whose simulations the plots read) holds another run than the file."""
+    from .results import one_run, MixedRunsError
     data = json.loads(Path(results_path).read_text())
+    rid = one_run(data)
+    if build is not None:
+        from .flow import RUN_STAMP
+        stamp = Path(build) / RUN_STAMP
+        held = stamp.read_text().strip() if stamp.exists() else None
+        if held != rid:
+            raise MixedRunsError(f"{build} holds the simulations of run {held or '(none named)'}, "
+                                 f"the results file is run {rid}: its plots would be of another run")
     spec_rows = specmod.load()
     rows_by_id = {}
     for x in data["rows"]:
@@ -209,17 +272,18 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
     out_path.parent.mkdir(parents=True, exist_ok=True)
     md = ["# oxladder datasheet", "",
           "Generated by `oxladder report` from `results.json`; every figure below was simulated in the run "
-          "that wrote that file.", "",
+          "that wrote that file, and the plots come from the same run's folders.", ""] + run_header(data) + [
           "## Inputs", "",
           "| input | value |", "|---|---|"]
     for k in ("resolution", "swing_vpp", "load_pf", "corners", "form", "mc_seeds",
               "conditions_run", "mc_seeds_run"):
         md.append(f"| {k} | {inputs.get(k, '-')} |")
-    kit = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    kit = pdk.kit_dir()
     md += ["", f"Tools: " + ", ".join(f"{k} {v}" for k, v in tool_versions().items()) +
            f"; kit: {kit_version()} at {kit}", ""]
     md += ["## Layout sign-off", "",
-           "DRC: Magic `drc(full)` counted with `drc listall why`, and the kit's KLayout deck sky130A_mr.drc "
+           "DRC: Magic `drc(full)` counted with `drc listall why`, and "
+           f"the kit's KLayout deck {pdk.klayout_drc_deck().name} "
            "with feol and beol (density and fill are left to a finished tile). LVS: netgen against the "
            "generator's netlist, judged on unique match, pins and properties.", ""]
     md += layout_table(data["rows"])
@@ -243,5 +307,6 @@ def write(results_path: Path, out_path: Path, build: Path | None = None) -> Path
                     md += [f"![{caption}](datasheet/{png})", f"*{caption}*", ""]
         except ModuleNotFoundError:
             md += [red(f"block {b} is not built yet: its rows are not measured"), ""]
+    md += unmet_section(data, data.get("meta", {}).get("blocks") or None)
     out_path.write_text("\n".join(md) + "\n")
     return out_path

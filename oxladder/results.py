@@ -6,10 +6,13 @@ run planned but did not measure.
 """
 from __future__ import annotations
 
+import datetime
+import hashlib
 import json
 import math
 import os
 import threading
+import uuid
 from pathlib import Path
 
 from . import spec as specmod
@@ -75,31 +78,67 @@ def write(path: Path, rows: list[dict], planned: list[dict], meta: dict):
     os.replace(tmp, path)
 
 
-_MERGE_LOCK = threading.Lock()
+def netlist_digest(netlists: dict) -> dict:
+    """{file name: sha256 of its text} of one bench's netlists."""
+    return {k: hashlib.sha256(v.encode()).hexdigest() for k, v in sorted(netlists.items())}
 
 
-def merge(path: Path, rows: list[dict], planned: list[dict], meta: dict):
-    """Add this run's rows to an existing results file, replacing rows of the
-    same (block, bench, corner, stage).  The flow's stages merge from their own threads."""
-    with _MERGE_LOCK:
-        _merge(path, rows, planned, meta)
+class RunRecord:
+    """One run's results, gathered from the flow's stages (their own threads) and written as
+    one file: the rows of this run alone, its id, its inputs, and the hash of every netlist
+    it simulated.  A results file never holds rows of two runs."""
+
+    def __init__(self, inputs: dict | None = None, faults=(), run_id: str | None = None):
+        now = datetime.datetime.now(datetime.timezone.utc)
+        self.run_id = run_id or f"{now:%Y%m%dT%H%M%SZ}-{uuid.uuid4().hex[:8]}"
+        self.meta = {"run_id": self.run_id, "started": now.isoformat(timespec="seconds"),
+                     "inputs": inputs or {}, "faults": sorted(faults), "netlists": {}}
+        self.rows: list = []
+        self.planned: list = []
+        self.lock = threading.Lock()
+
+    def add(self, rows: list[dict], planned: list[dict], meta: dict | None = None, jobs=()):
+        """Rows, their plan and the (Bench, Condition) jobs simulated (for the netlist hashes)."""
+        with self.lock:
+            for r in rows:
+                r["run"] = self.run_id
+            self.rows += rows
+            self.planned += planned
+            self.meta.update(meta or {})
+            for bench, _ in jobs:
+                key = f"{bench.block}/{bench.stage}/{bench.name}" + (f"+{bench.variant}" if bench.variant else "")
+                self.meta["netlists"][key] = netlist_digest(bench.netlists)
+
+    def write(self, path: Path):
+        with self.lock:
+            meta = dict(self.meta, finished=datetime.datetime.now(datetime.timezone.utc)
+                        .isoformat(timespec="seconds"))
+            write(path, list(self.rows), list(self.planned), meta)
 
 
-def _merge(path: Path, rows: list[dict], planned: list[dict], meta: dict):
-    path = Path(path)
-    old = json.loads(path.read_text()) if path.exists() else {"rows": [], "planned": [], "meta": {}}
-    keys = {(p["block"], p["bench"], c, p["stage"]) for p in planned for c in p["conditions"]}
-    kept = [r for r in old["rows"] if (r["block"], r["bench"], r["corner"], r["stage"]) not in keys]
-    pk = {(p["block"], p["bench"], p["stage"]) for p in planned}
-    kept_plan = [p for p in old["planned"] if (p["block"], p["bench"], p["stage"]) not in pk]
-    m = dict(old.get("meta", {}))
-    m.update(meta)
-    write(path, kept + rows, kept_plan + planned, m)
+class MixedRunsError(ValueError):
+    """A results file whose rows come from more than one run (or from no named run)."""
+
+
+def one_run(data: dict) -> str:
+    """The run id of a results file whose every row belongs to that run; raises otherwise."""
+    rid = data.get("meta", {}).get("run_id")
+    if not rid:
+        raise MixedRunsError("the results file names no run (written by an older oxladder): run it again")
+    other = sorted({r.get("run") for r in data.get("rows", []) if r.get("run") != rid}, key=str)
+    if other:
+        raise MixedRunsError(f"the results file mixes runs: run {rid} and rows of {', '.join(map(str, other))}")
+    return rid
 
 
 # --------------------------------------------------------------------------
-def check(data: dict, spec_rows=None, blocks=None, stages=None) -> tuple[list[dict], bool]:
-    """Judge every row; return (table lines, all passed)."""
+def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) -> tuple[list[dict], bool]:
+    """Judge every row; return (table lines, all passed).  ``blocks``, ``stages`` and ``benches``
+    narrow the judgement to those (a planted fault's test judges the bench it ran)."""
+    spec_rows = spec_rows if spec_rows is not None else specmod.load()
+    if benches is not None:
+        spec_rows = [r for r in spec_rows if r.bench in benches]
+        data = dict(data, rows=[r for r in data.get("rows", []) if r.get("bench") in benches])
     spec_rows = spec_rows if spec_rows is not None else specmod.load()
     by_id = {r.id: r for r in spec_rows}
     lines, ok = [], True
@@ -146,16 +185,19 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None) -> tuple[list[di
         plans = [p for p in planned if p["block"] == r.block and p["bench"] == r.bench
                  and (not stages or p["stage"] in stages)]
         if not plans:
-            lines.append(dict(row=r.id, corner="-", stage="-", measured="-", limit=r.limit_text(),
+            # the block's benches never offered this row's bench: stage of the row's own kind
+            # (sch for a simulated row), no condition
+            lines.append(dict(row=r.id, corner="-", stage=("layout" if r.bench == LAYOUT_BENCH else "sch"), measured="-", limit=r.limit_text(),
                               brief=r.brief_text(), margin="-", verdict="MISSING: bench not run"))
             ok = False
             continue
         for p in plans:
             for c in p["conditions"]:
                 if (r.id, c, p["stage"]) not in seen:
+                    why = p.get("not_run", {}).get(c) if isinstance(p.get("not_run"), dict) else None
                     lines.append(dict(row=r.id, corner=c, stage=p["stage"], measured="-",
                                       limit=r.limit_text(), brief=r.brief_text(), margin="-",
-                                      verdict="MISSING: no measurement"))
+                                      verdict=f"MISSING: {why}" if why else "MISSING: no measurement"))
                     ok = False
     return lines, ok
 

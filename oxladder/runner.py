@@ -39,11 +39,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import guards
+from . import guards, pdk
 from .conditions import Condition
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = os.environ.get("PDK", "sky130A")
 
 # ngspice 45's own defaults (read back with `option`), written into every deck so the limits a
 # run ends on are in the deck and not in a setup file: Newton iterations for an operating point
@@ -55,11 +53,11 @@ COUNT_LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 
 
 def kit_lib() -> Path:
-    return PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+    return pdk.spice_lib()
 
 
 def kit_spinit() -> Path:
-    return PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
+    return pdk.spinit()
 
 
 def kit_section(section: str) -> str:

@@ -1,10 +1,11 @@
 """Check, at start, the tools and the kit a command needs."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 from pathlib import Path
+
+from . import pdk
 
 
 class ToolError(RuntimeError):
@@ -12,7 +13,7 @@ class ToolError(RuntimeError):
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return pdk.root()
 
 
 def need(*tools: str) -> dict:
@@ -20,10 +21,10 @@ def need(*tools: str) -> dict:
     found = {}
     for t in tools:
         if t == "pdk":
-            p = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-            if not p.exists():
-                raise ToolError(f"missing PDK: {p} not found (set PDK_ROOT to the folder holding sky130A)")
-            found[t] = str(pdk_root() / "sky130A")
+            why = pdk.problem()
+            if why:
+                raise ToolError(why)
+            found[t] = str(pdk.kit_dir())
             continue
         exe = shutil.which(t)
         if not exe:

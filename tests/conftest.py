@@ -17,7 +17,7 @@ def cases():
 # ---------------------------------------------------------------------------
 # The run `make test` makes once before pytest: `oxladder run --config tests/cases/ci_short.yaml
 # --build build/ci` (every block's short form, layouts, DRC, LVS and the extracted re-runs the
-# tests judge).  Tests read its results and views; without them they fail, never skip.
+# tests judge).  Tests read its results and views; without them they fail.
 CI_BUILD = Path(os.environ.get("OXLADDER_CI_BUILD", ROOT / "build" / "ci"))
 CI_CONFIG = CASES / "ci_short.yaml"
 
@@ -89,7 +89,7 @@ def pytest_collection_modifyitems(config, items):
 # The fault gate (issue 7): every fault the brief and the issues name is planted by
 # one test, which passes only when the spec, LVS, DRC or layout check catches it.
 # At the end of the run one line per fault says: planted, what must fail, caught.
-# A fault whose test did not run, was skipped or failed makes the whole run fail.
+# A fault whose test did not run or did not pass makes the whole run fail.
 FAULT_GATE = [
     # (fault, where it is planted, expected failure, test node id)
     ("miller_r_short", "op-amp generator", "phase margin < 60 deg",
@@ -162,6 +162,25 @@ def _gate_wanted(config) -> bool:
         return False
     args = [a for a in config.args if not a.startswith("-")]
     return all(Path(a).resolve() == (ROOT / "tests").resolve() for a in args) and bool(args)
+
+
+# A test passes or fails: any other outcome (a test left out at run time, or one marked to be
+# expected to fail) is counted as a failure, so nothing not yet met hides in the test suite.
+# What the design does not meet yet is on the unmet list (oxladder/spec/unmet.yaml), which the
+# tests hold to the run.
+PLAIN_MARKS = {"parametrize", "xdist_group", "usefixtures", "filterwarnings"}
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    marks = sorted({m.name for m in item.iter_markers()} - PLAIN_MARKS) if rep.when == "setup" else []
+    if rep.outcome not in ("passed", "failed") or marks:
+        was = rep.outcome
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid}: a test must pass or fail, unmarked "
+                        f"(outcome {was}, marks {marks or 'none'})")
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):

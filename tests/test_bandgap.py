@@ -23,8 +23,8 @@ def no_startup(tmp_path_factory):
     res = d / "results.json"
     flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res,
                   faults=("startup_removed",), benches=("startup",))
-    lines, _ = results.check(flow.load_results(res), blocks=[BLOCK], stages=["sch"])
-    return [l for l in lines if not l["verdict"].startswith("MISSING: bench not run")]
+    lines, _ = results.check(flow.load_results(res), blocks=[BLOCK], stages=["sch"], benches=("startup",))
+    return lines
 
 
 def test_hand_report_and_netlist():

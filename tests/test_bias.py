@@ -26,8 +26,7 @@ def mirror_2x(tmp_path_factory):
     flow.simulate(Inputs(form="short", mc_seeds=8).validate(), d, [BLOCK], res,
                   faults=("bias_mirror_2x",), benches=("currents",))
     data = flow.load_results(res)
-    lines, _ = results.check(data, blocks=[BLOCK], stages=["sch"])
-    lines = [l for l in lines if not l["verdict"].startswith("MISSING: bench not run")]
+    lines, _ = results.check(data, blocks=[BLOCK], stages=["sch"], benches=("currents",))
     return data, lines, all(l["verdict"] == "PASS" for l in lines)
 
 

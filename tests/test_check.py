@@ -118,3 +118,21 @@ def test_layout_rows_are_missing_until_signed_off():
     assert not any(l["row"] == "opamp.lvs" for l in lines)
     lines, _ = R.check(data, blocks=["opamp"], stages=["layout"])
     assert {l["row"] for l in lines} == {"opamp.drc_magic", "opamp.drc_klayout", "opamp.lvs", "opamp.ring"}
+
+
+def test_not_run_on_the_extraction_is_missing_with_its_reason():
+    """A bench the flow planned at stage pex but could not run there (flow.signoff's not_run)
+    is MISSING with the reason, never silent."""
+    d = data()
+    d["planned"].append({"block": "amp", "bench": "ac", "stage": "pex", "conditions": ["tt_27C_1v8"],
+                         "not_run": {"tt_27C_1v8": "bench ac is not re-run on the extraction"}})
+    lines, ok = res.check(d, spec_small())
+    miss = [l for l in lines if l["stage"] == "pex"]
+    assert not ok and len(miss) == 1
+    assert miss[0]["verdict"] == "MISSING: bench ac is not re-run on the extraction"
+
+
+def test_check_narrowed_to_benches():
+    d = data(gain_ss=70.0)
+    lines, ok = res.check(d, spec_small(), benches=("mc",))
+    assert ok and {l["row"] for l in lines} == {"amp.offset_mc"}

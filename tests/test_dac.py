@@ -7,7 +7,6 @@ only bench it touches), at the three short-form conditions.
 from __future__ import annotations
 
 import math
-import shutil
 
 import pytest
 
@@ -16,9 +15,6 @@ from oxladder.config import Inputs
 from oxladder.netlist import emit, parse_devices
 from oxladder.runner import run_all
 from oxladder.blocks.dac import generator, hand
-
-need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("bits", [2, 8, 10, 12])
@@ -60,7 +56,6 @@ def test_hand_budget_consistent():
     assert "chosen unit" in hand.report()
 
 
-@need_ngspice
 def test_hand_constants_match_ngspice():
     """Pair-mismatch sigma and switch Ron in hand.py agree with a fresh ngspice measurement."""
     m = hand.measure("1p41", 10.0, n=200)
@@ -84,7 +79,6 @@ def _lines(data):
     return lines
 
 
-@need_ngspice
 def test_dac_rows_pass(nominal):
     lines = _lines(nominal)
     assert lines
@@ -94,27 +88,34 @@ def test_dac_rows_pass(nominal):
     assert not bad, res.format_table(bad)
 
 
-@need_ngspice
 def test_dac_step_is_buffered(nominal):
-    """Step and noise run on ladder + op-amp buffer when the op-amp generator works."""
-    from oxladder.blocks.dac.generator import opamp_circuit
-    expect = 0.0 if opamp_circuit(Inputs().validate()) is None else 1.0
+    """Step and noise run on ladder + op-amp buffer (there is no unbuffered stand-in)."""
     flags = [r["value"] for r in nominal["rows"] if r["measure"] == "buffered"]
-    assert len(flags) == 6 and all(v == expect for v in flags)
+    assert len(flags) == 6 and all(v == 1.0 for v in flags)
+
+
+def test_broken_opamp_generator_is_an_error(monkeypatch):
+    """An op-amp generator that raises stops the DAC's benches: no silent unbuffered ladder."""
+    from oxladder.blocks import dac
+    from oxladder.blocks.opamp import generator as og
+
+    def broken(inputs, *a, **k):
+        raise RuntimeError("op-amp generator broken (planted)")
+    monkeypatch.setattr(og, "generate", broken)
+    with pytest.raises(RuntimeError, match="planted"):
+        dac.benches(Inputs().validate())
 
 
 def test_step_bench_biases_each_buffer_copy():
     """The step deck holds two DUT copies (full scale, major carry); each op-amp buffer gets its
-    own 20 uA ibias source.  Sharing one ran each buffer at 10 uA (main's op-amp: FS settling
-    136 ns at tt against 130.5 with a source each; the op-amp revision of commit 817d545, whose x1 = I x R,
-    232 ns).  Shown to fail with the shared source planted back (BUFPORTS_MC = "vcm ibias")."""
+    own 20 uA ibias source.  Sharing one ran each buffer at 10 uA (this op-amp: FS settling
+    136 ns at tt against 130.5 with a source each; an op-amp whose NMOS cascode source is a replica
+    leg's I x R read 232 ns).  Shown to fail with the shared source planted back
+    (BUFPORTS_MC = "vcm ibias")."""
     import re
     from oxladder import runner
     from oxladder.blocks import dac
-    from oxladder.blocks.dac.generator import opamp_circuit
     inputs = Inputs().validate()
-    if opamp_circuit(inputs) is None:
-        pytest.skip("op-amp generator unavailable: the step bench is unbuffered")
     step = next(b for b, _ in dac.benches(inputs) if b.name == "step")
     subs = {k: (f"{v:g}" if isinstance(v, float) else str(v)) for k, v in step.params.items()}
     subs.update(LIB="", TEMP="27", VDD="1.8", DUT="", SEEDS="0", COND="tt", WORK=".")
@@ -129,7 +130,6 @@ def test_step_bench_biases_each_buffer_copy():
         assert len(src) == 1 and float(src[0][3]) == pytest.approx(dac.IBIAS_A), (net, src)
 
 
-@need_ngspice
 def test_mc_has_every_seed(nominal):
     rows = [r for r in nominal["rows"] if r["bench"] == "codesweep_mc" and r["spec_id"]]
     assert rows and all(len(r["samples"]) == 8 for r in rows)
@@ -146,14 +146,12 @@ def _fault_rows(fault, tmp_path):
     return {(r["spec_id"], r["corner"]): r for r in res.rows_from_measurements(ms) if r["spec_id"]}
 
 
-@need_ngspice
 def test_fault_leg_2r_open_fails_dnl(tmp_path):
     rows = _fault_rows("leg_2r_open", tmp_path)
     dnl = [r for (sid, _), r in rows.items() if sid == "dac.dnl"]
     assert len(dnl) == 3 and not any(r["pass"] for r in dnl)
 
 
-@need_ngspice
 def test_fault_switch_4x_fails_inl(tmp_path):
     """MSB switch 4x too narrow: a binary-weight error, so DNL (2x) fails at every corner and
     INL (1x) fails where Ron is highest (ss_125C_1v62); the short form catches it."""

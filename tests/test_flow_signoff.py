@@ -5,17 +5,13 @@ The clean sign-off is `make test`'s run (build/ci); the CMFB-floating layout fau
 here, fails LVS and, re-simulated in the dc bench only, the output common mode."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
-from oxladder import flow, results, spec
+from oxladder import flow, results, unmet
 from oxladder.blocks.opamp import signoff as opamp_signoff
 from oxladder.config import Inputs
 from oxladder.conditions import short_form
 
-pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen", "ngspice")),
-                                reason="layout tools missing")
 SHORT = [c.name for c in short_form()]
 
 
@@ -52,19 +48,22 @@ def test_every_extracted_bench_ran_at_short_form(clean):
         assert not [r for r in rows if r["error"]], [r["error"] for r in rows if r["error"]]
 
 
-def test_extracted_rows_pass(clean):
+def test_extracted_rows_pass_or_are_listed(clean):
+    """Every op-amp row is expected on the extraction at every short-form condition.  The benches
+    the extraction cannot run (op, cmloop, mc: blocks/opamp/signoff.py) come back as MISSING with
+    their reason; each such row is on the unmet list, and every other row passes."""
     lines, _ = results.check(clean, blocks=["opamp"], stages=["pex"])
-    # rows of the benches that are not re-run on the extraction (op, cmloop, mc: see
-    # oxladder/blocks/opamp/signoff.py) come back as MISSING without a corner; every other
-    # row must be measured at every short-form corner and pass
-    bench_of = {r.id: r.bench for r in spec.load()}
-    unmeasured = [l for l in lines if l["corner"] == "-"]
-    assert all(bench_of[l["row"]] not in opamp_signoff.PEX_BENCHES for l in unmeasured), \
-        results.format_table(unmeasured)
-    lines = [l for l in lines if l["corner"] != "-"]
-    assert lines
+    assert {l["corner"] for l in lines} >= set(SHORT)
+    entries = unmet.load()
     bad = [l for l in lines if l["verdict"] != "PASS"]
-    assert not bad, results.format_table(bad)
+    unlisted = [l for l in bad if not any(e.covers(l["row"], l["stage"], l["corner"]) for e in entries)]
+    assert not unlisted, results.format_table(unlisted)
+    missing = [l for l in bad if l["verdict"].startswith("MISSING")]
+    assert all("not re-run on the extraction" in l["verdict"] or "Monte Carlo" in l["verdict"]
+               for l in missing), results.format_table(missing)
+    # the benches the extraction runs all pass there
+    ran = [l for l in lines if l["verdict"] != "PASS" and not l["verdict"].startswith("MISSING")]
+    assert not ran, results.format_table(ran)
 
 
 def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):

@@ -58,20 +58,57 @@ def test_missing_tool(old_build, tmp_path):
     assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
 
 
-def test_missing_pdk(old_build):
+def test_missing_pdk_root(old_build):
     env = dict(os.environ, PDK_ROOT="/nonexistent")
     r = cli([], old_build, env)
-    assert r.returncode == 3 and "missing PDK" in r.stderr
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 3 and len(err) == 1 and "missing kit" in err[0] and "/nonexistent" in err[0]
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
+
+
+def test_unknown_kit_name(old_build):
+    """The kit's name is read in one place (oxladder/pdk.py): a made-up name ends the run at
+    once with one line naming it, exit 3, earlier results untouched."""
+    env = dict(os.environ, PDK="nokit")
+    r = cli([], old_build, env)
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 3 and len(err) == 1 and "nokit" in err[0] and "missing kit" in err[0], r.stderr
+    assert (old_build / "results.json").read_text() == '{"sentinel": 1}'
+
+
+def test_kit_paths_follow_the_kit_name(monkeypatch):
+    from oxladder import pdk, runner
+    monkeypatch.setenv("PDK", "nokit")
+    assert pdk.name() == "nokit" and runner.kit_lib().parts[-4] == "nokit"
+    assert pdk.magicrc().name == "nokit.magicrc" and pdk.netgen_setup().name == "nokit_setup.tcl"
+    assert "missing kit: nokit" in pdk.problem()
+    monkeypatch.delenv("PDK")
+    assert pdk.name() == pdk.SUPPORTED and pdk.problem() == ""
 
 
 def test_good_config_and_flags():
     i = make_inputs(str(CASES / "good_inputs.yaml"), swing_vpp=1.5)
     assert i.resolution == 8 and i.swing_vpp == 1.5 and i.corners == ["tt", "ss", "ff"]
-    assert [c.name for c in i.conditions()] == ["tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"]
+    assert len(i.conditions()) == 9
+    # no corners asked: the short form's own three
+    assert [c.name for c in make_inputs().conditions()] == ["tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"]
     assert make_inputs(resolution=12).resolution == 12
     assert MAX_SWING_VPP == pytest.approx(2.8)
     with pytest.raises(InputError):
         make_inputs(resolution=2.5)
+
+
+def test_asked_corners_run_exactly():
+    """--corners tt,sf --form short: each asked corner at 27 C 1.8 V and at the short form's two
+    extremes (125 C 1.62 V, -40 C 1.98 V); nothing of another corner."""
+    i = make_inputs(corners="tt,sf", form="short")
+    assert [c.name for c in i.conditions()] == ["tt_27C_1v8", "tt_125C_1v62", "tt_m40C_1v98",
+                                                "sf_27C_1v8", "sf_125C_1v62", "sf_m40C_1v98"]
+    assert [c.name for c in make_inputs(corners="hl").conditions()] == ["hl_27C_1v8", "hl_125C_1v62", "hl_m40C_1v98"]
+    full = make_inputs(corners="sf", form="full").conditions()
+    assert len(full) == 9 and {c.corner for c in full} == {"sf"}
+    with pytest.raises(InputError, match="corners named twice"):
+        make_inputs(corners="tt,tt")
 
 
 def test_full_form_conditions():
@@ -107,6 +144,7 @@ def test_run_plan_narrows_blocks():
     assert i.block_conditions("top", conds + [mc])[-1] == mc       # Monte Carlo sets stay
     assert i.pex_plan("dac") == (("codesweep",), ("tt_27C_1v8",))
     assert i.pex_plan("bandgap") == ((), None) and i.pex_plan("opamp") == (None, None)
+    assert i.pex_plan("top") == ((), None)
     assert i.seeds == 8 and i.form == "short"
 
 

@@ -9,7 +9,9 @@ from oxladder import netlist as nl
 from oxladder.conditions import Condition
 from oxladder.runner import Bench, run_bench
 
-hdl21 = pytest.importorskip("sky130_hdl21", reason="Hdl21 back-end not installed")
+# The Hdl21 back-end is installed by `make` (requirements-hdl21.txt); in the tests its absence is a
+# failure (users without it still get the plain-SPICE back-end, which these tests compare it with).
+import sky130_hdl21 as hdl21  # noqa: E402,F401
 
 
 def sample_circuit():

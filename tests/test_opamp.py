@@ -7,7 +7,6 @@ and the CMFB tail were matched and the vbpc sink made a composite: see hand.py).
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -16,8 +15,6 @@ from oxladder import results, spec
 from oxladder.config import Inputs
 from oxladder.runner import run_all
 
-ngspice = shutil.which("ngspice")
-pytestmark = pytest.mark.skipif(not ngspice, reason="ngspice not on PATH")
 
 def test_short_form_rows(ci):
     """The short form (tt + 2 extremes + 8-seed MC) of `make test`'s run, every opamp row judged."""

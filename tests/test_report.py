@@ -1,10 +1,24 @@
-"""The datasheet shows every spec row, failing ones in red words."""
+"""The datasheet shows every spec row, failing ones in red words; it names the run it shows,
+what its worst columns cover, and refuses a results file or build folder of mixed runs."""
 import json
+
+import pytest
 
 from oxladder import report, spec as specmod
 from oxladder.conditions import Condition
-from oxladder.results import rows_from_measurements
+from oxladder.results import MixedRunsError, RunRecord, rows_from_measurements
 from oxladder.runner import Measurement
+
+
+def save(path, rows, planned=(), inputs=None, build=None) -> RunRecord:
+    """One run's results file (and, with ``build``, that folder stamped as holding the run)."""
+    rec = RunRecord(inputs or {})
+    rec.add(rows, list(planned))
+    rec.write(path)
+    if build is not None:
+        build.mkdir(parents=True, exist_ok=True)
+        (build / "run_id").write_text(rec.run_id + "\n")
+    return rec
 
 
 def test_failing_and_missing_rows_are_shown(tmp_path):
@@ -13,8 +27,9 @@ def test_failing_and_missing_rows_are_shown(tmp_path):
     rows = rows_from_measurements(ms)
     planned = [{"block": "opamp", "bench": "loopgain", "stage": "sch", "conditions": ["tt_27C_1v8"]}]
     p = tmp_path / "r.json"
-    p.write_text(json.dumps({"meta": {"inputs": {"resolution": 8}}, "planned": planned, "rows": rows}))
+    rec = save(p, rows, planned, {"resolution": 8})
     md = report.write(p, tmp_path / "ds.md").read_text()
+    assert f"Run `{rec.run_id}`" in md
     line = next(l for l in md.splitlines() if l.startswith("| opamp.dc_gain "))
     assert "75" in line and "FAIL" in line and "color:red" in line
     line = next(l for l in md.splitlines() if l.startswith("| opamp.ugb "))
@@ -31,7 +46,7 @@ def test_layout_section_shows_area_and_red_drc(tmp_path):
           Measurement("dac", "layout", "area_mm2", Condition(), "layout", [0.062])]
     rows = rows_from_measurements(ms)
     p = tmp_path / "r.json"
-    p.write_text(json.dumps({"meta": {}, "planned": [], "rows": rows}))
+    save(p, rows)
     md = report.write(p, tmp_path / "ds.md").read_text()
     line = next(l for l in md.splitlines() if l.startswith("| opamp | 0.045"))
     assert "color:red" in line and "**3**" in line          # 3 DRC errors, in red
@@ -45,8 +60,8 @@ def test_power_per_block_and_layout_pictures(tmp_path):
           Measurement("dac", "layout", "area_mm2", Condition(), "layout", [0.05])]
     rows = rows_from_measurements(ms)
     p = tmp_path / "r.json"
-    p.write_text(json.dumps({"meta": {}, "planned": [], "rows": rows}))
     build = tmp_path / "build"
+    save(p, rows, build=build)
     pic = build / "layout" / "opamp" / "opamp_layout.png"
     pic.parent.mkdir(parents=True)
     pic.write_bytes(b"\x89PNG fake")
@@ -57,3 +72,47 @@ def test_power_per_block_and_layout_pictures(tmp_path):
     assert (tmp_path / "docs" / "datasheet" / "opamp_layout.png").exists()
     # a block whose picture was not drawn is said so, in red, never silently left out
     assert "no layout picture of dac" in md and "color:red" in md.split("no layout picture of dac")[0][-60:]
+
+
+def test_worst_column_names_its_conditions(tmp_path):
+    """The worst column says which conditions it is taken over; for a min row the smallest value,
+    for a max row the largest, for abs_max the largest magnitude."""
+    ms = [Measurement("opamp", "loopgain", "dc_gain_db", Condition(), "sch", [90.0]),
+          Measurement("opamp", "loopgain", "dc_gain_db", Condition("ss", 125, 1.62), "sch", [84.0]),
+          Measurement("opamp", "loopgain", "dc_gain_db", Condition("ff", -40, 1.98), "sch", [95.0]),
+          Measurement("opamp", "dc", "power_mw", Condition(), "sch", [1.2]),
+          Measurement("opamp", "dc", "power_mw", Condition("ss", 125, 1.62), "sch", [1.0]),
+          Measurement("opamp", "dc", "power_mw", Condition("ff", -40, 1.98), "sch", [1.5]),
+          Measurement("opamp", "dc", "vocm_err_mv", Condition(), "sch", [3.0]),
+          Measurement("opamp", "dc", "vocm_err_mv", Condition("ss", 125, 1.62), "sch", [-9.0]),
+          Measurement("opamp", "dc", "vocm_err_mv", Condition("ff", -40, 1.98), "sch", [6.0])]
+    p = tmp_path / "r.json"
+    save(p, rows_from_measurements(ms))
+    md = report.write(p, tmp_path / "ds.md").read_text()
+    assert "sch worst is over 3 conditions of this run: ff_m40C_1v98, ss_125C_1v62, tt_27C_1v8." in md
+    row = lambda rid: next(l for l in md.splitlines() if l.startswith(f"| {rid} |"))
+    assert "| 84 (ss_125C_1v62) |" in row("opamp.dc_gain")
+    assert "| 1.5 (ff_m40C_1v98) |" in row("opamp.power")
+    assert "| -9 (ss_125C_1v62) |" in row("opamp.vocm_error")
+
+
+def test_refuses_mixed_runs(tmp_path):
+    ms = [Measurement("opamp", "loopgain", "dc_gain_db", Condition(), "sch", [90.0])]
+    p = tmp_path / "r.json"
+    save(p, rows_from_measurements(ms))
+    d = json.loads(p.read_text())
+    d["rows"][0]["run"] = "another-run"
+    p.write_text(json.dumps(d))
+    with pytest.raises(MixedRunsError, match="mixes runs"):
+        report.write(p, tmp_path / "ds.md")
+    d["meta"].pop("run_id")
+    p.write_text(json.dumps(d))
+    with pytest.raises(MixedRunsError, match="names no run"):
+        report.write(p, tmp_path / "ds.md")
+    # a build folder holding another run's simulations: its plots would be of that run
+    save(p, rows_from_measurements(ms))
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "run_id").write_text("an-earlier-run\n")
+    with pytest.raises(MixedRunsError, match="another run"):
+        report.write(p, tmp_path / "ds.md", build)

@@ -10,14 +10,14 @@ from pathlib import Path
 
 import pytest
 
-from oxladder import runner
+from oxladder import pdk, runner
 from oxladder.conditions import Condition
 from oxladder.blocks.opamp import layout_pair as P
 from oxladder.signoff import drc, lvs, pex, rings
 from oxladder.signoff import magic as M
 
 CASES = Path(__file__).parent / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pdk.root()
 
 
 @pytest.fixture(scope="module")

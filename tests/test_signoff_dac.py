@@ -12,7 +12,6 @@ codesweep runs on the layout's device-level extraction.
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -25,9 +24,6 @@ from oxladder.config import Inputs
 from oxladder.runner import run_bench
 from oxladder.signoff import drc, lvs, pex, rings
 
-need_tools = pytest.mark.skipif(any(shutil.which(t) is None for t in ("magic", "klayout", "netgen", "ngspice")),
-                                reason="layout tools missing")
-pytestmark = need_tools
 RES_GROUP = "66/13"          # res_high_po marker layer: the devices the ring must hold
 
 

@@ -9,8 +9,6 @@ left in its zero state (bandgap start-up leg removed) must make the code sweep a
 """
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from oxladder import flow, results as res
@@ -19,7 +17,6 @@ from oxladder.netlist import emit, parse_devices
 from oxladder.runner import run_all
 from oxladder.blocks.top import generator, hand
 
-need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 SIM_BENCHES = {"codesweep", "step", "noise", "noise_fs"}
 
 
@@ -78,7 +75,6 @@ def _lines(data):
     return lines
 
 
-@need_ngspice
 def test_top_benches_ran(nominal):
     """Every bench ran at every short-form condition and produced a value (no error)."""
     planned = {p["bench"] for p in nominal["planned"]}
@@ -107,13 +103,11 @@ def test_top_benches_ran(nominal):
     assert abs(nz["noise_fs"] / nz["noise"] - 1) > 0.01, nz
 
 
-@need_ngspice
 def test_top_rows_pass(nominal):
     bad = [l for l in _lines(nominal) if l["verdict"] != "PASS"]
     assert not bad, res.format_table(bad)
 
 
-@need_ngspice
 def test_fault_leg_2r_open_fails_dnl(tmp_path):
     inp = Inputs(form="short").validate()
     jobs = [(b, c) for b, c in flow.collect(inp, ["top"], ("leg_2r_open",))
@@ -125,7 +119,6 @@ def test_fault_leg_2r_open_fails_dnl(tmp_path):
     assert not rows[0]["pass"] and rows[0]["value"] > 1.0
 
 
-@need_ngspice
 def test_codesweep_dead_chain_is_an_error(tmp_path):
     """A chain out of its working state must give an ERROR, never an INL/DNL figure: with the
     bandgap's start-up leg removed the chain stays in its zero state (vbg ~0 V; the sweep's numbers

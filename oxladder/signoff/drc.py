@@ -15,9 +15,9 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import guards
+from .. import guards, pdk
 from ..runner import ToolFault, run_tool
-from .magic import pdk_root, run_magic
+from .magic import run_magic
 
 
 @dataclass
@@ -86,7 +86,7 @@ puts "DRCTOTAL $n"
 
 
 def klayout_deck() -> Path:
-    return pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    return pdk.klayout_drc_deck()
 
 
 def parse_lyrdb(path: Path) -> dict:

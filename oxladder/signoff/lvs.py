@@ -15,9 +15,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import guards
+from .. import guards, pdk
 from ..runner import ToolFault, run_tool
-from .magic import pdk_root, run_magic
+from .magic import run_magic
 
 
 def extract(mag_dir: Path, cell: str, out: Path | None = None) -> Path:
@@ -46,7 +46,7 @@ ext2spice -p {ext_dir} -o {out}
 
 
 def netgen_setup() -> Path:
-    return pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    return pdk.netgen_setup()
 
 
 @dataclass

@@ -20,7 +20,7 @@ from __future__ import annotations
 
 import os
 import re
-from .. import guards
+from .. import guards, pdk
 from ..runner import run_tool
 import time
 from dataclasses import dataclass, field
@@ -30,11 +30,11 @@ UNIT = 0.005            # um per Magic internal unit (magscale 1 2)
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return pdk.root()
 
 
 def magicrc() -> Path:
-    return pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return pdk.magicrc()
 
 
 def iu(x_um: float) -> int:

@@ -169,6 +169,14 @@ rows:
      brief: {text: "within 0.5 LSB", abs_max: 0.5}, limit: {abs_max: 0.5}, where: corners}
   - {id: top.monotonic, block: top, bench: codesweep, measure: monotonic, unit: bool,
      brief: null, limit: {min: 1}, where: corners}
+  # the brief's Monte Carlo figure held on the whole chain (reference, bias, ladder and buffer
+  # together), 40 fixed seeds of mismatch and process, worst sample
+  - {id: top.inl_mc, block: top, bench: codesweep_mc, measure: inl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB over 40 fixed-seed MC runs", abs_max: 0.5}, limit: {abs_max: 0.5},
+     where: mc, mc: true, stat: worst}
+  - {id: top.dnl_mc, block: top, bench: codesweep_mc, measure: dnl_lsb, unit: LSB,
+     brief: {text: "within 0.5 LSB over 40 fixed-seed MC runs", abs_max: 0.5}, limit: {abs_max: 0.5},
+     where: mc, mc: true, stat: worst}
   - {id: top.settling, block: top, bench: step, measure: settle_fs_ns, unit: ns,
      brief: {text: "full-scale step settles to 0.5 LSB within 200 ns", max: 200}, limit: {max: 200},
      where: corners}

@@ -29,16 +29,11 @@ def _metrics():
 
 
 def _buffered_netlist(inputs, faults):
-    """(circuit, text) of the ladder + op-amp buffer, or None when the op-amp is unavailable."""
-    from .generator import generate_buffered, opamp_circuit
-    oa = opamp_circuit(inputs)
-    if oa is None:
-        return None
-    try:
-        c = generate_buffered(inputs, faults, opamp=oa)
-        return c, emit(c)[1]
-    except Exception:       # noqa: BLE001
-        return None
+    """(circuit, text) of the ladder + op-amp buffer.  The op-amp comes from its own block; if
+    it cannot be generated the error stands (no unbuffered stand-in)."""
+    from .generator import generate_buffered
+    c = generate_buffered(inputs, faults)
+    return c, emit(c)[1]
 
 
 def benches(inputs, faults=()):
@@ -73,25 +68,17 @@ def benches(inputs, faults=()):
         fs_lines.append(f"vd{i} d{i} 0 {rise}")
         mc_lines.append(f"vc{i} c{i} 0 {rise if i == N - 1 else fall}")
     buf = _buffered_netlist(inputs, faults)
-    if buf is not None:
-        # each op-amp copy gets its own 20 uA ibias source: until 2026-12-16 the step bench's two
-        # copies (xfs, xmc) shared one, so each buffer ran at 10 uA (full-scale settling read
-        # 136 ns at tt with this op-amp, 130.5 ns with 20 uA each).  The op-amp revision of
-        # commit 817d545, whose NMOS cascode source x1 is a replica leg's I x R, showed it: x1 fell to
-        # 0.24 V, the input pair sat at VDS 19 mV and settling read 232 ns (measured)
-        bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
-                    BUFPORTS_MC="vcm ibias_mc",
-                    BUFSRC=f"vvcm vcm 0 {hand.VOCM:g}\nibias vdd ibias {IBIAS_A:g}\n"
-                           f"ibias_mc vdd ibias_mc {IBIAS_A:g}\n")
-        # the op-amp in this loop needs gmin stepping from a cold start (which the runner
-        # counts as an error); a transient operating point (no op iterations, no gmin or
-        # source stepping) finds it, and the deck checks the output common mode after it.
-        bufp["OPTRAN"] = "optran 0 0 0 100n 10u 0"
-        bnets = {"dac_buf.spice": buf[1]}
-    else:
-        bufp = dict(DUTKIND="unbuffered", BUFFERED=0, BUFPORTS="", BUFPORTS_MC="", BUFSRC="* no buffer",
-                    OPTRAN="* plain operating point")
-        bnets = nets
+    # each op-amp copy gets its own 20 uA ibias source (one shared source ran each buffer at
+    # 10 uA: full-scale settling 136 ns at tt against 130.5 ns with a source each, measured)
+    bufp = dict(TOP=buf[0].name, DUTKIND="buffered", BUFFERED=1, BUFPORTS="vcm ibias",
+                BUFPORTS_MC="vcm ibias_mc",
+                BUFSRC=f"vvcm vcm 0 {hand.VOCM:g}\nibias vdd ibias {IBIAS_A:g}\n"
+                       f"ibias_mc vdd ibias_mc {IBIAS_A:g}\n")
+    # the op-amp in this loop needs gmin stepping from a cold start (which the runner
+    # counts as an error); a transient operating point (no op iterations, no gmin or
+    # source stepping) finds it, and the deck checks the output common mode after it.
+    bufp["OPTRAN"] = "optran 0 0 0 100n 10u 0"
+    bnets = {"dac_buf.spice": buf[1]}
     st = bench("step", ["settle_fs_ns", "settle_carry_ns", "glitch_carry_pvs", "buffered",
                         "out_cm_err_mv"])
     st.params.update(bufp)

@@ -94,12 +94,9 @@ def _rename_outputs(top: Circuit, N: int) -> Circuit:
 
 
 def opamp_circuit(inputs):
-    """The op-amp from oxladder/blocks/opamp, or None when that package is missing or broken."""
-    try:
-        from oxladder.blocks.opamp import generator as og
-        return og.generate(inputs)
-    except Exception:       # noqa: BLE001 - the op-amp block, when it cannot be generated
-        return None
+    """The op-amp from oxladder/blocks/opamp (its errors stand: the DAC is always buffered)."""
+    from oxladder.blocks.opamp import generator as og
+    return og.generate(inputs)
 
 
 def generate_buffered(inputs, faults=(), opamp=None, cf_pf=None) -> Circuit:
@@ -116,8 +113,6 @@ def generate_buffered(inputs, faults=(), opamp=None, cf_pf=None) -> Circuit:
     Ports: vdd vss refp refn d0.. vcm ibias outp outn.
     """
     opamp = opamp or opamp_circuit(inputs)
-    if opamp is None:
-        raise RuntimeError("op-amp generator unavailable")
     d = hand.design(inputs)
     N = d.resolution
     lad = generate(inputs, faults)

@@ -71,16 +71,11 @@ comparison with this table).
 """
 from __future__ import annotations
 
-import json
 import math
-import os
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[2]
 
 VDD = 1.8
 VCM = 0.9
@@ -120,87 +115,16 @@ def body(vsb):
 KT = 1.380649e-23 * 300.15
 
 # ---------------------------------------------------------------------------
-# gm/ID lookups: the shared oxladder.gmid tables when they answer, else a private sweep
-_FB_L = (0.5, 1.0, 2.0)
-_FB: dict = {}
-
-
-def _fallback_tables(corner="tt"):
-    if corner in _FB:
-        return _FB[corner]
-    from oxladder.runner import fill_deck, lib_line, run_ngspice
-    d = ROOT / "build" / "opamp" / "gmid_fallback" / corner
-    path = d / "tables.json"
-    if path.exists():
-        _FB[corner] = json.loads(path.read_text())
-        return _FB[corner]
-    d.mkdir(parents=True, exist_ok=True)
-    devs, saves, vecs = [], [], []
-    for i, L in enumerate(_FB_L):
-        devs.append(f"xn{i} dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l={L}")
-        devs.append(f"xp{i} dp g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l={L}")
-        for dv, m in (("n", "nfet"), ("p", "pfet")):
-            for p in ("id", "gm", "gds", "vdsat"):
-                v = f"@m.x{dv}{i}.msky130_fd_pr__{m}_01v8[{p}]"
-                saves.append("save " + v)
-                vecs.append(v)
-    deck = fill_deck((HERE / "_gmid_fallback.spice").read_text(), {
-        "LIB": lib_line(corner), "DEVICES": "\n".join(devs),
-        "SAVES": "\n".join(saves), "VECS": " ".join(vecs)})
-    (d / "deck.spice").write_text(deck)
-    run_ngspice("deck.spice", d, dict(block="opamp", bench="gmid_fallback", stage="hand", cond=corner))
-    lines = (d / "sweep.txt").read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:])
-    col = {n: j for j, n in enumerate(names)}
-    vg = data[:, 0]
-    out = {}
-    for i, L in enumerate(_FB_L):
-        for dv, m in (("n", "nfet"), ("p", "pfet")):
-            g = lambda p: np.abs(data[:, col[f"@m.x{dv}{i}.msky130_fd_pr__{m}_01v8[{p}]"]])
-            idd, gm, gds, vds = g("id"), g("gm"), g("gds"), g("vdsat")
-            vgs = vg if dv == "n" else 1.8 - vg
-            o = np.argsort(vgs)
-            out[f"{m}:{L:g}"] = dict(vgs=vgs[o].tolist(), id_w=(idd / 5)[o].tolist(),
-                                     gm_id=(gm / np.maximum(idd, 1e-30))[o].tolist(),
-                                     gm_gds=(gm / np.maximum(gds, 1e-30))[o].tolist(),
-                                     vdsat=vds[o].tolist())
-    path.write_text(json.dumps(out))
-    _FB[corner] = out
-    return out
-
-
-def _fb_lookup(dev, L, gm_id, corner="tt"):
-    t = _fallback_tables(corner)
-    c = t[f"{dev}:{L:g}"]
-    g = np.asarray(c["gm_id"])
-    ok = np.asarray(c["id_w"]) > 1e-10
-    i0 = int(np.argmax(np.where(ok, g, -1)))
-    gg = g[i0:][::-1]
-    if not gg.min() <= gm_id <= gg.max():
-        raise ValueError(f"{dev} L={L}: gm/ID {gm_id} outside {gg.min():.1f}..{gg.max():.1f}")
-    return {k: float(np.interp(gm_id, gg, np.asarray(c[k])[i0:][::-1]))
-            for k in ("vgs", "id_w", "gm_gds", "vdsat")}
-
-
-SOURCE = {"tables": None}
+# gm/ID lookups: the shared oxladder.gmid tables (ngspice sweeps of nfet_01v8 and pfet_01v8);
+# their errors stand (no private stand-in sweep)
+SOURCE = {"tables": "oxladder.gmid"}
 
 
 def lookup(dev, L, gm_id, corner="tt"):
     """gm/ID table point: dict(vgs, id_w [A/um], gm_gds, vdsat)."""
-    if SOURCE["tables"] in (None, "oxladder.gmid"):
-        try:
-            from oxladder import gmid
-            r = gmid.lookup(dev, L, gm_id, corner)
-            SOURCE["tables"] = "oxladder.gmid"
-            return {k: r[k] for k in ("vgs", "id_w", "gm_gds", "vdsat")}
-        except Exception:
-            if SOURCE["tables"] == "oxladder.gmid":
-                raise
-    if L not in _FB_L:
-        raise ValueError(f"fallback tables hold L in {_FB_L} only, not {L}")
-    SOURCE["tables"] = "opamp fallback sweep (oxladder.gmid unavailable)"
-    return _fb_lookup(dev, L, gm_id, corner)
+    from oxladder import gmid
+    r = gmid.lookup(dev, L, gm_id, corner)
+    return {k: r[k] for k in ("vgs", "id_w", "gm_gds", "vdsat")}
 
 
 def gm_id_for_vgs(dev, L, vgs, corner="tt"):

@@ -1,7 +1,7 @@
 * dac noise: differential output noise integrated 1 kHz - 10 MHz at mid code, ${CLOAD} per output.
-* DUT: ${DUTKIND} (see step.spice): ladder + switches + drivers (+ op-amp and its feedback
-* resistors when buffered); refp/refn are ideal (noiseless) bench sources until the bandgap
-* reference lands, so reference noise is NOT included here (the top-level bench adds it).
+* DUT: ${DUTKIND} (see step.spice): ladder + switches + drivers + op-amp and its feedback
+* resistors; refp/refn are ideal (noiseless) bench sources, so reference noise is NOT included
+* here (the top-level bench adds it).
 ${LIB}
 .temp ${TEMP}
 ${DUT}

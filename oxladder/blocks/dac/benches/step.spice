@@ -1,11 +1,8 @@
 * dac step: full-scale step (code 0 -> 2^N-1) and major-carry step (2^(N-1)-1 -> 2^(N-1)),
 * settle to 0.5 LSB (differential) of the final value; two DUT copies in one transient.
-* DUT: ${DUTKIND}
-*   buffered   = ladder + oxladder/blocks/opamp in the inverting gain -1 configuration
-*                (generator.generate_buffered: Rin = R + ladder R, Rf = 2R, Cf), each op-amp
-*                output into ${CLOAD};
-*   unbuffered = the op-amp generator was missing or broken, so each ladder output drives
-*                ${CLOAD} directly (R_out = R sees the whole load).  RESULT buffered says which.
+* DUT: ${DUTKIND}: ladder + oxladder/blocks/opamp in the inverting gain -1 configuration
+*   (generator.generate_buffered: Rin = R + ladder R, Rf = 2R, Cf), each op-amp output into
+*   ${CLOAD} (the top chain runs this deck too: RESULT buffered says the output is buffered).
 * Bench-only ideal elements: supply, refp/refn, vcm (0.9 V) and ibias (20 uA, one source per
 * op-amp copy) at the ports,
 * bit sources, load capacitors.

@@ -112,7 +112,7 @@ assume that the first letter names the nfet.
 | `dac.inl` | within 0.5 LSB | Switches: 0.1 LSB at uncompensated Ron <= 22 ohm (0.097 % of 2R). Mismatch-free ladder: 0 | **confirmed, 0.5 LSB (endpoint)** | The switch budget is 0.1 LSB. With legs trimmed by the nominal Ron (2R - Ron, series R + Ron/2), the nominal Ron may be about 56 ohm given a ±40 % corner and temperature spread. |
 | `dac.dnl` | within 0.5 LSB | as INL; DNL ≈ 2 × INL for mismatch (MSB transition) | **confirmed, 0.5 LSB (endpoint)** | DNL is the binding one of the two. |
 | `dac.inl_mc` | 0.5 LSB over 40 MC | Unit sigma <= 0.150 % makes 40 runs all pass with P = 0.98 (max INL 0.20 LSB at that sigma) | **confirmed, 0.5 LSB** | Numpy nodal MC, 2000 runs per sigma, of the differential ladder pair. 0.4 LSB goes to mismatch and 0.1 to switches. A_R = 2.52 %·um gives a unit area >= 282 um². res_high_po_2p85 at l = 100 um (285 um², 11.5 kohm) measured 0.149 %. |
-| `dac.dnl_mc` | 0.5 LSB over 40 MC | Max DNL 0.40 LSB at 0.15 % over 2000 runs; P(all 40 ≤ 0.4 LSB) = 0.98 | **confirmed, 0.5 LSB** | This row sets the unit area. Its margin is thin: the 100-seed sigma estimate is ±7 %. If the DAC MC shows otherwise, the fix is area (2p85 at l = 200, two in parallel), not the limit. The DAC helper's own cut (2p85, l = 85, sigma target 0.137 %) reaches the same conclusion. |
+| `dac.dnl_mc` | 0.5 LSB over 40 MC | Max DNL 0.40 LSB at 0.15 % over 2000 runs; P(all 40 ≤ 0.4 LSB) = 0.98 | **confirmed, 0.5 LSB** | This row sets the unit area. Its margin is thin: the 100-seed sigma estimate is ±7 %. If the DAC MC shows otherwise, the fix is area (2p85 at l = 200, two in parallel), not the limit. The DAC block's own hand analysis (2p85, l = 85, sigma target 0.137 %) reaches the same conclusion. |
 | `dac.settling` | 0.5 LSB in 200 ns | 89 ns for the op-amp (slew 1 V per output at 20.4 V/us, plus ln512 × 6.4 ns at β = 0.5). The ladder tap adds at most 72 ns if it sees 1 pF (11.5 kohm) | **confirmed, 200 ns** | Both parts fit in series. Slew needs >= 15 V/us differential (2 V in the 130 ns left after linear settling); 20 is held (`opamp.slew`). |
 | `bandgap.vref` | near 1.2 V (1.1..1.3) | 1.231 V at the least-drift ratio R2/R1 = 10.13 (ngspice Vbe(T), PTAT current). Sympy with the kit-notes numbers: 10.83 and 1.262 V. 3-sigma mismatch: ±10.6 mV | **confirmed, 1.1..1.3 V** | ±70 mV of room covers the mismatch and the res_high_po corner, which moves only the current because the ratio is fixed. |
 | `bandgap.drift` | <= 50 ppm/C, -40..125 C | 19.6 ppm/C box (curvature 4.0 mV over 165 K) at tt | **confirmed, 50 ppm/C** | A first-order PTAT core leaves about 20 ppm/C of curvature. The remaining 30 ppm/C is for corners and mismatch. |
@@ -147,6 +147,7 @@ assume that the first letter names the nfet.
 | `bias.iref_error_mc` | abs <= 20 %, worst of MC | mirror mismatch sigma ~2.5 % | **set, ±20 %**, the same tolerance the op-amp absorbs at the corners. |
 | `bias.opamp_dc_gain`, `bias.opamp_ugb`, `bias.opamp_pm`, `bias.opamp_power` | >= 80 dB, >= 50 MHz, >= 60 deg, <= 1.8 mW | the op-amp's own figures, with the real reference chain (bandgap ibg -> bias mirrors -> ibias pin) in place of an ideal 20 uA | **set, the op-amp brief's limits**: the bias spread (-5.5 % at 125 C, +2.5 % at -40 C) is held against them, not absorbed by a looser limit. |
 | `top.inl`, `top.dnl`, `top.monotonic`, `top.settling`, `top.settling_carry`, `top.noise`, `top.noise_fs` | 0.5 LSB, 0.5 LSB, monotonic, 200 ns, 200 ns, 200 uVrms, 200 uVrms | the whole chain (bandgap, bias, reference buffer, ladder, output buffer) in the top-level bench the brief asks for | **set, the brief's DAC figures unchanged**; the major-carry step and the full-scale noise are held to the same figures as the full-scale step and the mid-code noise. |
+| `top.inl_mc`, `top.dnl_mc` | 0.5 LSB over 40 MC, 0.5 LSB over 40 MC | the brief's Monte Carlo figure (INL and DNL within 0.5 LSB across 40 fixed-seed runs) held on the whole chain as well as on the ladder and buffer (`dac.inl_mc`, `dac.dnl_mc`): reference, bias and drivers add their own mismatch | **set, the brief's figure unchanged**, judged by the worst sample (mismatch and process). |
 | `opamp.drc_magic`, `opamp.drc_klayout`, `opamp.lvs`, `dac.drc_magic`, `dac.drc_klayout`, `dac.lvs`, `bandgap.drc_magic`, `bandgap.drc_klayout`, `bandgap.lvs`, `bias.drc_magic`, `bias.drc_klayout`, `bias.lvs`, `top.drc_magic`, `top.drc_klayout`, `top.lvs` (top rows added when the top was routed); `opamp.ring`, `dac.ring`, `dac.shield` | 0 errors, 0 errors, 0 errors, closed, closed, covered | the brief's sign-off: zero errors on the kit's full DRC deck (both tools), LVS match with pins and sizes, rings and shield confirmed by a layout check | **set, the brief's own words as rows** (stage `layout` in results.json, `oxladder/signoff/stage.py`). |
 
 ## Tolerances the hand analysis states for the operating-point bench

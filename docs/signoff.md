@@ -103,11 +103,14 @@ vocm error 3.3 / 3.0 / 3.7 mV (2.1 / 1.8 / 2.4); UGB, PM, gain margin, noise and
 4 % of the old layout. mt now shares the m5 row's vss return (PSRR(vss) at ss is 3.4 dB inside
 its limit).
 
-### The CMFB loop after extraction (2026-12-16, an op-amp revision not on main)
+### The CMFB loop after extraction (2026-12-16, an op-amp revision that was not adopted)
 
-This measures the op-amp revision of commit 817d545 (recorded in main's history by commit
-18b72e4, tree unchanged), whose bench `cmstep` is not on main. On the present compact layout
-the extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98.
+This measures an op-amp revision that was tried and not adopted (the NMOS cascode bias from a
+replica leg, stage-1 loads and CMFB diodes at L 0.5, Cc from 1.5 x 50 MHz, and a port-only CMFB
+stability bench `cmstep`, which the adopted design does not have). On the present compact
+layout its extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / ff_m40C_1v98.
+The adopted design's CMFB loop is not measured on the extraction at all: the unmet list carries
+`opamp.cmfb_pm` at stage pex.
 
 Row `opamp.cmfb_pm_port` (bench `cmstep`, >= 47 deg) is the only CMFB stability figure that runs
 on the extraction. Short form with sign-off (`oxladder run --blocks opamp --form short`), tt /

@@ -9,7 +9,8 @@ Each block is a package `oxladder/blocks/<name>/` holding, side by side:
 - `benches/*.spice` — ngspice control decks with `${NAME}` parameters. The runner fills
   `${LIB} ${TEMP} ${VDD} ${DUT} ${SEEDS} ${COND}` plus the bench's own parameters; the deck
   prints each figure as `echo RESULT <name> $&<vector>` (one line per sample in Monte Carlo).
-- `layout.py` — the Magic Tcl writer (layout issue).
+- `layout.py` — the Magic Tcl writer; `signoff.py` — the block's sign-off view (what the shared
+  sign-off stage checks and which sub-circuit the extraction stands in for).
 - `__init__.py` — `benches(inputs, faults=()) -> [(runner.Bench, [Condition, ...]), ...]`,
   which the shared flow (`oxladder/flow.py`) calls; the flow knows nothing else of the block.
 
