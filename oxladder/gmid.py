@@ -24,6 +24,7 @@ import math
 import os
 import shutil
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -120,7 +121,8 @@ def build_corner(corner: str, lengths=LENGTHS, out_dir: Path | None = None) -> P
     if corner not in CORNERS:
         raise ValueError(f"unknown process corner '{corner}' (known: {' '.join(CORNERS)})")
     out_dir = Path(out_dir or table_dir())
-    work = out_dir / "work" / f"{corner}.{os.getpid()}"      # own folder: parallel test workers
+    # own folder per process and thread: parallel test workers, and the flow's stages (threads)
+    work = out_dir / "work" / f"{corner}.{os.getpid()}.{threading.get_ident()}"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -154,7 +156,7 @@ def build_corner(corner: str, lengths=LENGTHS, out_dir: Path | None = None) -> P
                 raw[prm] = data[:, col[name]]
             tables["dev"][dev][f"{L:g}"] = derive(vg, raw, dev)
     path = out_dir / f"{corner}.json"
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(json.dumps(tables))
     tmp.replace(path)
     shutil.rmtree(work, ignore_errors=True)
@@ -208,12 +210,24 @@ def build(corners=CORNERS, out_dir: Path | None = None, workers: int | None = No
 
 
 _CACHE: dict = {}
+_LOCKS: dict = {}
+_LOCKS_LOCK = threading.Lock()
 
 
 def load_tables(corner: str = "tt", out_dir: Path | None = None, rebuild: bool = False) -> dict:
-    """The tables of one corner; built (one ngspice run, ~10 s) when missing or stale."""
+    """The tables of one corner; built (one ngspice run, ~10 s) when missing or stale.  One
+    thread of a process builds a corner's tables while the others wait for them (the flow's
+    schematic and sign-off stages both ask for them at start)."""
     d = Path(out_dir or table_dir())
     path = d / f"{corner}.json"
+    key = str(path)
+    with _LOCKS_LOCK:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        return _load_tables(path, corner, d, rebuild)
+
+
+def _load_tables(path: Path, corner: str, d: Path, rebuild: bool) -> dict:
     key = str(path)
     if not rebuild and key in _CACHE:
         return _CACHE[key]
