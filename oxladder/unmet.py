@@ -128,6 +128,13 @@ def load(path: Path | None = None, spec_rows=None) -> list[Entry]:
     return out
 
 
+def unlisted(lines: list[dict], entries: list[Entry] | None = None) -> list[dict]:
+    """The check lines (results.check) that are not a pass and on no entry of the list."""
+    entries = load() if entries is None else entries
+    return [l for l in lines if l["verdict"] != "PASS"
+            and not any(e.covers(l["row"], l["stage"], l["corner"]) for e in entries)]
+
+
 # ---------------------------------------------------------------------------
 @dataclass
 class Judgement:

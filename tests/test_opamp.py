@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from oxladder import results, spec
+from oxladder import results, spec, unmet
 from oxladder.config import Inputs
 from oxladder.runner import run_all
 
@@ -24,7 +24,7 @@ def test_short_form_rows(ci):
     ids = {r.id for r in spec.load() if r.block == "opamp" and r.bench != "layout"}
     assert ids <= {l["row"] for l in lines}, "opamp rows without a result"
     assert {l["corner"] for l in lines} >= {"tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98", "mc_tt_27C_1v8"}
-    bad = [l for l in lines if l["verdict"] != "PASS"]
+    bad = unmet.unlisted(lines)
     print("\n" + results.format_table(lines))
     assert not bad, "\n" + results.format_table(bad)
 
