@@ -154,6 +154,24 @@ def test_ci_run_holds_the_list(ci):
     assert j.ok, unmet.format_list(unmet.load(), j)
 
 
+def test_planted_faults_in_the_ci_run(ci):
+    """On `make test`'s own results: a typical DC gain planted just under its limit is an
+    unlisted failure, and an entry planted on a row the run passed is stale."""
+    import copy
+    entries = unmet.load()
+    data = copy.deepcopy(ci.data)
+    row = next(r for r in data["rows"] if r["spec_id"] == "opamp.dc_gain" and r["stage"] == "sch"
+               and r["corner"] == "tt_27C_1v8")
+    row["value"] = 79.99
+    j = unmet.judge(data, entries, blocks=data["meta"].get("blocks"))
+    assert not j.ok and [(l["row"], l["corner"]) for l in j.unlisted] == [("opamp.dc_gain", "tt_27C_1v8")]
+    planted = unmet.Entry("opamp.dc_gain", "sch", ["tt_27C_1v8"],
+                          {"value": 79.0, "at": "tt_27C_1v8", "date": "2026-12-17", "form": "short"},
+                          "planted", "planted", ">= 80 dB", ">= 80 dB")
+    j = unmet.judge(ci.data, entries + [planted], blocks=ci.data["meta"].get("blocks"))
+    assert not j.ok and [(e.row, l["corner"]) for e, l in j.stale] == [("opamp.dc_gain", "tt_27C_1v8")]
+
+
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "oxladder", *args], cwd=ROOT, capture_output=True, text=True)
 
