@@ -111,7 +111,7 @@ def test_top_lvs_faults_caught(clean, tmp_path, fault):
 
 
 def test_top_rc_extraction_reduced(clean):
-    """The --form full extraction (R+C, resistors below R_MIN shorted) is built without
+    """The chain's extraction (R+C, resistors below R_MIN shorted) is built without
     simulating it (seconds): every port kept, fewer resistors, resistance still in."""
     import dataclasses
     import re

@@ -108,3 +108,283 @@ entries:
       As top.inl_mc: the chain has no Monte Carlo bench yet.
     fix: >-
       The same codesweep_mc bench as top.inl_mc, worst DNL per seed.
+  # ---------------- op-amp at schematic level, full form ----------------
+  - row: opamp.psrr_vdd_dc
+    stage: sch
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: 40.97, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 60 dB"
+    brief: "-"
+    why: >-
+      At 1.62 V and -40 C (sf also at 27 C) the stage-1 PMOS loads lose their VDS margin over
+      Vdsat (hand.py M4_MARGIN), so their gds times the part of a vdd step that their gate bias
+      (vbpc + VSG) does not follow reaches the outputs.
+    fix: >-
+      Bias the NMOS cascode from a replica leg on a resistor and run the stage-1 loads and CMFB
+      diodes at L 0.5, derived in hand.py first (a revision with these read 61.5 dB at
+      sf_m40C_1v62 on the schematic); its CMFB margin after extraction must hold as well.
+  - row: opamp.psrr_vss_dc
+    stage: sch
+    conditions: [sf_m40C_1v62]
+    last: {value: 52.79, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 60 dB"
+    brief: "-"
+    why: >-
+      At sf -40 C 1.62 V the CMFB pair mc1/mc2 leaves saturation (opamp.saturated there), so the
+      common-mode loop gain that holds the outputs against a vss step falls.
+    fix: >-
+      Give the CMFB pair VDS margin at the cold low-supply corner (the same revision as for
+      PSRR(vdd); it read 60.8 dB at its worst full-form condition on the schematic).
+  - row: opamp.saturated
+    stage: sch
+    conditions: [sf_m40C_1v62, ss_125C_1v8, ss_125C_1v98]
+    last: {value: 0, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    brief: "-"
+    why: >-
+      The op bench finds devices inside their VDS margin: the NMOS cascodes m2a/m2b at ss 125 C
+      1.8 and 1.98 V (VDS 0.165-0.175 V against Vdsat 0.135 V), and the CMFB pair mc1/mc2 at sf
+      -40 C 1.62 V (VDS 0.100-0.106 V against 0.057-0.058 V).
+    fix: >-
+      Let the cascode bias vbnc follow the process (a replica of the cascode leg) so m2 keeps its
+      margin at slow hot corners, and give the CMFB pair more VDS at the cold low-supply corner;
+      derive both in hand.py.
+  # ---------------- the whole chain at schematic level, full form ----------------
+  - row: top.inl
+    stage: sch
+    conditions: [ff_27C_1v62, ff_m40C_1v62, fs_m40C_1v62, sf_125C_1v62, sf_27C_1v62, sf_m40C_1v62,
+                 ss_27C_1v62, ss_m40C_1v62, tt_27C_1v62, tt_m40C_1v62]
+    last: {value: 16.99, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      At 1.62 V the refp reference driver (a PMOS pass device from vdd to 1.40 V, 0.22 V of
+      headroom) leaves regulation: refp moves 10-290 mV over the codes (codesweep refp_var_mv)
+      against 1 mV at tt 1.8 V, so the ladder's reference follows the code it drives.
+    fix: >-
+      Headroom for the refp driver at 1.62 V, derived in top/hand.py: ladder references nearer
+      mid-supply with the buffer's gain making up the swing, or a pass device and loop sized for
+      the cold low-supply corner; then the chain's full form again.
+  - row: top.dnl
+    stage: sch
+    conditions: [ff_27C_1v62, ff_m40C_1v62, fs_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_27C_1v62,
+                 ss_m40C_1v62, tt_27C_1v62, tt_m40C_1v62]
+    last: {value: 11.02, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      As top.inl: the refp driver out of regulation at 1.62 V makes each code's step depend on
+      the ladder's load on refp.
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V.
+  - row: top.monotonic
+    stage: sch
+    conditions: [ff_27C_1v62, ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_27C_1v62,
+                 tt_m40C_1v62]
+    last: {value: 0, at: "ff_27C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    brief: "-"
+    why: >-
+      As top.inl: with refp out of regulation at 1.62 V the major carries step backwards.
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V.
+  - row: top.settling
+    stage: sch
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "<= 200 ns"
+    brief: "full-scale step settles to 0.5 LSB within 200 ns"
+    why: >-
+      At the cold 1.62 V conditions the step deck gives no finite settling time: the output never
+      stays within 0.5 LSB of its final value, with refp out of regulation (the output common mode
+      is 91-105 mV off).
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V, then the step deck again.
+  - row: top.settling_carry
+    stage: sch
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "<= 200 ns"
+    brief: "-"
+    why: >-
+      As top.settling: no finite major-carry settling time at the cold 1.62 V conditions.
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V.
+  - row: top.noise
+    stage: sch
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "<= 200 uVrms"
+    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    why: >-
+      At the cold 1.62 V conditions the noise deck's integrated noise is not a finite number: its
+      operating point has refp at 1.57-1.58 V instead of 1.40 V (the driver out of regulation).
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V.
+  - row: top.noise_fs
+    stage: sch
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: "<= 200 uVrms"
+    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    why: >-
+      As top.noise, at full scale: no finite integrated noise at the cold 1.62 V conditions.
+    fix: >-
+      As top.inl: headroom for the refp driver at 1.62 V.
+  # ---------------- after extraction: what `make` expects and the flow does not re-run ----------------
+  - row: top.inl
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
+      tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
+      simulated on the extraction.
+    fix: >-
+      Re-run the codesweep bench on the reduced extraction at every condition; .noise has no KLU
+      in ngspice 45, so the noise decks need the sparse solver on a netlist reduced further (a
+      test showing the figures unchanged).
+  - row: top.dnl
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
+      tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
+      simulated on the extraction.
+    fix: >-
+      Re-run the codesweep bench on the reduced extraction at every condition; .noise has no KLU
+      in ngspice 45, so the noise decks need the sparse solver on a netlist reduced further (a
+      test showing the figures unchanged).
+  - row: top.monotonic
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    brief: "-"
+    why: >-
+      The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
+      tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
+      simulated on the extraction.
+    fix: >-
+      Re-run the codesweep bench on the reduced extraction at every condition; .noise has no KLU
+      in ngspice 45, so the noise decks need the sparse solver on a netlist reduced further (a
+      test showing the figures unchanged).
+  - row: top.noise
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "<= 200 uVrms"
+    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    why: >-
+      The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
+      tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its mid-scale noise was never
+      simulated on the extraction.
+    fix: >-
+      Re-run the noise bench on the reduced extraction at every condition; .noise has no KLU in
+      ngspice 45, so the noise decks need the sparse solver on a netlist reduced further (a test
+      showing the figures unchanged).
+  - row: top.noise_fs
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "<= 200 uVrms"
+    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    why: >-
+      The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
+      tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its full-scale noise was never
+      simulated on the extraction.
+    fix: >-
+      Re-run the noise_fs bench on the reduced extraction at every condition; .noise has no KLU in
+      ngspice 45, so the noise decks need the sparse solver on a netlist reduced further (a test
+      showing the figures unchanged).
+  - row: top.settling
+    stage: pex
+    conditions: [tt_m40C_1v62, tt_m40C_1v8, tt_m40C_1v98, tt_27C_1v62, tt_27C_1v98, tt_125C_1v62,
+                 tt_125C_1v8, tt_125C_1v98, ss_m40C_1v62, ss_m40C_1v8, ss_m40C_1v98, ss_27C_1v62,
+                 ss_27C_1v8, ss_27C_1v98, ss_125C_1v8, ss_125C_1v98, ff_m40C_1v62, ff_m40C_1v8,
+                 ff_27C_1v62, ff_27C_1v8, ff_27C_1v98, ff_125C_1v62, ff_125C_1v8, ff_125C_1v98,
+                 sf_m40C_1v62, sf_m40C_1v8, sf_m40C_1v98, sf_27C_1v62, sf_27C_1v8, sf_27C_1v98,
+                 sf_125C_1v62, sf_125C_1v8, sf_125C_1v98, fs_m40C_1v62, fs_m40C_1v8, fs_m40C_1v98,
+                 fs_27C_1v62, fs_27C_1v8, fs_27C_1v98, fs_125C_1v62, fs_125C_1v8, fs_125C_1v98]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "<= 200 ns"
+    brief: "full-scale step settles to 0.5 LSB within 200 ns"
+    why: >-
+      The chain's extracted step is re-run at tt, ss_125C_1v62 and ff_m40C_1v98 only (7-15 CPU-
+      minutes a condition); the other 42 full-form conditions were never simulated on the
+      extraction.
+    fix: >-
+      Re-run the step on the reduced extraction at every full-form condition once its cost allows
+      (a further-reduced netlist shown equal on the three conditions run today).
+  - row: top.settling_carry
+    stage: pex
+    conditions: [tt_m40C_1v62, tt_m40C_1v8, tt_m40C_1v98, tt_27C_1v62, tt_27C_1v98, tt_125C_1v62,
+                 tt_125C_1v8, tt_125C_1v98, ss_m40C_1v62, ss_m40C_1v8, ss_m40C_1v98, ss_27C_1v62,
+                 ss_27C_1v8, ss_27C_1v98, ss_125C_1v8, ss_125C_1v98, ff_m40C_1v62, ff_m40C_1v8,
+                 ff_27C_1v62, ff_27C_1v8, ff_27C_1v98, ff_125C_1v62, ff_125C_1v8, ff_125C_1v98,
+                 sf_m40C_1v62, sf_m40C_1v8, sf_m40C_1v98, sf_27C_1v62, sf_27C_1v8, sf_27C_1v98,
+                 sf_125C_1v62, sf_125C_1v8, sf_125C_1v98, fs_m40C_1v62, fs_m40C_1v8, fs_m40C_1v98,
+                 fs_27C_1v62, fs_27C_1v8, fs_27C_1v98, fs_125C_1v62, fs_125C_1v8, fs_125C_1v98]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "<= 200 ns"
+    brief: "-"
+    why: >-
+      The chain's extracted step is re-run at tt, ss_125C_1v62 and ff_m40C_1v98 only (7-15 CPU-
+      minutes a condition); the other 42 full-form conditions were never simulated on the
+      extraction.
+    fix: >-
+      Re-run the step on the reduced extraction at every full-form condition once its cost allows
+      (a further-reduced netlist shown equal on the three conditions run today).
+  - row: dac.inl_mc
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
+    why: >-
+      Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
+      so the ladder's INL over mismatch after layout is not measured.
+    fix: >-
+      Run the block's fixed-seed Monte Carlo loop on its extracted netlist (the kit's mismatch
+      parameters stay on the extracted devices' models), 40 seeds in `make`.
+  - row: dac.dnl_mc
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
+    why: >-
+      Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
+      so the ladder's DNL over mismatch after layout is not measured.
+    fix: >-
+      Run the block's fixed-seed Monte Carlo loop on its extracted netlist (the kit's mismatch
+      parameters stay on the extracted devices' models), 40 seeds in `make`.
+  - row: bandgap.drift_mc
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "<= 50 ppm/C"
+    brief: "-"
+    why: >-
+      Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
+      so the reference's drift over mismatch after layout is not measured.
+    fix: >-
+      Run the block's fixed-seed Monte Carlo loop on its extracted netlist (the kit's mismatch
+      parameters stay on the extracted devices' models), 40 seeds in `make`.
+  - row: bias.iref_error_mc
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: "within ±20 %"
+    brief: "-"
+    why: >-
+      Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
+      so the delivered bias current over mismatch after layout is not measured.
+    fix: >-
+      Run the block's fixed-seed Monte Carlo loop on its extracted netlist (the kit's mismatch
+      parameters stay on the extracted devices' models), 40 seeds in `make`.
