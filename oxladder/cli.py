@@ -77,18 +77,12 @@ def _unmet_entries(path):
 def cmd_unmet(a) -> int:
     """The unmet list as a table; with --results, held against that run (exit 1 on an unlisted
     failure or a stale entry)."""
-    from . import flow, unmet
+    from . import unmet
     entries = _unmet_entries(a.unmet)
     if not a.results:
         print(unmet.format_list(entries))
         return 0
-    p = Path(a.results)
-    if not p.exists():
-        raise InputError(f"no results file at {p}")
-    try:
-        data = flow.load_results(p)
-    except ValueError as e:
-        raise InputError(f"results file {p} is not valid JSON: {e}")
+    data = _read_results(a.results)
     blocks = data.get("meta", {}).get("blocks") or None
     j = unmet.judge(data, entries, blocks=blocks)
     print(unmet.format_list(entries, j))
@@ -130,15 +124,21 @@ def cmd_release(a) -> int:
     return r.returncode
 
 
-def cmd_check(a) -> int:
-    from . import results, flow
-    p = Path(a.results)
+def _read_results(path) -> dict:
+    """A results file, or one line on what is wrong with it (InputError)."""
+    from . import flow
+    p = Path(path)
     if not p.exists():
         raise InputError(f"no results file at {p}")
     try:
-        data = flow.load_results(p)
+        return flow.load_results(p)
     except ValueError as e:
         raise InputError(f"results file {p} is not valid JSON: {e}")
+
+
+def cmd_check(a) -> int:
+    from . import results
+    data = _read_results(a.results)
     blocks = a.blocks.split(",") if a.blocks else None
     stages = a.stages.split(",") if a.stages else None
     lines, ok = results.check(data, blocks=blocks, stages=stages)
