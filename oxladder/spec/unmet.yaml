@@ -388,3 +388,81 @@ entries:
     fix: >-
       Run the block's fixed-seed Monte Carlo loop on its extracted netlist (the kit's mismatch
       parameters stay on the extracted devices' models), 40 seeds in `make`.
+  # ---------------- the ladder after extraction ----------------
+  - row: dac.inl
+    stage: pex
+    conditions: [ff_m40C_1v98]
+    last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      The extracted ladder's code sweep (9.2 k R, 6.9 k C, ngspice's sparse solver) does not
+      finish at ff -40 C 1.98 V: it hit the 1350 s hang guard (a tool fault, no figure), where tt
+      and ss_125C_1v62 end in 228 and 231 s (INL 0.229 and 0.232 LSB).
+    fix: >-
+      Find the node that needs stepping at ff (a weakly tied node of the extraction, or a switch
+      gate between codes) and fix its cause, or measure the transfer another way shown equal on
+      the schematic (a transient staircase with settling proven per code).
+  - row: dac.dnl
+    stage: pex
+    conditions: [ff_m40C_1v98]
+    last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
+    limit: "within ±0.5 LSB"
+    brief: "within 0.5 LSB"
+    why: >-
+      As dac.inl: the extracted code sweep at ff -40 C 1.98 V hits the hang guard and gives no
+      figure (tt and ss_125C_1v62: DNL 0.122 and 0.166 LSB).
+    fix: >-
+      As dac.inl: an extracted code sweep that converges at ff.
+  - row: dac.monotonic
+    stage: pex
+    conditions: [ff_m40C_1v98]
+    last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    brief: "-"
+    why: >-
+      As dac.inl: no extracted code sweep at ff -40 C 1.98 V, so monotonicity is not shown there.
+    fix: >-
+      As dac.inl: an extracted code sweep that converges at ff.
+  # ---------------- the op-amp after extraction, full form ----------------
+  - row: opamp.psrr_vdd_dc
+    stage: pex
+    conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
+    last: {value: 37.9, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 60 dB"
+    brief: "-"
+    why: >-
+      The schematic's PSRR(vdd) failure at the cold 1.62 V conditions (the stage-1 PMOS loads
+      without VDS margin); the extraction moves PSRR(vdd) by -3 to +3 dB (3.1 dB worse at
+      sf_m40C_1v62).
+    fix: >-
+      The schematic fix (opamp.psrr_vdd_dc at stage sch), then the extracted full form again.
+  - row: opamp.psrr_vss_dc
+    stage: pex
+    conditions: [ff_m40C_1v62, fs_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_27C_1v62, ss_m40C_1v62,
+                 tt_m40C_1v62]
+    last: {value: 48.6, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 60 dB"
+    brief: "-"
+    why: >-
+      On the extraction the pair tail's vss return shares the m5 row's bus (docs/signoff.md):
+      PSRR(vss) is 4 to 35 dB lower than on the schematic (median 11 dB over the 45 conditions),
+      and with the schematic's own loss at the cold 1.62 V conditions (the CMFB pair near the edge
+      of saturation) seven conditions fall under 60 dB.
+    fix: >-
+      A vss return of its own for the pair tail (and the CMFB tail), joined at the port, and the
+      schematic fix for the CMFB pair's VDS margin; then the extracted full form again.
+  - row: opamp.cmrr_dc
+    stage: pex
+    conditions: [ff_m40C_1v62, sf_m40C_1v62, sf_m40C_1v8]
+    last: {value: 65.95, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 70 dB"
+    brief: "-"
+    why: >-
+      The extraction's two halves differ in wiring resistance and capacitance, so a common-mode
+      input reaches the differential output; at -40 C with sf or ff devices the common-mode loop
+      that holds the outputs has the least margin and the converted part grows (the schematic,
+      symmetric, reads a numerical floor).
+    fix: >-
+      Route the two halves as mirror images (checked net by net on the extraction), and give the
+      CMFB pair VDS margin at the cold corners as for opamp.saturated.

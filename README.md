@@ -135,7 +135,14 @@ by row instead.
 
 Measured here (8-core Xeon virtual machine, Debian 13):
 
-RUNTIMES
+- `make test` on a clean clone with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 6,7
+  bash .ci/run`, JOBS=2, 2026-12-17, with a full-form simulation busy on the other cores): **14.7
+  minutes** set-up included (creating .venv about 1 minute), of which `make test` 13.4 minutes and
+  23.5 CPU-minutes of tool runs; 207 tests passed, every planted fault was caught and the run held
+  the unmet list. The longest single run is the ladder's extracted code sweep at tt, 198 to 236 s.
+  The budget is 60 minutes (the brief), 45 by design.
+- `make` (the full form with sign-off and every extracted re-run at every condition) has not been
+  timed end to end. FULLFORM
 
 ## Where things live
 
