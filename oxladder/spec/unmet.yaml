@@ -36,8 +36,8 @@ entries:
       The operating-point bench (op) reads each device by its schematic instance path; the
       flattened extraction renames every device, so the bench cannot run on it.
     fix: >-
-      Map the extracted devices to their schematic names (Magic keeps the labels of the device
-      instances) and run the op bench on the extraction.
+      Map the extracted devices back to their schematic instances (by the layout writer's
+      placement of each device) and run the op bench on the extraction.
   - row: opamp.saturated
     stage: pex
     conditions: ["*"]

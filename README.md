@@ -142,7 +142,14 @@ Measured here (8-core Xeon virtual machine, Debian 13):
   the unmet list. The longest single run is the ladder's extracted code sweep at tt, 198 to 236 s.
   The budget is 60 minutes (the brief), 45 by design.
 - `make` (the full form with sign-off and every extracted re-run at every condition) has not been
-  timed end to end. FULLFORM
+  timed end to end. Its parts were: `oxladder run --form full` with every block's extracted
+  re-runs at all 45 conditions except the ladder's (at the three short-form conditions) took
+  **1 hour 59 minutes** with 5 runs in parallel (2026-12-17), 563 CPU-minutes of tool runs: the
+  bandgap's extracted benches 323, the op-amp's 87, the chain's schematic 49, its extracted step
+  30 (three conditions), the ladder's extracted benches 46 (three conditions), the bias's
+  extracted benches 5, all schematic benches of the other blocks 19. The ladder's extracted benches take about 9 CPU-minutes a
+  condition (more where the code sweep hits its hang guard), so `make` needs roughly 6 CPU-hours
+  more than that run: about 2 hours on 8 cores.
 
 ## Where things live
 
