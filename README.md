@@ -77,7 +77,8 @@ time; a run that hits one is reported as a tool fault with its command, never as
 - `build/layout/<block>/` — each block's Magic layout, its DRC reports (Magic full style and the
   kit's KLayout deck), netgen LVS report and R+C extraction.
 - `build/gmid/` — gm/ID tables of nfet_01v8 and pfet_01v8 (`docs/gmid.png` their curves).
-- `docs/datasheet.md` (written by `make`; `oxladder report --out F` for another run) — the run it
+- `docs/datasheet.md` (written by `make`; `oxladder report --out F` for another run; the committed
+  copy is a `make test` run, short form, as its header and worst-column notes say) — the run it
   shows (id, times, netlist digest), its inputs, the layout sign-off, power per block, one table
   per block, the plots, and the unmet list held against that run. It refuses a results file that
   names no run or mixes runs, and a build folder holding another run's simulations.
@@ -135,12 +136,13 @@ by row instead.
 
 Measured here (8-core Xeon virtual machine, Debian 13):
 
-- `make test` on a clean clone with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 6,7
-  bash .ci/run`, JOBS=2, 2026-12-17, with a full-form simulation busy on the other cores): **14.7
-  minutes** set-up included (creating .venv about 1 minute), of which `make test` 13.4 minutes and
-  23.5 CPU-minutes of tool runs; 207 tests passed, every planted fault was caught and the run held
-  the unmet list. The longest single run is the ladder's extracted code sweep at tt, 198 to 236 s.
-  The budget is 60 minutes (the brief), 45 by design.
+- `make test` on a clean clone with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 0,1
+  bash .ci/run`, JOBS=2, 2026-12-17): **16.7 minutes** set-up included (creating .venv about 1
+  minute), of which `make test` 15.5 minutes and 27.2 CPU-minutes of tool runs; 207 tests passed,
+  every planted fault was caught and the run held the unmet list. An earlier two-core run, with a
+  full-form simulation busy on the other cores, took 14.7 minutes. The longest single run is the
+  ladder's extracted code sweep at tt, 198 to 248 s. The budget is 60 minutes (the brief), 45 by
+  design.
 - `make` (the full form with sign-off and every extracted re-run at every condition) has not been
   timed end to end. Its parts were: `oxladder run --form full` with every block's extracted
   re-runs at all 45 conditions except the ladder's (at the three short-form conditions) took
