@@ -139,7 +139,6 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) ->
     if benches is not None:
         spec_rows = [r for r in spec_rows if r.bench in benches]
         data = dict(data, rows=[r for r in data.get("rows", []) if r.get("bench") in benches])
-    spec_rows = spec_rows if spec_rows is not None else specmod.load()
     by_id = {r.id: r for r in spec_rows}
     lines, ok = [], True
     seen = set()

@@ -149,7 +149,7 @@ def judge(data: dict, entries: list[Entry], spec_rows=None, blocks=None) -> Judg
     from . import results
     spec_rows = spec_rows if spec_rows is not None else specmod.load()
     lines, _ = results.check(data, spec_rows, blocks=blocks)
-    unlisted, stale = [], []
+    not_listed, stale = [], []
     per_entry = {id(e): [] for e in entries}
     for l in lines:
         hits = [e for e in entries if e.covers(l["row"], l["stage"], l["corner"])]
@@ -158,7 +158,7 @@ def judge(data: dict, entries: list[Entry], spec_rows=None, blocks=None) -> Judg
         if l["verdict"] == "PASS":
             stale += [(e, l) for e in hits]
         elif not hits:
-            unlisted.append(l)
+            not_listed.append(l)
     out = []
     for e in entries:
         ls = per_entry[id(e)]
@@ -169,7 +169,7 @@ def judge(data: dict, entries: list[Entry], spec_rows=None, blocks=None) -> Judg
                    (f"; ... ({len(ls)} in all)" if len(ls) > 4 else "")
             state = "STALE: met in this run" if any(l["verdict"] == "PASS" for l in ls) else "still unmet"
         out.append(dict(entry=e, this_run=this, state=state))
-    return Judgement(out, unlisted, stale, not unlisted and not stale)
+    return Judgement(out, not_listed, stale, not not_listed and not stale)
 
 
 def _short(line: dict) -> str:

@@ -136,3 +136,12 @@ def test_check_narrowed_to_benches():
     d = data(gain_ss=70.0)
     lines, ok = res.check(d, spec_small(), benches=("mc",))
     assert ok and {l["row"] for l in lines} == {"amp.offset_mc"}
+
+
+def test_a_marked_test_fails():
+    """The suite's conftest counts a test that carries a mark other than parametrize,
+    xdist_group, usefixtures or filterwarnings as failed (tests/cases/marked_probe.py)."""
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                        str(CASES / "marked_probe.py")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout[-2000:]
+    assert "1 passed" in r.stdout and "test_marked" in r.stdout and "planted_mark" in r.stdout, r.stdout[-2000:]

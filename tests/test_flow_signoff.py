@@ -72,3 +72,18 @@ def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):
     assert lvs_row["pass"] is False
     cm = _rows(data, "pex", block="opamp", measure="vocm_err_mv")
     assert cm and all(r["pass"] is False for r in cm), cm
+
+
+def test_benches_the_extraction_cannot_run_are_planned_with_their_reason(clean):
+    """The flow plans every op-amp bench on the extraction: op and cmloop at each short-form
+    condition and mc at its Monte Carlo set come back MISSING with the reason the extraction
+    could not run them (without that plan they would be absent, and nothing would show it)."""
+    lines, _ = results.check(clean, blocks=["opamp"], stages=["pex"])
+    by = {(l["row"], l["corner"]): l["verdict"] for l in lines}
+    for row in ("opamp.op_match", "opamp.saturated", "opamp.cmfb_pm"):
+        bench = "op" if row != "opamp.cmfb_pm" else "cmloop"
+        for c in SHORT:
+            assert by.get((row, c)) == f"MISSING: bench {bench} is not re-run on the extraction " \
+                                       f"(blocks/opamp/signoff.py)", (row, c, by.get((row, c)))
+    mc = [v for (row, c), v in by.items() if row == "opamp.offset_mc"]
+    assert mc == ["MISSING: Monte Carlo is not re-run on the extraction"], mc
