@@ -7,7 +7,7 @@
   oxladder tables build the gm/ID tables from ngspice sweeps
   oxladder netlist BLOCK   print a block's netlist
   oxladder unmet  [--results F]   the unmet list (held against a run's results with --results)
-  oxladder release [--tag T]      tag a release; refused while the unmet list holds a row
+  oxladder release [--tag T]      tag a release; refused while the unmet list holds a row not out of reach
 
 Bad input and missing tools end with one line on stderr and a non-zero exit
 (2 input, 3 tool) before anything under build/ is written.
@@ -90,12 +90,16 @@ def cmd_unmet(a) -> int:
 
 
 def cmd_release(a) -> int:
-    """Tag a release: refused while the unmet list holds a row, and unless a full-form run with
-    sign-off passes every row."""
-    from . import flow, results
+    """Tag a release: refused while the unmet list holds a row that is not out of reach (a row
+    not met without its analysis and three recorded attempts, or a row not built), and unless a
+    full-form run with sign-off passes every row but those out of reach."""
+    from . import flow, results, spec as specmod, unmet
     entries = _unmet_entries(a.unmet)
-    if entries:
-        print(f"oxladder: release refused: the unmet list holds {len(entries)} row(s) "
+    blocking = [e for e in entries if not e.out_of_reach]
+    if blocking:
+        c = unmet.counts(entries)
+        print(f"oxladder: release refused: the unmet list holds {c['not_met'] - c['out_of_reach']} row(s) "
+              f"not met and not shown out of reach, and {c['not_built']} row(s) not built "
               f"(oxladder unmet prints them)", file=sys.stderr)
         return 1
     p = Path(a.results)
@@ -107,11 +111,17 @@ def cmd_release(a) -> int:
     if meta.get("inputs", {}).get("form") != "full" or not meta.get("signoff") or meta.get("faults"):
         print(f"oxladder: release refused: {p} is not a full-form run with sign-off (run `make`)", file=sys.stderr)
         return 1
-    lines, ok = results.check(data)
-    if not ok:
-        print(f"oxladder: release refused: {sum(l['verdict'] != 'PASS' for l in lines)} row(s) of {p} "
-              f"do not pass", file=sys.stderr)
+    lines, _ = results.check(data)
+    bad = [l for l in lines if l["verdict"] != "PASS"
+           and not any(e.covers(l["row"], l["stage"], l["corner"]) for e in entries)]
+    if bad:
+        print(f"oxladder: release refused: {len(bad)} row(s) of {p} do not pass and are not out of reach",
+              file=sys.stderr)
         return 1
+    by_id = {r.id: r for r in specmod.load()}
+    for e in entries:
+        print(f"out of reach: {e.row} {e.stage} @ {e.where}: best {e.best(by_id[e.row]):.4g} "
+              f"{by_id[e.row].unit} (limit {e.limit}; {len(e.attempts)} attempts)")
     cmd = ["git", "tag", "-a", a.tag, "-m", f"oxladder {a.tag}: run {meta.get('run_id')}"]
     if a.dry_run:
         print("would run: " + " ".join(cmd))
@@ -203,7 +213,7 @@ def main(argv=None) -> int:
     p.add_argument("--results", help="a results file to hold against the list")
     p.add_argument("--unmet", help="the list (default oxladder/spec/unmet.yaml)")
     p.set_defaults(fn=cmd_unmet)
-    p = sub.add_parser("release", help="tag a release (refused while the unmet list holds a row)")
+    p = sub.add_parser("release", help="tag a release (refused while the unmet list holds a row not out of reach)")
     p.add_argument("--tag", default="v0")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.add_argument("--unmet", help="the list (default oxladder/spec/unmet.yaml)")

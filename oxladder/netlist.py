@@ -197,7 +197,7 @@ def hdl21_available() -> bool:
         import hdl21  # noqa: F401
         import sky130_hdl21  # noqa: F401
         return True
-    except ImportError:     # not installed (the brief's fallback); any other error stands
+    except ImportError:     # not installed (the specification's fallback); any other error stands
         return False
 
 

@@ -1,6 +1,6 @@
 """The process kit: its name and where its files lie, read here and nowhere else.
 
-oxladder is built for one kit, sky130A (the brief).  ``$PDK_ROOT`` says where the kits are
+oxladder is built for one kit, sky130A (the specification).  ``$PDK_ROOT`` says where the kits are
 (default /opt/pdk) and ``$PDK`` which one (default sky130A); every path into the kit (the
 ngspice library, Magic's rc file, the KLayout deck, netgen's setup) is made here from those
 two, so a run with another kit name ends at start-up with one line (tools.need("pdk")), not

@@ -1,6 +1,6 @@
 """The datasheet: one generated Markdown file for the generated instance.
 
-Per block, one table over the spec rows: the brief's figure, the limit in
+Per block, one table over the spec rows: the specification's figure, the limit in
 force, schematic typical, schematic worst over corners, schematic Monte Carlo
 mean and 3 sigma, extracted typical and worst, margin and status.  A row that
 fails or was never measured is shown, in red words, never hidden.  Blocks may
@@ -155,7 +155,7 @@ def worst_scope(rows_by_id: dict, spec_rows: list, block: str) -> list[str]:
 
 def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -> list[str]:
     out = worst_scope(rows_by_id, spec_rows, block)
-    out += ["| row | brief | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst (corner) | margin | status |",
+    out += ["| row | specified | limit | sch typ | sch worst (corner) | sch MC mean / 3σ | pex typ | pex worst (corner) | margin | status |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in spec_rows:
         if r.block != block:
@@ -198,11 +198,11 @@ def block_table(rows_by_id: dict, spec_rows: list, verdicts: dict, block: str) -
             status = red("INCOMPLETE")
         else:
             status = red(f"FAIL ({sum(x == 'FAIL' for x in v)} of {len(v)})")
-        brief = r.brief_text()
+        specified = r.specified_text()
         if r.id in PAPER:
-            brief += f" (paper: {PAPER[r.id]})"
-        limit = r.limit_text() + (" (revised)" if r.revised else "")
-        out.append(f"| {r.id} | {brief} | {limit} | {cells['sch_typ']} | {cells['sch_worst']} | "
+            specified += f" (paper: {PAPER[r.id]})"
+        limit = r.limit_text()
+        out.append(f"| {r.id} | {specified} | {limit} | {cells['sch_typ']} | {cells['sch_worst']} | "
                    f"{cells['sch_mc']} | {cells['pex_typ']} | {cells['pex_worst']} | "
                    f"{_fmt(worst_margin)} | {status} |")
     return out
@@ -221,27 +221,44 @@ def run_header(data: dict) -> list[str]:
 
 
 def unmet_section(data: dict, blocks) -> list[str]:
-    """The unmet list held against this run (oxladder/spec/unmet.yaml)."""
+    """The unmet list held against this run (oxladder/spec/unmet.yaml): the rows not met, then
+    the rows not built, each with its count."""
     from . import unmet
     entries = unmet.load()
     j = unmet.judge(data, entries, blocks=blocks)
+    state = {id(x["entry"]): x for x in j.lines}
+    spec_rows = specmod.load()
+    by_id = {r.id: r for r in spec_rows}
+    unit = {r.id: r.unit for r in spec_rows}
     out = ["## Unmet list", "",
-           "Every (row, stage, condition) the design does not meet yet, from `oxladder/spec/unmet.yaml`, "
-           "with this run's value where this run measured it. `last measured` is the list's record of an "
-           "earlier run, not a figure of this run.", ""]
+           "Every (row, stage, condition) the design does not meet yet, and every row of the specification "
+           "not built yet, from `oxladder/spec/unmet.yaml`, with this run's value where this run measured it. "
+           "`last measured` is the list's record of an earlier run, not a figure of this run.", ""]
     if not entries:
         return out + ["unmet: none", ""]
-    out += ["| # | row | stage | conditions | limit | brief | last measured | this run | why | fix |",
+    not_met = [(i, e) for i, e in enumerate(entries, 1) if e.built]
+    not_built = [(i, e) for i, e in enumerate(entries, 1) if not e.built]
+    out += [f"**{unmet.count_line(entries)}**", "", f"### Not met: {len(not_met)}", "",
+            "| # | row | stage | conditions | limit | specified | last measured | this run | why | fix |",
             "|---|---|---|---|---|---|---|---|---|---|"]
-    unit = {r.id: r.unit for r in specmod.load()}
-    for i, (e, l) in enumerate(zip(entries, j.lines), 1):
-        out.append(f"| {i} | {e.row} | {e.stage} | {e.where} | {e.limit} | {e.brief} | "
-                   f"{e.last_text(unit.get(e.row, ''))} | {red(l['this_run']) if l['this_run'] != 'not run here' else l['this_run']} | "
-                   f"{e.why} | {e.fix} |")
+    for i, e in not_met:
+        this = state[id(e)]["this_run"]
+        last = e.last_text(unit.get(e.row, ""))
+        if e.out_of_reach:
+            last = f"out of reach, best {e.best(by_id[e.row]):.4g} {unit[e.row]}; {last}"
+        out.append(f"| {i} | {e.row} | {e.stage} | {e.where} | {e.limit} | {e.specified} | {last} | "
+                   f"{red(this) if this != 'not run here' else this} | {e.why} | {e.fix} |")
+    out += ["", f"### Not built: {len(not_built)}", "",
+            "| # | row | stage | limit | specified | part | why | building it takes |",
+            "|---|---|---|---|---|---|---|---|"]
+    for i, e in not_built:
+        out.append(f"| {i} | {e.row} | {e.stage} | {e.limit} | {e.specified} | {e.what} | {e.why} | {e.fix} |")
+    out.append("")
     for l in j.unlisted:
         out.append(red(f"not on the list: {l['row']} {l['stage']} @ {l['corner']}: {l['verdict']}"))
     for e, l in j.stale:
-        out.append(red(f"stale entry: {e.row} {e.stage} @ {l['corner']} passed in this run"))
+        out.append(red(f"stale entry: {e.row} {l['stage']} @ {l['corner']}: "
+                       + ("passed in this run" if e.built else "listed as not built, simulated in this run")))
     return out + [""]
 
 

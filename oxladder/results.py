@@ -42,7 +42,7 @@ def rows_from_measurements(ms: list[Measurement], spec_rows=None) -> list[dict]:
                 "corner": m.condition.name, "stage": m.stage,
                 "unit": r.unit if r else "",
                 "limit": r.limit_text() if r else None,
-                "brief": r.brief_text() if r else None,
+                "specified": r.specified_text() if r else None,
                 "value": None, "pass": None, "error": m.error,
             }
             if not m.error:
@@ -153,7 +153,7 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) ->
         r = by_id.get(sid)
         if r is None:
             lines.append(dict(row=sid, corner=row["corner"], stage=row["stage"], measured="-",
-                              limit="-", brief="-", margin="-", verdict="ERROR: not in spec table"))
+                              limit="-", specified="-", margin="-", verdict="ERROR: not in spec table"))
             ok = False
             continue
         seen.add((sid, row["corner"], row["stage"]))
@@ -168,7 +168,7 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) ->
         ok &= good
         lines.append(dict(row=sid, corner=row["corner"], stage=row["stage"],
                           measured=(f"{v:.4g}" if isinstance(v, (int, float)) else "-") + f" {r.unit}",
-                          limit=r.limit_text(), brief=r.brief_text(),
+                          limit=r.limit_text(), specified=r.specified_text(),
                           margin=f"{r.margin(v):+.3g}" if isinstance(v, (int, float)) and math.isfinite(v) else "-",
                           verdict=verdict))
     # rows planned but never measured, and rows of blocks never run
@@ -187,7 +187,7 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) ->
             # the block's benches never offered this row's bench: stage of the row's own kind
             # (sch for a simulated row), no condition
             lines.append(dict(row=r.id, corner="-", stage=("layout" if r.bench == LAYOUT_BENCH else "sch"), measured="-", limit=r.limit_text(),
-                              brief=r.brief_text(), margin="-", verdict="MISSING: bench not run"))
+                              specified=r.specified_text(), margin="-", verdict="MISSING: bench not run"))
             ok = False
             continue
         for p in plans:
@@ -195,16 +195,16 @@ def check(data: dict, spec_rows=None, blocks=None, stages=None, benches=None) ->
                 if (r.id, c, p["stage"]) not in seen:
                     why = p.get("not_run", {}).get(c) if isinstance(p.get("not_run"), dict) else None
                     lines.append(dict(row=r.id, corner=c, stage=p["stage"], measured="-",
-                                      limit=r.limit_text(), brief=r.brief_text(), margin="-",
+                                      limit=r.limit_text(), specified=r.specified_text(), margin="-",
                                       verdict=f"MISSING: {why}" if why else "MISSING: no measurement"))
                     ok = False
     return lines, ok
 
 
 def format_table(lines: list[dict]) -> str:
-    cols = ["row", "corner", "stage", "measured", "limit", "brief", "margin", "verdict"]
+    cols = ["row", "corner", "stage", "measured", "limit", "specified", "margin", "verdict"]
     heads = {"row": "row", "corner": "corner", "stage": "stage", "measured": "measured",
-             "limit": "limit", "brief": "brief figure", "margin": "margin", "verdict": "status"}
+             "limit": "limit", "specified": "specified", "margin": "margin", "verdict": "status"}
     w = {c: max([len(heads[c])] + [len(str(l[c])) for l in lines]) for c in cols}
     out = ["  ".join(heads[c].ljust(w[c]) for c in cols), "  ".join("-" * w[c] for c in cols)]
     for l in lines:

@@ -86,8 +86,8 @@ def pytest_collection_modifyitems(config, items):
 
 
 # ---------------------------------------------------------------------------
-# The fault gate (issue 7): every fault the brief and the issues name is planted by
-# one test, which passes only when the spec, LVS, DRC or layout check catches it.
+# The fault gate: every planted fault (the specification's "Proof" and CI paragraphs name
+# them) is planted by one test, which passes only when the spec, LVS, DRC or layout check catches it.
 # At the end of the run one line per fault says: planted, what must fail, caught.
 # A fault whose test did not run or did not pass makes the whole run fail.
 FAULT_GATE = [

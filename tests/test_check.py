@@ -70,22 +70,35 @@ def test_bench_never_run_is_missing():
     assert not ok and any("bench not run" in l["verdict"] for l in lines)
 
 
-def test_spec_table_loads_and_covers_the_brief():
+def test_spec_table_loads_and_covers_the_specification():
     rows = specmod.load()
     ids = {r.id for r in rows}
-    brief_rows = {"opamp.dc_gain", "opamp.ugb", "opamp.phase_margin", "opamp.swing", "opamp.power",
-                  "opamp.noise_1mhz", "dac.noise", "dac.inl", "dac.dnl", "dac.inl_mc", "dac.dnl_mc",
-                  "dac.settling", "bandgap.vref", "bandgap.drift", "top.area"}
-    assert brief_rows <= ids
+    specified_rows = {"opamp.dc_gain", "opamp.ugb", "opamp.phase_margin", "opamp.swing", "opamp.power",
+                      "opamp.noise_1mhz", "dac.noise", "dac.inl", "dac.dnl", "dac.inl_mc", "dac.dnl_mc",
+                      "dac.settling", "bandgap.vref", "bandgap.drift", "top.area", "opamp.vocm",
+                      "opamp.i_stage1", "opamp.i_stage2"}
+    assert specified_rows <= ids
     for r in rows:
-        if r.id in brief_rows:
-            assert r.brief is not None, r.id
+        if r.id in specified_rows:
+            assert r.specified is not None, r.id
 
 
-def test_spec_rejects_silent_revision(tmp_path):
+@pytest.mark.parametrize("change,words", [
+    # a specified figure's limit moved either way, or a window end: refused, whatever else the row says
+    (("limit: {min: 80}", "limit: {min: 70}"), "differs from the specification's figure"),
+    (("limit: {min: 80}", "limit: {min: 90}"), "differs from the specification's figure"),
+    (("limit: {min: 80}", "limit: {min: 80, max: 200}"), "differs from the specification's figure"),
+    # the old way past the check: a 'revised' mark with a reason is no longer a column at all
+    (("where: corners}", "where: corners, revised: true, reason: eased}"), "unexpected keyword"),
+    (('specified: {text: ">= 80 dB", min: 80}', 'specified: {min: 80}'), "needs its words"),
+    (("stat: mean_3sigma", "stat: best"), "where/stat/release"),
+])
+def test_spec_rejects_a_changed_limit(tmp_path, change, words):
     p = tmp_path / "s.yaml"
-    p.write_text((CASES / "spec_small.yaml").read_text().replace("limit: {min: 80}", "limit: {min: 70}"))
-    with pytest.raises(specmod.SpecError, match="not marked revised"):
+    text = (CASES / "spec_small.yaml").read_text()
+    assert change[0] in text
+    p.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(specmod.SpecError, match=words):
         specmod.load(p)
 
 

@@ -1,4 +1,4 @@
-"""Area budget of the whole subsystem against the brief's 0.15 mm2 (outline of the top cell).
+"""Area budget of the whole subsystem against the specification's 0.15 mm2 (outline of the top cell).
 
 Active areas come from the other first cuts (op-amp device table, Cc, ladder units, bandgap
 resistors and pnps); each block's footprint is its active area times a layout factor

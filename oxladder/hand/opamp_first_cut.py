@@ -26,7 +26,7 @@ from . import kit
 
 K_T = 1.380649e-23 * 300.15
 VDD, VOCM = 1.8, 0.9
-CL = 2e-12                  # per output (brief)
+CL = 2e-12                  # per output (the specification)
 C_PAR_OUT = 0.25e-12        # output drain junctions, CMFB sense, Cc bottom plate, wiring
 UGB_MIN, PM_MIN = 50e6, 60.0
 UGB_DESIGN = 1.3 * UGB_MIN

@@ -18,12 +18,11 @@ class SpecRow:
     measure: str
     unit: str
     limit: dict
-    brief: dict | None
+    specified: dict | None     # the specification's figure (words and bound); None: a designer row
     where: str = "corners"
     mc: bool = False
     stat: str = "worst"
-    revised: bool = False
-    reason: str = ""
+    release: str = "first"     # first | next (the specification, "Next release")
 
     @property
     def parameter(self) -> str:
@@ -32,8 +31,8 @@ class SpecRow:
     def limit_text(self) -> str:
         return bound_text(self.limit, self.unit)
 
-    def brief_text(self) -> str:
-        return self.brief["text"] if self.brief else "-"
+    def specified_text(self) -> str:
+        return self.specified["text"] if self.specified else "-"
 
     def passes(self, value: float) -> bool:
         return within(self.limit, value)
@@ -80,22 +79,40 @@ class SpecError(ValueError):
     pass
 
 
+BOUNDS = {"min", "max", "abs_max"}
+WHERE = ("corners", "typical", "mc")
+STATS = ("worst", "mean_3sigma")
+RELEASES = ("first", "next")
+
+
 def load(path: Path | None = None) -> list[SpecRow]:
+    """The table, refused whole when a row is malformed.  A limit never changes: a row the
+    specification sets carries its figure as its limit, exactly; a designer row (no specified
+    figure) carries the limit docs/limits.md set (tests/test_specification.py holds both)."""
     data = yaml.safe_load(Path(path or SPEC_PATH).read_text())
     rows, seen = [], set()
     for r in data["rows"]:
-        row = SpecRow(**r)
+        try:
+            row = SpecRow(**r)
+        except TypeError as e:
+            raise SpecError(f"spec row {r.get('id', '?')}: {e}")
         if row.id in seen:
             raise SpecError(f"spec row {row.id} twice")
         seen.add(row.id)
-        if not row.limit or not set(row.limit) <= {"min", "max", "abs_max"}:
+        if not row.limit or not set(row.limit) <= BOUNDS:
             raise SpecError(f"spec row {row.id}: bad limit {row.limit}")
-        if row.revised and not row.reason:
-            raise SpecError(f"spec row {row.id}: revised limit without a reason")
-        if row.brief and not row.revised:
-            b = {k: v for k, v in row.brief.items() if k != "text"}
-            if b != row.limit:
-                raise SpecError(f"spec row {row.id}: limit differs from the brief but is not marked revised")
+        if row.where not in WHERE or row.stat not in STATS or row.release not in RELEASES:
+            raise SpecError(f"spec row {row.id}: where/stat/release must be one of "
+                            f"{WHERE} / {STATS} / {RELEASES}")
+        if row.specified is not None:
+            if not isinstance(row.specified, dict) or not str(row.specified.get("text", "")).strip():
+                raise SpecError(f"spec row {row.id}: the specified figure needs its words (text)")
+            bound = {k: v for k, v in row.specified.items() if k != "text"}
+            if not bound or not set(bound) <= BOUNDS:
+                raise SpecError(f"spec row {row.id}: bad specified bound {bound}")
+            if bound != row.limit:
+                raise SpecError(f"spec row {row.id}: limit {row.limit} differs from the specification's "
+                                f"figure {bound} ({row.specified['text']!r}); a limit never changes")
         rows.append(row)
     return rows
 

@@ -1,16 +1,24 @@
-# oxladder unmet list: every (spec row, stage, condition) the design does not meet yet.
+# oxladder unmet list: every (spec row, stage, condition) the design does not meet yet, and every
+# row of the specification that is not built yet.
 #
-# One entry per row and stage; `conditions` are condition names or shell-style patterns
+# entries: one per row and stage; `conditions` are condition names or shell-style patterns
 # (`*_1v62`; `*` also covers a row whose bench did not run at all) and must cover only
 # conditions that are not met.  `last` is the record of the run that last measured the row (its
 # value, or null when nothing has measured it; the condition of that value; the date and form
-# of that run): a record, never shown as a figure of a later run.  `limit` and `brief` are the
-# spec table's own words (oxladder/spec/spec.yaml); the loader refuses any other.
+# of that run): a record, never shown as a figure of a later run.  `limit` and `specified` are
+# the spec table's own words (oxladder/spec/spec.yaml); the loader refuses any other.  An entry
+# may add `analysis` and `attempts` (date, what was tried, the figure it gave); with the analysis
+# and three attempts it is out of reach, the only kind of row a release may carry.
+#
+# not_built: groups of spec rows whose block or bench does not exist yet (a `block` of the next
+# release, or named `rows` of a built block): what the part is, why it is not built and what
+# building it takes.  Every stage of each row is covered; a run that simulates one of them fails
+# until the group gives way to entries for what it does not meet.
 #
 # Every run is held to this list (oxladder/unmet.py): a row that fails, errors or is missing
 # and is not listed fails the run; a listed row that the run measured and passed fails it too
 # (take the entry off).  `make test` judges the short-form conditions it runs, `make` the full
-# form.  No release is cut while the list holds a row (`make release`).
+# form.  No release is cut while the list holds a row that is not out of reach (`make release`).
 entries:
   # ---------------- op-amp after extraction ----------------
   - row: opamp.cmfb_pm
@@ -18,7 +26,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: ">= 60 deg"
-    brief: "-"
+    specified: "-"
     why: >-
       The CMFB loop bench (cmloop) breaks the common-mode loop at an internal node of the
       schematic that the layout has no port for, so it cannot run on the extracted netlist: the
@@ -31,7 +39,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       The operating-point bench (op) reads each device by its schematic instance path; the
       flattened extraction renames every device, so the bench cannot run on it.
@@ -43,7 +51,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       The same operating-point bench (op) as opamp.op_match: its device paths are the
       schematic's, which the flattened extraction renames.
@@ -55,7 +63,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: "within ±5 mV"
-    brief: "-"
+    specified: "-"
     why: >-
       Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo
       conditions), so the offset over mismatch after layout is not measured.
@@ -67,7 +75,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: ">= 60 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       Monte Carlo is not re-run on the extraction, so CMRR over mismatch after layout is not
       measured.
@@ -78,43 +86,19 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: short}
     limit: "within ±30 mV"
-    brief: "-"
+    specified: "-"
     why: >-
       Monte Carlo is not re-run on the extraction, so the output common mode over mismatch after
       layout is not measured.
     fix: >-
       The mc bench's fixed-seed loop on the extracted netlist (as for opamp.offset_mc).
-  # ---------------- the whole chain over Monte Carlo ----------------
-  - row: top.inl_mc
-    stage: sch
-    conditions: ["*"]
-    last: {value: null, at: "", date: 2026-12-17, form: short}
-    limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
-    why: >-
-      The chain (bandgap, bias, reference drivers, ladder and buffer together) has no Monte Carlo
-      bench: its code sweep is a 256-code transient staircase of the chain, about 45 s a run at
-      tt, and no fixed-seed loop has been written around it.
-    fix: >-
-      A codesweep_mc bench for the top: the staircase inside one fixed-seed mc_source loop (one
-      library load), worst INL per seed over 40 seeds of mismatch and process.
-  - row: top.dnl_mc
-    stage: sch
-    conditions: ["*"]
-    last: {value: null, at: "", date: 2026-12-17, form: short}
-    limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
-    why: >-
-      As top.inl_mc: the chain has no Monte Carlo bench yet.
-    fix: >-
-      The same codesweep_mc bench as top.inl_mc, worst DNL per seed.
   # ---------------- op-amp at schematic level, full form ----------------
   - row: opamp.psrr_vdd_dc
     stage: sch
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: 40.97, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 60 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       At 1.62 V and -40 C (sf also at 27 C) the stage-1 PMOS loads lose their VDS margin over
       Vdsat (hand.py M4_MARGIN), so their gds times the part of a vdd step that their gate bias
@@ -128,7 +112,7 @@ entries:
     conditions: [sf_m40C_1v62]
     last: {value: 52.79, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 60 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       At sf -40 C 1.62 V the CMFB pair mc1/mc2 leaves saturation (opamp.saturated there), so the
       common-mode loop gain that holds the outputs against a vss step falls.
@@ -140,7 +124,7 @@ entries:
     conditions: [sf_m40C_1v62, ss_125C_1v8, ss_125C_1v98]
     last: {value: 0, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       The op bench finds devices inside their VDS margin: the NMOS cascodes m2a/m2b at ss 125 C
       1.8 and 1.98 V (VDS 0.165-0.175 V against Vdsat 0.135 V), and the CMFB pair mc1/mc2 at sf
@@ -156,7 +140,7 @@ entries:
                  ss_27C_1v62, ss_m40C_1v62, tt_27C_1v62, tt_m40C_1v62]
     last: {value: 16.99, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       At 1.62 V the refp reference driver (a PMOS pass device from vdd to 1.40 V, 0.22 V of
       headroom) leaves regulation: refp moves 10-290 mV over the codes (codesweep refp_var_mv)
@@ -171,7 +155,7 @@ entries:
                  ss_m40C_1v62, tt_27C_1v62, tt_m40C_1v62]
     last: {value: 11.02, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       As top.inl: the refp driver out of regulation at 1.62 V makes each code's step depend on
       the ladder's load on refp.
@@ -183,7 +167,7 @@ entries:
                  tt_m40C_1v62]
     last: {value: 0, at: "ff_27C_1v62", date: 2026-12-17, form: full}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       As top.inl: with refp out of regulation at 1.62 V the major carries step backwards.
     fix: >-
@@ -193,7 +177,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "<= 200 ns"
-    brief: "full-scale step settles to 0.5 LSB within 200 ns"
+    specified: "full-scale step settles to 0.5 LSB within 200 ns"
     why: >-
       At the cold 1.62 V conditions the step deck gives no finite settling time: the output never
       stays within 0.5 LSB of its final value, with refp out of regulation (the output common mode
@@ -205,7 +189,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "<= 200 ns"
-    brief: "-"
+    specified: "-"
     why: >-
       As top.settling: no finite major-carry settling time at the cold 1.62 V conditions.
     fix: >-
@@ -215,7 +199,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "<= 200 uVrms"
-    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    specified: "<= 200 uVrms, 1 kHz-10 MHz"
     why: >-
       At the cold 1.62 V conditions the noise deck's integrated noise is not a finite number: its
       operating point has refp at 1.57-1.58 V instead of 1.40 V (the driver out of regulation).
@@ -226,7 +210,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: null, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: "<= 200 uVrms"
-    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    specified: "<= 200 uVrms, 1 kHz-10 MHz"
     why: >-
       As top.noise, at full scale: no finite integrated noise at the cold 1.62 V conditions.
     fix: >-
@@ -237,7 +221,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
       tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
@@ -251,7 +235,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
       tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
@@ -265,7 +249,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
       tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its code sweep was never
@@ -279,7 +263,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "<= 200 uVrms"
-    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    specified: "<= 200 uVrms, 1 kHz-10 MHz"
     why: >-
       The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
       tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its mid-scale noise was never
@@ -293,7 +277,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "<= 200 uVrms"
-    brief: "<= 200 uVrms, 1 kHz-10 MHz"
+    specified: "<= 200 uVrms, 1 kHz-10 MHz"
     why: >-
       The chain's extraction (R+C, sub-ohm wiring shorted) is re-run in the step bench only, at
       tt, ss_125C_1v62 and ff_m40C_1v98 (blocks/top/signoff.py): its full-scale noise was never
@@ -313,7 +297,7 @@ entries:
                  fs_27C_1v62, fs_27C_1v8, fs_27C_1v98, fs_125C_1v62, fs_125C_1v8, fs_125C_1v98]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "<= 200 ns"
-    brief: "full-scale step settles to 0.5 LSB within 200 ns"
+    specified: "full-scale step settles to 0.5 LSB within 200 ns"
     why: >-
       The chain's extracted step is re-run at tt, ss_125C_1v62 and ff_m40C_1v98 only (7-15 CPU-
       minutes a condition); the other 42 full-form conditions were never simulated on the
@@ -332,7 +316,7 @@ entries:
                  fs_27C_1v62, fs_27C_1v8, fs_27C_1v98, fs_125C_1v62, fs_125C_1v8, fs_125C_1v98]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "<= 200 ns"
-    brief: "-"
+    specified: "-"
     why: >-
       The chain's extracted step is re-run at tt, ss_125C_1v62 and ff_m40C_1v98 only (7-15 CPU-
       minutes a condition); the other 42 full-form conditions were never simulated on the
@@ -345,7 +329,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
+    specified: "within 0.5 LSB over 40 fixed-seed MC runs"
     why: >-
       Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
       so the ladder's INL over mismatch after layout is not measured.
@@ -357,7 +341,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB over 40 fixed-seed MC runs"
+    specified: "within 0.5 LSB over 40 fixed-seed MC runs"
     why: >-
       Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
       so the ladder's DNL over mismatch after layout is not measured.
@@ -369,7 +353,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "<= 50 ppm/C"
-    brief: "-"
+    specified: "-"
     why: >-
       Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
       so the reference's drift over mismatch after layout is not measured.
@@ -381,7 +365,7 @@ entries:
     conditions: ["*"]
     last: {value: null, at: "", date: 2026-12-17, form: full}
     limit: "within ±20 %"
-    brief: "-"
+    specified: "-"
     why: >-
       Monte Carlo is not re-run on the extraction (signoff/stage.py drops Monte Carlo conditions),
       so the delivered bias current over mismatch after layout is not measured.
@@ -394,7 +378,7 @@ entries:
     conditions: [ff_m40C_1v98]
     last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       The extracted ladder's code sweep (9.2 k R, 6.9 k C, ngspice's sparse solver) does not
       finish at ff -40 C 1.98 V: it hit the 1350 s hang guard (a tool fault, no figure), where tt
@@ -408,7 +392,7 @@ entries:
     conditions: [ff_m40C_1v98]
     last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
     limit: "within ±0.5 LSB"
-    brief: "within 0.5 LSB"
+    specified: "within 0.5 LSB"
     why: >-
       As dac.inl: the extracted code sweep at ff -40 C 1.98 V hits the hang guard and gives no
       figure (tt and ss_125C_1v62: DNL 0.122 and 0.166 LSB).
@@ -419,7 +403,7 @@ entries:
     conditions: [ff_m40C_1v98]
     last: {value: null, at: "ff_m40C_1v98", date: 2026-12-17, form: full}
     limit: ">= 1 bool"
-    brief: "-"
+    specified: "-"
     why: >-
       As dac.inl: no extracted code sweep at ff -40 C 1.98 V, so monotonicity is not shown there.
     fix: >-
@@ -430,7 +414,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_27C_1v62, sf_m40C_1v62, ss_m40C_1v62, tt_m40C_1v62]
     last: {value: 37.9, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 60 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       The schematic's PSRR(vdd) failure at the cold 1.62 V conditions (the stage-1 PMOS loads
       without VDS margin); the extraction moves PSRR(vdd) by -3 to +3 dB (3.1 dB worse at
@@ -443,7 +427,7 @@ entries:
                  tt_m40C_1v62]
     last: {value: 48.6, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 60 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       On the extraction the pair tail's vss return shares the m5 row's bus (docs/signoff.md):
       PSRR(vss) is 4 to 35 dB lower than on the schematic (median 11 dB over the 45 conditions),
@@ -457,7 +441,7 @@ entries:
     conditions: [ff_m40C_1v62, sf_m40C_1v62, sf_m40C_1v8]
     last: {value: 65.95, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
     limit: ">= 70 dB"
-    brief: "-"
+    specified: "-"
     why: >-
       The extraction's two halves differ in wiring resistance and capacitance, so a common-mode
       input reaches the differential output; at -40 C with sf or ff devices the common-mode loop
@@ -466,3 +450,49 @@ entries:
     fix: >-
       Route the two halves as mirror images (checked net by net on the extraction), and give the
       CMFB pair VDS margin at the cold corners as for opamp.saturated.
+
+not_built:
+  - rows: [top.inl_mc, top.dnl_mc]
+    what: the whole chain's Monte Carlo bench (the specification, "Invariants", DAC)
+    why: >-
+      The chain (bandgap, bias, reference drivers, ladder and buffer together) has no Monte Carlo
+      bench: its code sweep is a 256-code transient staircase of the chain, about 45 s a run at
+      tt, and no fixed-seed loop has been written around it.
+    takes: >-
+      A codesweep_mc bench for the top: the staircase inside one fixed-seed mc_source loop (one
+      library load), worst INL and DNL per seed over 40 seeds of mismatch and process (8 in the
+      short form), in the full form and in `make test`.
+  - block: dac10
+    what: the segmented string-plus-R-2R 10-bit option (the specification, "Next release")
+    why: >-
+      No generator, hand analysis, bench or layout exists for it (oxladder/blocks has no dac10
+      package); the resolution input only lengthens the 8-bit R-2R ladder, which is not
+      segmented.
+    takes: >-
+      A generator for a resistor string on the upper bits feeding an R-2R ladder on the lower ones
+      in res_high_po, with dummies and common-centroid units; its hand analysis (segment split
+      against INL, DNL and area, derived first); the code-sweep, 40-seed Monte Carlo, step and
+      noise benches at 10 bits behind the op-amp buffer; a Magic layout with DRC and LVS clean;
+      and the whole subsystem's area with it.
+  - block: bandgap_trim
+    what: the trimmed bandgap (the specification, "Next release")
+    why: >-
+      The bandgap has no trim network, trim code input or trim bench (oxladder/blocks has no
+      bandgap_trim package); its Vref spread is only measured untrimmed.
+    takes: >-
+      A trim network on the Banba core's output resistor (switched taps of res_high_po, codes held
+      by the bench), its hand analysis (range against the untrimmed Monte Carlo spread, step
+      against the trimmed error), a trim bench (Vref at every code: range and step), a Monte Carlo
+      bench that trims each sample to 1.2 V at 27 C and measures it again, the temperature sweep
+      of the trimmed reference, and a layout with DRC and LVS clean.
+  - block: opamp33
+    what: the 3.3 V output variant on pfet_g5v0d10v5 and nfet_g5v0d10v5 (the specification, "Next release")
+    why: >-
+      No op-amp generator on the 5 V devices exists (oxladder/blocks has no opamp33 package),
+      there are no gm/ID tables of pfet_g5v0d10v5 and nfet_g5v0d10v5, and no condition runs at a
+      3.3 V supply.
+    takes: >-
+      gm/ID tables of the two 5 V devices; a generator and hand analysis of the op-amp on them
+      at 3.3 V (output common mode at half the supply); its benches at 3.0, 3.3 and 3.6 V over
+      the five MOS corners and Monte Carlo; the chain with it as the output buffer (INL, DNL,
+      settling, noise); a layout with guard ring, DRC and LVS clean; and the subsystem's area.

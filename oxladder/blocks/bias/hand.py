@@ -27,7 +27,7 @@ temperature.
 
 The op-amp run from this bias (bench opamp_biased): bandgap ibg -> these
 mirrors -> iop -> the op-amp's ibias pin (20 uA into the pin), unity-gain
-loop gain by the probe, rows bias.opamp_* with the op-amp brief's limits.
+loop gain by the probe, rows bias.opamp_* with the op-amp's specified limits.
 The -5.5 % of delivered current at 125 C (the res_high_po TC of the core
 current I ~ 1/R) costs the op-amp ~3 MHz of UGB there (54.3 -> 51.3 MHz at
 ss_125C_1v62, measured); the op-amp's Cc carries that margin (opamp hand.py ugb_target).

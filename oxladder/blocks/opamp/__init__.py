@@ -16,8 +16,9 @@ BLOCK = "opamp"
 # bench -> the RESULT names the deck must print (spec rows match on these)
 MEASURES = {
     "loopgain": ["dc_gain_db", "ugb_mhz", "pm_deg", "gm_db", "ol_gain_db", "ol_ugb_mhz", "ol_pm_deg"],
-    "dc": ["power_mw", "vocm_err_mv"],
-    "op": ["op_match", "devices_saturated", "v1_cm_v"],
+    "dc": ["power_mw", "vocm_err_mv", "vocm_v"],
+    "op": ["op_match", "devices_saturated", "v1_cm_v", "i_stage1_ua", "i_stage2_ua", "i_stage2a_ua",
+           "i_stage2b_ua"],
     "swing": ["swing_vpp"],
     "noise": ["noise_1mhz_nv", "noise_10khz_nv", "noise_100khz_nv", "noise_10mhz_nv"],
     "cmloop": ["cm_pm_deg", "cm_ugb_mhz", "cm_gain_db", "cm_gm_db"],
@@ -92,6 +93,8 @@ def benches(inputs, faults=()):
         nets = {"opamp.spice": text}
         if name == "op":
             params["OPCHECK"] = opcheck_lines(D)
+            # the stage-2 side judged is the one furthest from the design's per-side current
+            params["I2NOM"] = f"{D.devs['m5'].i_d * 1e6:g}"
         if name == "cmloop":
             nets = {"opamp.spice": probe_text}
             params["SUBCKT"] = subckt_name(probe_faults)

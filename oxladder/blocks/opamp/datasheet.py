@@ -105,7 +105,7 @@ def build(results_path: Path, sim: Path, out: Path) -> Path:
     lines = ["# Op-amp datasheet (generated)", "",
              "Two-stage fully differential op-amp, SKY130 nfet_01v8/pfet_01v8, 1.8 V, "
              "2 pF per output.  Numbers below are read from `results.json`; nothing is typed in.", "",
-             "| row | brief | limit | typical (tt 27 C 1.8 V) | worst corner | worst value | verdict | seed paper |",
+             "| row | specified | limit | typical (tt 27 C 1.8 V) | worst corner | worst value | verdict | seed paper |",
              "|---|---|---|---|---|---|---|---|"]
     for s in srows:
         mine = [r for r in rows if r["spec_id"] == s.id and isinstance(r.get("value"), (int, float))]

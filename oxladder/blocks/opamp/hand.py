@@ -6,7 +6,7 @@ Topology (why, in one paragraph each)
   near weak inversion for the noise row), NMOS cascodes (M2), PMOS cascodes (M3) and PMOS
   current-source loads (M4) whose gate is driven by the CMFB (all of the load current is
   CMFB-steered: with a fixed part the unity-gain configuration has a second stable state
-  with both outputs at 0 V, see "anti-latch").  Tail 120 uA (the brief).
+  with both outputs at 0 V, see "anti-latch").  Tail 120 uA (the specification, "The parts, in build order").
 * Stage 2: a pair of NMOS common-source stages (M5) with PMOS current-source loads (M6),
   240 uA per side.  An NMOS driver, not a PMOS one: pfet_01v8 has |Vth| near 1 V (measured
   with the gm/ID tables: |VGS| = 1.13-1.2 V at gm/ID 9-12), so a PMOS driver would put the
@@ -65,9 +65,9 @@ Margins (stated, checked by the op bench against the simulated operating point)
 * saturation: |VDS| >= Vdsat + 50 mV for every device except the bias diodes, which are
   saturated by construction.
 
-Designer-row limits (spec.yaml rows with brief: null) were set by the lead and are not
-changed here; two rows were added (opamp.op_match, opamp.saturated: the op bench's
-comparison with this table).
+Designer-row limits (spec.yaml rows with no specified figure) are the figures docs/limits.md
+set and are not changed here; two rows hold the op bench against this table (opamp.op_match,
+opamp.saturated).
 """
 from __future__ import annotations
 

@@ -18,7 +18,9 @@ set noaskquit
 op
 let pwr = -i(vdd) * ${VDD} * 1000
 let vocm = ((v(outp) + v(outn)) / 2 - ${VCM}) * 1000
+let vocm_v = (v(outp) + v(outn)) / 2
 echo RESULT power_mw $&pwr
 echo RESULT vocm_err_mv $&vocm
+echo RESULT vocm_v $&vocm_v
 .endc
 .end

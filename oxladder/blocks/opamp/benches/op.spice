@@ -18,6 +18,20 @@ set noaskquit
 op
 let v1cm = (v(xdut.o1a) + v(xdut.o1b)) / 2
 echo RESULT v1_cm_v $&v1cm
+* stage currents, uA: stage 1 is the tail mt (both input devices' sum); stage 2 is per side
+* (m5a, m5b), and i_stage2_ua is the side furthest from the design's ${I2NOM} uA per side, so a
+* window on it judges both sides
+let i1t = abs(@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let i2a = abs(@m.xdut.xm5a.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let i2b = abs(@m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let i2w = i2a
+if abs(i2b - ${I2NOM}) > abs(i2a - ${I2NOM})
+  let i2w = i2b
+end
+echo RESULT i_stage1_ua $&i1t
+echo RESULT i_stage2_ua $&i2w
+echo RESULT i_stage2a_ua $&i2a
+echo RESULT i_stage2b_ua $&i2b
 let opm = 1
 let sat = 1
 ${OPCHECK}
