@@ -46,10 +46,14 @@ def test_every_row_measured_and_passes(clean):
     assert lines
     bad = unmet.unlisted(lines)
     assert not bad, results.format_table(bad)
-    for rid in ("bandgap.vref", "bandgap.drift", "bandgap.startup", "bandgap.drift_mc",
+    for rid in ("bandgap.vref", "bandgap.drift", "bandgap.drift_mc",
                 "bandgap.power", "bandgap.line_reg", "bandgap.psrr_1k", "bandgap.psrr_1m",
                 "bandgap.noise"):
         assert any(l["row"] == rid and l["verdict"] == "PASS" for l in lines), rid
+    # the start-up row is measured at every condition and fails the criterion docs/limits.md set
+    # (1 % of the DC value 20 us after a 10 us ramp): it is on the unmet list, with a figure
+    start = [l for l in lines if l["row"] == "bandgap.startup"]
+    assert start and all(l["verdict"] == "FAIL" for l in start), results.format_table(start)
 
 
 def test_hand_noise_estimate():

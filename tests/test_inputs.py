@@ -133,12 +133,15 @@ def test_each_layout_tool_is_checked(old_build, tmp_path, tool):
 
 
 def test_run_plan_narrows_blocks():
-    """The plan of `make test`'s run (tests/cases/ci_short.yaml): the top at typical only, the
-    ladder's extraction in the code sweep at typical, no re-run on the reference extractions."""
+    """The plan of `make test`'s run (tests/cases/ci_short.yaml): every block at the short
+    form's three conditions, the ladder's extraction in the code sweep at typical, no re-run on
+    the reference extractions; and a plan's conditions narrow a block's."""
     i = make_inputs(str(CASES / "ci_short.yaml"))
     conds = i.conditions()
     from oxladder.conditions import mc_set
-    assert [c.name for c in i.block_conditions("top", conds)] == ["tt_27C_1v8"]
+    assert [c.name for c in i.block_conditions("top", conds)] == ["tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"]
+    narrowed = make_inputs(plan={"top": {"conditions": ["tt_27C_1v8"]}})
+    assert [c.name for c in narrowed.block_conditions("top", conds)] == ["tt_27C_1v8"]
     assert i.block_conditions("opamp", conds) == conds
     mc = mc_set(8)
     assert i.block_conditions("top", conds + [mc])[-1] == mc       # Monte Carlo sets stay

@@ -1,7 +1,8 @@
 """Top-level chain: bandgap, bias, reference drivers, ladder and output buffer together.
 
-In `make test` the chain runs at typical only (tt_27C_1v8: tests/cases/ci_short.yaml, run once
-before pytest); `make` runs it at every corner. The code sweep, the step and the noise run on
+In `make test` the chain runs at typical and the short form's two extremes (tt_27C_1v8,
+ss_125C_1v62, ff_m40C_1v98: tests/cases/ci_short.yaml, run once before pytest); `make` runs it at
+every corner. The code sweep, the step and the noise run on
 the whole chain through oxladder.flow.simulate; every top row is judged against the
 spec table (the verdicts are asserted in test_top_rows_pass), a planted DAC fault
 (leg_2r_open, passed through the top generator) must fail DNL on the whole chain, and a chain
@@ -65,7 +66,7 @@ def test_faults_pass_through():
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def nominal(ci):
-    """`make test`'s run (its plan runs the chain at tt_27C_1v8 only), the top's schematic rows."""
+    """`make test`'s run (the chain at the short form's three conditions), the top's schematic rows."""
     return {"planned": [p for p in ci.data["planned"] if p["block"] == "top" and p["stage"] == "sch"],
             "rows": ci.rows(block="top", stage="sch")}
 
@@ -76,8 +77,8 @@ def _lines(data):
 
 
 def test_top_benches_ran(nominal):
-    """Every bench ran at the plan's condition (typical) and produced a value (no error).  The
-    chain's Monte Carlo rows have no bench yet: MISSING, and on the unmet list."""
+    """Every bench ran at the plan's three conditions and produced a value (no error).  The
+    chain's Monte Carlo rows have no bench yet: MISSING, and on the unmet list's not-built part."""
     planned = {p["bench"] for p in nominal["planned"]}
     assert SIM_BENCHES <= planned
     lines = _lines(nominal)
@@ -88,23 +89,24 @@ def test_top_benches_ran(nominal):
     assert {"top.inl", "top.dnl", "top.monotonic", "top.settling", "top.settling_carry",
             "top.noise", "top.noise_fs"} <= ids
     corners = {l["corner"] for l in lines}
-    assert corners == {"tt_27C_1v8"}
+    assert corners == {"tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"}
     errs = [l for l in lines if str(l["verdict"]).startswith("ERROR")]
     assert not errs, res.format_table(errs)
     # the chain is in its right state (bandgap near 1.2 V) in the code sweep and in both noise decks
     vbg = [r["value"] for r in nominal["rows"] if r["measure"] == "vbg_v"]
-    assert len(vbg) == 3 and all(1.1 < v < 1.3 for v in vbg)     # codesweep, noise, noise_fs
+    assert len(vbg) == 9 and all(1.1 < v < 1.3 for v in vbg)     # codesweep, noise, noise_fs x 3
     # the code sweep samples settled (DC) values: the output moved < 0.05 LSB over the last half
     # of every code's interval
     drift = [r["value"] for r in nominal["rows"] if r["measure"] == "static_drift_lsb"]
-    assert len(drift) == 1 and drift[0] < 0.05
+    assert len(drift) == 3 and max(drift) < 0.05
     # the code sweep's own state check: the bandgap in 1.0-1.4 V at every sampled code
     ok = [r["value"] for r in nominal["rows"] if r["measure"] == "vref_ok"]
-    assert ok == [1.0]
+    assert ok == [1.0] * 3
     # the noise decks really set their code: mid scale and full scale differ (the old decks'
     # second operating point was code-independent and gave both the same to six digits)
-    nz = {r["bench"]: r["value"] for r in nominal["rows"] if r["measure"] == "noise_uvrms"}
-    assert abs(nz["noise_fs"] / nz["noise"] - 1) > 0.01, nz
+    for c in ("tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"):
+        nz = {r["bench"]: r["value"] for r in nominal["rows"] if r["measure"] == "noise_uvrms" and r["corner"] == c}
+        assert abs(nz["noise_fs"] / nz["noise"] - 1) > 0.01, (c, nz)
 
 
 def test_top_rows_pass(nominal):

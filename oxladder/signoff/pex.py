@@ -13,9 +13,14 @@ from pathlib import Path
 
 from .magic import run_magic
 
+# The extraction settings docs/limits.md records ("Conditions and settings"): Magic's extresist
+# tolerance, and ext2spice's capacitance threshold in fF (0: every capacitance is written).
+EXTRESIST_TOLERANCE = 10
+CTHRESH_FF = 0
+
 
 def extract_pex(mag_dir: Path, cell: str, ports: list, name: str | None = None,
-                out: Path | None = None, tolerance: float = 10, resistance: bool = True) -> dict:
+                out: Path | None = None, tolerance: float = EXTRESIST_TOLERANCE, resistance: bool = True) -> dict:
     """Return {"path", "text", "seconds", "resistors", "capacitors"}.
 
     ports: the schematic's port order; every one must be a label in the layout.
@@ -37,10 +42,10 @@ ext2sim -p {pdir}
 extresist tolerance {tolerance}
 extresist all
 ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on""" if resistance else """extract all
+ext2spice cthresh {CTHRESH_FF}
+ext2spice extresist on""" if resistance else f"""extract all
 ext2spice lvs
-ext2spice cthresh 0"""
+ext2spice cthresh {CTHRESH_FF}"""
     tcl = f"""
 addpath {mag_dir}
 load {mag_dir}/{cell}.mag

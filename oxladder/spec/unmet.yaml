@@ -58,6 +58,30 @@ entries:
     fix: >-
       As for opamp.op_match: the extracted devices under their schematic names, then the op bench
       on the extraction.
+  - row: opamp.i_stage1
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: short}
+    limit: "108..132 uA"
+    specified: "first stage biased at 120 uA"
+    why: >-
+      The stage currents are read by the operating-point bench (op) from the schematic's device
+      paths, which the flattened extraction renames: the bench cannot run on it.
+    fix: >-
+      As for opamp.op_match: the extracted devices under their schematic names (or the tail's
+      current read at a port the layout shares), then the op bench on the extraction.
+  - row: opamp.i_stage2
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: short}
+    limit: "216..264 uA"
+    specified: "second stage at 240 uA (each side)"
+    why: >-
+      As opamp.i_stage1: the op bench reads the stage-2 drivers by their schematic paths, which
+      the flattened extraction renames.
+    fix: >-
+      As for opamp.op_match: the extracted devices under their schematic names, then the op bench
+      on the extraction.
   - row: opamp.offset_mc
     stage: pex
     conditions: ["*"]
@@ -92,6 +116,37 @@ entries:
       layout is not measured.
     fix: >-
       The mc bench's fixed-seed loop on the extracted netlist (as for opamp.offset_mc).
+  # ---------------- the bandgap's start-up, at the first milestone's criterion ----------------
+  - row: bandgap.startup
+    stage: sch
+    conditions: ["*"]
+    last: {value: 0, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    specified: "-"
+    why: >-
+      The first milestone set the criterion (docs/limits.md, bandgap.startup): with VDD ramped from
+      0 in 10 us, Vref within 1 % of its DC value after 20 us.  Restored in the bench, it fails at
+      all 45 full-form conditions: at 20 us Vref is 77-98 % below its DC value (0.02-0.27 V, worst
+      sf_m40C_1v62) and enters the band for good only at 134-154 us; the 1 us ramp and the held
+      zero state fail alike (126-146 us), the 1 ms ramp passes.  The output filter (RF + R3) CF,
+      about 27.5 us, on top of the core's own start-up, is the slow part.
+    fix: >-
+      Derive in bandgap/hand.py a start-up that reaches 1 % in 20 us: a smaller output filter time
+      constant (or a filter bypass held during start-up), and a start-up leg that injects more
+      current into the core until it conducts; then the start-up bench at every condition.
+  - row: bandgap.startup
+    stage: pex
+    conditions: ["*"]
+    last: {value: null, at: "", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    specified: "-"
+    why: >-
+      The schematic fails the restored start-up criterion at every condition (the entry above),
+      so the extraction, which adds wiring capacitance, is not expected to pass; the restored
+      bench has not been run on the extraction yet.
+    fix: >-
+      The schematic fix first, then the start-up bench on the extraction at every full-form
+      condition.
   # ---------------- op-amp at schematic level, full form ----------------
   - row: opamp.psrr_vdd_dc
     stage: sch
@@ -121,18 +176,37 @@ entries:
       PSRR(vdd); it read 60.8 dB at its worst full-form condition on the schematic).
   - row: opamp.saturated
     stage: sch
-    conditions: [sf_m40C_1v62, ss_125C_1v8, ss_125C_1v98]
-    last: {value: 0, at: "sf_m40C_1v62", date: 2026-12-17, form: full}
+    conditions: ["*"]
+    last: {value: 0, at: "tt_27C_1v8", date: 2026-12-17, form: full}
     limit: ">= 1 bool"
     specified: "-"
     why: >-
-      The op bench finds devices inside their VDS margin: the NMOS cascodes m2a/m2b at ss 125 C
-      1.8 and 1.98 V (VDS 0.165-0.175 V against Vdsat 0.135 V), and the CMFB pair mc1/mc2 at sf
-      -40 C 1.62 V (VDS 0.100-0.106 V against 0.057-0.058 V).
+      With the check docs/limits.md set restored (every device but the diode-connected ones at
+      VDS >= Vdsat + 50 mV), the vbpc sink's lower unit mbn3, which the design runs in triode, fails
+      at all 45 full-form conditions (VDS 0.030-0.044 V against Vdsat 0.085-0.140 V); besides, the
+      NMOS cascodes m2a/m2b at ss 125 C 1.8 and 1.98 V (VDS 0.165-0.175 V against Vdsat 0.135 V) and
+      the CMFB pair mc1/mc2 at sf -40 C 1.62 V (VDS 0.100-0.106 V against 0.057-0.058 V).
     fix: >-
-      Let the cascode bias vbnc follow the process (a replica of the cascode leg) so m2 keeps its
-      margin at slow hot corners, and give the CMFB pair more VDS at the cold low-supply corner;
-      derive both in hand.py.
+      Derive in hand.py a vbpc sink whose devices are all saturated (a cascoded sink from its own
+      bias leg, or a long single device sized for its output resistance), a cascode bias vbnc that
+      follows the process (a replica of the cascode leg) so m2 keeps its margin at slow hot corners,
+      and more VDS for the CMFB pair at the cold low-supply corner.
+  - row: opamp.op_match
+    stage: sch
+    conditions: [ff_*, fs_*, sf_125C_1v98, sf_m40C_1v8, sf_m40C_1v98, ss_125C_1v8, ss_125C_1v98,
+                 ss_27C_1v8, ss_27C_1v98, ss_m40C_1v62, ss_m40C_1v8, ss_m40C_1v98, tt_*]
+    last: {value: 0, at: "tt_27C_1v8", date: 2026-12-17, form: full}
+    limit: ">= 1 bool"
+    specified: "-"
+    why: >-
+      With the +-25 % drain-current margin docs/limits.md set held on every device (the three 2 uA
+      anti-latch devices had been given +-50 %), msp, msd and msna/msnb carry 2.55-2.68 uA against
+      the table's 2 uA (1.5-2.5 uA allowed) at 37 of the 45 full-form conditions (2.55 uA at tt 27 C
+      1.8 V); only sf and ss at their low-current conditions stay inside.
+    fix: >-
+      Derive the anti-latch leg's current in hand.py from its mirror (the CMFB half that steers it
+      and the mirror's VDS error), or size the leg so that its current is set by one exact ratio;
+      then the op bench again at every condition.
   # ---------------- the whole chain at schematic level, full form ----------------
   - row: top.inl
     stage: sch

@@ -6,9 +6,9 @@
 form: short
 mc_seeds: 8
 plan:
-  # the whole chain at typical only (its code sweep is a 256 us transient of the chain); its
-  # layout is checked (DRC, LVS, area), its extraction is re-run by `make` only
-  top: {conditions: [tt_27C_1v8], pex: none}
+  # the whole chain at typical and the two extremes like every block (the specification's CI
+  # paragraph); its layout is checked (DRC, LVS, area), its extraction is re-run by `make` only
+  top: {pex: none}
   # every op-amp bench expected on the extraction at the three short-form conditions
   opamp: {}
   # the ladder's extraction in the code sweep at typical (INL/DNL after layout)

@@ -23,15 +23,24 @@ VIBG = 0.95
 MEASURES = {
     "tempsweep": ["vref_27c", "drift_ppm", "ibg_27c_ua", "ibg_min_ua", "ibg_max_ua"],
     "tempsweep_mc": ["drift_ppm", "vref_27c"],
-    "startup": ["started", "started_ramp1us", "started_ramp1ms", "started_zero",
-                "vref_end_ramp1us", "vref_end_ramp1ms", "vref_end_zero"],
+    # benches/startup.spice: started (all four cases), each case's verdict, its error
+    # from the DC value at 20 us after the ramp's start (ramp1ms: after its end) and the
+    # time from which Vref stays within 1 %
+    "startup": ["started", "started_ramp10us", "started_ramp1us", "started_zero", "started_ramp1ms",
+                "vref_dc", "vref_err20_ramp10us_pct", "vref_err20_ramp1us_pct", "vref_err20_zero_pct",
+                "vref_err20_ramp1ms_pct", "t_band_ramp10us_us", "t_band_ramp1us_us", "t_band_zero_us",
+                "t_band_ramp1ms_us"],
     "supply": ["power_uw", "vref_op", "line_mv_per_v", "psrr_1k_db", "psrr_1m_db", "noise_uvrms"],
 }
 PARAMS = {
     "tempsweep": {},
     "tempsweep_mc": {"TSTEP": 5},
-    # started = Vref inside the spec window at the end of every run
-    "startup": {"VLO": 1.1, "VHI": 1.3, "TSHORT": "100u", "TLONG": "1.1m"},
+    # started = Vref within 1 % of its DC value (the op of the same deck) from 20 us on,
+    # for a 10 us and a 1 us VDD ramp and a copy held at the zero state, and from 20 us
+    # after a 1 ms ramp ends (docs/limits.md, bandgap.startup).  VDC_MIN..VDC_MAX (the
+    # bandgap.vref limits) only tell the working state from another DC solution: a DC
+    # value outside it gives started = 0.
+    "startup": {"VDC_MIN": 1.1, "VDC_MAX": 1.3},
     "supply": {},
 }
 

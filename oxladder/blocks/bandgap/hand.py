@@ -299,9 +299,10 @@ def sizes(d: BandgapDesign) -> dict:
 # white from 1 kHz to the loop bandwidth (~1.5 uV/rtHz before the fix, so
 # 0.55-0.75 mVrms integrated).  A first-order pole fc leaves
 # e^2 fc (pi/2 - atan(1 kHz/fc)) of it in the 1 kHz-10 MHz band, plus
-# kT/CF from RF itself.  fc ~6 kHz: tau 26 us, so the output still reaches
-# the start-up window (1.1 V) ~70 us after the core runs (the start-up bench
-# reads it at 100 us).  RF carries no DC current (the port drives a
+# kT/CF from RF itself.  fc ~6 kHz: tau 26 us, so the output reaches 1 % of
+# its DC value only 134-154 us after a 10 us supply ramp: the start-up
+# criterion docs/limits.md set (1 % at 20 us) is not met with this filter, and
+# the unmet list carries bandgap.startup.  RF carries no DC current (the port drives a
 # follower's gate), so its value and matching do not enter Vref: the
 # compact 0p35 width is used.
 # Split of the RC between R and C (area, Dec 2026).  The MIMs lie over the MOS rows

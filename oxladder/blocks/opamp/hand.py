@@ -59,11 +59,10 @@ Designer-row limits and definitions (benches)
 
 Margins (stated, checked by the op bench against the simulated operating point)
 -----------------------------------------------------------------------------
-* drain current of every device: within +-25 % of this table (+-50 % for the three 2 uA
-  anti-latch devices, whose current is a small difference of mirror errors) (mirror ratios are exact, the
+* drain current of every device: within +-25 % of this table (mirror ratios are exact, the
   spread comes from VDS differences and the gm/ID table being taken at |VDS| = 0.9 V)
-* saturation: |VDS| >= Vdsat + 50 mV for every device except the bias diodes, which are
-  saturated by construction.
+* saturation: |VDS| >= Vdsat + 50 mV for every device except the diode-connected ones, which
+  are saturated by construction.
 
 Designer-row limits (spec.yaml rows with no specified figure) are the figures docs/limits.md
 set and are not changed here; two rows hold the op bench against this table (opamp.op_match,
@@ -255,9 +254,10 @@ def design(inputs=None, corner="tt") -> Design:
     dv["mc3"] = Dev("mc3", "pfet", 1.0, GMID_P_LOAD, I_CMFB / 2, "CMFB diode", sat_check=False)
     # anti-latch pull-down on the first-stage outputs, steered by the other CMFB half
     # (2 uA nominal, 4 uA when the outputs sit low; see topology notes)
-    dv["msp"] = Dev("msp", "pfet", 1.0, GMID_P_LOAD, 2e-6, "anti-latch source", id_margin=0.5)
-    dv["msd"] = Dev("msd", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch diode", sat_check=False, id_margin=0.5)
-    dv["msn"] = Dev("msn", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch pull-down", id_margin=0.5)
+    # (held to the same +-25 % as every device: docs/limits.md set one margin for all)
+    dv["msp"] = Dev("msp", "pfet", 1.0, GMID_P_LOAD, 2e-6, "anti-latch source")
+    dv["msd"] = Dev("msd", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch diode", sat_check=False)
+    dv["msn"] = Dev("msn", "nfet", L_N_MIRROR, GMID_N_MIRROR, 2e-6, "anti-latch pull-down")
     dv["mct"] = Dev("mct", "nfet", L_N_MIRROR, GMID_N_MIRROR, I_CMFB, "CMFB tail")
     # bias: ibias diode and mirrors (same L and gm/ID as the tail: ratios are m multiples)
     dv["mb0"] = Dev("mb0", "nfet", L_N_MIRROR, GMID_N_MIRROR, IBIAS, "ibias diode", sat_check=False)
@@ -268,9 +268,10 @@ def design(inputs=None, corner="tt") -> Design:
     # 0.2-0.3 V above vss at ss/1.62 V, too low for a cascode, and the sink's gds is what
     # makes vbpc (so the PMOS cascode sources y1 and the m4 loads' VSD) move with vdd and vss
     # (measured: PSRR(vdd) at ss_125C_1v62 56 dB with the single device, 65 dB with an ideal
-    # sink).  The lower unit works in triode by design (no saturation check).
-    dv["mbn3"] = Dev("mbn3", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "vbpc sink, lower (triode) half",
-                     sat_check=False)
+    # sink).  The lower unit works in triode by design; it is not diode-connected, so the
+    # saturation check docs/limits.md set holds it like every other device (the unmet list
+    # carries opamp.saturated where it fails).
+    dv["mbn3"] = Dev("mbn3", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "vbpc sink, lower (triode) half")
     dv["mbn3s"] = Dev("mbn3s", "nfet", L_N_MIRROR, GMID_N_MIRROR, 10e-6, "vbpc sink, upper half")
     dv["mbp3"] = Dev("mbp3", "pfet", 0.5, GMID_P_MIRROR, 10e-6, "source for vbnc leg")
     for d in dv.values():
@@ -415,7 +416,7 @@ def report(inputs=None) -> str:
                f"CM sense R = {D.rs/1e3:.0f} kohm ({D.rs_n} x res_high_po_0p35 l={D.rs_l} in series)")
     for k, v in D.figures.items():
         out.append(f"  {k:22s} {v:10.3f}")
-    out.append("Margins: ID within +-25 % of the table (+-50 % anti-latch); |VDS| >= Vdsat + 50 mV (diodes excepted).")
+    out.append("Margins: ID within +-25 % of the table; |VDS| >= Vdsat + 50 mV (diode-connected devices excepted).")
     out += ["note: " + n for n in D.notes]
     return "\n".join(out)
 

@@ -27,11 +27,13 @@ missing tool or kit ends the run with one line naming it (exit code 3).
   form: tt at 27 C 1.8 V, ss at 125 C 1.62 V, ff at -40 C 1.98 V, an 8-seed Monte Carlo; every
   block laid out, DRC- and LVS-checked; the op-amp's benches re-run on its extraction at the
   three conditions and the ladder's code sweep at tt), then pytest, whose tests read that run and
-  plant faults. It prints the fault gate (each planted fault and whether it was caught), where
-  the time went, and last the unmet list with this run's value beside each entry.
+  plant faults (the whole chain, like every block, at the three conditions). It prints the fault
+  gate (each planted fault and whether it was caught), where the time went, and last the unmet
+  list with this run's value beside each entry, the rows not built apart.
   `JOBS=N make test` sets the parallel runs (default: the cores the process may use).
-- `make release TAG=v1` tags a release; it is refused while the unmet list holds a row, and
-  unless `build/results.json` is a full-form run with sign-off in which every row passes.
+- `make release TAG=v1` tags a release; it is refused while the unmet list holds a row that is
+  not out of reach (see "The unmet list"), and unless `build/results.json` is a full-form run
+  with sign-off in which every row passes but those out of reach.
 
 How long they take here (an 8-core Xeon virtual machine, Debian 13): see "Run times" below.
 
@@ -69,7 +71,7 @@ time; a run that hits one is reported as a tool fault with its command, never as
 ## What it produces
 
 - `build/results.json` — this run's measurements and nothing else: one row per (spec row,
-  condition, stage `sch`, `pex` or `layout`) with its value, limit, brief figure and verdict;
+  condition, stage `sch`, `pex` or `layout`) with its value, limit, specified figure and verdict;
   the run's id, inputs, plan and the sha256 of every netlist it simulated. A new run replaces
   the file and clears `build/sim` and `build/layout`, so no figure of an earlier run remains.
 - `build/sim/<block>/<stage>/<bench>/<condition>/` — each filled deck, its netlists, the kit
@@ -87,8 +89,9 @@ time; a run that hits one is reported as a tool fault with its command, never as
 
 ## Reading the datasheet
 
-Each block's table has one line per spec row: the brief's figure, the limit in force (a limit
-revised at the first milestone says so; `docs/limits.md` gives the reasons), the schematic
+Each block's table has one line per spec row: the specification's figure (`specified`; `-` for
+a designer row), the limit in force (the specification's figure, or the one `docs/limits.md`
+set for a designer row: limits never change), the schematic
 value at typical (`sch typ`), the worst over the run's conditions with the condition named
 (`sch worst`: for a minimum the smallest value, for a maximum the largest, for a symmetric bound
 the largest magnitude), the Monte Carlo mean and 3 sigma, the same for the extraction (`pex`),
@@ -97,22 +100,34 @@ the worst columns cover: in a short run that is three conditions, not every corn
 failed, errored or was not measured is shown in red words, never left out.
 
 `oxladder check [--results F]` prints the same judgement as a table: row, condition, stage,
-measured value, limit, brief figure, margin and PASS / FAIL / ERROR / MISSING (a planned row
+measured value, limit, specified figure, margin and PASS / FAIL / ERROR / MISSING (a planned row
 with no measurement, with the reason, for instance a bench that cannot run on the extraction).
 
 ## The unmet list
 
 `oxladder/spec/unmet.yaml` lists every (spec row, stage, condition) the design does not meet
-yet: the value last measured and the date and form of that run (a record, not a figure of the
-present run), the limit, the brief's figure, why it fails and what would fix it. `oxladder
-unmet` prints it; `oxladder unmet --results F` holds a run to it, and so do `oxladder run`,
-`make` and `make test`:
+yet (`entries`: the value last measured and the date and form of that run, a record and not a
+figure of the present run; the limit; the specification's figure; why it fails and what would
+fix it), and every row of the specification that is not built yet (`not_built`: the next
+release's 10-bit segmented option, trimmed bandgap and 3.3 V output variant, and the chain's
+Monte Carlo bench; what each part is, why it is not built, what building it takes). `oxladder
+unmet` prints the rows not met, then the rows not built, each under its count, and ends with
+`unmet: N not met (K out of reach), M not built`; the list is empty, and the specification met,
+only when that line reads `unmet: none`. `oxladder unmet --results F` holds a run to it, and so
+do `oxladder run`, `make` and `make test`:
 
 - a row that fails, errors or is missing and is not on the list fails the run;
 - a listed row that the run measured and passed fails the run too (the entry is stale: take it
   off);
-- an entry naming no spec row, or another limit or brief figure than the spec table's, is
+- a row listed as not built that the run simulated fails the run (it is built now: list what
+  it does not meet as an entry);
+- an entry naming no spec row, or another limit or specified figure than the spec table's, is
   refused.
+
+An entry may also record `analysis` (why the figure is out of reach) and `attempts` (date, what
+was tried, the figure it gave). With the analysis and three attempts the row is *out of reach*:
+it is printed so, with its best figure, and it is the only kind of row that `make release` lets
+stand; any other row, a row not built included, refuses the release.
 
 Entries of conditions a run did not plan (the full form's, in `make test`) are shown as "not run
 here" and judged by the runs that plan them. A run with a planted fault (`--fault`) is judged row
@@ -141,7 +156,7 @@ Measured here (8-core Xeon virtual machine, Debian 13):
   (creating .venv about 1 minute), of which `make test` 15.1 and 15.5 minutes and about 27
   CPU-minutes of tool runs; in the last, 209 tests passed, every planted fault was caught and the
   run held the unmet list. The longest single run is the ladder's extracted code sweep at tt, 198
-  to 248 s. The budget is 60 minutes (the brief), 45 by design.
+  to 248 s. The budget is 60 minutes (the specification), 45 by design.
 - `make` (the full form with sign-off and every extracted re-run at every condition) has not been
   timed end to end. Its parts were: `oxladder run --form full` with every block's extracted
   re-runs at all 45 conditions except the ladder's (at the three short-form conditions) took
@@ -154,7 +169,7 @@ Measured here (8-core Xeon virtual machine, Debian 13):
 
 ## Where things live
 
-- `oxladder/spec/spec.yaml` — the one specification table (every row of the brief plus the
+- `oxladder/spec/spec.yaml` — the one specification table (every row of the specification plus the
   designer's rows); the checker, the datasheet and CI read it. `oxladder/spec/unmet.yaml` — the
   unmet list.
 - `oxladder/blocks/<block>/` — each block's generator, hand analysis, benches (ngspice control
@@ -180,7 +195,7 @@ Measured here (8-core Xeon virtual machine, Debian 13):
 
 ## Packages
 
-Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the brief names
+Pinned in `requirements.txt` and `requirements-hdl21.txt`; all are served as the specification names
 them (hdl21 7.0.0 and sky130-hdl21 7.0.0 on Python 3.11). If the Hdl21 install fails, `make`
 says so and the generators emit plain SPICE; `make test` then fails, since its back-end tests
 compare the two.

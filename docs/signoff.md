@@ -112,8 +112,9 @@ layout its extracted row reads 44.39 / 42.83 / 47.58 deg at tt / ss_125C_1v62 / 
 The adopted design's CMFB loop is not measured on the extraction at all: the unmet list carries
 `opamp.cmfb_pm` at stage pex.
 
-Row `opamp.cmfb_pm_port` (bench `cmstep`, >= 47 deg) is the only CMFB stability figure that runs
-on the extraction. Short form with sign-off (`oxladder run --blocks opamp --form short`), tt /
+That revision's row `opamp.cmfb_pm_port` (bench `cmstep`, >= 47 deg: a proxy held below the 60
+deg docs/limits.md set for the CMFB loop, so it is not in the spec table) was its only CMFB
+stability figure that ran on the extraction. Short form with sign-off (`oxladder run --blocks opamp --form short`), tt /
 ss_125C_1v62 / ff_m40C_1v98: schematic 52.87 / 50.93 / 56.44 deg, extracted 44.30 / 42.73 /
 47.47 before, **45.09 / 43.44 / 48.30** now (still failing at tt and ss). Where the ~8 deg go:
 
