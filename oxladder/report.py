@@ -249,10 +249,14 @@ def unmet_section(data: dict, blocks) -> list[str]:
         out.append(f"| {i} | {e.row} | {e.stage} | {e.where} | {e.limit} | {e.specified} | {last} | "
                    f"{red(this) if this != 'not run here' else this} | {e.why} | {e.fix} |")
     out += ["", f"### Not built: {len(not_built)}", "",
-            "| # | row | stage | limit | specified | part | why | building it takes |",
-            "|---|---|---|---|---|---|---|---|"]
-    for i, e in not_built:
-        out.append(f"| {i} | {e.row} | {e.stage} | {e.limit} | {e.specified} | {e.what} | {e.why} | {e.fix} |")
+            "| part | rows (limit) | why | building it takes |",
+            "|---|---|---|---|"]
+    parts = {}
+    for _, e in not_built:
+        parts.setdefault((e.what, e.why, e.fix), []).append(e)
+    for (what, why, takes), es in parts.items():
+        rows = "; ".join(f"{e.row} ({e.limit})" for e in es)
+        out.append(f"| {what} | {rows} | {why} | {takes} |")
     out.append("")
     for l in j.unlisted:
         out.append(red(f"not on the list: {l['row']} {l['stage']} @ {l['corner']}: {l['verdict']}"))

@@ -116,3 +116,24 @@ def test_refuses_mixed_runs(tmp_path):
     (build / "run_id").write_text("an-earlier-run\n")
     with pytest.raises(MixedRunsError, match="another run"):
         report.write(p, tmp_path / "ds.md", build)
+
+
+def test_unmet_section_shows_the_rows_not_met_and_not_built_apart(tmp_path):
+    """The datasheet's unmet list: the count line, then the rows not met, then the rows not built
+    under their own count, each not-built row named once with its limit."""
+    from oxladder import unmet
+    p = tmp_path / "r.json"
+    save(p, [], [])
+    md = report.write(p, tmp_path / "ds.md").read_text().splitlines()
+    es = unmet.load()
+    c = unmet.counts(es)
+    assert f"**{unmet.count_line(es)}**" in md
+    i, j = md.index(f"### Not met: {c['not_met']}"), md.index(f"### Not built: {c['not_built']}")
+    assert i < j and c["not_built"] > 0
+    built_part = "\n".join(md[j:])
+    for e in es:
+        if not e.built:
+            assert built_part.count(f"{e.row} ({e.limit})") == 1, e.row
+    # the next release's blocks have their tables, every row NOT MEASURED, and say they are not built
+    for b in ("dac10", "bandgap_trim", "opamp33"):
+        assert f"## {b}" in md and any(f"block {b} is not built yet" in l for l in md), b
