@@ -19,7 +19,7 @@ MEASURES = {
     "dc": ["power_mw", "vocm_err_mv", "vocm_v"],
     "op": ["op_match", "devices_saturated", "v1_cm_v", "i_stage1_ua", "i_stage2_ua", "i_stage2a_ua",
            "i_stage2b_ua"],
-    "swing": ["swing_vpp"],
+    "swing": ["swing_vpp", "swing_pos_v", "swing_neg_v", "swing_a0_db"],
     "noise": ["noise_1mhz_nv", "noise_10khz_nv", "noise_100khz_nv", "noise_10mhz_nv"],
     "cmloop": ["cm_pm_deg", "cm_ugb_mhz", "cm_gain_db", "cm_gm_db"],
     "cmrr": ["cmrr_dc_db", "cmrr_1mhz_db"],
@@ -80,12 +80,14 @@ def benches(inputs, faults=()):
         "CL": f"{inputs.load_pf:g}p",
         "SUBCKT": subckt_name(faults),
         "RF": "20k",
-        "GERR": 0.01,
         "VSTEP": 0.8,
-        "SWLO": hand.VCM - 0.8,
-        "SWHI": hand.VCM + 0.8,
-        # swing ramp: 0.4 us per 10 mV of the input (benches/swing.spice says why)
-        "SWT": f"{1.6 / 0.01 * 0.4:g}u",
+        # swing (docs/limits.md definition 2; benches/swing.spice says how): the open-loop gain
+        # may fall ADROP_DB below its value at zero output; Vod levels every SWSTEP V, walked
+        # again every SWFINE V where the limit is crossed, out to SWMAX V on each side
+        "ADROP_DB": 6,
+        "SWSTEP": 0.1,
+        "SWFINE": 0.02,
+        "SWMAX": 1.8,
     }
     out = []
     for name, meas in MEASURES.items():
