@@ -207,6 +207,36 @@ entries:
       Derive the anti-latch leg's current in hand.py from its mirror (the CMFB half that steers it
       and the mirror's VDS error), or size the leg so that its current is set by one exact ratio;
       then the op bench again at every condition.
+  - row: opamp.swing
+    stage: sch
+    conditions: ["*_125C_1v62"]
+    last: {value: 1.925, at: "ss_125C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 2 Vpp"
+    specified: ">= 2 Vpp differential at 1.8 V"
+    why: >-
+      With the swing measured as docs/limits.md defines it (the symmetric output range over which
+      the incremental open-loop gain stays within 6 dB of A(0)), every MOS corner at 125 C and
+      1.62 V falls short: 1.925 (ss), 1.935 (sf), 1.952 (tt), 1.965 (fs), 1.967 Vpp (ff).  At 125 C
+      A(0) is already 87-92 dB and the output devices' VDS margin at 1.62 V is what is left of
+      the supply after the stage-2 load and driver Vdsat at the hot corner.
+    fix: >-
+      Derive in hand.py the output stage's headroom at 125 C 1.62 V: a lower Vdsat for the
+      stage-2 driver and load (wider devices at the same current, within the UGB and p2 budget),
+      or the CMFB reference and the load's bias placed for the symmetric range; then the swing
+      bench at every condition.
+  - row: opamp.swing
+    stage: pex
+    conditions: ["*_125C_1v62"]
+    last: {value: 1.87, at: "ss_125C_1v62", date: 2026-12-17, form: full}
+    limit: ">= 2 Vpp"
+    specified: ">= 2 Vpp differential at 1.8 V"
+    why: >-
+      As on the schematic, and 0.05-0.06 Vpp less after extraction: 1.870 (ss), 1.878 (sf), 1.895
+      (tt), 1.908 (fs), 1.911 Vpp (ff) at 125 C 1.62 V (ss and tt at 125 C 1.8 V: 2.358 and 2.386
+      Vpp, inside).
+    fix: >-
+      The schematic fix (opamp.swing at stage sch), then the extracted swing bench at every
+      condition.
   # ---------------- the whole chain at schematic level, full form ----------------
   - row: top.inl
     stage: sch
