@@ -88,3 +88,33 @@ def test_rz_one_resistor_per_side_and_res_m_rejected():
     assert abs(hand.HEAD_1P41 + hand.RES_SHEET * D.rz_l / 1.41 - D.rz) < 2.0
     with pytest.raises(NetlistError):
         Circuit("t", ["a", "b"]).res("r", "a", "b", "b", l=3.0, width="1p41", m=2)
+
+
+def test_stage_currents_and_output_common_mode_cross_checked(ci, tmp_path):
+    """The rows the specification's stage currents and output common mode gave (opamp.i_stage1,
+    opamp.i_stage2, opamp.vocm), each against a second reading at tt: the tail against the sum
+    of the two input devices' drain currents (1 %), the stage-2 side judged against both sides'
+    currents read apart, and the absolute common mode against the dc bench's error from its
+    reference (0.1 mV)."""
+    import dataclasses
+    from oxladder.blocks import opamp
+    from oxladder.runner import Bench
+    rows = {(r["spec_id"], r["corner"]): r["value"] for r in ci.rows(block="opamp", stage="sch") if r["spec_id"]}
+    op = next(b for b, _ in opamp.benches(Inputs(form="short").validate()) if b.name == "op")
+    deck = tmp_path / "op_m1.spice"
+    extra = ("let im1 = (abs(@m.xdut.xm1a.msky130_fd_pr__nfet_01v8[id]) + "
+             "abs(@m.xdut.xm1b.msky130_fd_pr__nfet_01v8[id])) * 1e6\necho RESULT i_m1_sum_ua $&im1\n")
+    deck.write_text(op.deck.read_text().replace(".endc", extra + ".endc"))
+    b = dataclasses.replace(op, deck=deck, measures=op.measures + ["i_m1_sum_ua"], variant="m1sum")
+    from oxladder.conditions import typical
+    got = {m.name: m.values[0] for m in run_all([(b, typical())], tmp_path)}
+    tt = "tt_27C_1v8"
+    assert abs(got["i_m1_sum_ua"] / rows[("opamp.i_stage1", tt)] - 1) < 0.01, (got, rows[("opamp.i_stage1", tt)])
+    assert 100 < got["i_m1_sum_ua"] < 140          # the tail, not one device or the twice of it
+    sides = (got["i_stage2a_ua"], got["i_stage2b_ua"])
+    furthest = max(sides, key=lambda v: abs(v - 240))
+    assert rows[("opamp.i_stage2", tt)] == pytest.approx(furthest, rel=1e-6)
+    for c in ("tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"):
+        err = [r["value"] for r in ci.rows(block="opamp", stage="sch")
+               if r["measure"] == "vocm_err_mv" and r["corner"] == c and r["bench"] == "dc"][0]
+        assert abs(rows[("opamp.vocm", c)] - (0.9 + err / 1000)) < 1e-4, c
