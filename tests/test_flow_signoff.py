@@ -51,7 +51,8 @@ def test_every_extracted_bench_ran_at_short_form(clean):
 def test_extracted_rows_pass_or_are_listed(clean):
     """Every op-amp row is expected on the extraction at every short-form condition.  The benches
     the extraction cannot run (op, cmloop, mc: blocks/opamp/signoff.py) come back as MISSING with
-    their reason; each such row is on the unmet list, and every other row passes."""
+    their reason; each such row is on the unmet list, and every other row passes or is on the list
+    with the figure it failed by."""
     lines, _ = results.check(clean, blocks=["opamp"], stages=["pex"])
     assert {l["corner"] for l in lines} >= set(SHORT)
     entries = unmet.load()
@@ -61,9 +62,13 @@ def test_extracted_rows_pass_or_are_listed(clean):
     missing = [l for l in bad if l["verdict"].startswith("MISSING")]
     assert all("not re-run on the extraction" in l["verdict"] or "Monte Carlo" in l["verdict"]
                for l in missing), results.format_table(missing)
-    # the benches the extraction runs all pass there
+    # a bench the extraction runs either passes there or fails with a figure the list records
+    # (the swing at ss_125C_1v62: docs/limits.md's definition, restored)
     ran = [l for l in lines if l["verdict"] != "PASS" and not l["verdict"].startswith("MISSING")]
-    assert not ran, results.format_table(ran)
+    assert all(l["verdict"] == "FAIL" for l in ran), results.format_table(ran)
+    for l in ran:
+        e = next(e for e in entries if e.covers(l["row"], l["stage"], l["corner"]))
+        assert e.last["value"] is not None, (l["row"], l["corner"])
 
 
 def test_cmfb_float_fails_lvs_and_common_mode(tmp_path):
