@@ -39,7 +39,9 @@ def plots(build: Path, outdir: Path) -> list[tuple[str, str]]:
         fig.savefig(png, dpi=120)
         plt.close(fig)
         out.append(("Bandgap Vref against temperature, every corner and supply run", png.name))
-    st = sorted((sim / "startup").glob("*/startup_ramp1us.txt"))
+    # the 10 us ramp is the start-up row's case (docs/limits.md): the line at 20 us is where
+    # Vref must be within 1 % of its DC value
+    st = sorted((sim / "startup").glob("*/startup_ramp10us.txt"))
     if st:
         fig, axs = plt.subplots(1, 2, figsize=(10, 4))
         for f in st:
@@ -49,7 +51,8 @@ def plots(build: Path, outdir: Path) -> list[tuple[str, str]]:
             if f2.exists():
                 d2 = _load(f2)
                 axs[1].plot([r[0] * 1e3 for r in d2], [r[2] for r in d2], lw=1, label=f.parent.name)
-        axs[0].set_xlabel("time (us), supply ramp 1 us")
+        axs[0].axvline(20, color="k", lw=0.8, ls="--")
+        axs[0].set_xlabel("time (us), supply ramp 10 us (judged from 20 us)")
         axs[1].set_xlabel("time (ms), supply ramp 1 ms")
         for a in axs:
             a.set_ylabel("Vref (V)")
@@ -60,7 +63,7 @@ def plots(build: Path, outdir: Path) -> list[tuple[str, str]]:
         fig.tight_layout()
         fig.savefig(png, dpi=120)
         plt.close(fig)
-        out.append(("Bandgap start-up: Vref for supply ramps of 1 us and 1 ms", png.name))
+        out.append(("Bandgap start-up: Vref for supply ramps of 10 us and 1 ms", png.name))
     for log in sorted((sim / "tempsweep_mc").glob("*/ngspice.log")):
         vals = {"drift_ppm": [], "vref_27c": []}
         for line in log.read_text().splitlines():
