@@ -87,6 +87,7 @@ def test_spec_table_loads_and_covers_the_specification():
     # a specified figure's limit moved either way, or a window end: refused, whatever else the row says
     (("limit: {min: 80}", "limit: {min: 70}"), "differs from the specification's figure"),
     (("limit: {min: 80}", "limit: {min: 90}"), "differs from the specification's figure"),
+    (("limit: {min: 80}", "limit: {min: 79.92}"), "differs from the specification's figure"),   # just past
     (("limit: {min: 80}", "limit: {min: 80, max: 200}"), "differs from the specification's figure"),
     # the old way past the check: a 'revised' mark with a reason is no longer a column at all
     (("where: corners}", "where: corners, revised: true, reason: eased}"), "unexpected keyword"),

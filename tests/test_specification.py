@@ -129,8 +129,9 @@ def loosened_spec(tmp_path, row, old, new) -> list:
     ("opamp.ugb", "min: 50", "min: 40"),                # the specification's example: UGB 50 -> 40 MHz
     ("opamp.power", "max: 1.8", "max: 1.802"),          # a max just past
     ("dac.inl", "abs_max: 0.5", "abs_max: 0.5005"),     # a symmetric bound just past
-    ("bandgap.vref", "max: 1.3", "max: 1.31"),          # a window's end: the figure leaves the middle
-    ("opamp.i_stage2", "min: 216", "min: 215"),
+    ("bandgap.vref", "max: 1.3", "max: 1.3013"),        # a window's end just past: the figure leaves the middle
+    ("bandgap.vref", "min: 1.1", "min: 1.0989"),        # the other end
+    ("opamp.i_stage2", "min: 216", "min: 215.78"),
     ("top.area", "max: 0.15", "max: 1.0"),
     ("bias.opamp_ugb", "min: 50", "min: 49.95"),        # a designer row that borrows the figure
     ("opamp33.phase_margin", "min: 60", "min: 59.94"),  # a next-release row
@@ -320,11 +321,12 @@ def test_a_ci_plan_at_typical_only_fails(tmp_path):
     p.write_text(yaml.safe_dump(data))
     assert ci_problems(make_inputs(str(p)), ["opamp", "dac"]) == \
         ["dac: its schematic benches in CI run at 1 extreme corner(s), want 2"]
-    data["mc_seeds"] = 1
-    p.write_text(yaml.safe_dump(data))
-    with pytest.raises(Exception):
-        # one seed is no statistic: refused at the input, or by the CI check
-        assert not ci_problems(make_inputs(str(p)), ["opamp"])
+    # one seed is no statistic (just under the 2 a sigma needs), and 40 is no longer short
+    for seeds, want in ((1, False), (2, True), (39, True), (40, False)):
+        data["mc_seeds"] = seeds
+        data["plan"]["dac"]["conditions"] = ["tt_27C_1v8", "ss_125C_1v62", "ff_m40C_1v98"]
+        p.write_text(yaml.safe_dump(data))
+        assert (not ci_problems(make_inputs(str(p)), ["opamp", "dac"])) == want, seeds
 
 
 def test_the_conditions_the_project_set():
