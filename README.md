@@ -170,8 +170,13 @@ Measured here (8-core Xeon virtual machine, Debian 13):
 ## Where things live
 
 - `oxladder/spec/spec.yaml` — the one specification table (every row of the specification plus the
-  designer's rows); the checker, the datasheet and CI read it. `oxladder/spec/unmet.yaml` — the
-  unmet list.
+  designer's rows, the next release's included); the checker, the datasheet and CI read it.
+  A limit never changes: the loader refuses a specification row whose limit is not the
+  specification's figure, and `tests/test_specification.py` holds every row to the
+  specification's words (a copy in `tests/fixtures/specification.md`, the phrases mapped in
+  `tests/cases/specification_phrases.yaml`) and to the tables of `docs/limits.md` (the first
+  milestone: every limit, its hand-analysis figure and reason, the conditions the project set).
+  `oxladder/spec/unmet.yaml` — the unmet list.
 - `oxladder/blocks/<block>/` — each block's generator, hand analysis, benches (ngspice control
   decks with `${NAME}` parameters), layout writer and sign-off view, side by side
   (`oxladder/blocks/README.md`):
