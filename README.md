@@ -152,11 +152,13 @@ by row instead.
 Measured here (8-core Xeon virtual machine, Debian 13):
 
 - `make test` on a clean clone with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 0,1
-  bash .ci/run`, JOBS=2, 2026-12-17): **16.5 and 16.7 minutes** in two runs, set-up included
-  (creating .venv about 1 minute), of which `make test` 15.1 and 15.5 minutes and about 27
-  CPU-minutes of tool runs; in the last, 209 tests passed, every planted fault was caught and the
-  run held the unmet list. The longest single run is the ladder's extracted code sweep at tt, 198
-  to 248 s. The budget is 60 minutes (the specification), 45 by design.
+  bash .ci/run`, JOBS=2, 2026-12-17, the chain at three conditions): **9.7 minutes** set-up
+  included, of which `make test` 8.9 minutes and 15.7 CPU-minutes of tool runs; 271 tests
+  passed, every planted fault was caught and the run held the unmet list. Two earlier runs of
+  the same gate (the chain at typical only) took 16.5 and 16.7 minutes on the same machine, the
+  difference being the machine's own speed (27 CPU-minutes for less work). The longest single
+  run is the ladder's extracted code sweep at tt, 198 to 248 s. The budget is 60 minutes (the
+  specification), 45 by design.
 - `make` (the full form with sign-off and every extracted re-run at every condition) has not been
   timed end to end. Its parts were: `oxladder run --form full` with every block's extracted
   re-runs at all 45 conditions except the ladder's (at the three short-form conditions) took
