@@ -205,8 +205,8 @@ only a designer can set are set here, from the hand analysis above, before any o
 | row | limit | judged | hand-analysis figure | decision and reason |
 |---|---|---|---|---|
 | `dac10.monotonic` | >= 1 bool | every condition | DNL 0.5 LSB ⇒ monotonic | **set**, as `dac.monotonic`. |
-| `bandgap_trim.trim_range` | >= 60 mV | every condition | untrimmed 3-sigma mismatch ±10.6 mV (`bandgap.vref` above), plus the process spread of the ratio | **set, 60 mV span (±30 mV about the untrimmed Vref).** Three times the mismatch's 3 sigma, so the global process spread (mc section) fits too. |
-| `bandgap_trim.trim_step` | <= 2 mV | every condition | a step of 2 mV leaves at most ±1 mV after trim, 0.08 % of Vref | **set, 2 mV.** A reference error is a gain error of the stimulus, and 1 mV is an eighth of an 8-bit LSB at the reference. |
+| `bandgap_trim.trim_range` | >= 60 mV | every condition | untrimmed 3-sigma mismatch ±10.6 mV (`bandgap.vref` above), plus the process spread of the ratio | **set, 60 mV span (±30 mV about the untrimmed Vref).** Nearly three times the mismatch's 3 sigma, so the global process spread (mc section) fits too. |
+| `bandgap_trim.trim_step` | <= 2 mV | every condition | a step of 2 mV leaves at most ±1 mV after trim, 0.08 % of Vref | **set, 2 mV.** A reference error is a gain error of the stimulus, and 1 mV is an eighth of an 8-bit LSB of a 2 Vpp swing (7.8 mV). |
 | `bandgap_trim.vref_spread_mc` | within ±30 mV | \|mean\| + 3 sigma of MC | the untrimmed Vref's error from 1.2 V: ±10.6 mV of mismatch at 3 sigma plus the process spread | **set, 30 mV**: half the trim range, so every sample can be trimmed. |
 | `bandgap_trim.vref_trimmed_mc` | within ±2 mV | worst of MC | ±1 mV from the step, plus the step's own mismatch | **set, 2 mV, every sample** after each is trimmed to 1.2 V at 27 C. |
 | `opamp33.gain_margin` | >= 10 dB | every condition | as `opamp.gain_margin` | **set, the 1.8 V op-amp's designer limits unchanged**: the stimulus and its budgets are the same at 3.3 V. |
