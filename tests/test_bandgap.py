@@ -81,6 +81,47 @@ def test_output_filter_in_netlist():
     assert any(n.startswith("xrf_") for n in names) and "xcf" in names, sorted(names)
 
 
-def test_startup_removed_fails_startup_row(no_startup):
+def startup_judged_at(tmp_path, t_us: float, faults=()) -> dict:
+    """The start-up bench at tt with its judging time moved from 20 us to ``t_us`` (and its
+    transients from 30 us to ``t_us`` + 10 us): the same deck and criterion (1 % of the DC value
+    from then on), only later.  {RESULT name: value}."""
+    import dataclasses
+    from oxladder.blocks import bandgap
+    from oxladder.conditions import typical
+    from oxladder.runner import run_all
+    b = next(b for b, _ in bandgap.benches(Inputs(form="short").validate(), faults=faults) if b.name == "startup")
+    text = b.deck.read_text()
+    assert text.count("20u") >= 5 and "30u" in text       # the judging time and the transient ends
+    deck = tmp_path / f"startup_{t_us:g}us.spice"
+    deck.write_text(text.replace("30u", f"{t_us + 10:g}u").replace("20u", f"{t_us:g}u"))
+    b = dataclasses.replace(b, deck=deck, variant=f"t{t_us:g}us" + "".join(faults))
+    return {m.name: m.values[0] for m in run_all([(b, typical())], tmp_path) if not m.error}
+
+
+def settled_at_tt(tmp_path) -> float:
+    """When the clean circuit's Vref enters the 1 % band for good after a 10 us ramp at tt: the
+    deck's own t_band, read from a run judged at 300 us (the 30 us bench ends before it)."""
+    probe = startup_judged_at(tmp_path, 300)
+    assert probe["started"] == 1 and 20 < probe["t_band_ramp10us_us"] < 300, probe
+    return probe["t_band_ramp10us_us"]
+
+
+def test_startup_check_passes_just_after_the_settling_time_and_fails_just_before(tmp_path):
+    """The restored criterion can pass: judged 5 us after the clean circuit entered the 1 % band
+    for good, the same deck gives started = 1; 5 us before it, started = 0.  (At 20 us, the
+    criterion docs/limits.md set, it fails: the unmet list's entry.)"""
+    t = settled_at_tt(tmp_path)
+    late = startup_judged_at(tmp_path, round(t + 5))
+    assert late["started"] == 1, late
+    early = startup_judged_at(tmp_path, round(t - 5))
+    assert early["started"] == 0 and early["started_ramp10us"] == 0, early
+
+
+def test_startup_removed_fails_startup_row(no_startup, tmp_path):
+    """The clean circuit fails the start-up row too (its entry on the unmet list), so the fault is
+    held where the clean circuit passes: judged after the clean circuit has settled, the circuit
+    without its start-up leg still has not started."""
     st = [l for l in no_startup if l["row"] == "bandgap.startup"]
-    assert len(st) == 3 and any(l["verdict"] != "PASS" for l in st), st
+    assert len(st) == 3 and all(l["verdict"] == "FAIL" for l in st), st
+    got = startup_judged_at(tmp_path, round(settled_at_tt(tmp_path) + 5), faults=("startup_removed",))
+    assert got.get("started") == 0 and got.get("vref_err20_ramp10us_pct", 0) > 50, got
