@@ -152,9 +152,10 @@ by row instead.
 Measured here (8-core Xeon virtual machine, Debian 13):
 
 - `make test` on a clean clone with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 0,1
-  bash .ci/run`, JOBS=2, 2026-12-17, the chain at three conditions): **9.7 minutes** set-up
-  included, of which `make test` 8.9 minutes and 15.7 CPU-minutes of tool runs; 271 tests
-  passed, every planted fault was caught and the run held the unmet list. Two earlier runs of
+  bash .ci/run`, JOBS=2, 2026-12-17, the chain at three conditions): **9.7 and 8.8 minutes** in
+  two runs, set-up included, of which `make test` 8.9 and 8.1 minutes and 15.7 and 14.0
+  CPU-minutes of tool runs; in the last, 272 tests passed, every planted fault was caught and
+  the run held the unmet list. Two earlier runs of
   the same gate (the chain at typical only) took 16.5 and 16.7 minutes on the same machine, the
   difference being the machine's own speed (27 CPU-minutes for less work). The longest single
   run is the ladder's extracted code sweep at tt, 198 to 248 s. The budget is 60 minutes (the
